@@ -1,0 +1,121 @@
+# ----------------------------------------------------------------------------
+# build.py  netlist to GDS, LEF and solver report
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from cellgen.draw import logic_cell, tap_cell, write_gds
+from cellgen.fold import fold, FoldError
+from cellgen.lef import cell_lef, lef_file, site_lef
+from cellgen.netlist import read_netlist, NetlistError, SUPPLIES
+from cellgen.place import place
+from cellgen.route import route, RouteError
+from cellgen.rules import load_rules, RuleError
+from cellgen.shapes import derive, GeometryError
+from cellgen.solve import SolveError
+from cellgen.template import make_template
+
+MIN_POINTS  = 2
+EXTRA_SITES = 4
+
+
+class BuildError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- one cell
+def generate(netlist, template, conflicts=None):
+    """Return the drawing, pin directions and solver reports of one cell."""
+    if not netlist.devices:
+        return tap_cell(netlist.name, template), {}, [], {}
+    fingers = fold(netlist, template)
+    sites, failures = 0, []
+    while True:
+        placement = place(netlist.name, fingers, netlist.ports, template, min_sites=sites)
+        if sites and placement.width // template.site > sites:
+            sites = placement.width // template.site
+        shapes = derive(placement, template)
+        try:
+            routing = route(netlist.name, shapes, netlist.ports, template,
+                            **({"conflicts": conflicts} if conflicts else {}))
+        except (SolveError, RouteError) as error:
+            failures.append(str(error))
+            routing = None
+        if routing is not None:
+            weakest = min(len(routing.points[p]) for p in netlist.signals) if netlist.signals else MIN_POINTS
+            if weakest >= MIN_POINTS:
+                break
+            failures.append(f"{netlist.name}: weakest pin has {weakest} access points "
+                            f"at {placement.width} nm")
+        sites = placement.width // template.site + 1
+        if sites > placement.width // template.site + EXTRA_SITES or len(failures) > EXTRA_SITES:
+            raise BuildError("; ".join(failures))
+    gates = {f.gate for f in fingers}
+    ends  = {n for f in fingers for n in (f.left, f.right)}
+    directions = {p: ("OUTPUT" if p in ends else "INPUT") for p in netlist.signals}
+    del gates
+    return (logic_cell(netlist.name, shapes, routing, template), directions,
+            [placement.report, routing.report], routing.points)
+
+
+# ---------------------------------------------------------------- reports
+def access_csv(points, signals):
+    lines = ["pin,metal1_tracks,metal2_tracks,points"]
+    for pin in signals:
+        found = points.get(pin, [])
+        lines.append(f"{pin},{len({y for _, y in found})},{len({x for x, _ in found})},{len(found)}")
+    return "\n".join(lines) + "\n"
+
+
+def solver_csv(reports):
+    lines = ["model,variables,constraints,conflicts,status,stages"]
+    for r in reports:
+        stages = " ".join(f"{label}={status}:{value}/{bound}" for label, status, value, bound in r.stages)
+        lines.append(f"{r.name},{r.variables},{r.constraints},{r.conflicts},{r.status},{stages}")
+    return "\n".join(lines) + "\n"
+
+
+def build_cell(path, rules, template, out):
+    netlist = read_netlist(path)
+    drawing, directions, reports, points = generate(netlist, template)
+    out = Path(out)
+    for folder in ("gds", "lef", "access", "solver"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    write_gds(drawing, rules, template, netlist.ports, out / "gds" / f"{netlist.name}.gds")
+    lef = cell_lef(drawing, template, netlist.ports, directions, tap=not netlist.devices)
+    (out / "lef" / f"{netlist.name}.lef").write_text(lef_file(lef))
+    (out / "access" / f"{netlist.name}.csv").write_text(access_csv(points, netlist.signals))
+    (out / "solver" / f"{netlist.name}.csv").write_text(solver_csv(reports))
+    seconds = sum(r.seconds for r in reports)
+    print(f"{netlist.name}: {drawing.width / 1000:.2f} um wide, "
+          + " ".join(f"{p}={len(points.get(p, []))}" for p in netlist.signals)
+          + f", {seconds:.1f} s in the solver")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="generate 3.3 V cells")
+    parser.add_argument("cells", nargs="+", help="cells/NAME.spice files")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    try:
+        rules = load_rules()
+        template = make_template(rules)
+    except RuleError as error:
+        print(f"cellgen: {error}", file=sys.stderr)
+        return 1
+    (Path(args.out) / "lef").mkdir(parents=True, exist_ok=True)
+    (Path(args.out) / "lef" / "hv_site.lef").write_text(lef_file(site_lef(template)))
+    failed = 0
+    for path in args.cells:
+        try:
+            build_cell(path, rules, template, args.out)
+        except (NetlistError, FoldError, GeometryError, SolveError, RouteError, BuildError) as error:
+            print(f"cellgen: {Path(path).stem}: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

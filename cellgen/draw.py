@@ -1,0 +1,141 @@
+# ----------------------------------------------------------------------------
+# draw.py  cell layout through klayout.db
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from cellgen.netlist import SUPPLIES
+from cellgen.shapes import Box
+
+
+@dataclass
+class Drawing:
+    name:    str
+    width:   int
+    metal:   dict = field(default_factory=dict)
+    layers:  dict = field(default_factory=dict)
+
+
+def add(drawing, layer, box):
+    drawing.layers.setdefault(layer, []).append(box)
+
+
+def add_metal(drawing, net, box):
+    drawing.metal.setdefault(net, []).append(box)
+
+
+# ---------------------------------------------------------------- common
+def frame(drawing, template):
+    t, w = template, drawing.width
+    h = t.rail_width // 2
+    add(drawing, "ThickGateOx", Box(-t.side_tgo, t.tgo_bottom, w + t.side_tgo, t.tgo_top))
+    add(drawing, "NWell", Box(-t.side_nwell, t.well_edge, w + t.side_nwell, t.nwell_top))
+    add_metal(drawing, "VSS", Box(0, -h, w, h))
+    add_metal(drawing, "VDD", Box(0, t.height - h, w, t.height + h))
+
+
+def logic_cell(name, shapes, routing, template):
+    t = template
+    drawing = Drawing(name=name, width=shapes.width)
+    frame(drawing, t)
+    add(drawing, "pSD", Box(-t.side_psd, t.psd_edge, shapes.width + t.side_psd, t.psd_top))
+
+    for box in shapes.activ:
+        add(drawing, "Activ", box)
+    for strip in shapes.strips:
+        for contact in strip.contacts:
+            add(drawing, "Cont", contact)
+        add_metal(drawing, strip.net, strip.box)
+
+    # ------------------------------------------------------------ gates
+    pads = {x: y for _, x, y in routing.pads}
+    half_gate = t.gate_length // 2
+    half_pad  = t.poly_pad // 2
+    half_cont = t.contact // 2
+    for gate in shapes.gates:
+        y = pads[gate.x]
+        low  = gate.poly_low if gate.poly_low is not None else y - half_pad
+        high = gate.poly_high if gate.poly_high is not None else y + half_pad
+        add(drawing, "GatPoly", Box(gate.x - half_gate, low, gate.x + half_gate, high))
+        add(drawing, "Cont", Box(gate.x - half_cont, y - half_cont, gate.x + half_cont, y + half_cont))
+        endcap = half_cont + t.contact_endcap
+        add_metal(drawing, gate.net, Box(gate.x - endcap, y - t.wire // 2, gate.x + endcap, y + t.wire // 2))
+
+    for net, box in routing.wires:
+        add_metal(drawing, net, box)
+    return drawing
+
+
+def tap_cell(name, template, sites=2):
+    t = template
+    width = sites * t.site
+    drawing = Drawing(name=name, width=width)
+    frame(drawing, t)
+    inset = -(-t.psd_space // 2)
+    left, right = inset + t.psd_over_tie, width - inset - t.psd_over_tie
+    centre = width // 2
+
+    # ------------------------------------------------------------ substrate tie
+    y0, y1 = t.n_diff_bottom, t.n_diff_top
+    add(drawing, "Activ", Box(left, y0, right, y1))
+    add(drawing, "pSD", Box(inset, y0 - t.psd_over_tie, width - inset, y1 + t.psd_over_tie))
+    tie_column(drawing, t, "VSS", centre, y0, y1, 0)
+
+    # ------------------------------------------------------------ NWell tie
+    y0, y1 = t.p_diff_bottom, t.p_diff_top
+    add(drawing, "Activ", Box(left, y0, right, y1))
+    tie_column(drawing, t, "VDD", centre, y0, y1, t.height)
+    return drawing
+
+
+def tie_column(drawing, t, net, x, y0, y1, rail):
+    count = (y1 - y0 - 2 * t.activ_past_contact) // t.contact_pitch + 1
+    total = count * t.contact + (count - 1) * (t.contact_pitch - t.contact)
+    start = y0 + ((y1 - y0 - total) // 2 // t.grid) * t.grid
+    h = t.contact // 2
+    for i in range(count):
+        add(drawing, "Cont", Box(x - h, start + i * t.contact_pitch, x + h, start + i * t.contact_pitch + t.contact))
+    top = start + (count - 1) * t.contact_pitch + t.contact + t.contact_endcap
+    bottom = start - t.contact_endcap
+    add_metal(drawing, net, Box(x - t.wire // 2, min(bottom, rail), x + t.wire // 2, max(top, rail)))
+
+
+# ---------------------------------------------------------------- output
+def write_gds(drawing, rules, template, ports, path):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(drawing.name)
+
+    def layer(name, purpose="drawing"):
+        number, datatype = rules.layer(name, purpose)
+        return layout.layer(number, datatype)
+
+    for name in sorted(drawing.layers):
+        for box in drawing.layers[name]:
+            cell.shapes(layer(name)).insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
+    metal = layer("Metal1")
+    pin   = layer("Metal1", "pin")
+    text  = layer("Metal1", "text")
+    for net in sorted(drawing.metal):
+        region = kdb.Region([kdb.Box(b.x0, b.y0, b.x1, b.y1) for b in drawing.metal[net]]).merged()
+        cell.shapes(metal).insert(region)
+        if net in ports:
+            cell.shapes(pin).insert(region)
+            anchor = label_point(drawing, net)
+            cell.shapes(text).insert(kdb.Text(net, kdb.Trans(anchor[0], anchor[1])))
+    boundary = layer("prBoundary", "boundary")
+    cell.shapes(boundary).insert(kdb.Box(0, 0, drawing.width, template.height))
+    options = kdb.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+
+
+def label_point(drawing, net):
+    if net in SUPPLIES:
+        boxes = drawing.metal[net]
+        rail = boxes[0]
+        return ((rail.x0 + rail.x1) // 2, (rail.y0 + rail.y1) // 2)
+    box = sorted(drawing.metal[net], key=lambda b: (b.x0, b.y0))[0]
+    return ((box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2)

@@ -1,0 +1,132 @@
+# ----------------------------------------------------------------------------
+# netlist.py  reader for a cell's SPICE schematic
+# ----------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+MODELS   = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+SUPPLIES = ("VDD", "VSS")
+SCALE    = {"": 1e9, "u": 1e3, "n": 1.0, "p": 1e-3, "m": 1e6}
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name:   str
+    kind:   str
+    drain:  str
+    gate:   str
+    source: str
+    bulk:   str
+    w:      int
+    l:      int
+    ng:     int
+
+
+@dataclass(frozen=True)
+class Netlist:
+    name:    str
+    ports:   tuple
+    devices: tuple
+
+    @property
+    def signals(self):
+        return tuple(p for p in self.ports if p not in SUPPLIES)
+
+
+def length_nm(text, where):
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([munp]?)", text.strip().lower())
+    if not match:
+        raise NetlistError(f"{where}: cannot read the length {text!r}")
+    return int(round(float(match.group(1)) * SCALE[match.group(2)]))
+
+
+def logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"line {number}: continuation with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def parse_device(number, fields, where):
+    if len(fields) < 6:
+        raise NetlistError(f"{where} line {number}: a transistor needs four nodes and a model")
+    name, drain, gate, source, bulk, model = fields[:6]
+    if model not in MODELS:
+        raise NetlistError(f"{where} line {number}: unknown device model {model}")
+    params = {}
+    for item in fields[6:]:
+        if "=" not in item:
+            raise NetlistError(f"{where} line {number}: cannot read {item!r}")
+        key, value = item.split("=", 1)
+        params[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"{where} line {number}: {name} has no {key}")
+    ng = params.get("ng", "1")
+    if not ng.isdigit() or int(ng) < 1:
+        raise NetlistError(f"{where} line {number}: bad ng {ng!r}")
+    if params.get("m", "1") != "1":
+        raise NetlistError(f"{where} line {number}: m other than 1 is not drawn; use ng")
+    return Device(name=name, kind=MODELS[model], drain=drain, gate=gate,
+                  source=source, bulk=bulk, w=length_nm(params["w"], where),
+                  l=length_nm(params["l"], where), ng=int(ng))
+
+
+def parse_netlist(text, where="netlist"):
+    name, ports, devices, ended = None, None, [], False
+    for number, line in logical_lines(text):
+        fields = line.split()
+        head = fields[0].lower()
+        if head == ".subckt":
+            if name is not None:
+                raise NetlistError(f"{where} line {number}: one subcircuit per file")
+            if len(fields) < 2:
+                raise NetlistError(f"{where} line {number}: .subckt has no name")
+            name, ports = fields[1], tuple(fields[2:])
+        elif head == ".ends":
+            ended = True
+        elif head in (".end",):
+            continue
+        elif head[0] in "xm" and name is not None and not ended:
+            devices.append(parse_device(number, fields, where))
+        else:
+            raise NetlistError(f"{where} line {number}: cannot read {line.strip()!r}")
+    if name is None or not ended:
+        raise NetlistError(f"{where}: no complete .subckt")
+    for supply in SUPPLIES:
+        if supply not in ports:
+            raise NetlistError(f"{where}: port {supply} is missing from {name}")
+    if len(set(ports)) != len(ports):
+        raise NetlistError(f"{where}: a port of {name} is listed twice")
+    nets = {n for d in devices for n in (d.drain, d.gate, d.source, d.bulk)}
+    for port in ports:
+        if port not in SUPPLIES and port not in nets:
+            raise NetlistError(f"{where}: port {port} of {name} connects to no device")
+    for device in devices:
+        expected = "VSS" if device.kind == "n" else "VDD"
+        if device.bulk != expected:
+            raise NetlistError(f"{where}: bulk of {device.name} must be {expected}")
+    return Netlist(name=name, ports=ports, devices=tuple(devices))
+
+
+def read_netlist(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error}") from error
+    return parse_netlist(text, where=str(path))

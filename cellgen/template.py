@@ -1,0 +1,170 @@
+# ----------------------------------------------------------------------------
+# template.py  cell template computed from the rule table
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from cellgen.rules import RuleError
+
+# ---------------------------------------------------------------- fixed values
+# Height, site and rail width follow sg13g2_stdcell so that 1.2 V and 3.3 V
+# rows share one placement grid. All lengths in this module are in nm.
+CELL_HEIGHT = 3780
+SITE_WIDTH  = 480
+RAIL_WIDTH  = 440
+SITE_NAME   = "HVSite"
+
+# The substrate tie of a sg13g2_stdcell row reaches this far past the shared
+# VSS edge. It is a property of the neighbouring library, not a rule.
+KIT_ROW_TIE_REACH = 150
+
+# Share of the device budget given to the pFET row; the hv pFET carries about
+# half the current of an hv nFET of the same width.
+PFET_SHARE = 0.65
+
+
+@dataclass(frozen=True)
+class Template:
+    grid:              int
+    height:            int
+    site:              int
+    rail_width:        int
+    m1_pitch:          int
+    m2_pitch:          int
+    m1_tracks:         tuple
+    gate_length:       int
+    tgo_bottom:        int
+    n_diff_bottom:     int
+    n_diff_top:        int
+    well_edge:         int
+    psd_edge:          int
+    p_diff_bottom:     int
+    p_diff_top:        int
+    device_budget:     int
+    nwell_top:         int
+    psd_top:           int
+    tgo_top:           int
+    side_activ:        int
+    side_poly:         int
+    side_metal:        int
+    side_nwell:        int
+    side_tgo:          int
+    side_psd:          int
+    contact_to_gate:   int
+    gate_to_gate:      int
+    activ_past_contact: int
+    diffusion_break:   int
+    edge_to_contact:   int
+    contact:           int
+    contact_pitch:     int
+    gate_extension:    int
+    poly_pad:          int
+    gate_contact_to_activ: int
+    wire:              int
+    contact_endcap:    int
+    via:               int
+    via_m1_side:       int
+    via_m1_end:        int
+    via_m2_side:       int
+    via_m2_end:        int
+    m1_space:          int
+    m2_width:          int
+    m2_space:          int
+    psd_space:         int
+    psd_over_tie:      int
+    tap_pitch:         int
+
+
+def snap_up(value, grid):
+    return -(-value // grid) * grid
+
+
+def snap_down(value, grid):
+    return (value // grid) * grid
+
+
+def make_template(rules):
+    nm   = rules.nm
+    grid = nm("grid")
+
+    # ------------------------------------------------------------ VSS edge
+    # Half of TGO.e to a flipped 3.3 V row, TGO.b to a kit row's substrate tie.
+    tgo_bottom    = snap_up(max(nm("TGO_e") // 2, KIT_ROW_TIE_REACH + nm("TGO_b")), grid)
+    tgo_over_gate = max(nm("TGO_a"), nm("TGO_c"))
+    n_diff_bottom = tgo_bottom + tgo_over_gate
+
+    # ------------------------------------------------------------ VDD edge
+    tgo_top    = CELL_HEIGHT
+    p_diff_top = tgo_top - tgo_over_gate
+    nwell_top  = p_diff_top + nm("NW_c1")
+    psd_top    = p_diff_top + nm("pSD_i1")
+
+    # ------------------------------------------------------------ device rows
+    well_gap      = nm("NW_d1") + nm("NW_c1")
+    device_budget = p_diff_top - n_diff_bottom - well_gap
+    if device_budget < 2 * nm("Act_a"):
+        raise RuleError(f"no room for devices: budget {device_budget} nm")
+    p_width    = snap_down(int(device_budget * PFET_SHARE), grid)
+    n_diff_top = n_diff_bottom + device_budget - p_width
+    well_edge  = n_diff_top + nm("NW_d1")
+    p_diff_bottom = well_edge + nm("NW_c1")
+
+    # pSD edge at the well edge, if pSD.j1 and pSD.i1 both hold there
+    psd_edge = well_edge
+    if psd_edge - n_diff_top < nm("pSD_j1") or p_diff_bottom - psd_edge < nm("pSD_i1"):
+        raise RuleError("pSD.j1 or pSD.i1 fails at the well edge")
+
+    # ------------------------------------------------------------ side edges
+    side_activ = snap_up(nm("Act_b") // 2 + nm("Act_b") % 2, grid)
+    side_poly  = snap_up(-(-nm("Gat_b") // 2), grid)
+    side_metal = snap_up(-(-nm("M1_b") // 2), grid)
+    side_nwell = snap_up(nm("NW_c1") - side_activ, grid)
+    side_tgo   = snap_up(nm("TGO_a") - side_activ, grid)
+    side_psd   = snap_up(nm("pSD_c") - side_activ, grid)
+
+    # ------------------------------------------------------------ columns
+    gate_length     = max(nm("Gat_a3"), nm("Gat_a4"))
+    contact_to_gate = snap_up(-(-gate_length // 2) + nm("Cnt_f") + nm("Cnt_a") // 2, grid)
+    gate_to_gate    = gate_length + max(nm("Gat_b"), nm("Gat_b1"))
+    activ_past      = nm("Cnt_a") // 2 + nm("Cnt_c")
+    diffusion_break = 2 * activ_past + nm("Act_b")
+    edge_to_contact = max(side_activ + activ_past, side_metal + nm("Cnt_a") // 2)
+
+    # ------------------------------------------------------------ tracks
+    m1_pitch = nm("Metal1_pitch")
+    m2_pitch = nm("Metal2_pitch")
+    wire     = nm("M1_a")
+    rail_top = RAIL_WIDTH // 2
+    tracks   = tuple(y for y in range(0, CELL_HEIGHT + 1, m1_pitch)
+                     if y - wire // 2 - rail_top >= nm("M1_b")
+                     and CELL_HEIGHT - rail_top - (y + wire // 2) >= nm("M1_b"))
+
+    # ------------------------------------------------------------ taps
+    tap_pitch = 2 * min(nm("LU_a"), nm("LU_b"))
+
+    return Template(
+        grid=grid, height=CELL_HEIGHT, site=SITE_WIDTH, rail_width=RAIL_WIDTH,
+        m1_pitch=m1_pitch, m2_pitch=m2_pitch, m1_tracks=tracks,
+        gate_length=gate_length,
+        tgo_bottom=tgo_bottom, n_diff_bottom=n_diff_bottom, n_diff_top=n_diff_top,
+        well_edge=well_edge, psd_edge=psd_edge,
+        p_diff_bottom=p_diff_bottom, p_diff_top=p_diff_top,
+        device_budget=device_budget,
+        nwell_top=nwell_top, psd_top=psd_top, tgo_top=tgo_top,
+        side_activ=side_activ, side_poly=side_poly, side_metal=side_metal,
+        side_nwell=side_nwell, side_tgo=side_tgo, side_psd=side_psd,
+        contact_to_gate=contact_to_gate, gate_to_gate=gate_to_gate,
+        activ_past_contact=activ_past, diffusion_break=diffusion_break,
+        edge_to_contact=edge_to_contact,
+        contact=nm("Cnt_a"),
+        contact_pitch=nm("Cnt_a") + nm("Cnt_b"),
+        gate_extension=nm("Gat_c"),
+        poly_pad=nm("Cnt_a") + 2 * nm("Cnt_d"),
+        gate_contact_to_activ=nm("Cnt_e") + nm("Cnt_a") // 2,
+        wire=wire, contact_endcap=nm("M1_c1"),
+        via=nm("V1_a"), via_m1_side=nm("V1_c"), via_m1_end=nm("V1_c1"),
+        via_m2_side=nm("Mn_c"), via_m2_end=nm("Vn_c1"),
+        m1_space=nm("M1_b"), m2_width=nm("Mn_a"), m2_space=nm("Mn_b"),
+        psd_space=nm("pSD_b"), psd_over_tie=max(nm("pSD_c1"), nm("pSD_d1")),
+        tap_pitch=tap_pitch,
+    )

@@ -1,0 +1,3 @@
+* hv_tap  NWell and substrate ties
+.subckt hv_tap VDD VSS
+.ends

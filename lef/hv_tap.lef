@@ -1,0 +1,34 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO hv_tap
+  CLASS CORE WELLTAP ;
+  ORIGIN 0 0 ;
+  FOREIGN hv_tap 0 0 ;
+  SIZE 0.96 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE HVSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 0.96 4 ;
+        RECT 0.4 2.675 0.56 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+        RECT 0.4 0.22 0.56 1.15 ;
+    END
+  END VSS
+END hv_tap
+
+END LIBRARY
