@@ -1,0 +1,37 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, views, tests and sign-off of the 3.3 V cells
+# ----------------------------------------------------------------------------
+
+PYTHON ?= .venv/bin/python
+CELLS  := $(sort $(wildcard cells/*.spice))
+BUILD  := build
+TIMES  := $(BUILD)/stage_times.txt
+
+# each stage appends its minutes to $(TIMES)
+timed = start=$$(date +%s) && mkdir -p $(BUILD) && $(2) && \
+        echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES)
+
+.PHONY: all cells views test unit signoff clean
+
+all: cells
+
+# ---------------------------------------------------------------- cells
+cells:
+	@$(call timed,generate-cells,$(PYTHON) -m cellgen.build --out $(BUILD) $(CELLS))
+
+# ---------------------------------------------------------------- views
+views: cells
+	mkdir -p lef
+	cp $(BUILD)/lef/*.lef lef/
+
+# ---------------------------------------------------------------- checks
+unit:
+	@$(call timed,unit-tests,$(PYTHON) -m pytest -q -p no:cacheprovider tests)
+
+signoff: cells
+	@$(call timed,signoff-run,signoff run signoff/hvcells.toml)
+
+test: unit signoff
+
+clean:
+	rm -rf $(BUILD)

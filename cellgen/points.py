@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# points.py  Via1 access points counted on drawn Metal1
+# ----------------------------------------------------------------------------
+
+from cellgen.shapes import Box
+
+
+def via_enclosures(template, x, y):
+    t = template
+    side = t.via // 2 + t.via_m1_side
+    end  = t.via // 2 + t.via_m1_end
+    return (Box(x - end, y - side, x + end, y + side),
+            Box(x - side, y - end, x + side, y + end))
+
+
+def covers(boxes, target):
+    """True when the union of boxes covers the target box."""
+    pieces = [target]
+    for box in boxes:
+        left = []
+        for piece in pieces:
+            if not piece.overlaps(box):
+                left.append(piece)
+                continue
+            if piece.x0 < box.x0:
+                left.append(Box(piece.x0, piece.y0, box.x0, piece.y1))
+            if box.x1 < piece.x1:
+                left.append(Box(box.x1, piece.y0, piece.x1, piece.y1))
+            x0, x1 = max(piece.x0, box.x0), min(piece.x1, box.x1)
+            if piece.y0 < box.y0:
+                left.append(Box(x0, piece.y0, x1, box.y0))
+            if box.y1 < piece.y1:
+                left.append(Box(x0, box.y1, x1, piece.y1))
+        pieces = left
+        if not pieces:
+            return True
+    return not pieces
+
+
+def access_points(pin, others, width, template):
+    """Points (x, y) where a Via1 lands on the pin.
+
+    pin is a list of Metal1 boxes of one net, others the Metal1 boxes of
+    every other net. A point sits on a Metal2 track inside the cell and a
+    Metal1 track, the pin covers a wire-wide square there, and one of the
+    two Metal1 enclosures keeps M1.b from other nets and from same-net
+    metal it does not touch, and half of M1.b from the side edges.
+    """
+    t = template
+    half = t.wire // 2
+    m2_half = t.via // 2 + t.via_m2_side
+    m2_margin = -(-t.m2_space // 2)
+    found = []
+    for x in range(t.m2_pitch, width, t.m2_pitch):
+        if x - m2_half < m2_margin or x + m2_half > width - m2_margin:
+            continue
+        for y in t.m1_tracks:
+            if not covers(pin, Box(x - half, y - half, x + half, y + half)):
+                continue
+            for box in via_enclosures(t, x, y):
+                if box.x0 < t.side_metal or box.x1 > width - t.side_metal:
+                    continue
+                if any(box.distance(o) < t.m1_space for o in others):
+                    continue
+                merged = [p for p in pin if p.touches(box)]
+                if any(not p.touches(box) and box.distance(p) < t.m1_space
+                       and not any(p.touches(q) for q in merged) for p in pin):
+                    continue
+                found.append((x, y))
+                break
+    return found
