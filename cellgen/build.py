@@ -11,6 +11,7 @@ from cellgen.fold import fold, FoldError
 from cellgen.lef import cell_lef, lef_file, site_lef
 from cellgen.netlist import read_netlist, NetlistError, SUPPLIES
 from cellgen.place import place
+from cellgen.points import access_points
 from cellgen.route import route, RouteError
 from cellgen.rules import load_rules, RuleError
 from cellgen.shapes import derive, GeometryError
@@ -44,20 +45,38 @@ def generate(netlist, template, conflicts=None):
             failures.append(str(error))
             routing = None
         if routing is not None:
-            weakest = min(len(routing.points[p]) for p in netlist.signals) if netlist.signals else MIN_POINTS
-            if weakest >= MIN_POINTS:
+            pin, count = weakest_pin(routing.points, netlist.signals)
+            if count >= MIN_POINTS:
                 break
-            failures.append(f"{netlist.name}: weakest pin has {weakest} access points "
+            failures.append(f"{netlist.name}: pin {pin} has {count} access points "
                             f"at {placement.width} nm")
         sites = placement.width // template.site + 1
         if sites > placement.width // template.site + EXTRA_SITES or len(failures) > EXTRA_SITES:
             raise BuildError("; ".join(failures))
-    gates = {f.gate for f in fingers}
-    ends  = {n for f in fingers for n in (f.left, f.right)}
+    ends = {n for f in fingers for n in (f.left, f.right)}
     directions = {p: ("OUTPUT" if p in ends else "INPUT") for p in netlist.signals}
-    del gates
-    return (logic_cell(netlist.name, shapes, routing, template), directions,
-            [placement.report, routing.report], routing.points)
+    drawing = logic_cell(netlist.name, shapes, routing, template)
+    recount(drawing, routing.points, netlist.signals, template)
+    return drawing, directions, [placement.report, routing.report], routing.points
+
+
+def weakest_pin(points, pins):
+    """The pin with the fewest access points, first in pin order on a tie."""
+    if not pins:
+        return None, MIN_POINTS
+    counts = [(len(points.get(p, [])), index, p) for index, p in enumerate(pins)]
+    count, _, pin = min(counts)
+    return pin, count
+
+
+def recount(drawing, points, pins, template):
+    """The drawn Metal1 must give the access points that the solver counted."""
+    for pin in pins:
+        others = [b for net, boxes in drawing.metal.items() if net != pin for b in boxes]
+        drawn = sorted(access_points(drawing.metal[pin], others, drawing.width, template))
+        if drawn != sorted(points.get(pin, [])):
+            raise BuildError(f"{drawing.name}: pin {pin} has access points {drawn} as drawn "
+                             f"but {sorted(points.get(pin, []))} in the solver")
 
 
 # ---------------------------------------------------------------- reports

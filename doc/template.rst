@@ -1,0 +1,334 @@
+.. ----------------------------------------------------------------------------
+.. template.rst  cell template of the 3.3 V cells
+.. ----------------------------------------------------------------------------
+
+=====================
+3.3 V Cell Template
+=====================
+
+The 3.3 V cells keep the frame of sg13g2_stdcell, so a block can hold 1.2 V
+and 3.3 V rows on one placement grid. The cell height, the site width and the
+rail width are fixed by the specification. They are kept in the code together
+with two stated constants, the reach of a kit row's substrate tie (section 3.1)
+and the pFET share of the device budget (section 3.3). Every other number on
+this page is computed by cellgen/template.py from the kit's rule table
+(sg13g2_tech_mod.json under $PDK_ROOT) and the track pitches of the kit
+technology LEF. No rule value is typed into the code. Rule names follow
+the SG13G2 layout rules. All values are in um, and every computed edge lies on
+the 0.005 um layout grid of the rule table.
+
+
+1 Frame
+=======
+
+The frame of every cell is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - quantity
+     - value
+     - set by
+   * - cell height
+     - 3.78
+     - specification, as sg13g2_stdcell
+   * - site
+     - HVSite, 0.48 x 3.78, CLASS CORE, SYMMETRY Y, in lef/hv_site.lef
+     - specification for the size. The site has its own name so that no
+       3.3 V cell lands in a 1.2 V row.
+   * - rails
+     - Metal1, 0.44 wide, centred on the bottom edge (VSS) and the top
+       edge (VDD)
+     - as sg13g2_stdcell, so the kit's follow-pin grid fits
+   * - pins
+     - Metal1 only, with shapes on the Metal1 pin purpose and a label on the
+       Metal1 text purpose
+     - specification
+
+Every cell is a whole number of sites wide and names HVSite in its LEF macro.
+
+
+2 Routing tracks
+================
+
+The routing tracks follow the kit technology LEF and are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - tracks
+     - position
+     - set by
+   * - Metal1
+     - horizontal, 0.42 pitch from the bottom edge
+     - Metal1 PITCH of the kit technology LEF
+   * - Metal1 in the cell
+     - y = 0.84, 1.26, 1.68, 2.10, 2.52, 2.94
+     - M1.b to the rails
+   * - Metal2
+     - vertical, 0.48 pitch at x = k * 0.48 from the cell origin
+     - Metal2 PITCH of the kit technology LEF
+
+The tracks at 0 and 3.78 are the rail centres. A Metal1 wire on the track at
+0.42 would come within 0.12 of the VSS rail, which is less than M1.b, and the
+track at 3.36 fails in the same way against the VDD rail. The Metal2 tracks on
+the side edges (x = 0 and x = cell width) are not used for access points,
+because the Metal2 around a Via1 there would not keep half of Mn.b from the
+neighbouring cell. An access point is a Via1 where a Metal2 track crosses a
+usable Metal1 track on the pin, and planar Metal1 exits are not counted.
+
+
+3 Vertical layout
+=================
+
+The horizontal edges of every cell are given below as heights above the VSS
+edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 54
+
+   * - edge
+     - y
+     - set by
+   * - ThickGateOx bottom
+     - 0.43
+     - max(TGO.e / 2, 0.15 + TGO.b)
+   * - nFET diffusion bottom
+     - 0.77
+     - ThickGateOx bottom + max(TGO.a, TGO.c)
+   * - nFET diffusion top
+     - 1.275
+     - nFET row of 0.505
+   * - NWell edge and pSD edge
+     - 1.895
+     - nFET diffusion top + NW.d1
+   * - pFET diffusion bottom
+     - 2.515
+     - NWell edge + NW.c1
+   * - pFET diffusion top
+     - 3.44
+     - 3.78 - max(TGO.a, TGO.c)
+   * - ThickGateOx top
+     - 3.78
+     - VDD edge
+   * - pSD top
+     - 3.84
+     - pFET diffusion top + pSD.i1
+   * - NWell top
+     - 4.06
+     - pFET diffusion top + NW.c1
+
+3.1 VSS edge
+------------
+
+The VSS edge is made ready for a sg13g2_stdcell row that shares the VSS rail.
+ThickGateOx must start at half of TGO.e from the edge, so that a flipped 3.3 V
+row below keeps TGO.e. It must also keep TGO.b from the substrate tie of the
+kit row, which reaches 0.15 past the shared edge. The 0.15 is a property of
+sg13g2_stdcell, not a rule, and is kept as a constant in cellgen/template.py.
+The nFET diffusion then starts at the ThickGateOx bottom plus the larger of
+TGO.a and TGO.c. The hand calculation is as follows.
+
+* 0.86 / 2 = 0.43 (TGO.e) and 0.15 + 0.27 = 0.42 (TGO.b), so ThickGateOx
+  starts at 0.43.
+* 0.43 + 0.34 = 0.77 (TGO.c), so nFET diffusion starts at 0.77.
+
+3.2 VDD edge
+------------
+
+A 1.2 V row never shares the VDD rail of a 3.3 V row, so the VDD edge faces
+only another 3.3 V row or the core edge. ThickGateOx reaches the edge and
+merges with that of the flipped row above. The pFET diffusion ends at
+3.78 - 0.34 = 3.44. NWell and pSD must enclose the pFET by NW.c1 and pSD.i1,
+so NWell extends 0.28 past the edge and pSD 0.06. Both merge with the layers
+of the flipped row above.
+
+3.3 Device rows
+---------------
+
+The device budget is the height left for the nFET and pFET diffusion in one
+column, 3.44 - 0.77 - (NW.d1 + NW.c1) = 1.43. It goes 0.65 to the pFET row,
+because the hv pFET carries about half the current of an hv nFET of the same
+width. The pFET row is 0.65 x 1.43 snapped down to the grid, which gives 0.925,
+and the nFET row is 1.43 - 0.925. Wider devices are folded into fingers. The
+generator stops with a rule error when the budget holds less than two Activ
+widths (Act.a).
+
+3.4 NWell and pSD edge
+----------------------
+
+The NWell edge lies at the same height in every cell, the tap included, and
+the pSD of every logic cell starts at the same height. NW.d1 sets the edge
+above the nFET diffusion and NW.c1 sets the pFET diffusion above it. pSD.j1 to
+the nFET gates and pSD.i1 around the pFET gates both hold at this height, and
+the generator stops with a rule error if either fails. DigiBnd is not drawn, so
+the strict NWell rules (NW.c1, NW.d1, NW.e1 and NW.f1) hold instead of their
+DigiBnd values.
+
+
+4 Side edges
+============
+
+No diffusion is shared across a side edge. Shapes on Activ, GatPoly and Metal1
+keep half their spacing rule from the edge, and NWell, ThickGateOx and pSD
+extend past it far enough to enclose an Activ at that distance. A cell alone
+is then clean, and abutted cells merge these layers. The distances are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - shape
+     - distance
+     - set by
+   * - Activ, inside the edge
+     - 0.105
+     - Act.b / 2
+   * - GatPoly, inside the edge
+     - 0.09
+     - Gat.b / 2
+   * - Metal1 other than the rails, inside the edge
+     - 0.09
+     - M1.b / 2
+   * - NWell, past the edge
+     - 0.515
+     - NW.c1 - Act.b / 2
+   * - ThickGateOx, past the edge
+     - 0.165
+     - TGO.a - Act.b / 2
+   * - pSD, past the edge
+     - 0.075
+     - pSD.c - Act.b / 2
+
+
+5 Gates and columns
+===================
+
+Both devices are drawn with a gate length of 0.45. Gat.a3 binds sg13_hv_nmos,
+and Gat.a4 would allow 0.40 for sg13_hv_pmos, but one length lets a gate column
+run through both rows. The column pitches along a row are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - pitch
+     - value
+     - set by
+   * - contact centre to gate centre
+     - 0.415
+     - gate length / 2 + Cnt.f + Cnt.a / 2
+   * - gate to gate, no contact between
+     - 0.70
+     - gate length + max(Gat.b, Gat.b1)
+   * - Activ past a contact centre
+     - 0.15
+     - Cnt.a / 2 + Cnt.c
+   * - contact to contact across a diffusion break
+     - 0.51
+     - 2 x 0.15 + Act.b
+   * - side edge to contact centre
+     - 0.255
+     - max(Act.b / 2 + 0.15, M1.b / 2 + Cnt.a / 2)
+
+
+6 Drawn widths and enclosures
+=============================
+
+The remaining values of the template are taken from the rules as they stand
+and are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - quantity
+     - value
+     - set by
+   * - contact
+     - 0.16
+     - Cnt.a
+   * - contact pitch in a strip
+     - 0.34
+     - Cnt.a + Cnt.b
+   * - GatPoly end cap past Activ
+     - 0.18
+     - Gat.c
+   * - gate contact pad
+     - 0.30
+     - Cnt.a + 2 x Cnt.d
+   * - gate contact centre to Activ
+     - 0.22
+     - Cnt.e + Cnt.a / 2
+   * - Metal1 wire
+     - 0.16
+     - M1.a
+   * - Metal1 space
+     - 0.18
+     - M1.b
+   * - Metal1 end past a contact
+     - 0.05
+     - M1.c1
+   * - Via1
+     - 0.19
+     - V1.a
+   * - Metal1 around Via1, side and end
+     - 0.01 and 0.05
+     - V1.c and V1.c1
+   * - Metal2 around Via1, side and end
+     - 0.005 and 0.05
+     - Mn.c and Vn.c1
+   * - Metal2 wire and space
+     - 0.20 and 0.21
+     - Mn.a and Mn.b
+   * - pSD space
+     - 0.31
+     - pSD.b
+   * - pSD past the substrate tie
+     - 0.03
+     - max(pSD.c1, pSD.d1)
+
+
+7 Tap cell
+==========
+
+hv_tap is two sites (0.96) wide, with CLASS CORE WELLTAP in its LEF. It uses
+the frame, ThickGateOx and NWell of section 3 and draws its ties as given
+below. Each tie is joined to its rail by a column of contacts and a Metal1
+strip at the cell centre.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - tie
+     - shapes
+     - set by
+   * - substrate tie to VSS
+     - Activ that fills the nFET row zone from x = 0.185 to 0.775, under pSD
+       that is inset by 0.155 from the side edges
+     - pSD.b / 2 from each side edge, so that abutted taps keep pSD.b. The
+       Activ is inset further by the pSD enclosure of section 6 (pSD.c1).
+   * - NWell tie to VDD
+     - Activ that fills the pFET row zone over the same x span, with no
+       pSD
+     - NW.e1
+
+NW.f1 holds from the substrate tie to the NWell edge, and NW.e1 holds around
+the NWell tie. A one-site tap cannot hold a contacted tie, and a substrate tie
+on the VSS edge would break pSD.j1 to the nFET gates of the flipped row below
+(Design review of the 3.3 V cell library, R11).
+
+
+8 Tap policy
+============
+
+Cells carry no ties. hv_tap ties NWell to VDD and the substrate to VSS. Taps
+are placed at most 2 x min(LU.a, LU.b) = 40 apart along a row, so that no
+diffusion is farther than 20 from a tie. This distance does not yet allow for
+the width of the widest cell between two taps. That correction is left to a
+later release.

@@ -1,0 +1,5 @@
+* missing_port: the VSS port is left off the subcircuit line
+.subckt missing_port Y A VDD
+XMN0 Y A VSS VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
+XMP0 Y A VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
+.ends

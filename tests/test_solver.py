@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# test_solver.py  placement and routing models
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from cellgen.build import main
+from cellgen.fold import fold
+from cellgen.netlist import read_netlist
+from cellgen.place import place
+from cellgen.route import route
+from cellgen.shapes import derive
+from cellgen.solve import SolveError
+from conftest import CASES, ROOT
+
+
+def test_infeasible_cell_fails_and_writes_nothing(template, tmp_path, capsys):
+    netlist = read_netlist(CASES / "ring.spice")
+    with pytest.raises(SolveError, match="INFEASIBLE"):
+        place(netlist.name, fold(netlist, template), netlist.ports, template)
+    assert main([str(CASES / "ring.spice"), "--out", str(tmp_path)]) == 1
+    assert "ring placement: width stage ended INFEASIBLE" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*/ring.*"))
+
+
+def test_no_solution_at_the_conflict_limit_fails(template):
+    netlist = read_netlist(ROOT / "cells" / "hv_nand2_1.spice")
+    placement = place(netlist.name, fold(netlist, template), netlist.ports, template)
+    shapes = derive(placement, template)
+    with pytest.raises(SolveError, match="routing: weakest stage ended UNKNOWN"):
+        route(netlist.name, shapes, netlist.ports, template, conflicts=1)
+
+
+def test_reports_carry_status_and_bound(template):
+    netlist = read_netlist(ROOT / "cells" / "hv_inv_1.spice")
+    placement = place(netlist.name, fold(netlist, template), netlist.ports, template)
+    report = placement.report
+    assert report.status in ("OPTIMAL", "FEASIBLE")
+    assert [s[0] for s in report.stages] == ["width", "access", "span", "order"]
+    assert all(len(s) == 4 for s in report.stages)
+    assert placement.width == 1440
