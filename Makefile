@@ -28,8 +28,10 @@ views: cells
 unit:
 	@$(call timed,unit-tests,$(PYTHON) -m pytest -q -p no:cacheprovider tests)
 
+# caught.py stands in where signoff renames a failing drc item
 signoff: cells
 	@$(call timed,signoff-run,signoff run signoff/hvcells.toml)
+	$(PYTHON) signoff/caught.py $(BUILD)/signoff/hvcells fixed_shape_clause_dropped drc:hv_inv_1
 
 test: unit signoff
 

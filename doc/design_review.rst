@@ -1,0 +1,166 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  design review findings and their coverage
+.. ----------------------------------------------------------------------------
+
+=========================================
+Design Review of the 3.3 V Cell Library
+=========================================
+
+The plan of the library went through a design review before any design work
+started. The review had only the requirements and the plan, in independent
+passes that each looked for one kind of fault (ordinary operation, limits and
+mode changes, budgets), and every finding came with a failing case. The plan
+was changed for each finding, and R12 comes from a second pass over the
+changed plan.
+
+
+1 Findings
+==========
+
+Built so far are the generator (rules, template, netlist, fold, place, route,
+draw and lef stages), the cells hv_inv_1, hv_nand2_1 and hv_tap, the sign-off
+configuration with the rebuilt check of lef/ against build/lef/, and the unit
+tests in tests/ (rules reader, netlist reader, template offsets, infeasible
+solve, access-point counter and two builds compared). The findings and their
+coverage at this state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R1
+     - high
+     - In the first plan, cellgen and char wrote straight into lef/ and
+       lib/, so on a clean CI run ``make`` overwrote the committed views
+       before ``signoff run`` and the rebuilt check compared each view with
+       itself. A stale LEF passed.
+     - Every tool writes under build/. ``make views`` copies into the
+       committed paths, and the rebuilt check compares lef/ with build/lef/
+       and lib/ with build/lib/.
+     - The rebuilt check in ``signoff run``, for lef/ only so far because
+       Liberty is not built. The test that edits a committed LEF in a copy
+       and expects rebuilt to fail is not written yet.
+   * - R2
+     - medium
+     - hv_dfrbp_1 resets to 0, so a separate sample register read as a
+       sampled 0 at the first BEATF edge. With BEATFQ = 1, 1, 0 after reset,
+       LD rose at edge 1 and band stayed 0 instead of ending at 2.
+     - band and ld are decided from BEATFQ at the edge that samples it.
+     - Testbench cases (reset, then BEATFQ 1, 1, 0 expecting band 2 and LD
+       after edge 3, and one case per final band). Not built yet. The lock
+       detector block is listed in signoff/pending.
+   * - R3
+     - high
+     - The stock flow buffers ports, which put hv_buf_2 between BEAT_Q and
+       the Schmitt trigger, and the resizer could swap hv_schmitt_inv_1 for
+       hv_inv_1. ABC could also leave hv_nor2_1 or hv_xor2_1 out, which fails
+       the routed check.
+     - DONT_BUFFER_PORTS = 1. The Schmitt triggers and ties are kept out of
+       synthesis and resizing, placed as explicit instances under
+       dont_touch, and a script checks that every row cell is in the routed
+       netlist.
+     - The block flow run, the routed check and the cell-count script with
+       its test. Not built yet. The lock detector block is listed in
+       signoff/pending.
+   * - R4
+     - medium
+     - Planar Metal1 exits were counted as access points, but OpenROAD gives
+       a standard cell's pin no planar access (0 planar and 142 via points
+       on four kit cells). A pin scored 3 by the solver got 1 from OpenROAD.
+     - The objective counts only Via1 access points on the Metal2 and Metal1
+       track grid.
+     - The generator counts only Via1 access points on the track grid
+       (cellgen/route.py) and recounts them on the drawn Metal1, and
+       tests/test_points.py checks the counter. The comparison with OpenROAD
+       comes with the pin access report, which is not built yet.
+   * - R5
+     - medium
+     - A fault patch on a cell's schematic without a rebuild left the old
+       GDS, so the hysteresis rows still passed and only lvs failed. A solver
+       patch without a rebuild changed no GDS. One entry cannot name two
+       items.
+     - Each [[fault]] has a ``build`` that regenerates the cell in the copy and
+       names one item. Each entry is tried when written, and a miss is listed
+       instead of weakening the design. The fault runs are in the CI budget.
+     - The faults check in ``signoff run``. No [[fault]] entry exists yet, and
+       both planted faults are listed in signoff/pending.
+   * - R6
+     - high
+     - The beat-edge counter counted only while LD was high. When the FTL
+       brought the frequency error to zero within 10 edges, the beat stopped,
+       count froze at 10 of 32 and OL did not assert. A search that sampled
+       no 0 held band at 3 with LD low.
+     - The counter runs on REFCLK and is cleared by each synchronised beat
+       edge, so it overflows when the beat stops. A 1 sampled at band 3 also
+       ends the search.
+     - Testbench cases (beat stopping after LD, and BEATFQ held at 1). Not
+       built yet. The lock detector block is listed in signoff/pending.
+   * - R7
+     - medium
+     - ThickGateOx reaching the VSS edge breaks TGO.b against the substrate
+       tie of a sg13g2_stdcell row that shares the VSS rail, which is the
+       normal case in the PLL block. A later fix would change every cell.
+     - The VSS edge is ready for a kit row now, with ThickGateOx and nFET
+       diffusion set back from it by TGO.b, TGO.e and TGO.c (3.3 V cell
+       template, section 3.1).
+     - The template computes the VSS edge, and tests/test_template.py checks
+       the offsets against a hand calculation. The DRC case of a 3.3 V row
+       under a kit row is not built yet and is listed in signoff/pending.
+   * - R8
+     - medium
+     - An unpinned ortools, or a solve stopped at its conflict limit, could
+       pick another of several equal layouts, so the rebuilt LEF differed
+       from the committed one with no source change. Stopping the build on
+       any non-optimal solve would stop hv_dfrbp_1.
+     - ortools is pinned in requirements.txt. FEASIBLE at the conflict limit
+       is kept and reported with its bound, and a last tie-break stage on
+       coordinates makes the optimum unique.
+     - tests/test_determinism.py builds every cell twice and compares the
+       GDS and LEF bytes.
+   * - R9
+     - high
+     - 7 x 7 setup and hold tables by bisection need about 5,700 flip-flop
+       runs of 0.9 s, about 47 minutes of two cores against 15 planned. The
+       budget also had no line for the installs.
+     - Constraint tables are 3 x 3 with a scalar pulse width at 20 ps
+       resolution, and the slow search starts from the typical result. An
+       install line is added, and hv_dfrbp_1 is characterised first to
+       measure the cost.
+     - CI prints the time of each stage. Characterisation is not built yet
+       and is listed in signoff/pending.
+   * - R10
+     - medium
+     - A cell with ThickGateOx, NWell and pSD cut at the boundary fails
+       NW.c1, pSD.i1, pSD.c and TGO.a alone, and still fails NW.c1 and pSD.i1
+       along the top edge when abutted.
+     - NWell, pSD and ThickGateOx extend past the VDD and side edges by
+       amounts computed from the rules (3.3 V cell template, sections 3.2
+       and 4).
+     - drc on every cell alone and abutment in every flip in ``signoff run``,
+       passing for hv_inv_1, hv_nand2_1 and hv_tap.
+   * - R11
+     - low
+     - A one-site tap cannot hold a contacted tie (Activ of at least 0.30 um
+       against 0.27 um left in 0.48 um), and a substrate tie on the VSS edge
+       breaks pSD.j1 to the nFET gates of the flipped row.
+     - hv_tap is two sites wide, with its ties placed by the rules (3.3 V
+       cell template, section 7).
+     - drc and abutment of hv_tap pass in ``signoff run``. The routed block is
+       not built yet.
+   * - R12
+     - high
+     - Setup and hold limits found by capture alone allow CLK-to-Q delays
+       that Liberty does not state. Moving D towards the CLK edge until
+       hv_dfrbp_1 only just captures leaves the latch near its balance
+       point, so CLK-to-Q is much longer than the table's settled-data
+       value.
+     - A constraint point is accepted only if capture is correct and
+       CLK-to-Q stays within 5 % or 2 ps of its settled-data value. The
+       passing end of the last bisection interval is written.
+     - Not built yet, as part of characterisation. The rule is recorded in
+       signoff/pending.

@@ -1,0 +1,52 @@
+# 3.3 V standard cells for IHP SG13G2
+
+Thick-oxide standard cells for the control logic of a mm-wave PLL in IHP
+SG13G2: the lock detector, band-search register and beat-edge counter
+around a QXOR phase detector. Every cell is built from `sg13_hv_nmos` and
+`sg13_hv_pmos` devices by the Python generator `cellgen`, which reads the
+cell's SPICE schematic, places and routes it with OR-Tools CP-SAT using rule
+values read from the kit's rule table, and writes the layout through
+`klayout.db`. Cells keep the sg13g2_stdcell template (3.78 um high, 0.48 um
+site, rails and pins on Metal1) on their own site, HVSite. The template is
+stated in doc/template.rst.
+
+## 1 Commands
+
+The library is built and checked with two commands.
+
+| command | what it does |
+|---|---|
+| `make` | generates every cell of cells/ into build/gds, build/lef, build/access and build/solver |
+| `make test` | runs the unit tests, builds the cells, then runs `signoff run signoff/hvcells.toml` |
+| `make views` | copies the built LEF views over the committed ones in lef/ |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means the library is
+signed off. `SIGNOFF OPEN` means that every failing item is listed in
+signoff/pending, which CI prints on every run.
+
+## 2 Tools
+
+The build needs the tools below. `.ci/run` installs the Debian and Python
+packages into a virtual environment `.venv` and then calls `make test`.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment and model checks, configured in signoff/hvcells.toml |
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | rule table, layer map, technology LEF, device models |
+| Python 3 with the packages of requirements.txt | `ortools` (CP-SAT), `klayout` (layout database), `pytest` |
+| GNU make, bc | build and CI stage times |
+
+Every package that the specification names is served under its own name.
+
+## 3 Layout of the repository
+
+The folders follow the flow from netlist to signed-off library.
+
+| folder | contents |
+|---|---|
+| cells/ | schematic (`NAME.spice`) and Verilog model (`NAME.v`) of each cell |
+| cellgen/ | the generator, one module a stage |
+| lef/ | committed LEF views, refreshed by `make views` |
+| signoff/ | sign-off configuration, the locked limits copy and the pending list |
+| tests/ | unit tests; cases/ holds inputs written for them |
+| doc/ | template and design review |
