@@ -15,7 +15,7 @@ from cellgen.points import access_points
 from cellgen.route import route, RouteError
 from cellgen.rules import load_rules, RuleError
 from cellgen.shapes import derive, GeometryError
-from cellgen.solve import SolveError
+from cellgen.solve import CONFLICT_CAP, SolveError
 from cellgen.template import make_template
 
 MIN_POINTS  = 2
@@ -27,32 +27,28 @@ class BuildError(Exception):
 
 
 # ---------------------------------------------------------------- one cell
-def generate(netlist, template, conflicts=None):
+def generate(netlist, template, conflicts=CONFLICT_CAP):
     """Return the drawing, pin directions and solver reports of one cell."""
     if not netlist.devices:
         return tap_cell(netlist.name, template), {}, [], {}
     fingers = fold(netlist, template)
     sites, failures = 0, []
-    while True:
+    for _ in range(EXTRA_SITES + 1):
         placement = place(netlist.name, fingers, netlist.ports, template, min_sites=sites)
-        if sites and placement.width // template.site > sites:
-            sites = placement.width // template.site
         shapes = derive(placement, template)
         try:
-            routing = route(netlist.name, shapes, netlist.ports, template,
-                            **({"conflicts": conflicts} if conflicts else {}))
+            routing = route(netlist.name, shapes, netlist.ports, template, conflicts=conflicts)
         except (SolveError, RouteError) as error:
             failures.append(str(error))
-            routing = None
-        if routing is not None:
+        else:
             pin, count = weakest_pin(routing.points, netlist.signals)
             if count >= MIN_POINTS:
                 break
             failures.append(f"{netlist.name}: pin {pin} has {count} access points "
                             f"at {placement.width} nm")
         sites = placement.width // template.site + 1
-        if sites > placement.width // template.site + EXTRA_SITES or len(failures) > EXTRA_SITES:
-            raise BuildError("; ".join(failures))
+    else:
+        raise BuildError("; ".join(failures))
     ends = {n for f in fingers for n in (f.left, f.right)}
     directions = {p: ("OUTPUT" if p in ends else "INPUT") for p in netlist.signals}
     drawing = logic_cell(netlist.name, shapes, routing, template)

@@ -8,7 +8,7 @@ from ortools.sat.python import cp_model
 
 from cellgen.netlist import SUPPLIES
 from cellgen.shapes import Box
-from cellgen.solve import solve_lexicographic
+from cellgen.solve import CONFLICT_CAP, solve_lexicographic
 
 
 class RouteError(Exception):
@@ -31,6 +31,10 @@ def grid_columns(shapes, template):
     xs = {s.x for s in shapes.strips} | {g.x for g in shapes.gates}
     xs |= {k * t.m2_pitch for k in range(1, shapes.width // t.m2_pitch)}
     return sorted(xs)
+
+
+def inside(box, shape):
+    return shape.x0 <= box.x0 and shape.x1 >= box.x1 and shape.y0 <= box.y0 and shape.y1 >= box.y1
 
 
 def node_box(template, x, y):
@@ -116,7 +120,7 @@ def keep_clear(model, literal, shape, i, j, net, xs, box, occ, used, wire, space
 
 
 # ---------------------------------------------------------------- model
-def route(name, shapes, ports, template, conflicts=None):
+def route(name, shapes, ports, template, conflicts=CONFLICT_CAP):
     t      = template
     model  = cp_model.CpModel()
     xs     = grid_columns(shapes, t)
@@ -140,8 +144,7 @@ def route(name, shapes, ports, template, conflicts=None):
     occ = {}
     for v in nodes:
         allowed = usable_by(box[v], fixed, space, t.wire)
-        covered = [n for n, s in fixed if s.x0 <= box[v].x0 and s.x1 >= box[v].x1
-                   and s.y0 <= box[v].y0 and s.y1 >= box[v].y1]
+        covered = [n for n, s in fixed if inside(box[v], s)]
         for net in nets:
             var = model.NewBoolVar(f"occ_{v}_{net}")
             if allowed is not None and net not in allowed:
@@ -278,15 +281,14 @@ def route(name, shapes, ports, template, conflicts=None):
     stages = [("weakest", weakest, "max"), ("points", sum(counts.values()), "max"),
               ("length", length, "min"), ("order", order, "min")]
     engine, report = solve_lexicographic(model, stages, name=f"{name} routing",
-                                         **({"conflicts": conflicts} if conflicts else {}))
+                                         conflicts=conflicts)
 
     # ------------------------------------------------------------ result
     result = Routing(name=name, nodes=xs, report=report)
     for v in nodes:
         for net in routed:
             if engine.Value(occ[v, net]) and not any(
-                    s.x0 <= box[v].x0 and s.x1 >= box[v].x1 and s.y0 <= box[v].y0
-                    and s.y1 >= box[v].y1 for n, s in fixed if n == net):
+                    inside(box[v], s) for n, s in fixed if n == net):
                 result.wires.append((net, box[v]))
     for e in edges:
         for net in routed:

@@ -43,8 +43,8 @@ coverage at this state are listed below.
        committed paths, and the rebuilt check compares lef/ with build/lef/
        and lib/ with build/lib/.
      - The rebuilt check in ``signoff run``, for lef/ only so far because
-       Liberty is not built. The test that edits a committed LEF in a copy
-       and expects rebuilt to fail is not written yet.
+       Liberty is not built, and the planted fault stale_lef (a committed
+       LEF edited in a copy), which rebuilt catches.
    * - R2
      - medium
      - hv_dfrbp_1 resets to 0, so a separate sample register read as a
@@ -87,8 +87,13 @@ coverage at this state are listed below.
      - Each [[fault]] has a ``build`` that regenerates the cell in the copy and
        names one item. Each entry is tried when written, and a miss is listed
        instead of weakening the design. The fault runs are in the CI budget.
-     - The faults check in ``signoff run``. No [[fault]] entry exists yet, and
-       both planted faults are listed in signoff/pending.
+     - The faults check in ``signoff run``. Three patches take a solver
+       clause out of cellgen/route.py and rebuild in the copy:
+       fixed_shape_clause_dropped makes hv_inv_1 fail M1.a, which
+       signoff/caught.py confirms because signoff renames the failing drc
+       item; terminal_demand_dropped and no_spacing_clause are listed
+       misses. The Schmitt trigger fault waits for that cell and is listed in
+       signoff/pending.
    * - R6
      - high
      - The beat-edge counter counted only while LD was high. When the FTL

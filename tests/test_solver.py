@@ -39,3 +39,29 @@ def test_reports_carry_status_and_bound(template):
     assert [s[0] for s in report.stages] == ["width", "access", "span", "order"]
     assert all(len(s) == 4 for s in report.stages)
     assert placement.width == 1440
+
+
+class FakeRouting:
+    def __init__(self, points):
+        self.points = points
+
+
+def test_pin_below_two_points_widens_then_fails(template, monkeypatch):
+    import cellgen.build as build
+    widths = []
+
+    def one_point(name, shapes, ports, template, conflicts):
+        widths.append(shapes.width)
+        return FakeRouting({"Y": [(480, 840), (960, 840)], "A": [(480, 1680)]})
+
+    monkeypatch.setattr(build, "route", one_point)
+    netlist = read_netlist(ROOT / "cells" / "hv_inv_1.spice")
+    with pytest.raises(build.BuildError, match="pin A has 1 access points"):
+        build.generate(netlist, template)
+    assert widths == [1440 + 480 * k for k in range(build.EXTRA_SITES + 1)]
+
+
+def test_two_points_are_enough():
+    from cellgen.build import MIN_POINTS, weakest_pin
+    assert MIN_POINTS == 2
+    assert weakest_pin({"A": [(1, 1), (2, 1)], "Y": [(1, 1), (1, 2)]}, ["A", "Y"])[1] == 2
