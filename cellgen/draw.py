@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from cellgen.netlist import SUPPLIES
-from cellgen.shapes import Box
+from cellgen.shapes import Box, contact_stack
 
 
 @dataclass
@@ -91,14 +91,11 @@ def tap_cell(name, template, sites=2):
 
 
 def tie_column(drawing, t, net, x, y0, y1, rail):
-    count = (y1 - y0 - 2 * t.activ_past_contact) // t.contact_pitch + 1
-    total = count * t.contact + (count - 1) * (t.contact_pitch - t.contact)
-    start = y0 + ((y1 - y0 - total) // 2 // t.grid) * t.grid
-    h = t.contact // 2
-    for i in range(count):
-        add(drawing, "Cont", Box(x - h, start + i * t.contact_pitch, x + h, start + i * t.contact_pitch + t.contact))
-    top = start + (count - 1) * t.contact_pitch + t.contact + t.contact_endcap
-    bottom = start - t.contact_endcap
+    contacts = contact_stack(t, x, y0, y1)
+    for contact in contacts:
+        add(drawing, "Cont", contact)
+    top = contacts[-1].y1 + t.contact_endcap
+    bottom = contacts[0].y0 - t.contact_endcap
     add_metal(drawing, net, Box(x - t.wire // 2, min(bottom, rail), x + t.wire // 2, max(top, rail)))
 
 

@@ -73,7 +73,6 @@ def row_span(template, row, w):
 def derive(placement, template):
     t = template
     shapes = DeviceShapes(width=placement.width)
-    cont   = t.contact
     xs     = placement.columns
     count  = len(xs)
 
@@ -93,7 +92,7 @@ def derive(placement, template):
                     left = mid + t.activ_past_contact
             else:
                 left = xs[c] - t.contact_to_gate - t.activ_past_contact
-                add_strip(shapes, t, r, slot.left, xs[c] - t.contact_to_gate, y0, y1, cont)
+                add_strip(shapes, t, r, slot.left, xs[c] - t.contact_to_gate, y0, y1)
 
             # ---------------------------------------------------- right end
             if c + 1 < count and slots[c + 1] is not None and placement.joints[r, c] != "break":
@@ -106,10 +105,10 @@ def derive(placement, template):
                     ny0, ny1 = row_span(t, r, nxt.finger.w)
                     jy0, jy1 = max(y0, ny0), min(y1, ny1)
                     shapes.activ.append(Box(mid - t.activ_past_contact, jy0, mid + t.activ_past_contact, jy1))
-                    add_strip(shapes, t, r, slot.right, mid, jy0, jy1, cont)
+                    add_strip(shapes, t, r, slot.right, mid, jy0, jy1)
             else:
                 right = xs[c] + t.contact_to_gate + t.activ_past_contact
-                add_strip(shapes, t, r, slot.right, xs[c] + t.contact_to_gate, y0, y1, cont)
+                add_strip(shapes, t, r, slot.right, xs[c] + t.contact_to_gate, y0, y1)
             shapes.activ.append(Box(left, y0, right, y1))
 
     # ------------------------------------------------------------ gate columns
@@ -134,15 +133,21 @@ def derive(placement, template):
     return shapes
 
 
-def add_strip(shapes, t, row, net, x, y0, y1, cont):
+def contact_stack(t, x, y0, y1):
+    """Contacts at x, centred in the diffusion from y0 to y1."""
+    cont  = t.contact
     inner = y1 - y0 - 2 * t.activ_past_contact
     if inner < 0:
         raise GeometryError(f"diffusion of {y1 - y0} nm holds no contact")
     count = inner // t.contact_pitch + 1
     total = count * cont + (count - 1) * (t.contact_pitch - cont)
     start = snap(y0 + (y1 - y0 - total) // 2, t.grid)
-    contacts = [Box(x - cont // 2, start + i * t.contact_pitch,
-                    x + cont // 2, start + i * t.contact_pitch + cont) for i in range(count)]
+    return [Box(x - cont // 2, start + i * t.contact_pitch,
+                x + cont // 2, start + i * t.contact_pitch + cont) for i in range(count)]
+
+
+def add_strip(shapes, t, row, net, x, y0, y1):
+    contacts = contact_stack(t, x, y0, y1)
     box = Box(x - t.wire // 2, contacts[0].y0 - t.contact_endcap,
               x + t.wire // 2, contacts[-1].y1 + t.contact_endcap)
     if net == "VSS":
