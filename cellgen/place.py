@@ -101,17 +101,17 @@ def place(name, fingers, ports, template, min_sites=1):
     for c in range(count):
         model.AddModuloEquality(0, x[c], t.grid)
 
-    shared_plain, shared_contact, broken = {}, {}, {}
+    shared_plain, shared_contact, broken, share = {}, {}, {}, {}
     for r in ROWS:
         for c in range(count - 1):
             both = model.NewBoolVar("")
             model.AddMultiplicationEquality(both, [occupied[r, c], occupied[r, c + 1]])
-            share = {}
             for net in nets:
-                share[net] = model.NewBoolVar("")
-                model.AddMultiplicationEquality(share[net], [right_net[r, c, net], left_net[r, c + 1, net]])
-            shared_plain[r, c]   = sum(share[n] for n in nets if n in internal)
-            shared_contact[r, c] = sum(share[n] for n in nets if n not in internal)
+                share[r, c, net] = model.NewBoolVar("")
+                model.AddMultiplicationEquality(share[r, c, net],
+                                                [right_net[r, c, net], left_net[r, c + 1, net]])
+            shared_plain[r, c]   = sum(share[r, c, n] for n in nets if n in internal)
+            shared_contact[r, c] = sum(share[r, c, n] for n in nets if n not in internal)
             broken[r, c] = model.NewBoolVar("")
             model.Add(broken[r, c] == both - shared_plain[r, c] - shared_contact[r, c])
             model.Add(x[c + 1] - x[c] >= t.gate_to_gate
@@ -122,8 +122,7 @@ def place(name, fingers, ports, template, min_sites=1):
     for r in ROWS:
         for net in internal:
             if any(f.kind == r and net in (f.left, f.right) for f in fingers):
-                model.Add(sum(shared_plain_net(model, right_net, left_net, r, c, net)
-                              for c in range(count - 1)) == 1)
+                model.Add(sum(share[r, c, net] for c in range(count - 1)) == 1)
 
     # ------------------------------------------------------------ access estimate
     on_track = []
@@ -136,8 +135,7 @@ def place(name, fingers, ports, template, min_sites=1):
         gate_pin = [at[f, c] for f in fingers if f.gate in signals]
         if gate_pin:
             use = model.NewBoolVar("")
-            model.AddMultiplicationEquality(use, [hit, sum(gate_pin)] if len(gate_pin) == 1
-                                            else [hit, clip(model, gate_pin)])
+            model.AddMultiplicationEquality(use, [hit, clip(model, gate_pin)])
             on_track.append(use)
 
     # ------------------------------------------------------------ net span
@@ -198,9 +196,3 @@ def clip(model, literals):
     flag = model.NewBoolVar("")
     model.AddMaxEquality(flag, literals)
     return flag
-
-
-def shared_plain_net(model, right_net, left_net, r, c, net):
-    share = model.NewBoolVar("")
-    model.AddMultiplicationEquality(share, [right_net[r, c, net], left_net[r, c + 1, net]])
-    return share

@@ -13,6 +13,15 @@ def via_enclosures(template, x, y):
             Box(x - side, y - end, x + side, y + end))
 
 
+def via_in_cell(template, width, x, box):
+    """Metal1 enclosure and Metal2 pad keep half their spacing from the sides."""
+    t = template
+    m2_half   = t.via // 2 + t.via_m2_side
+    m2_margin = -(-t.m2_space // 2)
+    return (box.x0 >= t.side_metal and box.x1 <= width - t.side_metal
+            and x - m2_half >= m2_margin and x + m2_half <= width - m2_margin)
+
+
 def covers(boxes, target):
     """True when the union of boxes covers the target box."""
     pieces = [target]
@@ -48,17 +57,13 @@ def access_points(pin, others, width, template):
     """
     t = template
     half = t.wire // 2
-    m2_half = t.via // 2 + t.via_m2_side
-    m2_margin = -(-t.m2_space // 2)
     found = []
     for x in range(t.m2_pitch, width, t.m2_pitch):
-        if x - m2_half < m2_margin or x + m2_half > width - m2_margin:
-            continue
         for y in t.m1_tracks:
             if not covers(pin, Box(x - half, y - half, x + half, y + half)):
                 continue
             for box in via_enclosures(t, x, y):
-                if box.x0 < t.side_metal or box.x1 > width - t.side_metal:
+                if not via_in_cell(t, width, x, box):
                     continue
                 if any(box.distance(o) < t.m1_space for o in others):
                     continue

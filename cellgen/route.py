@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from cellgen.netlist import SUPPLIES
+from cellgen.points import via_enclosures, via_in_cell
 from cellgen.shapes import Box
 from cellgen.solve import CONFLICT_CAP, solve_lexicographic
 
@@ -18,7 +19,6 @@ class RouteError(Exception):
 @dataclass
 class Routing:
     name:      str
-    nodes:     list
     wires:     list = field(default_factory=list)
     pads:      list = field(default_factory=list)
     points:    dict = field(default_factory=dict)
@@ -46,15 +46,6 @@ def pad_box(template, x, y):
     h = template.wire // 2
     e = template.contact // 2 + template.contact_endcap
     return Box(x - e, y - h, x + e, y + h)
-
-
-def via_boxes(template, x, y):
-    """Metal1 enclosure of a Via1 at (x, y), long side along x and along y."""
-    t = template
-    side = t.via // 2 + t.via_m1_side
-    end  = t.via // 2 + t.via_m1_end
-    return {"h": Box(x - end, y - side, x + end, y + side),
-            "v": Box(x - side, y - end, x + side, y + end)}
 
 
 def fixed_shapes(shapes, template):
@@ -88,17 +79,9 @@ def usable_by(box, fixed, space, wire):
     return over or None
 
 
-def inside_cell(box, width, margin):
-    return box.x0 >= margin and box.x1 <= width - margin
-
-
-def point_fits(template, width, fixed, net, x, y, orient):
+def point_fits(template, width, fixed, net, x, box):
     t = template
-    box = via_boxes(t, x, y)[orient]
-    if not inside_cell(box, width, t.side_metal):
-        return False
-    m2_half = t.via // 2 + t.via_m2_side
-    if x - m2_half < -(-t.m2_space // 2) or x + m2_half > width - (-(-t.m2_space // 2)):
+    if not via_in_cell(t, width, x, box):
         return False
     for other, shape in fixed:
         gap = box.distance(shape)
@@ -255,8 +238,8 @@ def route(name, shapes, ports, template, conflicts=CONFLICT_CAP):
                 continue
             for j, y in enumerate(ys):
                 options = []
-                for orient, via in via_boxes(t, x, y).items():
-                    if not point_fits(t, shapes.width, fixed, net, x, y, orient):
+                for via in via_enclosures(t, x, y):
+                    if not point_fits(t, shapes.width, fixed, net, x, via):
                         continue
                     var = model.NewBoolVar("")
                     model.AddImplication(var, occ[(i, j), net])
@@ -284,7 +267,7 @@ def route(name, shapes, ports, template, conflicts=CONFLICT_CAP):
                                          conflicts=conflicts)
 
     # ------------------------------------------------------------ result
-    result = Routing(name=name, nodes=xs, report=report)
+    result = Routing(name=name, report=report)
     for v in nodes:
         for net in routed:
             if engine.Value(occ[v, net]) and not any(

@@ -18,9 +18,6 @@ class Box:
     x1: int
     y1: int
 
-    def grown(self, d):
-        return Box(self.x0 - d, self.y0 - d, self.x1 + d, self.y1 + d)
-
     def overlaps(self, other):
         return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
 
