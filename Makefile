@@ -2,30 +2,42 @@
 # Makefile  build, views, tests and sign-off of the 3.3 V cells
 # ----------------------------------------------------------------------------
 
-PYTHON ?= .venv/bin/python
-CELLS  := $(sort $(wildcard cells/*.spice))
-BUILD  := build
-TIMES  := $(BUILD)/stage_times.txt
+BASE_PYTHON ?= python3
+PYTHON      ?= .venv/bin/python
+VENV        := .venv/requirements.done
+CELLS       := $(sort $(wildcard cells/*.spice))
+BUILD       := build
+TIMES       := $(BUILD)/stage_times.txt
 
-# each stage appends its minutes to $(TIMES)
+# each stage appends its seconds to $(TIMES)
 timed = start=$$(date +%s) && mkdir -p $(BUILD) && $(2) && \
         echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES)
 
-.PHONY: all cells views test unit signoff clean
+.PHONY: all cells access views test unit signoff clean
 
-all: cells
+all: cells access
+
+# ---------------------------------------------------------------- environment
+$(VENV): requirements.txt
+	$(BASE_PYTHON) -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ---------------------------------------------------------------- cells
-cells:
+cells: $(VENV)
 	@$(call timed,generate-cells,$(PYTHON) -m cellgen.build --out $(BUILD) $(CELLS))
 
+access: cells
+	@$(call timed,pin-access,$(PYTHON) -m cellgen.access --build $(BUILD))
+
 # ---------------------------------------------------------------- views
-views: cells
-	mkdir -p lef
+views: cells access
+	mkdir -p lef reports
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/access/pin_access.csv reports/
 
 # ---------------------------------------------------------------- checks
-unit:
+unit: $(VENV)
 	@$(call timed,unit-tests,$(PYTHON) -m pytest -q -p no:cacheprovider tests)
 
 # caught.py stands in where signoff renames a failing drc item
@@ -33,7 +45,7 @@ signoff: cells
 	@$(call timed,signoff-run,signoff run signoff/hvcells.toml)
 	$(PYTHON) signoff/caught.py $(BUILD)/signoff/hvcells fixed_shape_clause_dropped drc:hv_inv_1
 
-test: unit signoff
+test: unit access signoff
 
 clean:
 	rm -rf $(BUILD)

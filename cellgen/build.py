@@ -18,8 +18,8 @@ from cellgen.shapes import derive, GeometryError
 from cellgen.solve import CONFLICT_CAP, SolveError
 from cellgen.template import make_template
 
-MIN_POINTS  = 2
-EXTRA_SITES = 4
+MIN_POINTS = 2
+ATTEMPTS   = 6
 
 
 class BuildError(Exception):
@@ -28,25 +28,53 @@ class BuildError(Exception):
 
 # ---------------------------------------------------------------- one cell
 def generate(netlist, template, conflicts=CONFLICT_CAP):
-    """Return the drawing, pin directions and solver reports of one cell."""
+    """Return the drawing, pin directions and solver reports of one cell.
+
+    A placement that cannot be routed, on Metal1 alone and then with Metal2,
+    is refused and the placer asked again; one with a pin short of access
+    points is widened by a site. Every solve of the cell draws on one budget
+    of conflicts, so a cell that cannot be routed stops within it.
+    """
     if not netlist.devices:
         return tap_cell(netlist.name, template), {}, [], {}
     fingers = fold(netlist, template)
-    sites, failures = 0, []
-    for _ in range(EXTRA_SITES + 1):
-        placement = place(netlist.name, fingers, netlist.ports, template, min_sites=sites)
-        shapes = derive(placement, template)
+    sites, refused, failures, spent = 0, [], [], 0
+    for _ in range(ATTEMPTS):
         try:
-            routing = route(netlist.name, shapes, netlist.ports, template, conflicts=conflicts)
-        except (SolveError, RouteError) as error:
-            failures.append(str(error))
+            placement = place(netlist.name, fingers, netlist.ports, template, min_sites=sites,
+                              conflicts=conflicts - spent, exclude=refused)
+        except SolveError as error:
+            if not failures:
+                raise
+            raise BuildError("; ".join(failures + [str(error)])) from error
+        spent += placement.report.conflicts
+        shapes = derive(placement, template)
+        routing = None
+        for metal2 in (False, True):
+            if spent >= conflicts:
+                break
+            try:
+                routing = route(netlist.name, shapes, netlist.ports, template,
+                                conflicts=conflicts - spent, metal2=metal2)
+            except (SolveError, RouteError) as error:
+                spent += error.report.conflicts if getattr(error, "report", None) else 0
+                failures.append(f"{error} at {placement.width} nm"
+                                + (" with Metal2" if metal2 else ""))
+                continue
+            spent += routing.report.conflicts
+            break
+        if routing is None:
+            refused.append(placement.assignment)
         else:
             pin, count = weakest_pin(routing.points, netlist.signals)
             if count >= MIN_POINTS:
                 break
             failures.append(f"{netlist.name}: pin {pin} has {count} access points "
                             f"at {placement.width} nm")
-        sites = placement.width // template.site + 1
+            sites = placement.width // template.site + 1
+        if spent >= conflicts:
+            failures.append(f"{netlist.name}: the budget of {conflicts} conflicts is spent")
+            raise BuildError("; ".join(failures))
     else:
         raise BuildError("; ".join(failures))
     ends = {n for f in fingers for n in (f.left, f.right)}
@@ -66,13 +94,18 @@ def weakest_pin(points, pins):
 
 
 def recount(drawing, points, pins, template):
-    """The drawn Metal1 must give the access points that the solver counted."""
+    """Every access point that the solver counted must be there in the drawn
+    Metal1. The solver's rules are the stricter, so the drawing may hold a
+    few more, which the OpenROAD report shows."""
+    metal2 = [b for boxes in drawing.metal2.values() for b in boxes]
     for pin in pins:
         others = [b for net, boxes in drawing.metal.items() if net != pin for b in boxes]
-        drawn = sorted(access_points(drawing.metal[pin], others, drawing.width, template))
-        if drawn != sorted(points.get(pin, [])):
-            raise BuildError(f"{drawing.name}: pin {pin} has access points {drawn} as drawn "
-                             f"but {sorted(points.get(pin, []))} in the solver")
+        drawn = set(access_points(drawing.metal[pin], others, drawing.width, template,
+                                  metal2, drawing.layers.get("Via1", [])))
+        missing = sorted(set(points.get(pin, [])) - drawn)
+        if missing:
+            raise BuildError(f"{drawing.name}: pin {pin} has no access point at {missing} as drawn, "
+                             f"but the solver counted them")
 
 
 # ---------------------------------------------------------------- reports
@@ -100,7 +133,7 @@ def build_cell(path, rules, template, out):
         (out / folder).mkdir(parents=True, exist_ok=True)
     write_gds(drawing, rules, template, netlist.ports, out / "gds" / f"{netlist.name}.gds")
     lef = cell_lef(drawing, template, netlist.ports, directions, tap=not netlist.devices)
-    (out / "lef" / f"{netlist.name}.lef").write_text(lef_file(lef))
+    (out / "lef" / f"{netlist.name}.lef").write_text(lef_file(netlist.name, lef))
     (out / "access" / f"{netlist.name}.csv").write_text(access_csv(points, netlist.signals))
     (out / "solver" / f"{netlist.name}.csv").write_text(solver_csv(reports))
     seconds = sum(r.seconds for r in reports)
@@ -121,7 +154,7 @@ def main(argv=None):
         print(f"cellgen: {error}", file=sys.stderr)
         return 1
     (Path(args.out) / "lef").mkdir(parents=True, exist_ok=True)
-    (Path(args.out) / "lef" / "hv_site.lef").write_text(lef_file(site_lef(template)))
+    (Path(args.out) / "lef" / "hv_site.lef").write_text(lef_file("hv_site", site_lef(template)))
     failed = 0
     for path in args.cells:
         try:

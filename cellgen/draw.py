@@ -15,6 +15,7 @@ class Drawing:
     name:    str
     width:   int
     metal:   dict = field(default_factory=dict)
+    metal2:  dict = field(default_factory=dict)
     layers:  dict = field(default_factory=dict)
 
 
@@ -50,21 +51,19 @@ def logic_cell(name, shapes, routing, template):
         add_metal(drawing, strip.net, strip.box)
 
     # ------------------------------------------------------------ gates
-    pads = {x: y for _, x, y in routing.pads}
-    half_gate = t.gate_length // 2
-    half_pad  = t.poly_pad // 2
     half_cont = t.contact // 2
-    for gate in shapes.gates:
-        y = pads[gate.x]
-        low  = gate.poly_low if gate.poly_low is not None else y - half_pad
-        high = gate.poly_high if gate.poly_high is not None else y + half_pad
-        add(drawing, "GatPoly", Box(gate.x - half_gate, low, gate.x + half_gate, high))
-        add(drawing, "Cont", Box(gate.x - half_cont, y - half_cont, gate.x + half_cont, y + half_cont))
-        endcap = half_cont + t.contact_endcap
-        add_metal(drawing, gate.net, Box(gate.x - endcap, y - t.wire // 2, gate.x + endcap, y + t.wire // 2))
+    for _, box in routing.poly:
+        add(drawing, "GatPoly", box)
+    for _, x, y in routing.pads:
+        add(drawing, "Cont", Box(x - half_cont, y - half_cont, x + half_cont, y + half_cont))
 
+    # ------------------------------------------------------------ wiring
     for net, box in routing.wires:
         add_metal(drawing, net, box)
+    for net, box in routing.metal2:
+        drawing.metal2.setdefault(net, []).append(box)
+    for _, box in routing.vias:
+        add(drawing, "Via1", box)
     return drawing
 
 
@@ -122,6 +121,10 @@ def write_gds(drawing, rules, template, ports, path):
             cell.shapes(pin).insert(region)
             anchor = label_point(drawing, net)
             cell.shapes(text).insert(kdb.Text(net, kdb.Trans(anchor[0], anchor[1])))
+    metal2 = layer("Metal2")
+    for net in sorted(drawing.metal2):
+        region = kdb.Region([kdb.Box(b.x0, b.y0, b.x1, b.y1) for b in drawing.metal2[net]]).merged()
+        cell.shapes(metal2).insert(region)
     boundary = layer("prBoundary", "boundary")
     cell.shapes(boundary).insert(kdb.Box(0, 0, drawing.width, template.height))
     options = kdb.SaveLayoutOptions()

@@ -52,16 +52,24 @@ def cell_lef(drawing, template, ports, directions, tap=False):
         for x0, y0, x1, y1 in merged_boxes(drawing.metal[port]):
             lines.append(f"        RECT {um(x0)} {um(y0)} {um(x1)} {um(y1)} ;")
         lines += ["    END", f"  END {port}"]
-    inner = [b for net, boxes in drawing.metal.items() if net not in ports for b in boxes]
-    if inner:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        for x0, y0, x1, y1 in merged_boxes(inner):
-            lines.append(f"      RECT {um(x0)} {um(y0)} {um(x1)} {um(y1)} ;")
+    inner   = [b for net, boxes in drawing.metal.items() if net not in ports for b in boxes]
+    blocked = [("Metal1", inner),
+               ("Metal2", [b for boxes in drawing.metal2.values() for b in boxes]),
+               ("Via1", drawing.layers.get("Via1", []))]
+    if any(boxes for _, boxes in blocked):
+        lines.append("  OBS")
+        for layer, boxes in blocked:
+            if not boxes:
+                continue
+            lines.append(f"    LAYER {layer} ;")
+            for x0, y0, x1, y1 in merged_boxes(boxes):
+                lines.append(f"      RECT {um(x0)} {um(y0)} {um(x1)} {um(y1)} ;")
         lines.append("  END")
     lines.append(f"END {drawing.name}")
     return "\n".join(lines) + "\n"
 
 
-def lef_file(body):
-    return ("VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+def lef_file(name, body):
+    return (f"# {name}.lef  written by cellgen/build.py, copied to lef/ by make views\n"
+            "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
             f"{body}\nEND LIBRARY\n")

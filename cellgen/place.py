@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from ortools.sat.python import cp_model
 
 from cellgen.netlist import SUPPLIES
-from cellgen.solve import solve_lexicographic
+from cellgen.solve import CONFLICT_CAP, solve_lexicographic
 
 ROWS = ("n", "p")
 
@@ -24,6 +24,7 @@ class Placement:
     name:     str
     width:    int
     columns:  tuple
+    assignment: dict
     rows:     dict
     joints:   dict
     internal: frozenset
@@ -41,7 +42,9 @@ def internal_nets(fingers, ports):
                      and net not in gates and net not in ports)
 
 
-def place(name, fingers, ports, template, min_sites=1):
+def place(name, fingers, ports, template, min_sites=1, conflicts=CONFLICT_CAP, exclude=()):
+    """Columns and flips of every finger; exclude lists assignments, as
+    {finger name: column}, that routing has already refused."""
     t        = template
     model    = cp_model.CpModel()
     internal = internal_nets(fingers, ports)
@@ -57,18 +60,23 @@ def place(name, fingers, ports, template, min_sites=1):
             at[f, c] = model.NewBoolVar(f"at_{f.name}_{c}")
         model.AddExactlyOne(at[f, c] for c in range(count))
         flip[f] = model.NewBoolVar(f"flip_{f.name}")
+    for refused in exclude:
+        for mirror in (False, True):
+            model.AddBoolOr([at[f, count - 1 - refused[f.name] if mirror else refused[f.name]].Not()
+                             for f in fingers])
     occupied = {}
     for r in ROWS:
         for c in range(count):
             model.AddAtMostOne(at[f, c] for f in by_row[r])
             occupied[r, c] = sum(at[f, c] for f in by_row[r])
 
-    # split gates in one column are not drawn yet
+    # split columns cost a second gate contact
+    split = [model.NewBoolVar(f"split_{c}") for c in range(count)]
     for fn in by_row["n"]:
         for fp in by_row["p"]:
             if fn.gate != fp.gate:
                 for c in range(count):
-                    model.AddBoolOr([at[fn, c].Not(), at[fp, c].Not()])
+                    model.AddBoolOr([at[fn, c].Not(), at[fp, c].Not(), split[c]])
 
     # ------------------------------------------------------------ end nets
     left_net, right_net = {}, {}
@@ -145,14 +153,24 @@ def place(name, fingers, ports, template, min_sites=1):
             continue
         low  = model.NewIntVar(0, span_max, "")
         high = model.NewIntVar(0, span_max, "")
+        present = []
         for c in range(count):
             seen = [at[f, c] for f in fingers if f.gate == net]
             seen += [left_net[r, c, net] for r in ROWS] + [right_net[r, c, net] for r in ROWS]
-            present = clip(model, seen)
-            model.Add(low <= x[c]).OnlyEnforceIf(present)
-            model.Add(high >= x[c]).OnlyEnforceIf(present)
+            present.append(clip(model, seen))
+            model.Add(low <= x[c]).OnlyEnforceIf(present[c])
+            model.Add(high >= x[c]).OnlyEnforceIf(present[c])
         model.Add(high >= low)
         spans.append(high - low)
+
+        # the two contacts of a split column take both free tracks between
+        # the rows, so only its own gate nets may cross it
+        if net in internal:
+            continue
+        for c in range(1, count - 1):
+            gate_here = [at[f, c] for f in fingers if f.gate == net]
+            model.AddBoolOr([split[c].Not(), clip(model, present[:c]).Not(),
+                             clip(model, present[c + 1:]).Not()] + gate_here)
 
     # ------------------------------------------------------------ tie-break
     order = sum((index + 1) * (c + 1) * at[f, c]
@@ -161,10 +179,11 @@ def place(name, fingers, ports, template, min_sites=1):
 
     engine, report = solve_lexicographic(model, [
         ("width", sites, "min"),
-        ("access", sum(on_track), "max"),
+        ("split", sum(split), "min"),
         ("span", sum(spans), "min"),
+        ("access", sum(on_track), "max"),
         ("order", order + sum(x), "min"),
-    ], name=f"{name} placement")
+    ], name=f"{name} placement", conflicts=conflicts)
 
     # ------------------------------------------------------------ result
     columns = tuple(engine.Value(v) for v in x)
@@ -188,7 +207,9 @@ def place(name, fingers, ports, template, min_sites=1):
                 joints[r, c] = "contact"
             else:
                 joints[r, c] = "break"
+    assignment = {f.name: c for f in fingers for c in range(count) if engine.Value(at[f, c])}
     return Placement(name=name, width=engine.Value(sites) * t.site, columns=columns,
+                     assignment=assignment,
                      rows=rows, joints=joints, internal=internal, report=report)
 
 

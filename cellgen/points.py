@@ -2,6 +2,8 @@
 # points.py  Via1 access points counted on drawn Metal1
 # ----------------------------------------------------------------------------
 
+import klayout.db as kdb
+
 from cellgen.shapes import Box
 
 
@@ -46,30 +48,46 @@ def covers(boxes, target):
     return not pieces
 
 
-def access_points(pin, others, width, template):
+def notched(pin, box, space):
+    """True when the box, merged with the pin, leaves a Metal1 space or notch
+    under M1.b near it, measured as the kit's deck measures M1.b."""
+    region = kdb.Region([kdb.Box(b.x0, b.y0, b.x1, b.y1) for b in list(pin) + [box]]).merged()
+    faults = region.space_check(space, False, kdb.Metrics.Euclidian).polygons()
+    near = kdb.Region(kdb.Box(box.x0, box.y0, box.x1, box.y1).enlarged(space, space))
+    return not faults.interacting(near).is_empty()
+
+
+def access_points(pin, others, width, template, metal2=(), vias=()):
     """Points (x, y) where a Via1 lands on the pin.
 
     pin is a list of Metal1 boxes of one net, others the Metal1 boxes of
     every other net. A point sits on a Metal2 track inside the cell and a
     Metal1 track, the pin covers a wire-wide square there, and one of the
-    two Metal1 enclosures keeps M1.b from other nets and from same-net
-    metal it does not touch, and half of M1.b from the side edges.
+    two Metal1 enclosures keeps M1.b from other nets, leaves no space or
+    notch under M1.b in the pin, and keeps half of M1.b from the side edges.
+    The cell's own Metal2 and Via1, of any net, are obstructions.
     """
     t = template
     half = t.wire // 2
+    cut  = t.via // 2
+    m2_half = t.via // 2 + t.via_m2_side
+    m2_end  = t.via // 2 + t.via_m2_end
     found = []
     for x in range(t.m2_pitch, width, t.m2_pitch):
         for y in t.m1_tracks:
             if not covers(pin, Box(x - half, y - half, x + half, y + half)):
+                continue
+            pad = Box(x - m2_half, y - m2_end, x + m2_half, y + m2_end)
+            if any(pad.distance(b) < t.m2_space for b in metal2):
+                continue
+            if any(Box(x - cut, y - cut, x + cut, y + cut).distance(b) < t.via_space for b in vias):
                 continue
             for box in via_enclosures(t, x, y):
                 if not via_in_cell(t, width, x, box):
                     continue
                 if any(box.distance(o) < t.m1_space for o in others):
                     continue
-                merged = [p for p in pin if p.touches(box)]
-                if any(not p.touches(box) and box.distance(p) < t.m1_space
-                       and not any(p.touches(q) for q in merged) for p in pin):
+                if notched(pin, box, t.m1_space):
                     continue
                 found.append((x, y))
                 break

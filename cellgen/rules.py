@@ -29,7 +29,7 @@ RULE_NAMES = (
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
     "M1_a", "M1_b", "M1_c1", "M1_d",
     "V1_a", "V1_b", "V1_c", "V1_c1",
-    "Mn_a", "Mn_b", "Mn_c", "Vn_c1",
+    "Mn_a", "Mn_b", "Mn_c", "Mn_d", "Vn_c1",
     "LU_a", "LU_b",
 )
 

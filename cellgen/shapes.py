@@ -40,13 +40,16 @@ class Strip:
 
 
 @dataclass
-class GateColumn:
-    net:        str
-    x:          int
-    rows:       tuple
-    poly_low:   int
-    poly_high:  int
-    candidates: tuple
+class GatePiece:
+    net:     str
+    x:       int
+    column:  int
+    rows:    tuple
+    low:     object
+    high:    object
+    floor:   int
+    ceiling: int
+    split:   bool
 
 
 @dataclass
@@ -108,43 +111,68 @@ def derive(placement, template):
                 add_strip(shapes, t, r, slot.right, xs[c] + t.contact_to_gate, y0, y1)
             shapes.activ.append(Box(left, y0, right, y1))
 
-    # ------------------------------------------------------------ gate columns
+    # ------------------------------------------------------------ gate pieces
     for c, x in enumerate(xs):
         here = {r: placement.rows[r][c] for r in ROWS if placement.rows[r][c] is not None}
-        net  = {s.finger.gate for s in here.values()}
-        if len(net) != 1:
-            raise GeometryError(f"column {c} has gates {sorted(net)}")
-        low_activ  = t.n_diff_bottom + here["n"].finger.w if "n" in here else t.n_diff_top
-        high_activ = t.p_diff_top - here["p"].finger.w if "p" in here else t.p_diff_bottom
-        candidates = tuple(y for y in t.m1_tracks
-                           if y - t.gate_contact_to_activ >= low_activ
-                           and y + t.gate_contact_to_activ <= high_activ)
-        if not candidates:
-            raise GeometryError(f"column {c} has no room for a gate contact")
-        poly_low  = t.n_diff_bottom - t.gate_extension if "n" in here else None
-        poly_high = t.p_diff_top + t.gate_extension if "p" in here else None
-        shapes.gates.append(GateColumn(net=net.pop(), x=x, rows=tuple(sorted(here)),
-                                       poly_low=poly_low, poly_high=poly_high,
-                                       candidates=candidates))
+        nets = {s.finger.gate for s in here.values()}
+        floor   = row_reach(placement, t, "n", c) + t.gate_contact_to_activ
+        ceiling = row_reach(placement, t, "p", c) - t.gate_contact_to_activ
+        if len(nets) == 1:
+            groups = [tuple(sorted(here))]
+        else:
+            groups = [("n",), ("p",)]
+        for rows in groups:
+            piece_floor, piece_ceiling = floor, ceiling
+            if len(groups) == 2 and rows == ("n",):
+                piece_ceiling = ceiling - t.poly_pad - t.poly_space
+            if len(groups) == 2 and rows == ("p",):
+                piece_floor = floor + t.poly_pad + t.poly_space
+            if piece_floor > piece_ceiling:
+                raise GeometryError(f"column {c} has no room for a gate contact")
+            shapes.gates.append(GatePiece(
+                net=here[rows[0]].finger.gate, x=x, column=c, rows=rows,
+                low=t.n_diff_bottom - t.gate_extension if "n" in rows else None,
+                high=t.p_diff_top + t.gate_extension if "p" in rows else None,
+                floor=piece_floor, ceiling=piece_ceiling, split=len(groups) == 2))
     snap_strips(shapes, t)
     return shapes
 
 
-def contact_stack(t, x, y0, y1):
-    """Contacts at x, centred in the diffusion from y0 to y1."""
-    cont  = t.contact
-    inner = y1 - y0 - 2 * t.activ_past_contact
+def row_reach(placement, t, row, c):
+    """Inner edge of the diffusion of a row in columns c - 1 to c + 1."""
+    spans = [row_span(t, row, slot.finger.w)
+             for slot in placement.rows[row][max(0, c - 1):c + 2] if slot is not None]
+    if row == "n":
+        return max((y1 for _, y1 in spans), default=t.n_diff_top)
+    return min((y0 for y0, _ in spans), default=t.p_diff_bottom)
+
+
+def contact_stack(t, x, y0, y1, low=None, high=None):
+    """Contacts at x, centred in the diffusion from y0 to y1, with their
+    Metal1 kept between low and high where these are given."""
+    cont   = t.contact
+    margin = t.activ_past_contact - cont // 2
+    bottom, top = y0 + margin, y1 - margin
+    if low is not None:
+        bottom = max(bottom, low + t.contact_endcap)
+    if high is not None:
+        top = min(top, high - t.contact_endcap)
+    inner = top - bottom - cont
     if inner < 0:
         raise GeometryError(f"diffusion of {y1 - y0} nm holds no contact")
     count = inner // t.contact_pitch + 1
     total = count * cont + (count - 1) * (t.contact_pitch - cont)
-    start = snap(y0 + (y1 - y0 - total) // 2, t.grid)
+    start = snap(bottom + (top - bottom - total) // 2, t.grid)
     return [Box(x - cont // 2, start + i * t.contact_pitch,
                 x + cont // 2, start + i * t.contact_pitch + cont) for i in range(count)]
 
 
 def add_strip(shapes, t, row, net, x, y0, y1):
-    contacts = contact_stack(t, x, y0, y1)
+    # a strip of a signal keeps M1.b from the rail of its row
+    rail = t.rail_width // 2
+    low  = rail + t.m1_space if row == "n" and net != "VSS" else None
+    high = t.height - rail - t.m1_space if row == "p" and net != "VDD" else None
+    contacts = contact_stack(t, x, y0, y1, low, high)
     box = Box(x - t.wire // 2, contacts[0].y0 - t.contact_endcap,
               x + t.wire // 2, contacts[-1].y1 + t.contact_endcap)
     if net == "VSS":

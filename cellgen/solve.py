@@ -11,7 +11,9 @@ CONFLICT_CAP  = 200000
 
 
 class SolveError(Exception):
-    pass
+    def __init__(self, message, report=None):
+        super().__init__(message)
+        self.report = report
 
 
 @dataclass
@@ -23,6 +25,7 @@ class SolveReport:
     seconds:     float = 0.0
     status:      str = "UNKNOWN"
     stages:      list = field(default_factory=list)
+    times:       list = field(default_factory=list)
 
 
 def solver(conflicts=CONFLICT_CAP):
@@ -34,37 +37,50 @@ def solver(conflicts=CONFLICT_CAP):
 
 
 def solve_lexicographic(model, objectives, name, conflicts=CONFLICT_CAP):
-    """Solve each (label, expression, sense) in turn, holding earlier optima."""
+    """Solve each (label, expression, sense) in turn, holding earlier optima.
+
+    conflicts caps the sum over every stage. A later stage that finds
+    nothing within what is left keeps the solution of the stage before.
+    """
     report = SolveReport(name=name)
     proto  = model.Proto()
     report.variables   = len(proto.variables)
     report.constraints = len(proto.constraints)
-    engine, status = None, None
-    statuses = []
+    best = None
     for label, expression, sense in objectives:
+        left = conflicts - report.conflicts
+        if left <= 0 and best is not None:
+            report.stages.append((label, "NOT_RUN", None, None))
+            continue
         if sense == "max":
             model.Maximize(expression)
         else:
             model.Minimize(expression)
-        engine = solver(conflicts)
+        engine = solver(max(left, 0))
         status = engine.Solve(model)
         report.conflicts += engine.NumConflicts()
         report.seconds   += engine.WallTime()
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            report.status = engine.StatusName(status)
-            raise SolveError(f"{name}: {label} stage ended {engine.StatusName(status)}")
+            if best is None:
+                report.status = engine.StatusName(status)
+                raise SolveError(f"{name}: {label} stage ended {engine.StatusName(status)} "
+                                 f"after {report.conflicts} conflicts", report)
+            report.stages.append((label, engine.StatusName(status), None, None))
+            continue
         value = round(engine.ObjectiveValue())
         bound = round(engine.BestObjectiveBound())
-        statuses.append(engine.StatusName(status))
         report.stages.append((label, engine.StatusName(status), value, bound))
+        report.times.append(round(engine.WallTime(), 1))
         if sense == "max":
             model.Add(expression >= value)
         else:
             model.Add(expression <= value)
         hint_from(model, engine)
+        best = engine
     model.ClearObjective()
-    report.status = "OPTIMAL" if all(s == "OPTIMAL" for s in statuses) else "FEASIBLE"
-    return engine, report
+    optimal = all(s[1] == "OPTIMAL" for s in report.stages)
+    report.status = "OPTIMAL" if optimal else "FEASIBLE"
+    return best, report
 
 
 def hint_from(model, engine):

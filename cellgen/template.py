@@ -70,6 +70,10 @@ class Template:
     m1_space:          int
     m2_width:          int
     m2_space:          int
+    m2_end:            int
+    via_space:         int
+    poly_space:        int
+    split_offset:      int
     psd_space:         int
     psd_over_tie:      int
     tap_pitch:         int
@@ -139,6 +143,16 @@ def make_template(rules):
                      if y - wire // 2 - rail_top >= nm("M1_b")
                      and CELL_HEIGHT - rail_top - (y + wire // 2) >= nm("M1_b"))
 
+    # ------------------------------------------------------------ Metal2 and split gates
+    # A Metal2 wire between neighbouring Metal1 tracks must still meet Mn.d
+    # (an area in um2), so its ends reach past the Via1 by more than Vn.c1.
+    via        = nm("V1_a")
+    m2_length  = -(-int(round(rules["Mn_d"] * 1e6)) // nm("Mn_a"))
+    m2_end     = snap_up(max(via // 2 + nm("Vn_c1"), -(-(m2_length - m1_pitch) // 2)), grid)
+    poly_pad   = nm("Cnt_a") + 2 * nm("Cnt_d")
+    split_step = poly_pad + nm("Gat_b")
+    split_offset = max(0, split_step - m1_pitch)
+
     # ------------------------------------------------------------ taps
     tap_pitch = 2 * min(nm("LU_a"), nm("LU_b"))
 
@@ -159,12 +173,14 @@ def make_template(rules):
         contact=nm("Cnt_a"),
         contact_pitch=nm("Cnt_a") + nm("Cnt_b"),
         gate_extension=nm("Gat_c"),
-        poly_pad=nm("Cnt_a") + 2 * nm("Cnt_d"),
+        poly_pad=poly_pad,
         gate_contact_to_activ=nm("Cnt_e") + nm("Cnt_a") // 2,
         wire=wire, contact_endcap=nm("M1_c1"),
         via=nm("V1_a"), via_m1_side=nm("V1_c"), via_m1_end=nm("V1_c1"),
         via_m2_side=nm("Mn_c"), via_m2_end=nm("Vn_c1"),
         m1_space=nm("M1_b"), m2_width=nm("Mn_a"), m2_space=nm("Mn_b"),
+        m2_end=m2_end, via_space=nm("V1_b"), poly_space=nm("Gat_b"),
+        split_offset=split_offset,
         psd_space=nm("pSD_b"), psd_over_tie=max(nm("pSD_c1"), nm("pSD_d1")),
         tap_pitch=tap_pitch,
     )

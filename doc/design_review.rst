@@ -18,11 +18,12 @@ changed plan.
 ==========
 
 Built so far are the generator (rules, template, netlist, fold, place, route,
-draw and lef stages), the cells hv_inv_1, hv_nand2_1 and hv_tap, the sign-off
-configuration with the rebuilt check of lef/ against build/lef/, and the unit
-tests in tests/ (rules reader, netlist reader, template offsets, infeasible
-solve, access-point counter and two builds compared). The findings and their
-coverage at this state are listed below.
+draw and lef stages) with the general router (split gate columns, GatPoly
+bars, Metal2 where Metal1 alone fails), the cells hv_inv_1, hv_nand2_1,
+hv_xor2_1 and hv_tap, OpenROAD's pin access report (cellgen/access.py), the
+sign-off configuration with the rebuilt check of lef/ against build/lef/, and
+the unit tests in tests/. The findings and their coverage at this state are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -76,8 +77,10 @@ coverage at this state are listed below.
        track grid.
      - The generator counts only Via1 access points on the track grid
        (cellgen/route.py) and recounts them on the drawn Metal1, and
-       tests/test_points.py checks the counter. The comparison with OpenROAD
-       comes with the pin access report, which is not built yet.
+       tests/test_points.py checks the counter. cellgen/access.py runs
+       OpenROAD's pin_access on every cell in CI, and its on-grid count
+       equals the solver's on every pin of hv_inv_1, hv_nand2_1 and
+       hv_xor2_1 (Pin Access of the 3.3 V Cells, section 5).
    * - R5
      - medium
      - A fault patch on a cell's schematic without a rebuild left the old
@@ -169,3 +172,78 @@ coverage at this state are listed below.
        passing end of the last bisection interval is written.
      - Not built yet, as part of characterisation. The rule is recorded in
        signoff/pending.
+   * - R17
+     - low
+     - The pin access script failed on any pin with fewer than two on-grid
+       points and also wrote the kit's rows, where sg13g2_inv_1 A and
+       sg13g2_nand2_1 A and B have one each, so every CI run would fail.
+     - The limit applies to the library's pins only, and the kit rows are
+       reference.
+     - tests/test_access.py, in both directions: a kit row with one on-grid
+       point passes and a library row with one fails. The report runs in
+       ``make test`` on every CI run.
+
+
+2 Review of the changed router
+==============================
+
+The general router changed the plan (split gate columns, GatPoly bars,
+Metal2 only where Metal1 alone fails, refused placements, one budget of
+conflicts a cell, and a recount that may find more points than the solver).
+It was reviewed by one reviewer with only the requirements and the changed
+plan, who reported faults with failing cases. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R19
+     - high
+     - The two gate contacts of a split column take both free Metal1 tracks
+       between the rows (1.68 and 2.10), and strips cut the tracks in the
+       rows, so no other net can cross the column. mux2i (two transmission
+       gates) is INFEASIBLE in every placement tried, at 4.80 and 5.28 wide,
+       on Metal1 and with Metal2. Clocked inverters in hv_dfrbp_1 meet the
+       same wall.
+     - Partly fixed. The placer now keeps every net other than a split
+       column's own gate nets from having terminals on both sides of it, so
+       such placements are not tried. A real crossing (GatPoly jogs between
+       the rows, or a Metal2 crossing past the strips) is not built, and
+       mux2i still does not build. This is open for hv_dfrbp_1.
+     - tests/test_route.py keeps mux2i as a listed miss, and
+       signoff/pending lists it.
+   * - R20
+     - medium
+     - A pFET narrower than 0.34 cannot be drawn. A signal strip keeps M1.b
+       from the VDD rail, so its contact must end at 3.33 or lower, while
+       the diffusion of a narrow pFET starts 0.07 below its top at 3.44. An
+       inverter with a 0.30 pFET (the kit's least hv width) stops with
+       "diffusion of 300 nm holds no contact".
+     - Not fixed yet. The fix is to set a pFET narrower than 0.34 down by
+       the shortfall. No library cell has such a device so far.
+     - tests/test_route.py keeps tests/cases/narrow_pfet.spice as a listed
+       miss, and signoff/pending lists it.
+   * - R21
+     - low
+     - A gate tied to VDD or VSS has no legal contact, because a supply net
+       may only hold nodes inside its strips and rails. A single nFET with
+       its gate on VDD is INFEASIBLE after 0 conflicts, and the build then
+       reported only that the placer had run out.
+     - The build now reports the routing failures together with the
+       placer's. A contact joined to its rail is not built yet. The tie
+       cells need it.
+     - tests/test_route.py keeps tests/cases/supply_gate.spice as a listed
+       miss, and signoff/pending lists it.
+
+The review also built tgate and tinv (one split column each), aoi21, nand3,
+nor3, oai22 and two tie cells drawn as the kit draws them, and found them
+clean in the kit's KLayout DRC apart from LU.a and LU.b, which a cell
+without a tap fails alone. It checked the split-column spacing (the GatPoly
+pieces end exactly Gat.b apart), the Metal2 area (0.72 x 0.20 meets Mn.d)
+and the Via1 enclosures against the technology LEF. Abutment, LVS,
+extraction and pin access of those cells were not run.

@@ -235,6 +235,18 @@ run through both rows. The column pitches along a row are given below.
      - 0.255
      - max(Act.b / 2 + 0.15, M1.b / 2 + Cnt.a / 2)
 
+The nFET and pFET of one column may have different gates. Such a column is
+cut into two GatPoly pieces, and the contacts of the lower piece lie at least
+a pad plus Gat.b (0.48) below those of the upper piece. Two Metal1 tracks are
+only 0.42 apart, so a contact of a cut column may sit 0.06 off its track with
+its Metal1 pad stretched onto the track. Neighbouring gate columns of one net
+may be joined by a GatPoly bar between the rows.
+
+The contacts of a strip are centred in its diffusion, but the Metal1 of a
+signal strip keeps M1.b from the rail of its row. Two centred contacts in a
+0.64 pFET would bring the strip within 0.14 of the VDD rail, so the strip
+holds one contact there.
+
 
 6 Drawn widths and enclosures
 =============================
@@ -285,6 +297,17 @@ and are listed below.
    * - Metal2 wire and space
      - 0.20 and 0.21
      - Mn.a and Mn.b
+   * - Metal2 past a Via1 in a cell, along the track
+     - 0.15
+     - a wire between neighbouring Metal1 tracks (0.42 apart) meets Mn.d
+       (0.144 um2): (Mn.d / Mn.a - 0.42) / 2, more than Via1 / 2 + Vn.c1
+       (0.145)
+   * - Via1 space
+     - 0.22
+     - V1.b
+   * - gate contact off its Metal1 track in a split column
+     - 0.06
+     - pad + Gat.b (0.48) less the Metal1 pitch (0.42)
    * - pSD space
      - 0.31
      - pSD.b

@@ -1,3 +1,4 @@
+# hv_nand2_1.lef  written by cellgen/build.py, copied to lef/ by make views
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -14,10 +15,11 @@ MACRO hv_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.88 2.02 1.84 2.18 ;
-        RECT 0.88 2.44 1.005 2.6 ;
+        RECT 0.88 2.44 1.36 2.6 ;
         RECT 0.88 2.86 1.005 3.02 ;
-        RECT 1.005 2.18 1.165 3.28 ;
+        RECT 1.005 2.6 1.165 3.26 ;
+        RECT 1.36 2.02 1.84 2.18 ;
+        RECT 1.36 2.18 1.52 2.6 ;
         RECT 1.835 0.89 1.995 1.18 ;
         RECT 1.835 1.18 2 1.34 ;
         RECT 1.84 1.34 2 2.18 ;
@@ -29,6 +31,7 @@ MACRO hv_nand2_1
     PORT
       LAYER Metal1 ;
         RECT 0.88 0.76 1.52 0.92 ;
+        RECT 0.88 0.92 1.04 1.34 ;
         RECT 1.36 0.92 1.52 1.6 ;
         RECT 1.36 1.6 1.63 1.76 ;
     END
@@ -38,9 +41,9 @@ MACRO hv_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.4 1.6 0.88 1.76 ;
-        RECT 0.4 1.76 0.56 2.18 ;
-        RECT 0.88 1.18 1.04 1.76 ;
+        RECT 0.4 1.6 0.56 2.02 ;
+        RECT 0.4 2.02 1.04 2.18 ;
+        RECT 0.56 1.6 1.04 1.76 ;
     END
   END B
   PIN VDD

@@ -1,3 +1,4 @@
+# hv_tap.lef  written by cellgen/build.py, copied to lef/ by make views
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

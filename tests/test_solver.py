@@ -10,7 +10,7 @@ from cellgen.netlist import read_netlist
 from cellgen.place import place
 from cellgen.route import route
 from cellgen.shapes import derive
-from cellgen.solve import SolveError
+from cellgen.solve import SolveError, SolveReport
 from conftest import CASES, ROOT
 
 
@@ -36,7 +36,7 @@ def test_reports_carry_status_and_bound(template):
     placement = place(netlist.name, fold(netlist, template), netlist.ports, template)
     report = placement.report
     assert report.status in ("OPTIMAL", "FEASIBLE")
-    assert [s[0] for s in report.stages] == ["width", "access", "span", "order"]
+    assert [s[0] for s in report.stages] == ["width", "split", "span", "access", "order"]
     assert all(len(s) == 4 for s in report.stages)
     assert placement.width == 1440
 
@@ -44,13 +44,14 @@ def test_reports_carry_status_and_bound(template):
 class FakeRouting:
     def __init__(self, points):
         self.points = points
+        self.report = SolveReport(name="fake")
 
 
 def test_pin_below_two_points_widens_then_fails(template, monkeypatch):
     import cellgen.build as build
     widths = []
 
-    def one_point(name, shapes, ports, template, conflicts):
+    def one_point(name, shapes, ports, template, conflicts, metal2):
         widths.append(shapes.width)
         return FakeRouting({"Y": [(480, 840), (960, 840)], "A": [(480, 1680)]})
 
@@ -58,7 +59,26 @@ def test_pin_below_two_points_widens_then_fails(template, monkeypatch):
     netlist = read_netlist(ROOT / "cells" / "hv_inv_1.spice")
     with pytest.raises(build.BuildError, match="pin A has 1 access points"):
         build.generate(netlist, template)
-    assert widths == [1440 + 480 * k for k in range(build.EXTRA_SITES + 1)]
+    assert widths == [1440 + 480 * k for k in range(build.ATTEMPTS)]
+
+
+def test_refused_placement_is_not_tried_again(template, monkeypatch):
+    import cellgen.build as build
+    tried = []
+
+    def refuse(name, shapes, ports, template, conflicts, metal2):
+        layout = tuple(sorted((s.net, s.row, s.x) for s in shapes.strips))
+        tried.append((shapes.width, layout, tuple(g.net for g in shapes.gates), metal2))
+        raise SolveError("refused")
+
+    monkeypatch.setattr(build, "route", refuse)
+    netlist = read_netlist(ROOT / "cells" / "hv_nand2_1.spice")
+    with pytest.raises((build.BuildError, SolveError)):
+        build.generate(netlist, template)
+    on_metal1 = [t[:3] for t in tried if not t[3]]
+    assert len(on_metal1) >= 2
+    assert len(set(on_metal1)) == len(on_metal1)
+    assert [t[3] for t in tried] == [False, True] * len(on_metal1)
 
 
 def test_two_points_are_enough():

@@ -1,0 +1,148 @@
+# ----------------------------------------------------------------------------
+# nets.py  net variables and connectivity of the routing model
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from cellgen.grid import M1, M2, fits, via_options
+from cellgen.netlist import SUPPLIES
+
+
+class RouteError(Exception):
+    pass
+
+
+@dataclass
+class Nets:
+    names:    list
+    routed:   list
+    occ:      dict = field(default_factory=dict)
+    used:     dict = field(default_factory=dict)
+    wire:     dict = field(default_factory=dict)
+    contact:  dict = field(default_factory=dict)
+    bar:      dict = field(default_factory=dict)
+    via:      dict = field(default_factory=dict)
+    drawn:    list = field(default_factory=list)
+
+
+def inside(box, shape):
+    return shape.x0 <= box.x0 and shape.x1 >= box.x1 and shape.y0 <= box.y0 and shape.y1 >= box.y1
+
+
+# ---------------------------------------------------------------- occupancy
+def net_variables(model, grid, shapes, template):
+    """One literal for each net on each node, edge, contact, bar and Via1."""
+    t      = template
+    names  = sorted({s.net for s in shapes.strips} | {g.net for g in shapes.gates})
+    routed = [n for n in names if n not in SUPPLIES]
+    nets   = Nets(names=names, routed=routed)
+
+    for v in grid.nodes:
+        covered = [n for n, s in grid.fixed if inside(grid.box[v], s)] if v[0] == M1 else []
+        for net in names:
+            var = model.NewBoolVar(f"occ_{v}_{net}")
+            if v[0] == M1 and not fits(grid.box[v], net, grid.fixed, t):
+                model.Add(var == 0)
+            if covered:
+                model.Add(var == (1 if net in covered else 0))
+            elif net in SUPPLIES:
+                model.Add(var == 0)
+            nets.occ[v, net] = var
+        model.AddAtMostOne(nets.occ[v, n] for n in names)
+        nets.used[v] = sum(nets.occ[v, n] for n in names)
+
+    for e in grid.edges:
+        for net in names:
+            var = model.NewBoolVar("")
+            if net in SUPPLIES or (e[0][0] == M1 and not fits(grid.edge_box[e], net, grid.fixed, t)):
+                model.Add(var == 0)
+            model.AddImplication(var, nets.occ[e[0], net])
+            model.AddImplication(var, nets.occ[e[1], net])
+            nets.wire[e, net] = var
+
+    # ------------------------------------------------------------ gate contacts and bars
+    for index, option in enumerate(grid.contacts):
+        var = model.NewBoolVar(f"contact_{index}")
+        model.AddImplication(var, nets.occ[option.node, option.net])
+        nets.contact[index] = var
+        nets.drawn.append((var, option.net, option.metal, option.node))
+    for index, option in enumerate(grid.bars):
+        nets.bar[index] = model.NewBoolVar(f"bar_{index}")
+    for index, piece in enumerate(grid.pieces):
+        reach = [nets.contact[k] for k, o in enumerate(grid.contacts) if index in o.pieces]
+        reach += [nets.bar[k] for k, o in enumerate(grid.bars) if index in o.pieces]
+        if not reach:
+            raise RouteError(f"gate at x={piece.x} has no legal contact")
+        model.AddBoolOr(reach)
+
+    # ------------------------------------------------------------ Via1
+    for i, j in grid.vias:
+        for net in routed:
+            var = model.NewBoolVar(f"via_{i}_{j}_{net}")
+            model.AddImplication(var, nets.occ[(M1, i, j), net])
+            model.AddImplication(var, nets.occ[(M2, i, j), net])
+            options = []
+            for box in via_options(grid, t, net, i, j):
+                enclosure = model.NewBoolVar("")
+                model.AddImplication(enclosure, var)
+                nets.drawn.append((enclosure, net, box, (M1, i, j)))
+                options.append(enclosure)
+            if options:
+                model.AddBoolOr(options).OnlyEnforceIf(var)
+            else:
+                model.Add(var == 0)
+            nets.via[i, j, net] = var
+    return nets
+
+
+# ---------------------------------------------------------------- connectivity
+def connect(model, grid, shapes, nets):
+    """Each routed net is one flow from its first terminal to every used node."""
+    for net in nets.routed:
+        terminals = [("strip", s) for s in shapes.strips if s.net == net]
+        terminals += [("piece", k) for k, p in enumerate(grid.pieces) if p.net == net]
+        vertices  = [v for v in grid.nodes] + [("terminal", k) for k in range(len(terminals))]
+        arcs = []
+        for e in grid.edges:
+            arcs.append((e[0], e[1], nets.wire[e, net]))
+        for i, j in grid.vias:
+            arcs.append(((M1, i, j), (M2, i, j), nets.via[i, j, net]))
+        piece_terminal = {}
+        for k, (kind, term) in enumerate(terminals):
+            if kind == "strip":
+                for v in grid.metal1():
+                    if grid.box[v].touches(term.box):
+                        arcs.append((("terminal", k), v, nets.occ[v, net]))
+            else:
+                piece_terminal[term] = k
+        for index, option in enumerate(grid.contacts):
+            if option.net == net:
+                arcs.append((("terminal", piece_terminal[option.pieces[0]]), option.node,
+                             nets.contact[index]))
+        for index, option in enumerate(grid.bars):
+            if option.net == net:
+                a, b = (piece_terminal[p] for p in option.pieces)
+                arcs.append((("terminal", a), ("terminal", b), nets.bar[index]))
+        flow(model, vertices, arcs, terminals, nets, net)
+
+
+def flow(model, vertices, arcs, terminals, nets, net):
+    big = len(vertices)
+    inflow  = {v: [] for v in vertices}
+    outflow = {v: [] for v in vertices}
+    for a, b, literal in arcs:
+        for tail, head in ((a, b), (b, a)):
+            f = model.NewIntVar(0, big, "")
+            model.Add(f <= big * literal)
+            outflow[tail].append(f)
+            inflow[head].append(f)
+    nodes = [v for v in vertices if v[0] != "terminal"]
+    total = sum(nets.occ[v, net] for v in nodes)
+    for v in nodes:
+        model.Add(sum(inflow[v]) - sum(outflow[v]) == nets.occ[v, net])
+    for k in range(len(terminals)):
+        v = ("terminal", k)
+        if k == 0:
+            model.Add(sum(outflow[v]) - sum(inflow[v]) == total + len(terminals) - 1)
+        else:
+            model.Add(sum(inflow[v]) - sum(outflow[v]) == 1)

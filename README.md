@@ -16,9 +16,9 @@ The library is built and checked with two commands.
 
 | command | what it does |
 |---|---|
-| `make` | generates every cell of cells/ into build/gds, build/lef, build/access and build/solver |
-| `make test` | runs the unit tests, builds the cells, then runs `signoff run signoff/hvcells.toml` |
-| `make views` | copies the built LEF views over the committed ones in lef/ |
+| `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access and build/solver, and writes OpenROAD's pin access report build/access/pin_access.csv |
+| `make test` | does the same set-up, runs the unit tests, builds the cells, writes the pin access report, then runs `signoff run signoff/hvcells.toml` |
+| `make views` | copies the built LEF views over the committed ones in lef/ and the pin access report to reports/ |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the library is
 signed off. `SIGNOFF OPEN` means that every failing item is listed in
@@ -26,14 +26,17 @@ signoff/pending, which CI prints on every run.
 
 ## 2 Tools
 
-The build needs the tools below. `.ci/run` installs the Debian and Python
-packages into a virtual environment `.venv` and then calls `make test`.
+The build needs the tools below. `make` makes the virtual environment `.venv`
+from requirements.txt with `python3` (set `BASE_PYTHON` to choose another).
+`.ci/run` installs the Debian packages, makes the environment with
+/usr/bin/python3 and then calls `make test`.
 
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment and model checks, configured in signoff/hvcells.toml |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | rule table, layer map, technology LEF, device models |
 | Python 3 with the packages of requirements.txt | `ortools` (CP-SAT), `klayout` (layout database), `pytest` |
+| OpenROAD | pin access of every cell (cellgen/access.py), run with one thread |
 | GNU make, bc | build and CI stage times |
 
 Every package that the specification names is served under its own name.
@@ -47,6 +50,7 @@ The folders follow the flow from netlist to signed-off library.
 | cells/ | schematic (`NAME.spice`) and Verilog model (`NAME.v`) of each cell |
 | cellgen/ | the generator, one module a stage |
 | lef/ | committed LEF views, refreshed by `make views` |
+| reports/ | short committed reports, refreshed by `make views` |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
-| tests/ | unit tests; cases/ holds inputs written for them |
-| doc/ | template and design review |
+| tests/ | unit tests; cases/ holds inputs written for them, faults/ the deliberate test bugs |
+| doc/ | template, pin access and design review |
