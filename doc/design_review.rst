@@ -190,8 +190,8 @@ listed below.
 The general router changed the plan (split gate columns, GatPoly bars,
 Metal2 only where Metal1 alone fails, refused placements, one budget of
 conflicts a cell, and a recount that may find more points than the solver).
-It was reviewed by one reviewer with only the requirements and the changed
-plan, who reported faults with failing cases. They are listed below.
+It went to one reviewer who had only the requirements and the changed plan
+and reported faults with failing cases. They are listed below.
 
 .. list-table::
    :header-rows: 1
