@@ -45,17 +45,18 @@ def test_function_builds_twice_alike(name, tmp_path):
         assert (first / path).read_bytes() == (second / path).read_bytes(), path
 
 
-def test_unroutable_function_stops_within_the_budget(template):
+def test_unroutable_function_stops_with_the_reason(template):
     netlist = read_netlist(ROUTE / "mux2i.spice")
-    with pytest.raises(BuildError, match="INFEASIBLE") as caught:
-        generate(netlist, template, conflicts=2000)
-    assert "mux2i" in str(caught.value)
+    with pytest.raises(BuildError, match="mux2i routing: weakest stage ended INFEASIBLE"):
+        generate(netlist, template)
 
 
 def test_budget_spent_stops_the_build(template):
-    netlist = read_netlist(ROUTE / "nand3.spice")
-    with pytest.raises(BuildError, match="budget of 200 conflicts is spent"):
-        generate(netlist, template, conflicts=200)
+    # a cell that does not route stops once its budget is spent, however
+    # many placements are left to try
+    netlist = read_netlist(ROUTE / "mux2i.spice")
+    with pytest.raises(BuildError, match="budget of 2000 conflicts is spent"):
+        generate(netlist, template, conflicts=2000)
 
 
 # ---------------------------------------------------------------- known gaps
