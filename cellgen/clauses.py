@@ -36,8 +36,8 @@ def metal2_spacing(model, grid, nets, template):
     t = template
     for v in grid.metal2():
         _, i, j = v
+        near = [e for e in grid.edges if v in e and e[0][0] == M2]
         for net in nets.routed:
-            near = [e for e in grid.edges if v in e and e[0][0] == M2]
             model.AddBoolOr([nets.occ[v, net].Not()] + [nets.wire[e, net] for e in near])
         for k in range(j + 1, len(grid.ys)):
             u = (M2, i, k)

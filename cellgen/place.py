@@ -21,14 +21,14 @@ class Slot:
 
 @dataclass(frozen=True)
 class Placement:
-    name:     str
-    width:    int
-    columns:  tuple
+    name:       str
+    width:      int
+    columns:    tuple
     assignment: dict
-    rows:     dict
-    joints:   dict
-    internal: frozenset
-    report:   object
+    rows:       dict
+    joints:     dict
+    internal:   frozenset
+    report:     object
 
 
 def internal_nets(fingers, ports):

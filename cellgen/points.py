@@ -15,6 +15,14 @@ def via_enclosures(template, x, y):
             Box(x - side, y - end, x + side, y + end))
 
 
+def via_metal2(template, x, y):
+    """Metal2 pad of the smallest Via1 that a block router drops at (x, y)."""
+    t = template
+    side = t.via // 2 + t.via_m2_side
+    end  = t.via // 2 + t.via_m2_end
+    return Box(x - side, y - end, x + side, y + end)
+
+
 def via_in_cell(template, width, x, box):
     """Metal1 enclosure and Metal2 pad keep half their spacing from the sides."""
     t = template
@@ -70,14 +78,12 @@ def access_points(pin, others, width, template, metal2=(), vias=()):
     t = template
     half = t.wire // 2
     cut  = t.via // 2
-    m2_half = t.via // 2 + t.via_m2_side
-    m2_end  = t.via // 2 + t.via_m2_end
     found = []
     for x in range(t.m2_pitch, width, t.m2_pitch):
         for y in t.m1_tracks:
             if not covers(pin, Box(x - half, y - half, x + half, y + half)):
                 continue
-            pad = Box(x - m2_half, y - m2_end, x + m2_half, y + m2_end)
+            pad = via_metal2(t, x, y)
             if any(pad.distance(b) < t.m2_space for b in metal2):
                 continue
             if any(Box(x - cut, y - cut, x + cut, y + cut).distance(b) < t.via_space for b in vias):

@@ -8,10 +8,10 @@ from ortools.sat.python import cp_model
 
 from cellgen.clauses import (drawn_shapes, gate_poly, keep_clear, metal1_spacing,
                              metal2_spacing, shapes_apart, via_spacing)
-from cellgen.grid import M1, M2, build_grid, metal2_pad
-from cellgen.nets import RouteError, connect, net_variables
+from cellgen.grid import M1, M2, build_grid
+from cellgen.nets import RouteError, connect, inside, net_variables
 from cellgen.netlist import SUPPLIES
-from cellgen.points import via_enclosures, via_in_cell
+from cellgen.points import via_enclosures, via_in_cell, via_metal2
 from cellgen.shapes import Box
 from cellgen.solve import CONFLICT_CAP, solve_lexicographic
 
@@ -75,8 +75,7 @@ def access_points(model, grid, nets, pins, template):
 def metal2_clear(model, grid, nets, template, point, x, y):
     """In-cell Metal2 and Via1 of any net are obstructions to a block router."""
     t = template
-    pad = metal2_pad(t, x, y)
-    pad = Box(pad.x0, y - t.via // 2 - t.via_m2_end, pad.x1, y + t.via // 2 + t.via_m2_end)
+    pad = via_metal2(t, x, y)
     for u in grid.metal2():
         if grid.box[u].distance(pad) < t.m2_space:
             model.Add(nets.used[u] == 0).OnlyEnforceIf(point)
@@ -138,9 +137,7 @@ def result(name, grid, nets, points, pins, engine, report, template):
                 continue
             if v[0] == M2:
                 routing.metal2.append((net, grid.box[v]))
-            elif not any(net == n and grid.box[v].x0 >= s.x0 and grid.box[v].x1 <= s.x1
-                         and grid.box[v].y0 >= s.y0 and grid.box[v].y1 <= s.y1
-                         for n, s in grid.fixed):
+            elif not any(net == n and inside(grid.box[v], s) for n, s in grid.fixed):
                 routing.wires.append((net, grid.box[v]))
     for e in grid.edges:
         for net in nets.routed:
