@@ -1,0 +1,4 @@
+* hv_tap  stand-in drawing 1.01 nA from VDD to VSS
+.subckt hv_tap VDD VSS
+I1 VDD VSS 1.01n
+.ends

@@ -1,0 +1,3 @@
+* hv_tap  stand-in with no devices
+.subckt hv_tap VDD VSS
+.ends

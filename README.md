@@ -52,5 +52,6 @@ The folders follow the flow from netlist to signed-off library.
 | lef/ | committed LEF views, refreshed by `make views` |
 | reports/ | short committed reports, refreshed by `make views` |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
+| benches/ | ngspice benches of the specification rows (tie levels, leakage of the cells with no logic) |
 | tests/ | unit tests; cases/ holds inputs written for them, faults/ the deliberate test bugs |
 | doc/ | template, pin access and design review |
