@@ -37,7 +37,7 @@ views: cells access
 	cp $(BUILD)/access/pin_access.csv reports/
 
 # ---------------------------------------------------------------- checks
-unit: $(VENV)
+unit: cells
 	@$(call timed,unit-tests,$(PYTHON) -m pytest -q -p no:cacheprovider tests)
 
 # caught.py stands in where signoff renames a failing drc item

@@ -67,13 +67,13 @@ def logic_cell(name, shapes, routing, template):
     return drawing
 
 
-def tap_cell(name, template, sites=2):
+def tap_cell(name, template):
     t = template
-    width = sites * t.site
+    width = t.tap_width
     drawing = Drawing(name=name, width=width)
     frame(drawing, t)
-    inset = -(-t.psd_space // 2)
-    left, right = inset + t.psd_over_tie, width - inset - t.psd_over_tie
+    inset = t.tie_inset - t.psd_over_tie
+    left, right = t.tie_inset, width - t.tie_inset
     centre = width // 2
 
     # ------------------------------------------------------------ substrate tie

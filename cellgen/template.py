@@ -22,6 +22,9 @@ KIT_ROW_TIE_REACH = 150
 # half the current of an hv nFET of the same width.
 PFET_SHARE = 0.65
 
+# hv_tap is two sites wide, the least that holds a contacted tie.
+TAP_SITES = 2
+
 
 @dataclass(frozen=True)
 class Template:
@@ -76,7 +79,9 @@ class Template:
     split_offset:      int
     psd_space:         int
     psd_over_tie:      int
-    tap_pitch:         int
+    tap_width:         int
+    tie_inset:         int
+    tie_reach:         int
 
 
 def snap_up(value, grid):
@@ -154,7 +159,11 @@ def make_template(rules):
     split_offset = max(0, split_step - m1_pitch)
 
     # ------------------------------------------------------------ taps
-    tap_pitch = 2 * min(nm("LU_a"), nm("LU_b"))
+    # pSD.b / 2 from each side edge of hv_tap, then the pSD enclosure of the tie
+    psd_over_tie = max(nm("pSD_c1"), nm("pSD_d1"))
+    tie_inset    = snap_up(-(-nm("pSD_b") // 2), grid) + psd_over_tie
+    tap_width    = TAP_SITES * SITE_WIDTH
+    tie_reach    = min(nm("LU_a"), nm("LU_b"))
 
     return Template(
         grid=grid, height=CELL_HEIGHT, site=SITE_WIDTH, rail_width=RAIL_WIDTH,
@@ -181,6 +190,30 @@ def make_template(rules):
         m1_space=nm("M1_b"), m2_width=nm("Mn_a"), m2_space=nm("Mn_b"),
         m2_end=m2_end, via_space=nm("V1_b"), poly_space=nm("Gat_b"),
         split_offset=split_offset,
-        psd_space=nm("pSD_b"), psd_over_tie=max(nm("pSD_c1"), nm("pSD_d1")),
-        tap_pitch=tap_pitch,
+        psd_space=nm("pSD_b"), psd_over_tie=psd_over_tie,
+        tap_width=tap_width, tie_inset=tie_inset, tie_reach=tie_reach,
     )
+
+
+# ---------------------------------------------------------------- tap distance
+def tap_distance(template, widest_diffusion):
+    """Return the -distance of OpenROAD's tapcell in nm, on the site grid.
+
+    The width of a diffusion run does not set d, because the kit's latch-up
+    checks grow every tie and merge the results. The widest run must still
+    fit between two taps of a boundary row.
+    """
+    t = template
+    tie_width = t.tap_width - 2 * t.tie_inset
+
+    # tapcell moves a tap by one site to close a one-site gap at a row end,
+    # so two taps of one well can stand d plus one site apart.
+    distance = snap_down(2 * t.tie_reach + tie_width - t.site, t.site)
+
+    # boundary rows take a tap every tap width x floor(d / tap width)
+    boundary_pitch = snap_down(distance, t.tap_width)
+    room = boundary_pitch - t.tap_width
+    if widest_diffusion + 2 * t.side_activ > room:
+        raise RuleError(f"a diffusion run of {widest_diffusion} nm does not fit between "
+                        f"two taps of a boundary row ({room} nm at d = {distance} nm)")
+    return distance

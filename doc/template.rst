@@ -9,9 +9,11 @@
 The 3.3 V cells keep the frame of sg13g2_stdcell, so a block can hold 1.2 V
 and 3.3 V rows on one placement grid. The cell height, the site width and the
 rail width are fixed by the specification. They are kept in the code together
-with two stated constants, the reach of a kit row's substrate tie (section 3.1)
-and the pFET share of the device budget (section 3.3). Every other number on
-this page is computed by cellgen/template.py from the kit's rule table
+with three stated constants, the reach of a kit row's substrate tie (section
+3.1), the pFET share of the device budget (section 3.3) and the two-site width
+of hv_tap (section 7). Every other number on
+this page, save the widest diffusion of the built cells (section 8.2), is
+computed by cellgen/template.py from the kit's rule table
 (sg13g2_tech_mod.json under $PDK_ROOT) and the track pitches of the kit
 technology LEF. No rule value is typed into the code. Rule names follow
 the SG13G2 layout rules. All values are in um, and every computed edge lies on
@@ -350,8 +352,79 @@ on the VSS edge would break pSD.j1 to the nFET gates of the flipped row below
 8 Tap policy
 ============
 
-Cells carry no ties. hv_tap ties NWell to VDD and the substrate to VSS. Taps
-are placed at most 2 x min(LU.a, LU.b) = 40 apart along a row, so that no
-diffusion is farther than 20 from a tie. This distance does not yet allow for
-the width of the widest cell between two taps. That correction is left to a
-later release.
+Cells carry no ties. hv_tap ties NWell to VDD and the substrate to VSS.
+OpenROAD's tapcell places it both as the tap and as the endcap, so every row
+starts and ends on a tie (Design review of the 3.3 V cell library, R13). A
+block is given the command below, with d derived in section 8.2.
+
+.. code-block:: tcl
+
+   tapcell -distance 39.84 -tapcell_master hv_tap -endcap_master hv_tap
+
+8.1 Placement by tapcell
+------------------------
+
+tapcell places hv_tap in each row as given below, with w = 0.96 the tap width
+and x measured from the row start. A boundary row is a row at the top or the
+bottom of the core, or next to a macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - row
+     - tap pitch
+     - first tap
+   * - interior R0 row
+     - p = w x floor(2d / w)
+     - x = p / 2
+   * - interior MX row
+     - p
+     - x = p
+   * - boundary row
+     - w x floor(d / w)
+     - x = one pitch
+   * - every row
+     - endcaps
+     - at x = 0 and at the row end
+
+A tap that would overlap the right endcap is moved left to abut it. When no
+loaded cell is one site wide, a tap that would leave a one-site gap to an
+endcap is moved onto the endcap as well, which can open the gap before it by
+one site.
+
+The rows alternate R0 and MX from the bottom of the core. An R0 row shares its
+VDD rail, and so its NWell, with the MX row above, and its VSS rail with the MX
+row below. With d on the site grid, p equals 2d, and the taps of two rows that
+share a well or a substrate band alternate every d. A boundary row whose well
+or band faces the core edge holds a tap every w x floor(d / w) on its own,
+which is d or less. Two neighbouring taps of one well or one band therefore
+stand at most d plus one site apart, in the interior and in the boundary rows
+alike.
+
+8.2 Distance
+------------
+
+LU.a and LU.b bound the distance from any portion of a diffusion to a tie.
+The kit's LU.a check grows every NWell tie inside NWell and merges the
+results, so a run across the middle of a gap is covered from both sides and
+the width of the widest diffusion does not enter d. The kit's LU.b check fails
+only a diffusion that no grown substrate tie reaches, which the same bound
+meets. The farthest diffusion lies in the middle of the widest gap between two
+ties. The hand calculation is as follows.
+
+* 0.96 - 2 x 0.185 = 0.59 (tap width less the tie inset of section 7 at each
+  side) is the width of a tie.
+* (d + 0.48 - 0.59) / 2 <= 20 (one site, min(LU.a, LU.b)) gives d <= 40.11,
+  so d = 39.84 on the 0.48 site grid (83 sites).
+* The farthest diffusion then lies (39.84 + 0.48 - 0.59) / 2 = 19.865 from a
+  tie.
+* Boundary rows take a tap every 0.96 x floor(39.84 / 0.96) = 39.36. The 38.40
+  between two of them holds a diffusion run of up to 38.40 - 2 x 0.105 = 38.19
+  (Act.b / 2 at each side edge).
+
+The widest continuous diffusion of the built cells is 3.62, in hv_xor2_1.
+tap_distance in cellgen/template.py stops with a rule error for a run that
+does not fit between two taps of a boundary row. A 3.3 V row that shares its
+VSS rail with a 1.2 V row has no hv_tap across that rail, so its substrate
+ties stand up to 2d apart. Such a floorplan is outside this derivation.
