@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from cellgen.draw import logic_cell, tap_cell, write_gds
+from cellgen.draw import bare_cell, logic_cell, write_gds
 from cellgen.fold import fold, FoldError
 from cellgen.lef import cell_lef, lef_file, site_lef
 from cellgen.netlist import read_netlist, NetlistError, SUPPLIES
@@ -36,7 +36,7 @@ def generate(netlist, template, conflicts=CONFLICT_CAP):
     of conflicts, so a cell that cannot be routed stops within it.
     """
     if not netlist.devices:
-        return tap_cell(netlist.name, template), {}, [], {}
+        return bare_cell(netlist.name, template), {}, [], {}
     fingers = fold(netlist, template)
     sites, refused, failures, spent = 0, [], [], 0
     for _ in range(ATTEMPTS):
@@ -132,7 +132,7 @@ def build_cell(path, rules, template, out):
     for folder in ("gds", "lef", "access", "solver"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     write_gds(drawing, rules, template, netlist.ports, out / "gds" / f"{netlist.name}.gds")
-    lef = cell_lef(drawing, template, netlist.ports, directions, tap=not netlist.devices)
+    lef = cell_lef(drawing, template, netlist.ports, directions)
     (out / "lef" / f"{netlist.name}.lef").write_text(lef_file(netlist.name, lef))
     (out / "access" / f"{netlist.name}.csv").write_text(access_csv(points, netlist.signals))
     (out / "solver" / f"{netlist.name}.csv").write_text(solver_csv(reports))

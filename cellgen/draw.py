@@ -2,18 +2,25 @@
 # draw.py  cell layout through klayout.db
 # ----------------------------------------------------------------------------
 
+import re
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from cellgen.netlist import SUPPLIES
+from cellgen.netlist import NetlistError, SUPPLIES
 from cellgen.shapes import Box, contact_stack
+
+# A cell with no devices is a fill of N sites when its name ends in _fill_N,
+# and the tap when it ends in _tap.
+FILL_NAME = re.compile(r"_fill_([1-9][0-9]*)$")
+TAP_NAME  = re.compile(r"_tap$")
 
 
 @dataclass
 class Drawing:
     name:    str
     width:   int
+    kind:    str  = "CORE"
     metal:   dict = field(default_factory=dict)
     metal2:  dict = field(default_factory=dict)
     layers:  dict = field(default_factory=dict)
@@ -33,15 +40,21 @@ def frame(drawing, template):
     h = t.rail_width // 2
     add(drawing, "ThickGateOx", Box(-t.side_tgo, t.tgo_bottom, w + t.side_tgo, t.tgo_top))
     add(drawing, "NWell", Box(-t.side_nwell, t.well_edge, w + t.side_nwell, t.nwell_top))
+    add(drawing, "pSD", Box(-t.side_psd, t.psd_band_bottom, w + t.side_psd, t.psd_top))
     add_metal(drawing, "VSS", Box(0, -h, w, h))
     add_metal(drawing, "VDD", Box(0, t.height - h, w, t.height + h))
+
+
+def psd_body(drawing, template):
+    t, w = template, drawing.width
+    add(drawing, "pSD", Box(-t.side_psd, t.psd_edge, w + t.side_psd, t.psd_top))
 
 
 def logic_cell(name, shapes, routing, template):
     t = template
     drawing = Drawing(name=name, width=shapes.width)
     frame(drawing, t)
-    add(drawing, "pSD", Box(-t.side_psd, t.psd_edge, shapes.width + t.side_psd, t.psd_top))
+    psd_body(drawing, t)
 
     for box in shapes.activ:
         add(drawing, "Activ", box)
@@ -67,10 +80,27 @@ def logic_cell(name, shapes, routing, template):
     return drawing
 
 
+def bare_cell(name, template):
+    fill = FILL_NAME.search(name)
+    if fill:
+        return fill_cell(name, template, int(fill.group(1)))
+    if TAP_NAME.search(name):
+        return tap_cell(name, template)
+    raise NetlistError(f"{name} has no devices, and only a name ending in _fill_N or _tap "
+                       f"says what to draw")
+
+
+def fill_cell(name, template, sites):
+    drawing = Drawing(name=name, width=sites * template.site, kind="CORE SPACER")
+    frame(drawing, template)
+    psd_body(drawing, template)
+    return drawing
+
+
 def tap_cell(name, template, sites=2):
     t = template
     width = sites * t.site
-    drawing = Drawing(name=name, width=width)
+    drawing = Drawing(name=name, width=width, kind="CORE WELLTAP")
     frame(drawing, t)
     inset = -(-t.psd_space // 2)
     left, right = inset + t.psd_over_tie, width - inset - t.psd_over_tie
@@ -83,7 +113,7 @@ def tap_cell(name, template, sites=2):
     tie_column(drawing, t, "VSS", centre, y0, y1, 0)
 
     # ------------------------------------------------------------ NWell tie
-    y0, y1 = t.p_diff_bottom, t.p_diff_top
+    y0, y1 = t.p_diff_bottom, t.nwell_tie_top
     add(drawing, "Activ", Box(left, y0, right, y1))
     tie_column(drawing, t, "VDD", centre, y0, y1, t.height)
     return drawing
@@ -109,8 +139,8 @@ def write_gds(drawing, rules, template, ports, path):
         return layout.layer(number, datatype)
 
     for name in sorted(drawing.layers):
-        for box in drawing.layers[name]:
-            cell.shapes(layer(name)).insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
+        region = kdb.Region([kdb.Box(b.x0, b.y0, b.x1, b.y1) for b in drawing.layers[name]]).merged()
+        cell.shapes(layer(name)).insert(region)
     metal = layer("Metal1")
     pin   = layer("Metal1", "pin")
     text  = layer("Metal1", "text")

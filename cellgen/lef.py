@@ -31,10 +31,10 @@ def site_lef(template):
             f"END {SITE_NAME}\n")
 
 
-def cell_lef(drawing, template, ports, directions, tap=False):
+def cell_lef(drawing, template, ports, directions):
     t = template
     lines = [f"MACRO {drawing.name}",
-             "  CLASS CORE WELLTAP ;" if tap else "  CLASS CORE ;",
+             f"  CLASS {drawing.kind} ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {drawing.name} 0 0 ;",
              f"  SIZE {um(drawing.width)} BY {um(t.height)} ;",

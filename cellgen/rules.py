@@ -25,7 +25,7 @@ RULE_NAMES = (
     "Act_a", "Act_b",
     "TGO_a", "TGO_b", "TGO_c", "TGO_e", "TGO_f",
     "Gat_a3", "Gat_a4", "Gat_b", "Gat_b1", "Gat_c", "Gat_d",
-    "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i1", "pSD_j1",
+    "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i1", "pSD_j1",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
     "M1_a", "M1_b", "M1_c1", "M1_d",
     "V1_a", "V1_b", "V1_c", "V1_c1",

@@ -43,6 +43,8 @@ class Template:
     device_budget:     int
     nwell_top:         int
     psd_top:           int
+    psd_band_bottom:   int
+    nwell_tie_top:     int
     tgo_top:           int
     side_activ:        int
     side_poly:         int
@@ -118,6 +120,14 @@ def make_template(rules):
     if psd_edge - n_diff_top < nm("pSD_j1") or p_diff_bottom - psd_edge < nm("pSD_i1"):
         raise RuleError("pSD.j1 or pSD.i1 fails at the well edge")
 
+    # ------------------------------------------------------------ pSD band at the VDD edge
+    # Every cell carries pSD across its width from the band bottom to the pSD
+    # top, so two rows that share the VDD rail meet in one unbroken band.
+    nwell_tie_top   = min(p_diff_top, nwell_top - nm("NW_e1"))
+    psd_band_bottom = nwell_tie_top + nm("pSD_d1")
+    if psd_top - psd_band_bottom < nm("pSD_a"):
+        raise RuleError(f"pSD.a fails in the VDD band: {psd_top - psd_band_bottom} nm")
+
     # ------------------------------------------------------------ side edges
     side_activ = snap_up(nm("Act_b") // 2 + nm("Act_b") % 2, grid)
     side_poly  = snap_up(-(-nm("Gat_b") // 2), grid)
@@ -165,6 +175,7 @@ def make_template(rules):
         p_diff_bottom=p_diff_bottom, p_diff_top=p_diff_top,
         device_budget=device_budget,
         nwell_top=nwell_top, psd_top=psd_top, tgo_top=tgo_top,
+        psd_band_bottom=psd_band_bottom, nwell_tie_top=nwell_tie_top,
         side_activ=side_activ, side_poly=side_poly, side_metal=side_metal,
         side_nwell=side_nwell, side_tgo=side_tgo, side_psd=side_psd,
         contact_to_gate=contact_to_gate, gate_to_gate=gate_to_gate,

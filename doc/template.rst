@@ -114,6 +114,12 @@ edge.
    * - ThickGateOx top
      - 3.78
      - VDD edge
+   * - NWell tie top (tap)
+     - 3.44
+     - min(pFET diffusion top, NWell top - NW.e1)
+   * - pSD band bottom
+     - 3.47
+     - NWell tie top + pSD.d1
    * - pSD top
      - 3.84
      - pFET diffusion top + pSD.i1
@@ -146,6 +152,23 @@ merges with that of the flipped row above. The pFET diffusion ends at
 so NWell extends 0.28 past the edge and pSD 0.06. Both merge with the layers
 of the flipped row above.
 
+Every cell carries pSD in a band under the VDD edge, over its whole width and
+the side extension of section 4. This holds for the logic cells, the tie
+cells, the fill cells and the tap. Two rows that share the VDD rail then meet
+in one unbroken band, wherever their cells start and end. Without the band, a
+logic cell of one row meets a tap of the flipped row at one corner, and their
+pSD overlaps in a neck of 0.15 by 0.12, which breaks pSD.a (Design review of
+the 3.3 V cell library, R18). The band is set as follows.
+
+* The NWell tie of the tap ends at min(3.44, 4.06 - 0.62) = 3.44, so that the
+  NWell of its own cell encloses it by NW.e1.
+* The band starts pSD.d1 above the NWell tie, at 3.44 + 0.03 = 3.47, and ends
+  at the pSD top (3.84).
+* The band is 0.37 tall, which must be at least pSD.a (0.31). Two rows that
+  share the rail merge their bands into one from 3.47 to 4.09.
+
+The generator stops with a rule error when the band is less than pSD.a tall.
+
 3.3 Device rows
 ---------------
 
@@ -161,12 +184,12 @@ widths (Act.a).
 ----------------------
 
 The NWell edge lies at the same height in every cell, the tap included, and
-the pSD of every logic cell starts at the same height. NW.d1 sets the edge
-above the nFET diffusion and NW.c1 sets the pFET diffusion above it. pSD.j1 to
-the nFET gates and pSD.i1 around the pFET gates both hold at this height, and
-the generator stops with a rule error if either fails. DigiBnd is not drawn, so
-the strict NWell rules (NW.c1, NW.d1, NW.e1 and NW.f1) hold instead of their
-DigiBnd values.
+the pSD of every logic cell and fill cell starts at the same height. NW.d1
+sets the edge above the nFET diffusion and NW.c1 sets the pFET diffusion above
+it. pSD.j1 to the nFET gates and pSD.i1 around the pFET gates both hold at this
+height, and the generator stops with a rule error if either fails. DigiBnd is
+not drawn, so the strict NWell rules (NW.c1, NW.d1, NW.e1 and NW.f1) hold
+instead of their DigiBnd values.
 
 
 4 Side edges
@@ -320,9 +343,9 @@ and are listed below.
 ==========
 
 hv_tap is two sites (0.96) wide, with CLASS CORE WELLTAP in its LEF. It uses
-the frame, ThickGateOx and NWell of section 3 and draws its ties as given
-below. Each tie is joined to its rail by a column of contacts and a Metal1
-strip at the cell centre.
+the frame, ThickGateOx, NWell and pSD band of section 3 and draws its ties as
+given below. Each tie is joined to its rail by a column of contacts and a
+Metal1 strip at the cell centre.
 
 .. list-table::
    :header-rows: 1
@@ -337,9 +360,9 @@ strip at the cell centre.
      - pSD.b / 2 from each side edge, so that abutted taps keep pSD.b. The
        Activ is inset further by the pSD enclosure of section 6 (pSD.c1).
    * - NWell tie to VDD
-     - Activ that fills the pFET row zone over the same x span, with no
-       pSD
-     - NW.e1
+     - Activ over the same x span from the pFET diffusion bottom to the
+       NWell tie top of section 3, with no pSD
+     - NW.e1 above, and pSD.d1 to the pSD band of section 3.2
 
 NW.f1 holds from the substrate tie to the NWell edge, and NW.e1 holds around
 the NWell tie. A one-site tap cannot hold a contacted tie, and a substrate tie
@@ -347,7 +370,39 @@ on the VSS edge would break pSD.j1 to the nFET gates of the flipped row below
 (Design review of the 3.3 V cell library, R11).
 
 
-8 Tap policy
+8 Fill cells
+============
+
+The fill cells are given below. Each has CLASS CORE SPACER in its LEF and the
+ports VDD and VSS on its rails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - cell
+     - sites
+     - width
+   * - hv_fill_1
+     - 1
+     - 0.48
+   * - hv_fill_2
+     - 2
+     - 0.96
+   * - hv_fill_4
+     - 4
+     - 1.92
+
+A cell whose netlist holds no device is drawn as a fill cell when its name
+ends in _fill_N, and is then N sites wide. It is drawn as the tap when its name
+ends in _tap, and the generator refuses any other cell without devices. A fill
+cell holds the frame, ThickGateOx and NWell of section 3 and the pSD of a
+logic cell, from the NWell edge to the pSD top over its width and the side
+extension. It therefore abuts every cell as a logic cell without devices
+would, and the pSD of two logic cells on either side of it stays in one piece.
+
+
+9 Tap policy
 ============
 
 Cells carry no ties. hv_tap ties NWell to VDD and the substrate to VSS. Taps

@@ -31,6 +31,29 @@ def test_vdd_edge_by_hand(template):
     assert template.psd_top == 3840
 
 
+def test_vdd_band_by_hand(template):
+    # NWell tie top min(3.44, 4.06 - NW.e1 0.62) = 3.44; band from 3.44 +
+    # pSD.d1 0.03 = 3.47 to 3.84, 0.37 tall against pSD.a 0.31
+    assert template.nwell_tie_top == 3440
+    assert template.psd_band_bottom == 3470
+    assert template.psd_top - template.psd_band_bottom == 370
+
+
+def test_vdd_band_just_past_pSD_a(rules):
+    assert make_template(changed(rules, pSD_a=0.37)).psd_band_bottom == 3470
+    with pytest.raises(RuleError, match="pSD.a"):
+        make_template(changed(rules, pSD_a=0.375))
+
+
+def test_vdd_band_follows_pSD_d1_and_NW_e1(rules):
+    # pSD.d1 0.09 leaves exactly pSD.a; 0.095 leaves 0.305
+    assert make_template(changed(rules, pSD_d1=0.09)).psd_band_bottom == 3530
+    with pytest.raises(RuleError, match="pSD.a"):
+        make_template(changed(rules, pSD_d1=0.095))
+    lower = make_template(changed(rules, NW_e1=0.625))
+    assert (lower.nwell_tie_top, lower.psd_band_bottom) == (3435, 3465)
+
+
 def test_device_budget_by_hand(template):
     # 3.44 - 0.77 - (NW.d1 0.62 + NW.c1 0.62) = 1.43
     assert template.device_budget == 1430
