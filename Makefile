@@ -37,7 +37,8 @@ views: cells access
 	cp $(BUILD)/access/pin_access.csv reports/
 
 # ---------------------------------------------------------------- checks
-unit: $(VENV)
+# the arrangement test runs the kit's DRC deck on build/gds
+unit: $(VENV) cells
 	@$(call timed,unit-tests,$(PYTHON) -m pytest -q -p no:cacheprovider tests)
 
 # caught.py stands in where signoff renames a failing drc item

@@ -17,7 +17,7 @@ The library is built and checked with two commands.
 | command | what it does |
 |---|---|
 | `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access and build/solver, and writes OpenROAD's pin access report build/access/pin_access.csv |
-| `make test` | does the same set-up, runs the unit tests, builds the cells, writes the pin access report, then runs `signoff run signoff/hvcells.toml` |
+| `make test` | does the same set-up, builds the cells, runs the unit tests (among them the kit's DRC deck on staggered rows of the built cells, cellgen/arrange.py), writes the pin access report, then runs `signoff run signoff/hvcells.toml` |
 | `make views` | copies the built LEF views over the committed ones in lef/ and the pin access report to reports/ |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the library is
