@@ -221,9 +221,10 @@ section 6 with its reason.
 =========
 
 The results come from ``make views`` on the cells of the commit that adds
-hv_xor2_1 and the general router, which runs the two commands of section 4
-and copies the report to reports/pin_access.csv. The library cells were
-hv_inv_1, hv_nand2_1, hv_xor2_1 and hv_tap, and hv_tap has no signal pin.
+the fill cells and draws the tie cells, which runs the two commands of section
+4 and copies the report to reports/pin_access.csv. The library cells were
+hv_inv_1, hv_nand2_1, hv_xor2_1, hv_tiehi, hv_tielo, hv_tap, hv_fill_1,
+hv_fill_2 and hv_fill_4. The tap and the fill cells have no signal pin.
 The flipped rows equal the unflipped rows in every column, so each pin is
 given once in the table below.
 
@@ -267,6 +268,18 @@ given once in the table below.
      - 6
      - 6
      - 3
+   * - hv_tiehi
+     - L_HI
+     - 4
+     - 4
+     - 4
+     - 2
+   * - hv_tielo
+     - L_LO
+     - 5
+     - 5
+     - 5
+     - 2
    * - hv_xor2_1
      - A
      - 7

@@ -1,0 +1,33 @@
+# hv_fill_2.lef  written by cellgen/build.py, copied to lef/ by make views
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO hv_fill_2
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN hv_fill_2 0 0 ;
+  SIZE 0.96 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE HVSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 0.96 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+    END
+  END VSS
+END hv_fill_2
+
+END LIBRARY
