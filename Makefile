@@ -8,12 +8,13 @@ VENV        := .venv/requirements.done
 CELLS       := $(sort $(wildcard cells/*.spice))
 BUILD       := build
 TIMES       := $(BUILD)/stage_times.txt
+JOBS        ?= $(shell nproc)
 
 # each stage appends its seconds to $(TIMES)
 timed = start=$$(date +%s) && mkdir -p $(BUILD) && $(2) && \
         echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES)
 
-.PHONY: all cells access views test unit signoff clean
+.PHONY: all cells access views test unit determinism signoff clean
 
 all: cells access
 
@@ -25,7 +26,7 @@ $(VENV): requirements.txt
 
 # ---------------------------------------------------------------- cells
 cells: $(VENV)
-	@$(call timed,generate-cells,$(PYTHON) -m cellgen.build --out $(BUILD) $(CELLS))
+	@$(call timed,generate-cells,$(PYTHON) -m cellgen.build -j $(JOBS) --out $(BUILD) $(CELLS))
 
 access: cells
 	@$(call timed,pin-access,$(PYTHON) -m cellgen.access --build $(BUILD))
@@ -35,17 +36,24 @@ views: cells access
 	mkdir -p lef reports
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/access/pin_access.csv reports/
+	$(PYTHON) -m cellgen.solve --build $(BUILD) --out reports/solver.csv $(CELLS)
 
 # ---------------------------------------------------------------- checks
 unit: $(VENV)
-	@$(call timed,unit-tests,$(PYTHON) -m pytest -q -p no:cacheprovider tests)
+	@$(call timed,unit-tests,$(PYTHON) -m pytest -q -p no:cacheprovider tests \
+	    --ignore=tests/test_determinism.py)
+
+# the cells of $(BUILD) are the first of the two builds compared
+determinism: cells
+	@$(call timed,determinism,$(PYTHON) -m pytest -q -p no:cacheprovider \
+	    tests/test_determinism.py)
 
 # caught.py stands in where signoff renames a failing drc item
 signoff: cells
 	@$(call timed,signoff-run,signoff run signoff/hvcells.toml)
 	$(PYTHON) signoff/caught.py $(BUILD)/signoff/hvcells fixed_shape_clause_dropped drc:hv_inv_1
 
-test: unit access signoff
+test: cells unit determinism access signoff
 
 clean:
 	rm -rf $(BUILD)

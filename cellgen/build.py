@@ -3,7 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import multiprocessing
+import os
 import sys
+import traceback
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from cellgen.draw import logic_cell, tap_cell, write_gds
@@ -15,7 +20,7 @@ from cellgen.points import access_points
 from cellgen.route import route, RouteError
 from cellgen.rules import load_rules, RuleError
 from cellgen.shapes import derive, GeometryError
-from cellgen.solve import CONFLICT_CAP, SolveError
+from cellgen.solve import CONFLICT_CAP, ReportError, SolveError, report_csv
 from cellgen.template import make_template
 
 MIN_POINTS = 2
@@ -26,9 +31,22 @@ class BuildError(Exception):
     pass
 
 
+ERRORS = (NetlistError, FoldError, GeometryError, SolveError, RouteError, BuildError,
+          ReportError)
+
+
+@dataclass(frozen=True)
+class Outcome:
+    name:  str
+    line:  str = None
+    error: str = None
+    trace: str = None
+
+
 # ---------------------------------------------------------------- one cell
 def generate(netlist, template, conflicts=CONFLICT_CAP):
-    """Return the drawing, pin directions and solver reports of one cell.
+    """Return the drawing, pin directions, solver reports as (model, report)
+    pairs and access points of one cell.
 
     A placement that cannot be routed, on Metal1 alone and then with Metal2,
     is refused and the placer asked again; one with a pin short of access
@@ -38,8 +56,8 @@ def generate(netlist, template, conflicts=CONFLICT_CAP):
     if not netlist.devices:
         return tap_cell(netlist.name, template), {}, [], {}
     fingers = fold(netlist, template)
-    sites, refused, failures, spent = 0, [], [], 0
-    for _ in range(ATTEMPTS):
+    sites, refused, failures, spent, models = 0, [], [], 0, []
+    for attempt in range(1, ATTEMPTS + 1):
         try:
             placement = place(netlist.name, fingers, netlist.ports, template, min_sites=sites,
                               conflicts=conflicts - spent, exclude=refused)
@@ -48,20 +66,26 @@ def generate(netlist, template, conflicts=CONFLICT_CAP):
                 raise
             raise BuildError("; ".join(failures + [str(error)])) from error
         spent += placement.report.conflicts
+        models.append((f"placement {attempt}", placement.report))
         shapes = derive(placement, template)
         routing = None
         for metal2 in (False, True):
             if spent >= conflicts:
                 break
+            model = f"routing {attempt} " + ("metal2" if metal2 else "metal1")
             try:
                 routing = route(netlist.name, shapes, netlist.ports, template,
                                 conflicts=conflicts - spent, metal2=metal2)
             except (SolveError, RouteError) as error:
-                spent += error.report.conflicts if getattr(error, "report", None) else 0
+                report = getattr(error, "report", None)
+                if report is not None:
+                    spent += report.conflicts
+                    models.append((model, report))
                 failures.append(f"{error} at {placement.width} nm"
                                 + (" with Metal2" if metal2 else ""))
                 continue
             spent += routing.report.conflicts
+            models.append((model, routing.report))
             break
         if routing is None:
             refused.append(placement.assignment)
@@ -81,7 +105,7 @@ def generate(netlist, template, conflicts=CONFLICT_CAP):
     directions = {p: ("OUTPUT" if p in ends else "INPUT") for p in netlist.signals}
     drawing = logic_cell(netlist.name, shapes, routing, template)
     recount(drawing, routing.points, netlist.signals, template)
-    return drawing, directions, [placement.report, routing.report], routing.points
+    return drawing, directions, models, routing.points
 
 
 def weakest_pin(points, pins):
@@ -117,17 +141,11 @@ def access_csv(points, signals):
     return "\n".join(lines) + "\n"
 
 
-def solver_csv(reports):
-    lines = ["model,variables,constraints,conflicts,status,stages"]
-    for r in reports:
-        stages = " ".join(f"{label}={status}:{value}/{bound}" for label, status, value, bound in r.stages)
-        lines.append(f"{r.name},{r.variables},{r.constraints},{r.conflicts},{r.status},{stages}")
-    return "\n".join(lines) + "\n"
-
-
 def build_cell(path, rules, template, out):
+    """Write the views and reports of one cell and return its summary line."""
     netlist = read_netlist(path)
-    drawing, directions, reports, points = generate(netlist, template)
+    drawing, directions, models, points = generate(netlist, template)
+    solver = report_csv(models)
     out = Path(out)
     for folder in ("gds", "lef", "access", "solver"):
         (out / folder).mkdir(parents=True, exist_ok=True)
@@ -135,18 +153,81 @@ def build_cell(path, rules, template, out):
     lef = cell_lef(drawing, template, netlist.ports, directions, tap=not netlist.devices)
     (out / "lef" / f"{netlist.name}.lef").write_text(lef_file(netlist.name, lef))
     (out / "access" / f"{netlist.name}.csv").write_text(access_csv(points, netlist.signals))
-    (out / "solver" / f"{netlist.name}.csv").write_text(solver_csv(reports))
-    seconds = sum(r.seconds for r in reports)
-    print(f"{netlist.name}: {drawing.width / 1000:.2f} um wide, "
-          + " ".join(f"{p}={len(points.get(p, []))}" for p in netlist.signals)
-          + f", {seconds:.1f} s in the solver")
+    (out / "solver" / f"{netlist.name}.csv").write_text(solver)
+    seconds = sum(r.seconds for _, r in models)
+    return (f"{netlist.name}: {drawing.width / 1000:.2f} um wide, "
+            + " ".join(f"{p}={len(points.get(p, []))}" for p in netlist.signals)
+            + f", {seconds:.1f} s in the solver")
+
+
+# ---------------------------------------------------------------- pool
+def cpu_count():
+    counter = getattr(os, "process_cpu_count", os.cpu_count)
+    return counter() or 1
+
+
+def weight(path):
+    """Devices in the netlist, as a guess at how long the cell takes."""
+    try:
+        return len(read_netlist(path).devices)
+    except NetlistError:
+        return 0
+
+
+def build_task(path, out, rules, template):
+    name = Path(path).stem
+    try:
+        return Outcome(name, line=build_cell(path, rules, template, out))
+    except ERRORS as error:
+        return Outcome(name, error=str(error))
+
+
+def crashed(path, error):
+    trace = "".join(traceback.format_exception(error)).rstrip()
+    return Outcome(Path(path).stem, error=f"{type(error).__name__}: {error}", trace=trace)
+
+
+def run_builds(tasks, rules, template, jobs=1):
+    """Build each (netlist, folder) task and yield its Outcome in task order.
+
+    With more than one job the tasks go to a pool of processes, largest
+    netlist first. A task that crashes yields its traceback as the error.
+    """
+    jobs = min(jobs, len(tasks))
+    if jobs <= 1:
+        for path, out in tasks:
+            try:
+                outcome = build_task(path, out, rules, template)
+            except Exception as error:
+                outcome = crashed(path, error)
+            yield outcome
+        return
+
+    # Workers are spawned, not forked, so that none inherits the solver and
+    # layout state of the caller. A spawned worker also draws its own string
+    # hash seed, so output that hung on set order would differ from the
+    # sequential build.
+    order = sorted(range(len(tasks)), key=lambda i: (-weight(tasks[i][0]), i))
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=context) as pool:
+        futures = {i: pool.submit(build_task, *tasks[i], rules, template) for i in order}
+        for i, (path, _) in enumerate(tasks):
+            try:
+                outcome = futures[i].result()
+            except Exception as error:
+                outcome = crashed(path, error)
+            yield outcome
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="generate 3.3 V cells")
     parser.add_argument("cells", nargs="+", help="cells/NAME.spice files")
     parser.add_argument("--out", default="build")
+    parser.add_argument("-j", "--jobs", type=int, default=cpu_count(),
+                        help="processes in the pool, one CP-SAT worker each")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     try:
         rules = load_rules()
         template = make_template(rules)
@@ -156,11 +237,14 @@ def main(argv=None):
     (Path(args.out) / "lef").mkdir(parents=True, exist_ok=True)
     (Path(args.out) / "lef" / "hv_site.lef").write_text(lef_file("hv_site", site_lef(template)))
     failed = 0
-    for path in args.cells:
-        try:
-            build_cell(path, rules, template, args.out)
-        except (NetlistError, FoldError, GeometryError, SolveError, RouteError, BuildError) as error:
-            print(f"cellgen: {Path(path).stem}: {error}", file=sys.stderr)
+    tasks  = [(path, args.out) for path in args.cells]
+    for outcome in run_builds(tasks, rules, template, args.jobs):
+        if outcome.error is None:
+            print(outcome.line, flush=True)
+        else:
+            print(f"cellgen: {outcome.name}: {outcome.error}", file=sys.stderr, flush=True)
+            if outcome.trace:
+                print(outcome.trace, file=sys.stderr, flush=True)
             failed += 1
     return 1 if failed else 0
 

@@ -1,13 +1,30 @@
 # ----------------------------------------------------------------------------
-# solve.py  shared CP-SAT settings and lexicographic solving
+# solve.py  CP-SAT settings, lexicographic solving, solver reports
 # ----------------------------------------------------------------------------
 
+import argparse
+import re
+import sys
 from dataclasses import dataclass, field
+from numbers import Integral, Real
+from pathlib import Path
 
 from ortools.sat.python import cp_model
 
 SEED          = 1
 CONFLICT_CAP  = 200000
+
+STATUSES      = ("OPTIMAL", "FEASIBLE", "INFEASIBLE", "MODEL_INVALID", "UNKNOWN")
+REPORT_HEADER = "model,variables,constraints,conflicts,status,bound,seconds"
+REPORT_TITLE  = "# solver.csv  gathered from build/solver by cellgen/solve.py, run by make views"
+MODEL_NAME    = re.compile(r"[A-Za-z0-9_]+( [A-Za-z0-9_]+)*")
+COUNT         = re.compile(r"[0-9]+")
+STAGE_BOUND   = re.compile(r"[a-z0-9_]+=(-?[0-9]+|-)")
+SECONDS       = re.compile(r"[0-9]+\.[0-9]{2}")
+
+
+class ReportError(Exception):
+    pass
 
 
 class SolveError(Exception):
@@ -88,3 +105,104 @@ def hint_from(model, engine):
     for index in range(len(model.Proto().variables)):
         variable = model.GetIntVarFromProtoIndex(index)
         model.AddHint(variable, engine.Value(variable))
+
+
+# ---------------------------------------------------------------- report files
+def bounds(stages):
+    """The bound of each stage as label=bound, with - where a stage has none."""
+    if not stages:
+        return "-"
+    return " ".join(f"{label}={'-' if bound is None else bound}" for label, _, _, bound in stages)
+
+
+def report_row(model, report):
+    """One row of a solver report. The row is read back before it is
+    returned, so the writer never writes what the gatherer would refuse."""
+    fields  = ("variables", "constraints", "conflicts", "status", "seconds", "stages")
+    missing = [f for f in fields if getattr(report, f, None) is None]
+    if missing:
+        raise ReportError(f"{model}: the solver report has no {', '.join(missing)}")
+    if report.status not in STATUSES:
+        raise ReportError(f"{model}: unknown solver status {report.status!r}")
+    counts = (report.variables, report.constraints, report.conflicts)
+    if not all(isinstance(n, Integral) and not isinstance(n, bool) and n >= 0 for n in counts):
+        raise ReportError(f"{model}: counts {counts} are not whole numbers")
+    if not isinstance(report.seconds, Real) or report.seconds < 0:
+        raise ReportError(f"{model}: {report.seconds!r} is not a time in seconds")
+    if not all(len(stage) == 4 for stage in report.stages):
+        raise ReportError(f"{model}: a stage is not (label, status, value, bound)")
+
+    line = (f"{model},{report.variables},{report.constraints},{report.conflicts},"
+            f"{report.status},{bounds(report.stages)},{report.seconds:.2f}")
+    parse_row(line, model)
+    return line
+
+
+def report_csv(models):
+    """The solver report of one cell from its (model, report) pairs."""
+    return "\n".join([REPORT_HEADER] + [report_row(m, r) for m, r in models]) + "\n"
+
+
+def parse_row(line, where):
+    fields = line.split(",")
+    if len(fields) != 7:
+        raise ReportError(f"{where}: {len(fields)} fields, not 7: {line!r}")
+    model, variables, constraints, conflicts, status, bound, seconds = fields
+    if not MODEL_NAME.fullmatch(model):
+        raise ReportError(f"{where}: model name {model!r} is not words and digits")
+    if not all(COUNT.fullmatch(n) for n in (variables, constraints, conflicts)):
+        raise ReportError(f"{where}: counts are not whole numbers: {line!r}")
+    if status not in STATUSES:
+        raise ReportError(f"{where}: unknown solver status {status!r}")
+    if bound != "-" and not all(STAGE_BOUND.fullmatch(b) for b in bound.split(" ")):
+        raise ReportError(f"{where}: unparsed bound {bound!r}")
+    if not SECONDS.fullmatch(seconds):
+        raise ReportError(f"{where}: unparsed seconds {seconds!r}")
+    return fields
+
+
+def read_report(text, cell):
+    lines = text.splitlines()
+    if not lines or lines[0] != REPORT_HEADER:
+        raise ReportError(f"{cell}: the solver report has no header {REPORT_HEADER}")
+    rows, models = [], set()
+    for number, line in enumerate(lines[1:], 2):
+        fields = parse_row(line, f"{cell} line {number}")
+        if fields[0] in models:
+            raise ReportError(f"{cell} line {number}: model {fields[0]} is listed twice")
+        models.add(fields[0])
+        rows.append(fields)
+    return rows
+
+
+# ---------------------------------------------------------------- gathering
+def gather(folder, cells):
+    """One table of the solver reports of every cell, in cell order."""
+    lines = [REPORT_TITLE, "cell," + REPORT_HEADER]
+    for cell in cells:
+        path = Path(folder) / f"{cell}.csv"
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise ReportError(f"{cell}: cannot read {path}: {error.strerror}") from None
+        lines += [",".join([cell] + row) for row in read_report(text, cell)]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="gather the solver reports of every cell")
+    parser.add_argument("cells", nargs="+", help="cells/NAME.spice files or cell names")
+    parser.add_argument("--build", default="build", help="folder written by cellgen.build")
+    parser.add_argument("--out", default="reports/solver.csv")
+    args = parser.parse_args(argv)
+    try:
+        text = gather(Path(args.build) / "solver", [Path(c).stem for c in args.cells])
+    except ReportError as error:
+        print(f"solve: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

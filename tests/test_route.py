@@ -4,11 +4,12 @@
 
 import pytest
 
-from cellgen.build import BuildError, generate, main
+from cellgen.build import BuildError, cpu_count, generate, main, run_builds
 from cellgen.netlist import read_netlist
 from conftest import CASES
 
-ROUTE = CASES / "route"
+ROUTE  = CASES / "route"
+COPIES = ("first", "second")
 
 # functions that do not build, with the reason the build gave
 MISSES = {
@@ -31,15 +32,25 @@ def test_enough_functions():
         assert 4 <= len(devices) <= 12, name
 
 
+@pytest.fixture(scope="module")
+def builds(tmp_path_factory, rules, template):
+    # both copies of every function share one pool
+    folder = tmp_path_factory.mktemp("route")
+    tasks  = [(ROUTE / f"{n}.spice", folder / copy) for n in functions() for copy in COPIES]
+    outcomes = run_builds(tasks, rules, template, cpu_count())
+    return {(path.stem, out.name): outcome for (path, out), outcome in zip(tasks, outcomes)}, folder
+
+
 @pytest.mark.parametrize("name", [
     pytest.param(n, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISSES[n]))
     if n in MISSES else n for n in functions()])
-def test_function_builds_twice_alike(name, tmp_path):
+def test_function_builds_twice_alike(name, builds):
     # the build recounts every access point on the drawn Metal1 and stops
     # on a point that the drawing does not hold
-    first, second = tmp_path / "first", tmp_path / "second"
-    assert main([str(ROUTE / f"{name}.spice"), "--out", str(first)]) == 0
-    assert main([str(ROUTE / f"{name}.spice"), "--out", str(second)]) == 0
+    outcomes, folder = builds
+    for copy in COPIES:
+        assert outcomes[name, copy].error is None, outcomes[name, copy].error
+    first, second = (folder / copy for copy in COPIES)
     for kind in ("gds", "lef"):
         path = f"{kind}/{name}.{kind}"
         assert (first / path).read_bytes() == (second / path).read_bytes(), path

@@ -17,8 +17,27 @@ The library is built and checked with two commands.
 | command | what it does |
 |---|---|
 | `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access and build/solver, and writes OpenROAD's pin access report build/access/pin_access.csv |
-| `make test` | does the same set-up, runs the unit tests, builds the cells, writes the pin access report, then runs `signoff run signoff/hvcells.toml` |
-| `make views` | copies the built LEF views over the committed ones in lef/ and the pin access report to reports/ |
+| `make test` | does the same set-up, builds the cells, runs the unit tests, builds the cells a second time and compares the two builds, writes the pin access report, then runs `signoff run signoff/hvcells.toml` |
+| `make views` | copies the built LEF views over the committed ones in lef/, the pin access report to reports/, and gathers the solver report of every cell into reports/solver.csv |
+
+Cells are generated in a pool of `JOBS` processes (`nproc` unless set, as in
+`make JOBS=2`), each running CP-SAT with one worker, and the largest netlists
+are started first. The output bytes are the same for any pool size (a unit
+test compares a pool of two with a sequential build), and the summary lines
+are printed in cell order.
+
+The solver report build/solver/NAME.csv has one row for each placement and
+routing model that was solved, with the columns below. reports/solver.csv
+holds the same rows with the cell name in front.
+
+| column | contents |
+|---|---|
+| model | `placement N`, `routing N metal1` or `routing N metal2`, where N counts the placements tried |
+| variables, constraints | size of the CP-SAT model |
+| conflicts | conflicts spent on the model over every stage |
+| status | `OPTIMAL` when every stage is optimal, `FEASIBLE` when a solution was found but not every stage is optimal, otherwise the CP-SAT status of the first stage (`INFEASIBLE`, `UNKNOWN`, `MODEL_INVALID`) |
+| bound | the bound of each stage as `label=bound`, `-` where a stage has none |
+| seconds | solver wall time, which varies from run to run and is left out of the determinism test |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the library is
 signed off. `SIGNOFF OPEN` means that every failing item is listed in
