@@ -11,6 +11,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from cellgen.cluster import CLUSTER_FINGERS, generate_clustered
 from cellgen.draw import bare_cell, logic_cell, write_gds
 from cellgen.fold import fold, FoldError
 from cellgen.lef import cell_lef, lef_file, site_lef
@@ -56,6 +57,8 @@ def generate(netlist, template, conflicts=CONFLICT_CAP):
     if not netlist.devices:
         return bare_cell(netlist.name, template), {}, [], {}
     fingers = fold(netlist, template)
+    if len(fingers) > CLUSTER_FINGERS:
+        return generate_clustered(netlist, template, fingers, conflicts=conflicts)
     sites, refused, failures, spent, models = 0, [], [], 0, []
     for attempt in range(1, ATTEMPTS + 1):
         try:

@@ -4,8 +4,10 @@
 
 from dataclasses import dataclass, field
 
+import klayout.db as kdb
+
 from cellgen.points import via_enclosures, via_in_cell
-from cellgen.shapes import Box
+from cellgen.shapes import Box, strip_boxes, strip_columns
 
 M1, M2 = "Metal1", "Metal2"
 
@@ -65,19 +67,49 @@ def joins(box, shape, wire):
     return span_x >= wire or span_y >= wire
 
 
-def usable_by(box, fixed, space, wire):
-    """Nets that may draw this Metal1 box: None for every net, else a set."""
-    over, near = set(), False
+def covering_nets(box, fixed):
+    """Nets whose fixed Metal1, taken together, covers the box."""
+    touching = {}
     for net, shape in fixed:
         if box.touches(shape):
-            if not joins(box, shape, wire):
-                return set()
-            over.add(net)
+            touching.setdefault(net, []).append(shape)
+    found = set()
+    for net, shapes in touching.items():
+        if any(s.x0 <= box.x0 and s.x1 >= box.x1 and s.y0 <= box.y0 and s.y1 >= box.y1
+               for s in shapes):
+            found.add(net)
+            continue
+        union = kdb.Region([kdb.Box(s.x0, s.y0, s.x1, s.y1) for s in shapes])
+        if (kdb.Region(kdb.Box(box.x0, box.y0, box.x1, box.y1)) - union).is_empty():
+            found.add(net)
+    return found
+
+
+def usable_by(box, fixed, space, wire):
+    """Nets that may draw this Metal1 box: None for every net, else a set."""
+    within = covering_nets(box, fixed)
+    if len(within) == 1:
+        # inside drawn metal, where other boxes of that net may touch it anywhere
+        net = next(iter(within))
+        clear = all(n == net or box.distance(shape) >= space for n, shape in fixed)
+        return within if clear else set()
+    touching, near = {}, False
+    for net, shape in fixed:
+        if box.touches(shape):
+            touching.setdefault(net, []).append(shape)
         elif box.distance(shape) < space:
             near = True
-    if near or len(over) > 1:
+    if near or len(touching) > 1:
         return set()
-    return over or None
+    if not touching:
+        return None
+
+    # one shape of the net must join the box cleanly; the others belong to
+    # the same drawn metal as that one
+    net, shapes = next(iter(touching.items()))
+    if not any(joins(box, shape, wire) for shape in shapes):
+        return set()
+    return {net}
 
 
 def fits(box, net, fixed, template):
@@ -89,7 +121,7 @@ def fits(box, net, fixed, template):
 def fixed_shapes(shapes, template):
     t = template
     h = t.rail_width // 2
-    fixed = [(s.net, s.box) for s in shapes.strips]
+    fixed = [(s.net, b) for s in shapes.strips for b in strip_boxes(s)]
     fixed.append(("VSS", Box(0, -h, shapes.width, h)))
     fixed.append(("VDD", Box(0, t.height - h, shapes.width, t.height + h)))
     return fixed
@@ -97,7 +129,7 @@ def fixed_shapes(shapes, template):
 
 def columns(shapes, template):
     t = template
-    xs = {s.x for s in shapes.strips} | {g.x for g in shapes.gates}
+    xs = {x for s in shapes.strips for x in strip_columns(s)} | {g.x for g in shapes.gates}
     xs |= {k * t.m2_pitch for k in range(1, shapes.width // t.m2_pitch)}
     return sorted(xs)
 

@@ -4,8 +4,9 @@
 
 from dataclasses import dataclass, field
 
-from cellgen.grid import M1, M2, fits, via_options
+from cellgen.grid import M1, M2, covering_nets, fits, via_options
 from cellgen.netlist import SUPPLIES
+from cellgen.shapes import strip_boxes
 
 
 class RouteError(Exception):
@@ -25,10 +26,6 @@ class Nets:
     drawn:    list = field(default_factory=list)
 
 
-def inside(box, shape):
-    return shape.x0 <= box.x0 and shape.x1 >= box.x1 and shape.y0 <= box.y0 and shape.y1 >= box.y1
-
-
 # ---------------------------------------------------------------- occupancy
 def net_variables(model, grid, shapes, template):
     """One literal for each net on each node, edge, contact, bar and Via1."""
@@ -37,10 +34,14 @@ def net_variables(model, grid, shapes, template):
     routed = [n for n in names if n not in SUPPLIES]
     nets   = Nets(names=names, routed=routed)
 
+    regions = getattr(shapes, "regions", {})
     for v in grid.nodes:
-        covered = [n for n, s in grid.fixed if inside(grid.box[v], s)] if v[0] == M1 else []
+        covered = covering_nets(grid.box[v], grid.fixed) if v[0] == M1 else set()
+        x = grid.xs[v[1]]
         for net in names:
             var = model.NewBoolVar(f"occ_{v}_{net}")
+            if net in regions and not regions[net][0] <= x <= regions[net][1]:
+                model.Add(var == 0)
             if v[0] == M1 and not fits(grid.box[v], net, grid.fixed, t):
                 model.Add(var == 0)
             if covered:
@@ -111,7 +112,7 @@ def connect(model, grid, shapes, nets):
         for k, (kind, term) in enumerate(terminals):
             if kind == "strip":
                 for v in grid.metal1():
-                    if grid.box[v].touches(term.box):
+                    if any(grid.box[v].touches(b) for b in strip_boxes(term)):
                         arcs.append((("terminal", k), v, nets.occ[v, net]))
             else:
                 piece_terminal[term] = k

@@ -8,8 +8,8 @@ from ortools.sat.python import cp_model
 
 from cellgen.clauses import (drawn_shapes, gate_poly, keep_clear, metal1_spacing,
                              metal2_spacing, shapes_apart, via_spacing)
-from cellgen.grid import M1, M2, build_grid
-from cellgen.nets import RouteError, connect, inside, net_variables
+from cellgen.grid import M1, M2, build_grid, covering_nets
+from cellgen.nets import RouteError, connect, net_variables
 from cellgen.netlist import SUPPLIES
 from cellgen.points import via_enclosures, via_in_cell, via_metal2
 from cellgen.shapes import Box
@@ -137,7 +137,7 @@ def result(name, grid, nets, points, pins, engine, report, template):
                 continue
             if v[0] == M2:
                 routing.metal2.append((net, grid.box[v]))
-            elif not any(net == n and inside(grid.box[v], s) for n, s in grid.fixed):
+            elif net not in covering_nets(grid.box[v], grid.fixed):
                 routing.wires.append((net, grid.box[v]))
     for e in grid.edges:
         for net in nets.routed:

@@ -60,6 +60,16 @@ class DeviceShapes:
     gates:   list = field(default_factory=list)
 
 
+def strip_boxes(strip):
+    """Metal1 of a terminal: one box for a contact strip, more for a joined cluster."""
+    return getattr(strip, "boxes", None) or [strip.box]
+
+
+def strip_columns(strip):
+    columns = getattr(strip, "columns", None)
+    return [strip.x] if columns is None else columns
+
+
 def snap(value, grid):
     return (value // grid) * grid
 

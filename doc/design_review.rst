@@ -172,6 +172,55 @@ listed below.
        passing end of the last bisection interval is written.
      - Not built yet, as part of characterisation. The rule is recorded in
        signoff/pending.
+   * - R13
+     - high
+     - tapcell places taps in a checkerboard and nothing at the row ends
+       without an endcap. With -distance 40 no row held a tie before
+       x = 39, so nFET diffusion near a row start lay about 38 from a
+       substrate tie and LU.b failed in the routed block, and a core
+       narrower than 80 left interior flipped rows without a tap.
+     - hv_tap is also the endcap, so every row starts and ends on a tie,
+       and -distance is derived from tapcell's placement rule, the tie
+       width and LU.a and LU.b (3.3 V cell template, section 9). The
+       derivation found that the widest cell's diffusion does not bound d,
+       because the kit's LU.a and LU.b grow every tie and merge the result,
+       while a one-site shift of a tap at a row end does. d = 39.84.
+     - tests/test_tap_distance.py repeats the calculation, probes one site
+       past it, measures the widest diffusion run in every built cell, and
+       runs tapcell on HVSite rows (worst distance 19.865 at d = 39.84 and
+       20.105 one site further). The routed block's DRC is not built yet.
+   * - R14
+     - medium
+     - The top level instantiated hv_schmitt_inv_1, hv_buf_2 and hv_inv_4
+       before those cells existed, so synthesis, the floorplan and the
+       testbench stopped on unknown cells.
+     - The logic is a core module that is routed first, and the top level
+       adds the Schmitt triggers, drivers and ties around it.
+     - Not built yet. The block and its flow are listed in
+       signoff/pending.
+   * - R15
+     - medium
+     - band and ld leave reset through the two-stage synchroniser of the
+       BEATF domain, so the first two BEATF edges after RST_N rises only
+       release the reset, and a case that expected band 2 from BEATFQ = 1,
+       1, 0 got band 0.
+     - The first sample is the third BEATF edge after reset, and the
+       testbench counts its cases from there, with a case where BEATFQ = 0
+       at the two releasing edges must not set LD.
+     - Not built yet. The block and its testbench are listed in
+       signoff/pending.
+   * - R16
+     - medium
+     - The determinism test built every cell twice on each CI run, which
+       took the planned budget to 61 to 66 minutes.
+     - Cells are generated in a pool of processes, one CP-SAT worker each,
+       largest netlists first, and the determinism test takes the ``make``
+       build as its first build, so the second build is the only extra
+       cost and has its own line in the CI stage times.
+     - tests/test_determinism.py (fails when build/ is missing, incomplete
+       or older than its sources), tests/test_solver_report.py (a pool of
+       two gives the same bytes as a sequential build), and the stage
+       times that .ci/run prints.
    * - R17
      - low
      - The pin access script failed on any pin with fewer than two on-grid
@@ -182,6 +231,24 @@ listed below.
      - tests/test_access.py, in both directions: a kit row with one on-grid
        point passes and a library row with one fails. The report runs in
        ``make test`` on every CI run.
+   * - R18
+     - high
+     - hv_inv_1 then hv_tap in a row, under a flipped row of hv_tap then
+       hv_inv_1 with the same junction x, failed pSD.a at the shared VDD
+       rail, because the logic cells' pSD met corner to corner in a neck
+       0.15 wide and 0.12 tall. tapcell's checkerboard makes this
+       arrangement, and the abutment check of ``signoff run`` places no
+       staggered junctions across a shared rail, so it passed.
+     - Every cell, the tap, fill and tie cells included, carries pSD over
+       its whole width from 3.47 to 3.84, and the tap's NWell tie ends
+       pSD.d1 below it, so two rows that share a VDD rail meet in one band
+       (3.3 V cell template, section 3.2).
+     - tests/test_arrangement.py runs the kit's deck with pSD.a on every
+       ordered pair of built cells staggered under and over flipped rows,
+       and applies tests/faults/vdd_band_dropped.patch to a copy, which
+       brings back pSD.a in hv_inv_1 | hv_tap. tests/test_ties.py measures
+       the tap's and tie cells' pSD enclosures. The routed block's DRC is
+       not built yet.
 
 
 2 Review of the changed router
@@ -208,13 +275,14 @@ and reported faults with failing cases. They are listed below.
        between the rows (1.68 and 2.10), and strips cut the tracks in the
        rows, so no other net can cross the column. mux2i (two transmission
        gates) is INFEASIBLE in every placement tried, at 4.80 and 5.28 wide,
-       on Metal1 and with Metal2. Clocked inverters in hv_dfrbp_1 meet the
+       on Metal1 and with Metal2. Clocked inverters in a flip-flop meet the
        same wall.
      - Partly fixed. The placer now keeps every net other than a split
        column's own gate nets from having terminals on both sides of it, so
        such placements are not tried. A real crossing (GatPoly jogs between
        the rows, or a Metal2 crossing past the strips) is not built, and
-       mux2i still does not build. This is open for hv_dfrbp_1.
+       mux2i still does not build. hv_dfrbp_1 is drawn from NAND gates
+       with no split column instead (R22).
      - tests/test_route.py keeps mux2i as a listed miss, and
        signoff/pending lists it.
    * - R20
@@ -239,6 +307,33 @@ and reported faults with failing cases. They are listed below.
        cells need it.
      - tests/test_route.py keeps tests/cases/supply_gate.spice as a listed
        miss, and signoff/pending lists it.
+   * - R22
+     - high
+     - hv_dfrbp_1 as six NAND gates (32 devices, no split column) cannot
+       be generated. One placement model of all fingers stopped at 31
+       sites against a bound of 25 after 100,000 conflicts, with split
+       columns, and a placement by clusters routed flat was INFEASIBLE on
+       Metal1, because the cut between the gates holds up to five nets
+       against two or three free tracks. Built from clusters, the two gate
+       shapes route alone in 5 and 32 s of solver time, but the route that
+       joins them over 18.24 is INFEASIBLE after 0 conflicts on Metal1 and
+       with Metal2 on its tracks: the clusters' pins fill the Metal1
+       tracks, and a Via1 pad 0.30 tall blocks the next Metal1 height on
+       its Metal2 track. A trial with Metal2 also across tracks, nodes a
+       wire wide and pads along x found a joining route after 974 s and
+       7,803 conflicts, but its weakest cell pin had no access point. That
+       trial also made the Metal2 routes of the test function oai22 take
+       minutes, and it was not kept.
+     - Not fixed. The cluster build (cellgen/cluster.py: clusters through
+       signal diffusion nets, gates of one shape routed once, an order
+       model, and a joining route over the clusters' fixed Metal1) is in,
+       and the cell stays pending. Left to try are compact cluster pins
+       with access maximised only for the cell's pins, a free Metal2 track
+       between clusters, and Metal1 drawn off the track grid as the kit's
+       flip-flop is.
+     - tests/test_cluster.py (clusters, shapes, order, and the joining
+       route as a listed miss) and the hv_dfrbp_1 rows of signoff/pending.
+       The schematic and Verilog model wait in tests/cases/cluster/.
 
 The review also built tgate and tinv (one split column each), aoi21, nand3,
 nor3, oai22 and two tie cells drawn as the kit draws them, and found them

@@ -12,7 +12,7 @@ rail width are fixed by the specification. They are kept in the code together
 with three stated constants, the reach of a kit row's substrate tie (section
 3.1), the pFET share of the device budget (section 3.3) and the two-site width
 of hv_tap (section 7). Every other number on
-this page, save the widest diffusion of the built cells (section 8.2), is
+this page, save the widest diffusion of the built cells (section 9.2), is
 computed by cellgen/template.py from the kit's rule table
 (sg13g2_tech_mod.json under $PDK_ROOT) and the track pitches of the kit
 technology LEF. No rule value is typed into the code. Rule names follow
@@ -410,13 +410,13 @@ would, and the pSD of two logic cells on either side of it stays in one piece.
 Cells carry no ties. hv_tap ties NWell to VDD and the substrate to VSS.
 OpenROAD's tapcell places it both as the tap and as the endcap, so every row
 starts and ends on a tie (Design review of the 3.3 V cell library, R13). A
-block is given the command below, with d derived in section 8.2.
+block is given the command below, with d derived in section 9.2.
 
 .. code-block:: tcl
 
    tapcell -distance 39.84 -tapcell_master hv_tap -endcap_master hv_tap
 
-8.1 Placement by tapcell
+9.1 Placement by tapcell
 ------------------------
 
 tapcell places hv_tap in each row as given below, with w = 0.96 the tap width
@@ -457,7 +457,7 @@ which is d or less. Two neighbouring taps of one well or one band therefore
 stand at most d plus one site apart, in the interior and in the boundary rows
 alike.
 
-8.2 Distance
+9.2 Distance
 ------------
 
 LU.a and LU.b bound the distance from any portion of a diffusion to a tie.

@@ -1,0 +1,294 @@
+# ----------------------------------------------------------------------------
+# cluster.py  large cells built from routed clusters of devices
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field, replace
+
+from ortools.sat.python import cp_model
+
+from cellgen.netlist import Netlist, SUPPLIES
+from cellgen.shapes import Box
+from cellgen.solve import CONFLICT_CAP, SolveError, solve_lexicographic
+
+# Above this many fingers one placement and one routing model grow too large
+# to close, so the cell is built cluster by cluster.
+CLUSTER_FINGERS = 16
+
+
+class ClusterError(Exception):
+    pass
+
+
+@dataclass
+class Terminal:
+    """Metal1 of one net in one placed cluster, fixed for the joining route."""
+    net:     str
+    x:       int
+    box:     Box
+    boxes:   list
+    columns: list
+
+
+@dataclass
+class JoinShapes:
+    width:   int
+    activ:   list = field(default_factory=list)
+    strips:  list = field(default_factory=list)
+    gates:   list = field(default_factory=list)
+    regions: dict = field(default_factory=dict)
+
+
+# ---------------------------------------------------------------- clusters
+def clusters(devices):
+    """Devices joined through signal diffusion nets, in netlist order."""
+    owner = list(range(len(devices)))
+
+    def root(i):
+        while owner[i] != i:
+            owner[i] = owner[owner[i]]
+            i = owner[i]
+        return i
+
+    seen = {}
+    for index, d in enumerate(devices):
+        for net in (d.drain, d.source):
+            if net in SUPPLIES:
+                continue
+            if net in seen:
+                owner[root(index)] = root(seen[net])
+            else:
+                seen[net] = index
+    groups = {}
+    for index, d in enumerate(devices):
+        groups.setdefault(root(index), []).append(d)
+    return [tuple(g) for _, g in sorted(groups.items())]
+
+
+def sub_netlists(netlist):
+    """One netlist a cluster, whose ports are the nets it shares."""
+    parts = []
+    groups = clusters(netlist.devices)
+    for k, group in enumerate(groups):
+        inner = {n for d in group for n in (d.drain, d.gate, d.source)}
+        outer = {n for g in groups if g is not group for d in g for n in (d.drain, d.gate, d.source)}
+        ports = tuple(n for n in sorted(inner) if n not in SUPPLIES
+                      and (n in outer or n in netlist.ports)) + ("VDD", "VSS")
+        parts.append(Netlist(name=f"{netlist.name}_c{k}", ports=ports, devices=group))
+    return parts
+
+
+def canonical(part):
+    """The cluster with its signal nets renamed in order of first use, so
+    that clusters of one shape give one netlist and are routed once."""
+    names = {}
+    for d in part.devices:
+        for net in (d.drain, d.gate, d.source):
+            if net not in SUPPLIES and net not in names:
+                names[net] = f"net{len(names)}"
+    rename = lambda net: names.get(net, net)
+    devices = tuple(replace(d, name=f"X{index}", drain=rename(d.drain), gate=rename(d.gate),
+                            source=rename(d.source)) for index, d in enumerate(part.devices))
+    ports = tuple(sorted((rename(p) for p in part.ports if p not in SUPPLIES),
+                         key=lambda n: int(n[3:]))) + ("VDD", "VSS")
+    shape = Netlist(name="cluster", ports=ports, devices=devices)
+    return shape, {new: old for old, new in names.items()}
+
+
+def renamed(drawing, names):
+    metal = {names.get(n, n): boxes for n, boxes in drawing.metal.items()}
+    return replace(drawing, metal=metal)
+
+
+# ---------------------------------------------------------------- drawings
+def mirrored(box, width):
+    return Box(width - box.x1, box.y0, width - box.x0, box.y1)
+
+
+def shifted(box, dx):
+    return Box(box.x0 + dx, box.y0, box.x1 + dx, box.y1)
+
+
+def placed(drawing, mirror, dx):
+    """Every box of a drawing, mirrored in x when asked, then shifted."""
+    def move(box):
+        return shifted(mirrored(box, drawing.width) if mirror else box, dx)
+    metal  = {n: [move(b) for b in boxes] for n, boxes in drawing.metal.items()}
+    metal2 = {n: [move(b) for b in boxes] for n, boxes in drawing.metal2.items()}
+    layers = {n: [move(b) for b in boxes] for n, boxes in drawing.layers.items()}
+    return metal, metal2, layers
+
+
+def pin_centre(drawing, net, mirror):
+    boxes = drawing.metal[net]
+    x = (min(b.x0 for b in boxes) + max(b.x1 for b in boxes)) // 2
+    return drawing.width - x if mirror else x
+
+
+# ---------------------------------------------------------------- order
+def order_parts(name, built, template, conflicts=CONFLICT_CAP, exclude=()):
+    """Order and flip of the routed clusters that keeps shared nets short;
+    exclude lists orders, as {cluster: (position, mirrored)}, already refused."""
+    count  = len(built)
+    widths = [b.drawing.width for b in built]
+    total  = sum(widths)
+    model  = cp_model.CpModel()
+    at = {(k, i): model.NewBoolVar(f"at_{k}_{i}") for k in range(count) for i in range(count)}
+    mirror = [model.NewBoolVar(f"mirror_{k}") for k in range(count)]
+    for k in range(count):
+        model.AddExactlyOne(at[k, i] for i in range(count))
+    for i in range(count):
+        model.AddExactlyOne(at[k, i] for k in range(count))
+
+    def oriented(k, o):
+        return mirror[k] if o else mirror[k].Not()
+
+    for refused in exclude:
+        for reverse in (False, True):
+            model.AddBoolOr([lit.Not() for k, (i, o) in refused.items()
+                             for lit in (at[k, count - 1 - i if reverse else i],
+                                         oriented(k, o != reverse))])
+
+    # ------------------------------------------------------------ starts
+    start = [model.NewIntVar(0, total, f"start_{i}") for i in range(count)]
+    model.Add(start[0] == 0)
+    for i in range(count - 1):
+        model.Add(start[i + 1] == start[i] + sum(widths[k] * at[k, i] for k in range(count)))
+
+    # ------------------------------------------------------------ net span
+    shared = sorted({n for b in built for n in b.netlist.ports if n not in SUPPLIES})
+    low  = {n: model.NewIntVar(0, total, f"low_{n}") for n in shared}
+    high = {n: model.NewIntVar(0, total, f"high_{n}") for n in shared}
+    for n in shared:
+        model.Add(high[n] >= low[n])
+    for k, b in enumerate(built):
+        for n in b.netlist.ports:
+            if n in SUPPLIES:
+                continue
+            for o in (0, 1):
+                x = pin_centre(b.drawing, n, o)
+                for i in range(count):
+                    where = [at[k, i], oriented(k, o)]
+                    model.Add(low[n] <= start[i] + x).OnlyEnforceIf(where)
+                    model.Add(high[n] >= start[i] + x).OnlyEnforceIf(where)
+    spans = sum(high[n] - low[n] for n in shared)
+
+    order = sum((k + 1) * (i + 1) * at[k, i] for k in range(count) for i in range(count))
+    order += sum((k + 1) * mirror[k] for k in range(count))
+    engine, report = solve_lexicographic(model, [
+        ("span", spans, "min"),
+        ("order", order, "min"),
+    ], name=f"{name} cluster order", conflicts=conflicts)
+    sequence = sorted((i, k) for k in range(count) for i in range(count) if engine.Value(at[k, i]))
+    return [(k, engine.Value(mirror[k]), engine.Value(start[i])) for i, k in sequence], report
+
+
+# ---------------------------------------------------------------- joining
+def join_shapes(built, sequence, template):
+    """Fixed Metal1 of every placed cluster as terminals of the joining route."""
+    width  = sum(b.drawing.width for b in built)
+    shapes = JoinShapes(width=width)
+    merged = {"metal": {}, "metal2": {}, "layers": {}}
+    for k, mirror, dx in sequence:
+        metal, metal2, layers = placed(built[k].drawing, mirror, dx)
+        # the joining route reaches a cluster's metal by Via1 on the Metal2
+        # tracks, so it needs no Metal1 columns of its own
+        for net, boxes in metal.items():
+            main = max(boxes, key=lambda b: (b.y1 - b.y0, b.x1 - b.x0))
+            shapes.strips.append(Terminal(net=net, x=(main.x0 + main.x1) // 2, box=main,
+                                          boxes=boxes, columns=[]))
+            merged["metal"].setdefault(net, []).extend(boxes)
+        if metal2:
+            raise ClusterError(f"cluster {built[k].netlist.name} uses Metal2, which the joining "
+                               f"route cannot see")
+        for layer, boxes in layers.items():
+            merged["layers"].setdefault(layer, []).extend(boxes)
+
+    # a shared net stays within two Metal2 tracks of its clusters' metal
+    margin = 2 * template.m2_pitch
+    for net in {s.net for s in shapes.strips} - set(SUPPLIES):
+        boxes = [b for s in shapes.strips if s.net == net for b in s.boxes]
+        shapes.regions[net] = (min(b.x0 for b in boxes) - margin, max(b.x1 for b in boxes) + margin)
+    return shapes, merged
+
+
+# ---------------------------------------------------------------- whole cell
+@dataclass
+class Built:
+    netlist: object
+    drawing: object
+
+
+def generate_clustered(netlist, template, fingers, conflicts=CONFLICT_CAP, attempts=6):
+    """Route each cluster as a cell of its own, then order the clusters and
+    join their shared nets on Metal1 and Metal2. An order whose joining route
+    fails is refused and the order model asked again."""
+    from cellgen.build import MIN_POINTS, BuildError, generate, recount, weakest_pin
+    from cellgen.draw import Drawing
+    from cellgen.nets import RouteError
+    from cellgen.route import route
+
+    built, models, spent, failures, shapes = [], [], 0, [], {}
+    for part in sub_netlists(netlist):
+        shape, names = canonical(part)
+        if shape not in shapes:
+            k = len(shapes)
+            drawing, _, part_models, _ = generate(replace(shape, name=f"{netlist.name}_shape{k}"),
+                                                  template, conflicts=conflicts - spent)
+            spent += sum(r.conflicts for _, r in part_models)
+            shapes[shape] = drawing
+            models += [(f"shape {k} {label}", r) for label, r in part_models]
+        built.append(Built(netlist=part, drawing=renamed(shapes[shape], names)))
+
+    refused, routing = [], None
+    for attempt in range(1, attempts + 1):
+        sequence, order_report = order_parts(netlist.name, built, template,
+                                             conflicts=conflicts - spent, exclude=refused)
+        spent += order_report.conflicts
+        models.append((f"order {attempt}", order_report))
+        shapes, merged = join_shapes(built, sequence, template)
+        for metal2 in (False, True):
+            if spent >= conflicts:
+                break
+            model = f"joining {attempt} " + ("metal2" if metal2 else "metal1")
+            try:
+                routing = route(netlist.name, shapes, netlist.ports, template,
+                                conflicts=conflicts - spent, metal2=metal2)
+            except (SolveError, RouteError) as error:
+                report = getattr(error, "report", None)
+                if report is not None:
+                    spent += report.conflicts
+                    models.append((model, report))
+                failures.append(str(error) + (" with Metal2" if metal2 else ""))
+                continue
+            spent += routing.report.conflicts
+            models.append((model, routing.report))
+            break
+        if routing is not None:
+            pin, count = weakest_pin(routing.points, netlist.signals)
+            if count >= MIN_POINTS:
+                break
+            failures.append(f"{netlist.name}: pin {pin} has {count} access points in order {attempt}")
+            routing = None
+        if spent >= conflicts:
+            failures.append(f"{netlist.name}: the budget of {conflicts} conflicts is spent")
+            break
+        refused.append({k: (i, mirror) for i, (k, mirror, _) in enumerate(sequence)})
+    if routing is None:
+        raise BuildError("; ".join(failures))
+
+    drawing = Drawing(name=netlist.name, width=shapes.width)
+    for net, boxes in merged["metal"].items():
+        drawing.metal.setdefault(net, []).extend(boxes)
+    for layer, boxes in merged["layers"].items():
+        drawing.layers.setdefault(layer, []).extend(boxes)
+    for net, box in routing.wires:
+        drawing.metal.setdefault(net, []).append(box)
+    for net, box in routing.metal2:
+        drawing.metal2.setdefault(net, []).append(box)
+    for _, box in routing.vias:
+        drawing.layers.setdefault("Via1", []).append(box)
+    recount(drawing, routing.points, netlist.signals, template)
+
+    ends = {n for f in fingers for n in (f.left, f.right)}
+    directions = {p: ("OUTPUT" if p in ends else "INPUT") for p in netlist.signals}
+    return drawing, directions, models, routing.points
