@@ -4,8 +4,7 @@
 * one of s_n and r_n falls, as latched by the input pair t1 and t4, and sets
 * or clears the output. RESET_B low forces s_n, t4 and Q_N high, so Q = 0.
 * Every gate is plain complementary CMOS, so no column needs a split gate,
-* and each gate is built as a cluster of its own. Gates of one shape share
-* one routed layout, and the clusters are joined on Metal1 and Metal2.
+* and the generator takes each gate as a cluster of its own.
 .subckt hv_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
 * t1 = !(t4 & s_n)
 XMN0 t1 t4 a1 VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
