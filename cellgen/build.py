@@ -45,7 +45,7 @@ class Outcome:
 
 
 # ---------------------------------------------------------------- one cell
-def generate(netlist, template, conflicts=CONFLICT_CAP):
+def generate(netlist, template, conflicts=CONFLICT_CAP, metal2=True):
     """Return the drawing, pin directions, solver reports as (model, report)
     pairs and access points of one cell.
 
@@ -72,20 +72,20 @@ def generate(netlist, template, conflicts=CONFLICT_CAP):
         models.append((f"placement {attempt}", placement.report))
         shapes = derive(placement, template)
         routing = None
-        for metal2 in (False, True):
+        for with_metal2 in ((False, True) if metal2 else (False,)):
             if spent >= conflicts:
                 break
-            model = f"routing {attempt} " + ("metal2" if metal2 else "metal1")
+            model = f"routing {attempt} " + ("metal2" if with_metal2 else "metal1")
             try:
                 routing = route(netlist.name, shapes, netlist.ports, template,
-                                conflicts=conflicts - spent, metal2=metal2)
+                                conflicts=conflicts - spent, metal2=with_metal2)
             except (SolveError, RouteError) as error:
                 report = getattr(error, "report", None)
                 if report is not None:
                     spent += report.conflicts
                     models.append((model, report))
                 failures.append(f"{error} at {placement.width} nm"
-                                + (" with Metal2" if metal2 else ""))
+                                + (" with Metal2" if with_metal2 else ""))
                 continue
             spent += routing.report.conflicts
             models.append((model, routing.report))

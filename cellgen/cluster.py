@@ -127,7 +127,8 @@ def pin_centre(drawing, net, mirror):
 # ---------------------------------------------------------------- order
 def order_parts(name, built, template, conflicts=CONFLICT_CAP, exclude=()):
     """Order and flip of the routed clusters that keeps shared nets short;
-    exclude lists orders, as {cluster: (position, mirrored)}, already refused."""
+    exclude lists orders, as {cluster: (position, mirrored)}, already refused,
+    and every flip of a refused sequence is refused with it."""
     count  = len(built)
     widths = [b.drawing.width for b in built]
     total  = sum(widths)
@@ -142,11 +143,14 @@ def order_parts(name, built, template, conflicts=CONFLICT_CAP, exclude=()):
     def oriented(k, o):
         return mirror[k] if o else mirror[k].Not()
 
+    # a row read from the right is the same row, so only one reading is
+    # offered, and a refused sequence goes with every flip of its clusters
+    model.Add(sum(k * at[k, 0] for k in range(count))
+              < sum(k * at[k, count - 1] for k in range(count)))
     for refused in exclude:
         for reverse in (False, True):
-            model.AddBoolOr([lit.Not() for k, (i, o) in refused.items()
-                             for lit in (at[k, count - 1 - i if reverse else i],
-                                         oriented(k, o != reverse))])
+            model.AddBoolOr([at[k, count - 1 - i if reverse else i].Not()
+                             for k, (i, _) in refused.items()])
 
     # ------------------------------------------------------------ starts
     start = [model.NewIntVar(0, total, f"start_{i}") for i in range(count)]
@@ -232,8 +236,11 @@ def generate_clustered(netlist, template, fingers, conflicts=CONFLICT_CAP, attem
         shape, names = canonical(part)
         if shape not in shapes:
             k = len(shapes)
+            # the joining route cannot see a cluster's Metal2, so a cluster
+            # that needs it is widened instead
             drawing, _, part_models, _ = generate(replace(shape, name=f"{netlist.name}_shape{k}"),
-                                                  template, conflicts=conflicts - spent)
+                                                  template, conflicts=conflicts - spent,
+                                                  metal2=False)
             spent += sum(r.conflicts for _, r in part_models)
             shapes[shape] = drawing
             models += [(f"shape {k} {label}", r) for label, r in part_models]

@@ -19,11 +19,14 @@ changed plan.
 
 Built so far are the generator (rules, template, netlist, fold, place, route,
 draw and lef stages) with the general router (split gate columns, GatPoly
-bars, Metal2 where Metal1 alone fails), the cells hv_inv_1, hv_nand2_1,
-hv_xor2_1 and hv_tap, OpenROAD's pin access report (cellgen/access.py), the
-sign-off configuration with the rebuilt check of lef/ against build/lef/, and
-the unit tests in tests/. The findings and their coverage at this state are
-listed below.
+bars, Metal2 where Metal1 alone fails) and the cluster build for large
+cells, the cells hv_inv_1, hv_nand2_1, hv_xor2_1, hv_tiehi, hv_tielo,
+hv_tap, hv_fill_1, hv_fill_2 and hv_fill_4, OpenROAD's pin access report
+(cellgen/access.py), the tie and leakage benches, the kit's DRC on staggered
+rows of the built cells (cellgen/arrange.py), the sign-off configuration
+with the rebuilt check of lef/ against build/lef/, and the unit tests in
+tests/. hv_dfrbp_1 is not built (R22). The findings and their coverage at
+this state are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +310,37 @@ and reported faults with failing cases. They are listed below.
        cells need it.
      - tests/test_route.py keeps tests/cases/supply_gate.spice as a listed
        miss, and signoff/pending lists it.
+
+The review also built tgate and tinv (one split column each), aoi21, nand3,
+nor3, oai22 and two tie cells drawn as the kit draws them, and found them
+clean in the kit's KLayout DRC apart from LU.a and LU.b, which a cell
+without a tap fails alone. It checked the split-column spacing (the GatPoly
+pieces end exactly Gat.b apart), the Metal2 area (0.72 x 0.20 meets Mn.d)
+and the Via1 enclosures against the technology LEF. Abutment, LVS,
+extraction and pin access of those cells were not run.
+
+
+3 Review of the cluster build and the template repair
+=====================================================
+
+hv_dfrbp_1, the fill and tie cells and the repair of R18 changed the plan
+again: cells of more than 16 fingers are built from clusters (one a static
+gate), routed alone and joined by a second route, Metal2 in a cell was to
+run across tracks as well, every cell carries a pSD band at the VDD edge,
+cells without devices are named fill or tap, and tapcell's -distance is
+derived. One reviewer had only the requirements and this changed plan. R22
+comes from the project's own runs on hv_dfrbp_1, R23 to R30 from the
+review, which ran its cases on this machine with the kit's decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
    * - R22
      - high
      - hv_dfrbp_1 as six NAND gates (32 devices, no split column) cannot
@@ -334,11 +368,86 @@ and reported faults with failing cases. They are listed below.
      - tests/test_cluster.py (clusters, shapes, order, and the joining
        route as a listed miss) and the hv_dfrbp_1 rows of signoff/pending.
        The schematic and Verilog model wait in tests/cases/cluster/.
+   * - R23
+     - high
+     - Each cluster, routed for its own pin access, covers all six Metal1
+       tracks, so no net crosses a cluster on Metal1 and joining is a
+       Metal2 problem alone. All six orders that the order model gave were
+       INFEASIBLE in the reviewer's joining route (after 1,592 to 7,436
+       conflicts). The master-latch half joined only with two empty sites
+       between clusters (OPTIMAL after 14,920 conflicts and 712 s), and the
+       whole cell with two empty sites gave no answer in 3,500 s.
+     - Not fixed, as R22. Spare sites between clusters or one route of the
+       whole cell over the fixed cluster placements are the two ways the
+       review names.
+     - As R22.
+   * - R24
+     - high
+     - Routed one by one with pFETs of 0.64, each NAND3 cluster spent about
+       110,000 conflicts and 9.5 minutes, and the six about 475,000
+       conflicts, more than one cell's budget of 200,000, before any
+       joining.
+     - Clusters of one shape are routed once under net names given in
+       order of first use, so hv_dfrbp_1 routes two clusters. Its pFETs are
+       0.92, with which the NAND3 cluster routes in 11,586 conflicts and
+       32 s. Every solve of the cell, clusters included, draws on one
+       budget.
+     - tests/test_cluster.py (two shapes for six gates, a changed stack
+       order makes another shape).
+   * - R25
+     - medium
+     - The summed span does not change when the row is read from the
+       right, so each refused order came back mirrored, and then with
+       other flips of the same sequence.
+     - The order model offers one reading of a row, and a refused sequence
+       is refused with every flip of its clusters.
+     - tests/test_cluster.py (the second order is neither the first
+       sequence nor its mirror).
+   * - R26
+     - medium
+     - The floor of two access points applied to each cluster's pins but
+       not to the joined cell's pins, which lose points wherever joining
+       pads land.
+     - The joined cell's pins must hold two access points, else the order
+       is refused.
+     - Code only. No joined cell exists to test it on (R22).
+   * - R27
+     - medium
+     - ``make`` built with as many processes as cores and the determinism
+       test's second build used the same default, so it never compared a
+       pool with one process.
+     - The second build runs with ``-j 1``.
+     - tests/test_determinism.py on every CI run.
+   * - R28
+     - low
+     - A Metal2 step across tracks without pads fails Mn.d (0.136 um2) and
+       the line end rule, and in-cell Metal2 across tracks closes two
+       vertical tracks to the block router.
+     - Metal2 across tracks was tried for R22 and not kept, so in-cell
+       Metal2 stays on its vertical tracks.
+     - Nothing to cover while it is not built.
+   * - R29
+     - low
+     - hv_fill_1 alone breaks TGO.f in the kit's run_drc.py (ThickGateOx
+       0.81 wide against 0.86). The maximal deck works TGO.f out but does
+       not report it, and in a row the oxide merges with its neighbours.
+     - Not fixed. hv_fill_1 is legal only between other cells, which is
+       how a row holds it and how the drc item of ``signoff run`` places
+       every cell.
+     - drc of hv_fill_1 in ``signoff run`` passes between taps. A lone
+       hv_fill_1 is not checked.
+   * - R30
+     - low
+     - A cluster that would route on Metal1 one site wider reached Metal2
+       first and stopped the build, because the joining route cannot see
+       a cluster's Metal2.
+     - Clusters route on Metal1 only and are widened instead.
+     - Code only, as no cluster so far needs more than Metal1.
 
-The review also built tgate and tinv (one split column each), aoi21, nand3,
-nor3, oai22 and two tie cells drawn as the kit draws them, and found them
-clean in the kit's KLayout DRC apart from LU.a and LU.b, which a cell
-without a tap fails alone. It checked the split-column spacing (the GatPoly
-pieces end exactly Gat.b apart), the Metal2 area (0.72 x 0.20 meets Mn.d)
-and the Via1 enclosures against the technology LEF. Abutment, LVS,
-extraction and pin access of those cells were not run.
+The review also placed 14 pairs of 3.3 V rows sharing a VDD rail with
+shifted junctions and found them clean in both kit decks, and ran tapcell
+from 6 to 420 sites and 1 to 7 rows, with a worst reach of 19.865 at
+d = 39.84. It noted that the arrangement test (cellgen/drc.py) runs only
+the maximal deck, which does not report the Metal1 and Metal2 width and
+space rules. Those are reported by the main deck that ``signoff run`` uses
+on each cell and on its abutment rows, not on the staggered arrangement.

@@ -71,10 +71,11 @@ def test_order_keeps_shared_nets_short(parts, template):
     assert starts == sorted(starts) and starts[0] == 0
     assert {k for k, _, _ in sequence} == set(range(6))
 
-    # the refused order and its mirror are not given again
+    # the refused sequence comes back neither mirrored nor with other flips
     refused = {k: (i, mirror) for i, (k, mirror, _) in enumerate(sequence)}
     again, _ = order_parts("flop", parts, template, exclude=[refused])
-    assert again != sequence
+    first, second = [k for k, _, _ in sequence], [k for k, _, _ in again]
+    assert second != first and second != first[::-1]
 
 
 @pytest.mark.xfail(strict=True, raises=SolveError,

@@ -41,7 +41,8 @@ def check_make_build(names):
 def test_second_build_matches_the_make_build(tmp_path):
     names = [c.stem for c in cells()]
     check_make_build(names)
-    assert main([str(c) for c in cells()] + ["--out", str(tmp_path)]) == 0
+    # the make build runs a pool, so this one runs alone in one process
+    assert main([str(c) for c in cells()] + ["--out", str(tmp_path), "-j", "1"]) == 0
 
     built = sorted(p.relative_to(tmp_path) for p in tmp_path.rglob("*")
                    if p.suffix in (".gds", ".lef") or p.parent.name == "solver")
