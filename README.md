@@ -10,6 +10,12 @@ values read from the kit's rule table, and writes the layout through
 site, rails and pins on Metal1) on their own site, HVSite. The template is
 stated in doc/template.rst.
 
+A netlist of more than 16 fingers is built from clusters, one a static gate,
+which are routed alone and then joined by a second route
+(cellgen/cluster.py). hv_dfrbp_1 does not build this way yet, and its
+schematic and Verilog model wait in tests/cases/cluster/ (Design review of
+the 3.3 V cell library, R22).
+
 ## 1 Commands
 
 The library is built and checked with two commands.
