@@ -71,25 +71,9 @@ def generate(netlist, template, conflicts=CONFLICT_CAP, metal2=True):
         spent += placement.report.conflicts
         models.append((f"placement {attempt}", placement.report))
         shapes = derive(placement, template)
-        routing = None
-        for with_metal2 in ((False, True) if metal2 else (False,)):
-            if spent >= conflicts:
-                break
-            model = f"routing {attempt} " + ("metal2" if with_metal2 else "metal1")
-            try:
-                routing = route(netlist.name, shapes, netlist.ports, template,
-                                conflicts=conflicts - spent, metal2=with_metal2)
-            except (SolveError, RouteError) as error:
-                report = getattr(error, "report", None)
-                if report is not None:
-                    spent += report.conflicts
-                    models.append((model, report))
-                failures.append(f"{error} at {placement.width} nm"
-                                + (" with Metal2" if with_metal2 else ""))
-                continue
-            spent += routing.report.conflicts
-            models.append((model, routing.report))
-            break
+        routing, spent = route_layers(netlist, shapes, template, conflicts, spent,
+                                      f"routing {attempt}", f" at {placement.width} nm",
+                                      models, failures, metal2)
         if routing is None:
             refused.append(placement.assignment)
         else:
@@ -109,6 +93,29 @@ def generate(netlist, template, conflicts=CONFLICT_CAP, metal2=True):
     drawing = logic_cell(netlist.name, shapes, routing, template)
     recount(drawing, routing.points, netlist.signals, template)
     return drawing, directions, models, routing.points
+
+
+def route_layers(netlist, shapes, template, conflicts, spent, label, where, models, failures,
+                 metal2=True):
+    """Route on Metal1 alone, then with Metal2, within what is left of the
+    budget. Each solve goes into models and each failure into failures."""
+    for with_metal2 in ((False, True) if metal2 else (False,)):
+        if spent >= conflicts:
+            break
+        model = f"{label} " + ("metal2" if with_metal2 else "metal1")
+        try:
+            routing = route(netlist.name, shapes, netlist.ports, template,
+                            conflicts=conflicts - spent, metal2=with_metal2)
+        except (SolveError, RouteError) as error:
+            report = getattr(error, "report", None)
+            if report is not None:
+                spent += report.conflicts
+                models.append((model, report))
+            failures.append(f"{error}{where}" + (" with Metal2" if with_metal2 else ""))
+            continue
+        models.append((model, routing.report))
+        return routing, spent + routing.report.conflicts
+    return None, spent
 
 
 def weakest_pin(points, pins):

@@ -2,13 +2,13 @@
 # cluster.py  large cells built from routed clusters of devices
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 from ortools.sat.python import cp_model
 
 from cellgen.netlist import Netlist, SUPPLIES
-from cellgen.shapes import Box
-from cellgen.solve import CONFLICT_CAP, SolveError, solve_lexicographic
+from cellgen.shapes import Box, DeviceShapes
+from cellgen.solve import CONFLICT_CAP, solve_lexicographic
 
 # Above this many fingers one placement and one routing model grow too large
 # to close, so the cell is built cluster by cluster.
@@ -27,15 +27,6 @@ class Terminal:
     box:     Box
     boxes:   list
     columns: list
-
-
-@dataclass
-class JoinShapes:
-    width:   int
-    activ:   list = field(default_factory=list)
-    strips:  list = field(default_factory=list)
-    gates:   list = field(default_factory=list)
-    regions: dict = field(default_factory=dict)
 
 
 # ---------------------------------------------------------------- clusters
@@ -190,7 +181,7 @@ def order_parts(name, built, template, conflicts=CONFLICT_CAP, exclude=()):
 def join_shapes(built, sequence, template):
     """Fixed Metal1 of every placed cluster as terminals of the joining route."""
     width  = sum(b.drawing.width for b in built)
-    shapes = JoinShapes(width=width)
+    shapes = DeviceShapes(width=width)
     merged = {"metal": {}, "metal2": {}, "layers": {}}
     for k, mirror, dx in sequence:
         metal, metal2, layers = placed(built[k].drawing, mirror, dx)
@@ -226,10 +217,8 @@ def generate_clustered(netlist, template, fingers, conflicts=CONFLICT_CAP, attem
     """Route each cluster as a cell of its own, then order the clusters and
     join their shared nets on Metal1 and Metal2. An order whose joining route
     fails is refused and the order model asked again."""
-    from cellgen.build import MIN_POINTS, BuildError, generate, recount, weakest_pin
+    from cellgen.build import MIN_POINTS, BuildError, generate, recount, route_layers, weakest_pin
     from cellgen.draw import Drawing
-    from cellgen.nets import RouteError
-    from cellgen.route import route
 
     built, models, spent, failures, shapes = [], [], 0, [], {}
     for part in sub_netlists(netlist):
@@ -253,23 +242,9 @@ def generate_clustered(netlist, template, fingers, conflicts=CONFLICT_CAP, attem
         spent += order_report.conflicts
         models.append((f"order {attempt}", order_report))
         shapes, merged = join_shapes(built, sequence, template)
-        for metal2 in (False, True):
-            if spent >= conflicts:
-                break
-            model = f"joining {attempt} " + ("metal2" if metal2 else "metal1")
-            try:
-                routing = route(netlist.name, shapes, netlist.ports, template,
-                                conflicts=conflicts - spent, metal2=metal2)
-            except (SolveError, RouteError) as error:
-                report = getattr(error, "report", None)
-                if report is not None:
-                    spent += report.conflicts
-                    models.append((model, report))
-                failures.append(str(error) + (" with Metal2" if metal2 else ""))
-                continue
-            spent += routing.report.conflicts
-            models.append((model, routing.report))
-            break
+        routing, spent = route_layers(netlist, shapes, template, conflicts, spent,
+                                      f"joining {attempt}", f" in order {attempt}",
+                                      models, failures)
         if routing is not None:
             pin, count = weakest_pin(routing.points, netlist.signals)
             if count >= MIN_POINTS:

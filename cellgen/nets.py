@@ -34,7 +34,7 @@ def net_variables(model, grid, shapes, template):
     routed = [n for n in names if n not in SUPPLIES]
     nets   = Nets(names=names, routed=routed)
 
-    regions = getattr(shapes, "regions", {})
+    regions = shapes.regions
     for v in grid.nodes:
         covered = covering_nets(grid.box[v], grid.fixed) if v[0] == M1 else set()
         x = grid.xs[v[1]]

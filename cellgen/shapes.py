@@ -58,6 +58,7 @@ class DeviceShapes:
     activ:   list = field(default_factory=list)
     strips:  list = field(default_factory=list)
     gates:   list = field(default_factory=list)
+    regions: dict = field(default_factory=dict)
 
 
 def strip_boxes(strip):

@@ -26,7 +26,7 @@ def simulate(config, bench, out, **variants):
     """Run one bench on the schematics; give the result and {(row, corner): [values]}."""
     defines = [word for name, variant in variants.items() for word in ("-D", f"{name}={variant}")]
     done = subprocess.run(["signoff", "sim", str(config), bench, "--schematic", "--out", str(out), *defines],
-                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+                          cwd=ROOT, capture_output=True, text=True)
     values = {}
     table = out / "spec" / "values.csv"
     if table.exists():

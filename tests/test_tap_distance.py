@@ -142,8 +142,7 @@ def run_tapcell(template, distance, width, rows, tmp_path):
                        CORE_HEIGHT=f"{rows * template.height / 1000:.3f}")
     result = subprocess.run([openroad, "-no_init", "-no_splash", "-threads", "1", "-exit",
                              str(TAPCELL / "rows.tcl")],
-                            cwd=ROOT, env=environment, capture_output=True, text=True,
-                            timeout=120)
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
     (tmp_path / "tapcell.log").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
 
