@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from cellgen.draw import TAP_NAME
+from cellgen.measure import MeasureError, open_cell
 from cellgen.rules import load_rules, RuleError
 from cellgen.template import CELL_HEIGHT
 
@@ -41,18 +42,10 @@ def read_cells(build, names, rules):
     cells, widths = {}, {}
     for name in names:
         path = Path(build) / "gds" / f"{name}.gds"
-        if not path.is_file():
-            raise ArrangeError(f"{name}: no layout {path}")
-        source = kdb.Layout()
         try:
-            source.read(str(path))
-        except RuntimeError as error:
-            raise ArrangeError(f"{name}: cannot read {path}: {error}") from error
-        found = source.cell(name)
-        if found is None:
-            raise ArrangeError(f"{name}: {path} holds no cell {name}")
-        if source.dbu != layout.dbu:
-            raise ArrangeError(f"{name}: {path} has a database unit of {source.dbu} um, not 1 nm")
+            source, found = open_cell(path, name)
+        except MeasureError as error:
+            raise ArrangeError(str(error)) from error
         outline = kdb.Region(found.begin_shapes_rec(source.layer(*boundary))).bbox()
         if outline.empty() or outline.left != 0 or outline.bottom != 0 or outline.height() != CELL_HEIGHT:
             raise ArrangeError(f"{name}: the boundary in {path} is not a row cell's, {outline}")

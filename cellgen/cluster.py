@@ -182,7 +182,7 @@ def join_shapes(built, sequence, template):
     """Fixed Metal1 of every placed cluster as terminals of the joining route."""
     width  = sum(b.drawing.width for b in built)
     shapes = DeviceShapes(width=width)
-    merged = {"metal": {}, "metal2": {}, "layers": {}}
+    merged = {"metal": {}, "layers": {}}
     for k, mirror, dx in sequence:
         metal, metal2, layers = placed(built[k].drawing, mirror, dx)
         # the joining route reaches a cluster's metal by Via1 on the Metal2
@@ -211,66 +211,3 @@ def join_shapes(built, sequence, template):
 class Built:
     netlist: object
     drawing: object
-
-
-def generate_clustered(netlist, template, fingers, conflicts=CONFLICT_CAP, attempts=6):
-    """Route each cluster as a cell of its own, then order the clusters and
-    join their shared nets on Metal1 and Metal2. An order whose joining route
-    fails is refused and the order model asked again."""
-    from cellgen.build import MIN_POINTS, BuildError, generate, recount, route_layers, weakest_pin
-    from cellgen.draw import Drawing
-
-    built, models, spent, failures, shapes = [], [], 0, [], {}
-    for part in sub_netlists(netlist):
-        shape, names = canonical(part)
-        if shape not in shapes:
-            k = len(shapes)
-            # the joining route cannot see a cluster's Metal2, so a cluster
-            # that needs it is widened instead
-            drawing, _, part_models, _ = generate(replace(shape, name=f"{netlist.name}_shape{k}"),
-                                                  template, conflicts=conflicts - spent,
-                                                  metal2=False)
-            spent += sum(r.conflicts for _, r in part_models)
-            shapes[shape] = drawing
-            models += [(f"shape {k} {label}", r) for label, r in part_models]
-        built.append(Built(netlist=part, drawing=renamed(shapes[shape], names)))
-
-    refused, routing = [], None
-    for attempt in range(1, attempts + 1):
-        sequence, order_report = order_parts(netlist.name, built, template,
-                                             conflicts=conflicts - spent, exclude=refused)
-        spent += order_report.conflicts
-        models.append((f"order {attempt}", order_report))
-        shapes, merged = join_shapes(built, sequence, template)
-        routing, spent = route_layers(netlist, shapes, template, conflicts, spent,
-                                      f"joining {attempt}", f" in order {attempt}",
-                                      models, failures)
-        if routing is not None:
-            pin, count = weakest_pin(routing.points, netlist.signals)
-            if count >= MIN_POINTS:
-                break
-            failures.append(f"{netlist.name}: pin {pin} has {count} access points in order {attempt}")
-            routing = None
-        if spent >= conflicts:
-            failures.append(f"{netlist.name}: the budget of {conflicts} conflicts is spent")
-            break
-        refused.append({k: (i, mirror) for i, (k, mirror, _) in enumerate(sequence)})
-    if routing is None:
-        raise BuildError("; ".join(failures))
-
-    drawing = Drawing(name=netlist.name, width=shapes.width)
-    for net, boxes in merged["metal"].items():
-        drawing.metal.setdefault(net, []).extend(boxes)
-    for layer, boxes in merged["layers"].items():
-        drawing.layers.setdefault(layer, []).extend(boxes)
-    for net, box in routing.wires:
-        drawing.metal.setdefault(net, []).append(box)
-    for net, box in routing.metal2:
-        drawing.metal2.setdefault(net, []).append(box)
-    for _, box in routing.vias:
-        drawing.layers.setdefault("Via1", []).append(box)
-    recount(drawing, routing.points, netlist.signals, template)
-
-    ends = {n for f in fingers for n in (f.left, f.right)}
-    directions = {p: ("OUTPUT" if p in ends else "INPUT") for p in netlist.signals}
-    return drawing, directions, models, routing.points

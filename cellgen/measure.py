@@ -14,8 +14,8 @@ class MeasureError(Exception):
 
 
 # ---------------------------------------------------------------- reading
-def read_cell(path, name, rules, layers=("Activ", "pSD", "NWell", "GatPoly")):
-    """The merged drawing of each named layer of one cell in a GDS, in nm."""
+def open_cell(path, name):
+    """The layout of a built GDS and its cell of that name, on a 1 nm grid."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{name}: no layout {path}")
@@ -29,6 +29,12 @@ def read_cell(path, name, rules, layers=("Activ", "pSD", "NWell", "GatPoly")):
         raise MeasureError(f"{name}: {path} holds no cell {name}")
     if layout.dbu != 0.001:
         raise MeasureError(f"{name}: {path} has a database unit of {layout.dbu} um, not 1 nm")
+    return layout, cell
+
+
+def read_cell(path, name, rules, layers=("Activ", "pSD", "NWell", "GatPoly")):
+    """The merged drawing of each named layer of one cell in a GDS, in nm."""
+    layout, cell = open_cell(path, name)
     found = {}
     for layer in layers:
         index = layout.find_layer(*rules.layer(layer))
