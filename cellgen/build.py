@@ -11,12 +11,13 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from cellgen.cluster import (CLUSTER_FINGERS, Built, canonical, join_shapes, order_parts, renamed,
-                             sub_netlists)
+from cellgen.cluster import (CLUSTER_FINGERS, Built, ClusterError, canonical, lay_out,
+                             order_parts, renamed, sub_netlists)
 from cellgen.draw import Drawing, bare_cell, logic_cell, write_gds
 from cellgen.fold import fold, FoldError
+from cellgen.join import join, JoinError
 from cellgen.lef import cell_lef, lef_file, site_lef
-from cellgen.netlist import read_netlist, NetlistError, SUPPLIES
+from cellgen.netlist import read_netlist, NetlistError
 from cellgen.place import place
 from cellgen.points import access_points
 from cellgen.route import route, RouteError
@@ -34,7 +35,7 @@ class BuildError(Exception):
 
 
 ERRORS = (NetlistError, FoldError, GeometryError, SolveError, RouteError, BuildError,
-          ReportError)
+          ReportError, JoinError, ClusterError)
 
 
 @dataclass(frozen=True)
@@ -97,16 +98,14 @@ def generate(netlist, template, conflicts=CONFLICT_CAP, metal2=True):
 
 
 def generate_clustered(netlist, template, fingers, conflicts=CONFLICT_CAP, attempts=ATTEMPTS):
-    """Route each cluster as a cell of its own, then order the clusters and
-    join their shared nets on Metal1 and Metal2. An order whose joining route
-    fails is refused and the order model asked again."""
+    """Route each cluster as a cell of its own on Metal1, then order the
+    clusters and join their shared nets on Metal2. An order whose joining
+    route fails is refused and the order model asked again."""
     built, models, spent, failures, routed = [], [], 0, [], {}
     for part in sub_netlists(netlist):
         shape, names = canonical(part)
         if shape not in routed:
             k = len(routed)
-            # the joining route cannot see a cluster's Metal2, so a cluster
-            # that needs it is widened instead
             drawing, _, part_models, _ = generate(replace(shape, name=f"{netlist.name}_shape{k}"),
                                                   template, conflicts=conflicts - spent,
                                                   metal2=False)
@@ -115,45 +114,54 @@ def generate_clustered(netlist, template, fingers, conflicts=CONFLICT_CAP, attem
             models += [(f"shape {k} {label}", r) for label, r in part_models]
         built.append(Built(netlist=part, drawing=renamed(routed[shape], names)))
 
-    refused, routing = [], None
+    refused, joined = [], None
     for attempt in range(1, attempts + 1):
         sequence, order_report = order_parts(netlist.name, built, template,
                                              conflicts=conflicts - spent, exclude=refused)
         spent += order_report.conflicts
         models.append((f"order {attempt}", order_report))
-        shapes, merged = join_shapes(built, sequence, template)
-        routing, spent = route_layers(netlist, shapes, template, conflicts, spent,
-                                      f"joining {attempt}", f" in order {attempt}",
-                                      models, failures)
-        if routing is not None:
-            pin, count = weakest_pin(routing.points, netlist.signals)
+        width, metal, layers = lay_out(built, sequence)
+        try:
+            joined = join(netlist.name, metal, width, netlist.signals, template,
+                          conflicts=conflicts - spent)
+        except SolveError as error:
+            if error.report is not None:
+                spent += error.report.conflicts
+                models.append((f"joining {attempt}", error.report))
+            failures.append(f"{error} in order {attempt}")
+            joined = None
+        else:
+            spent += joined.report.conflicts
+            models.append((f"joining {attempt}", joined.report))
+            pin, count = weakest_pin(joined.points, netlist.signals)
             if count >= MIN_POINTS:
                 break
             failures.append(f"{netlist.name}: pin {pin} has {count} access points in order {attempt}")
-            routing = None
+            joined = None
         if spent >= conflicts:
             failures.append(f"{netlist.name}: the budget of {conflicts} conflicts is spent")
             break
         refused.append({k: (i, mirror) for i, (k, mirror, _) in enumerate(sequence)})
-    if routing is None:
+    if joined is None:
         raise BuildError("; ".join(failures))
 
-    drawing = Drawing(name=netlist.name, width=shapes.width)
-    for net, boxes in merged["metal"].items():
-        drawing.metal.setdefault(net, []).extend(boxes)
-    for layer, boxes in merged["layers"].items():
-        drawing.layers.setdefault(layer, []).extend(boxes)
-    for net, box in routing.wires:
+    drawing = Drawing(name=netlist.name, width=width)
+    for part in metal:
+        for net in sorted(part):
+            drawing.metal.setdefault(net, []).extend(part[net])
+    for layer in sorted(layers):
+        drawing.layers.setdefault(layer, []).extend(layers[layer])
+    for net, box in joined.metal1:
         drawing.metal.setdefault(net, []).append(box)
-    for net, box in routing.metal2:
+    for net, box in joined.metal2:
         drawing.metal2.setdefault(net, []).append(box)
-    for _, box in routing.vias:
+    for _, box in joined.vias:
         drawing.layers.setdefault("Via1", []).append(box)
-    recount(drawing, routing.points, netlist.signals, template)
+    recount(drawing, joined.points, netlist.signals, template)
 
     ends = {n for f in fingers for n in (f.left, f.right)}
     directions = {p: ("OUTPUT" if p in ends else "INPUT") for p in netlist.signals}
-    return drawing, directions, models, routing.points
+    return drawing, directions, models, joined.points
 
 
 def route_layers(netlist, shapes, template, conflicts, spent, label, where, models, failures,

@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 from ortools.sat.python import cp_model
 
 from cellgen.netlist import Netlist, SUPPLIES
-from cellgen.shapes import Box, DeviceShapes
+from cellgen.shapes import Box
 from cellgen.solve import CONFLICT_CAP, solve_lexicographic
 
 # Above this many fingers one placement and one routing model grow too large
@@ -17,16 +17,6 @@ CLUSTER_FINGERS = 16
 
 class ClusterError(Exception):
     pass
-
-
-@dataclass
-class Terminal:
-    """Metal1 of one net in one placed cluster, fixed for the joining route."""
-    net:     str
-    x:       int
-    box:     Box
-    boxes:   list
-    columns: list
 
 
 # ---------------------------------------------------------------- clusters
@@ -177,33 +167,21 @@ def order_parts(name, built, template, conflicts=CONFLICT_CAP, exclude=()):
     return [(k, engine.Value(mirror[k]), engine.Value(start[i])) for i, k in sequence], report
 
 
-# ---------------------------------------------------------------- joining
-def join_shapes(built, sequence, template):
-    """Fixed Metal1 of every placed cluster as terminals of the joining route."""
+# ---------------------------------------------------------------- row
+def lay_out(built, sequence):
+    """Metal1 of each placed cluster, in row order, and every other layer
+    of the row merged."""
     width  = sum(b.drawing.width for b in built)
-    shapes = DeviceShapes(width=width)
-    merged = {"metal": {}, "layers": {}}
+    metal, layers = [], {}
     for k, mirror, dx in sequence:
-        metal, metal2, layers = placed(built[k].drawing, mirror, dx)
-        # the joining route reaches a cluster's metal by Via1 on the Metal2
-        # tracks, so it needs no Metal1 columns of its own
-        for net, boxes in metal.items():
-            main = max(boxes, key=lambda b: (b.y1 - b.y0, b.x1 - b.x0))
-            shapes.strips.append(Terminal(net=net, x=(main.x0 + main.x1) // 2, box=main,
-                                          boxes=boxes, columns=[]))
-            merged["metal"].setdefault(net, []).extend(boxes)
+        part_metal, metal2, part_layers = placed(built[k].drawing, mirror, dx)
         if metal2:
             raise ClusterError(f"cluster {built[k].netlist.name} uses Metal2, which the joining "
                                f"route cannot see")
-        for layer, boxes in layers.items():
-            merged["layers"].setdefault(layer, []).extend(boxes)
-
-    # a shared net stays within two Metal2 tracks of its clusters' metal
-    margin = 2 * template.m2_pitch
-    for net in {s.net for s in shapes.strips} - set(SUPPLIES):
-        boxes = [b for s in shapes.strips if s.net == net for b in s.boxes]
-        shapes.regions[net] = (min(b.x0 for b in boxes) - margin, max(b.x1 for b in boxes) + margin)
-    return shapes, merged
+        metal.append(part_metal)
+        for layer in sorted(part_layers):
+            layers.setdefault(layer, []).extend(part_layers[layer])
+    return width, metal, layers
 
 
 # ---------------------------------------------------------------- whole cell

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from cellgen.points import via_enclosures, via_in_cell
-from cellgen.shapes import Box, strip_boxes, strip_columns
+from cellgen.shapes import Box
 
 M1, M2 = "Metal1", "Metal2"
 
@@ -121,7 +121,7 @@ def fits(box, net, fixed, template):
 def fixed_shapes(shapes, template):
     t = template
     h = t.rail_width // 2
-    fixed = [(s.net, b) for s in shapes.strips for b in strip_boxes(s)]
+    fixed = [(s.net, s.box) for s in shapes.strips]
     fixed.append(("VSS", Box(0, -h, shapes.width, h)))
     fixed.append(("VDD", Box(0, t.height - h, shapes.width, t.height + h)))
     return fixed
@@ -129,7 +129,7 @@ def fixed_shapes(shapes, template):
 
 def columns(shapes, template):
     t = template
-    xs = {x for s in shapes.strips for x in strip_columns(s)} | {g.x for g in shapes.gates}
+    xs = {s.x for s in shapes.strips} | {g.x for g in shapes.gates}
     xs |= {k * t.m2_pitch for k in range(1, shapes.width // t.m2_pitch)}
     return sorted(xs)
 

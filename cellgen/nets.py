@@ -6,7 +6,6 @@ from dataclasses import dataclass, field
 
 from cellgen.grid import M1, M2, covering_nets, fits, via_options
 from cellgen.netlist import SUPPLIES
-from cellgen.shapes import strip_boxes
 
 
 class RouteError(Exception):
@@ -34,14 +33,10 @@ def net_variables(model, grid, shapes, template):
     routed = [n for n in names if n not in SUPPLIES]
     nets   = Nets(names=names, routed=routed)
 
-    regions = shapes.regions
     for v in grid.nodes:
         covered = covering_nets(grid.box[v], grid.fixed) if v[0] == M1 else set()
-        x = grid.xs[v[1]]
         for net in names:
             var = model.NewBoolVar(f"occ_{v}_{net}")
-            if net in regions and not regions[net][0] <= x <= regions[net][1]:
-                model.Add(var == 0)
             if v[0] == M1 and not fits(grid.box[v], net, grid.fixed, t):
                 model.Add(var == 0)
             if covered:
@@ -112,7 +107,7 @@ def connect(model, grid, shapes, nets):
         for k, (kind, term) in enumerate(terminals):
             if kind == "strip":
                 for v in grid.metal1():
-                    if any(grid.box[v].touches(b) for b in strip_boxes(term)):
+                    if grid.box[v].touches(term.box):
                         arcs.append((("terminal", k), v, nets.occ[v, net]))
             else:
                 piece_terminal[term] = k

@@ -88,13 +88,23 @@ def access_points(pin, others, width, template, metal2=(), vias=()):
                 continue
             if any(Box(x - cut, y - cut, x + cut, y + cut).distance(b) < t.via_space for b in vias):
                 continue
-            for box in via_enclosures(t, x, y):
-                if not via_in_cell(t, width, x, box):
-                    continue
-                if any(box.distance(o) < t.m1_space for o in others):
-                    continue
-                if notched(pin, box, t.m1_space):
-                    continue
+            if enclosures_at(pin, others, width, t, x, y):
                 found.append((x, y))
-                break
+    return found
+
+
+def enclosures_at(pin, others, width, template, x, y):
+    """The Metal1 enclosures of a Via1 at (x, y) on the pin that keep M1.b
+    from other nets, leave no space or notch under M1.b in the pin, and keep
+    half of M1.b from the side edges."""
+    t = template
+    found = []
+    for box in via_enclosures(t, x, y):
+        if not via_in_cell(t, width, x, box):
+            continue
+        if any(box.distance(o) < t.m1_space for o in others):
+            continue
+        if notched(pin, box, t.m1_space):
+            continue
+        found.append(box)
     return found

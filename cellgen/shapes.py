@@ -58,17 +58,6 @@ class DeviceShapes:
     activ:   list = field(default_factory=list)
     strips:  list = field(default_factory=list)
     gates:   list = field(default_factory=list)
-    regions: dict = field(default_factory=dict)
-
-
-def strip_boxes(strip):
-    """Metal1 of a terminal: one box for a contact strip, more for a joined cluster."""
-    return getattr(strip, "boxes", None) or [strip.box]
-
-
-def strip_columns(strip):
-    columns = getattr(strip, "columns", None)
-    return [strip.x] if columns is None else columns
 
 
 def snap(value, grid):

@@ -76,6 +76,7 @@ class Template:
     m2_width:          int
     m2_space:          int
     m2_end:            int
+    m2_area:           int
     via_space:         int
     poly_space:        int
     split_offset:      int
@@ -162,7 +163,8 @@ def make_template(rules):
     # A Metal2 wire between neighbouring Metal1 tracks must still meet Mn.d
     # (an area in um2), so its ends reach past the Via1 by more than Vn.c1.
     via        = nm("V1_a")
-    m2_length  = -(-int(round(rules["Mn_d"] * 1e6)) // nm("Mn_a"))
+    m2_area    = int(round(rules["Mn_d"] * 1e6))
+    m2_length  = -(-m2_area // nm("Mn_a"))
     m2_end     = snap_up(max(via // 2 + nm("Vn_c1"), -(-(m2_length - m1_pitch) // 2)), grid)
     poly_pad   = nm("Cnt_a") + 2 * nm("Cnt_d")
     split_step = poly_pad + nm("Gat_b")
@@ -199,7 +201,7 @@ def make_template(rules):
         via=nm("V1_a"), via_m1_side=nm("V1_c"), via_m1_end=nm("V1_c1"),
         via_m2_side=nm("Mn_c"), via_m2_end=nm("Vn_c1"),
         m1_space=nm("M1_b"), m2_width=nm("Mn_a"), m2_space=nm("Mn_b"),
-        m2_end=m2_end, via_space=nm("V1_b"), poly_space=nm("Gat_b"),
+        m2_end=m2_end, m2_area=m2_area, via_space=nm("V1_b"), poly_space=nm("Gat_b"),
         split_offset=split_offset,
         psd_space=nm("pSD_b"), psd_over_tie=psd_over_tie,
         tap_width=tap_width, tie_inset=tie_inset, tie_reach=tie_reach,

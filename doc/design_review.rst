@@ -20,13 +20,13 @@ changed plan.
 Built so far are the generator (rules, template, netlist, fold, place, route,
 draw and lef stages) with the general router (split gate columns, GatPoly
 bars, Metal2 where Metal1 alone fails) and the cluster build for large
-cells, the cells hv_inv_1, hv_nand2_1, hv_xor2_1, hv_tiehi, hv_tielo,
-hv_tap, hv_fill_1, hv_fill_2 and hv_fill_4, OpenROAD's pin access report
+cells with its Metal2 joining route, the cells hv_inv_1, hv_nand2_1,
+hv_xor2_1, hv_dfrbp_1, hv_tiehi, hv_tielo, hv_tap, hv_fill_1, hv_fill_2
+and hv_fill_4, OpenROAD's pin access report
 (cellgen/access.py), the tie and leakage benches, the kit's DRC on staggered
 rows of the built cells (cellgen/arrange.py), the sign-off configuration
 with the rebuilt check of lef/ against build/lef/, and the unit tests in
-tests/. hv_dfrbp_1 is not built (R22). The findings and their coverage at
-this state are listed below.
+tests/. The findings and their coverage at this state are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -358,16 +358,22 @@ review, which ran its cases on this machine with the kit's decks.
        7,803 conflicts, but its weakest cell pin had no access point. That
        trial also made the Metal2 routes of the test function oai22 take
        minutes, and it was not kept.
-     - Not fixed. The cluster build (cellgen/cluster.py: clusters through
-       signal diffusion nets, gates of one shape routed once, an order
-       model, and a joining route over the clusters' fixed Metal1) is in,
-       and the cell stays pending. Left to try are compact cluster pins
-       with access maximised only for the cell's pins, a free Metal2 track
-       between clusters, and Metal1 drawn off the track grid as the kit's
-       flip-flop is.
-     - tests/test_cluster.py (clusters, shapes, order, and the joining
-       route as a listed miss) and the hv_dfrbp_1 rows of signoff/pending.
-       The schematic and Verilog model wait in tests/cases/cluster/.
+     - Fixed. The clusters are joined by a model of its own
+       (cellgen/join.py) that draws each shared net as a comb on Metal2:
+       one Via1 on each cluster that holds the net, a horizontal trunk on
+       one of eight rows (the Metal1 tracks and 0.42 and 3.36), and a
+       vertical branch on each Via1's Metal2 track. Connectivity follows
+       from the comb's form, so the model needs no flow variables, and it
+       solves in 5 to 14 s. The first order leaves CLK with no access
+       point and is refused. The second order joins with the weakest pin
+       at 3 points. The cell is 18.24 x 3.78 (68.95 um2, 1.31 times
+       sg13g2_dfrbp_1). A general Metal2 route with flow variables over
+       the same grid found no solution of four of the eight nets in 300 s
+       and was not kept.
+     - tests/test_join.py and tests/test_cluster.py (the second order
+       joins with at least two points on every pin), and drc, lvs, pex,
+       lef, original, abutment and logic of hv_dfrbp_1 in ``signoff
+       run``.
    * - R23
      - high
      - Each cluster, routed for its own pin access, covers all six Metal1
@@ -377,9 +383,8 @@ review, which ran its cases on this machine with the kit's decks.
        conflicts). The master-latch half joined only with two empty sites
        between clusters (OPTIMAL after 14,920 conflicts and 712 s), and the
        whole cell with two empty sites gave no answer in 3,500 s.
-     - Not fixed, as R22. Spare sites between clusters or one route of the
-       whole cell over the fixed cluster placements are the two ways the
-       review names.
+     - Fixed with R22. The join is a Metal2 problem alone, as the
+       finding says, and is solved as one.
      - As R22.
    * - R24
      - high
@@ -410,7 +415,9 @@ review, which ran its cases on this machine with the kit's decks.
        pads land.
      - The joined cell's pins must hold two access points, else the order
        is refused.
-     - Code only. No joined cell exists to test it on (R22).
+     - The build of hv_dfrbp_1 refuses its first order for this reason
+       (reports/solver.csv lists the two orders and joins), and
+       tests/test_cluster.py joins the second order.
    * - R27
      - medium
      - ``make`` built with as many processes as cores and the determinism
@@ -423,9 +430,13 @@ review, which ran its cases on this machine with the kit's decks.
      - A Metal2 step across tracks without pads fails Mn.d (0.136 um2) and
        the line end rule, and in-cell Metal2 across tracks closes two
        vertical tracks to the block router.
-     - Metal2 across tracks was tried for R22 and not kept, so in-cell
-       Metal2 stays on its vertical tracks.
-     - Nothing to cover while it is not built.
+     - The join of R22 runs Metal2 across tracks with a Via1 pad at every
+       line end, so its smallest shape is two pads on neighbouring tracks
+       (0.154 um2). The cost to the block router is stated in
+       doc/template.rst and section 4.
+     - tests/test_join.py (smallest shape against Mn.d, and two pads of
+       different nets on neighbouring tracks refused), drc of hv_dfrbp_1 in
+       ``signoff run``.
    * - R29
      - low
      - hv_fill_1 alone breaks TGO.f in the kit's run_drc.py (ThickGateOx
@@ -441,8 +452,10 @@ review, which ran its cases on this machine with the kit's decks.
      - A cluster that would route on Metal1 one site wider reached Metal2
        first and stopped the build, because the joining route cannot see
        a cluster's Metal2.
-     - Clusters route on Metal1 only and are widened instead.
-     - Code only, as no cluster so far needs more than Metal1.
+     - Clusters route on Metal1 only and are widened instead. A cluster
+       with Metal2 is refused when the row is laid out.
+     - tests/test_cluster.py (a cluster with Metal2 is refused). No
+       cluster so far needs more than Metal1.
 
 The review also placed 14 pairs of 3.3 V rows sharing a VDD rail with
 shifted junctions and found them clean in both kit decks, and ran tapcell

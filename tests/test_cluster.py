@@ -7,14 +7,14 @@ from dataclasses import replace
 import pytest
 
 from cellgen.build import generate
-from cellgen.cluster import (Built, canonical, clusters, join_shapes, order_parts, renamed,
-                             sub_netlists)
+from cellgen.cluster import (Built, ClusterError, canonical, clusters, lay_out, order_parts,
+                             renamed, sub_netlists)
+from cellgen.join import join
 from cellgen.netlist import read_netlist
-from cellgen.route import route
-from cellgen.solve import SolveError
-from conftest import CASES
+from cellgen.shapes import Box
+from conftest import ROOT
 
-FLOP = CASES / "cluster" / "hv_dfrbp_1.spice"
+FLOP = ROOT / "cells" / "hv_dfrbp_1.spice"
 
 
 @pytest.fixture(scope="module")
@@ -59,7 +59,7 @@ def parts(flop, template):
     for part in sub_netlists(flop):
         shape, names = canonical(part)
         if shape not in shapes:
-            shapes[shape] = generate(replace(shape, name="shape"), template)[0]
+            shapes[shape] = generate(replace(shape, name="shape"), template, metal2=False)[0]
         built.append(Built(netlist=part, drawing=renamed(shapes[shape], names)))
     return built
 
@@ -78,11 +78,29 @@ def test_order_keeps_shared_nets_short(parts, template):
     assert second != first and second != first[::-1]
 
 
-@pytest.mark.xfail(strict=True, raises=SolveError,
-                   reason="listed miss: the joining route of the six gates is "
-                   "INFEASIBLE with Metal2 on its tracks in the first order")
 def test_flip_flop_joins(flop, parts, template):
-    sequence, _ = order_parts(flop.name, parts, template)
-    shapes, _ = join_shapes(parts, sequence, template)
-    routing = route(flop.name, shapes, flop.ports, template, conflicts=20000, metal2=True)
-    assert routing.points
+    """The build's first order leaves a pin without access, so the build
+    refuses it and asks for a second order, which joins."""
+    first, _ = order_parts(flop.name, parts, template)
+    refused = {k: (i, mirror) for i, (k, mirror, _) in enumerate(first)}
+    sequence, _ = order_parts(flop.name, parts, template, exclude=[refused])
+    width, metal, _ = lay_out(parts, sequence)
+    joined = join(flop.name, metal, width, flop.signals, template)
+    assert min(len(joined.points[p]) for p in flop.signals) >= 2
+
+    # one Via1 on each cluster that holds a shared net
+    holders = {}
+    for position, part in enumerate(metal):
+        for net in part:
+            holders.setdefault(net, set()).add(position)
+    shared = {n for n, found in holders.items() if len(found) > 1 and n not in ("VDD", "VSS")}
+    assert sorted(n for n, _ in joined.vias) == sorted(n for n in shared for _ in holders[n])
+
+
+def test_row_refuses_a_cluster_with_metal2(parts):
+    drawing = parts[0].drawing
+    with_metal2 = replace(drawing, metal2={"t1": [Box(480, 1580, 960, 1780)]})
+    row = [replace(parts[0], drawing=with_metal2)] + parts[1:]
+    sequence = [(k, False, sum(p.drawing.width for p in parts[:k])) for k in range(len(parts))]
+    with pytest.raises(ClusterError, match="uses Metal2"):
+        lay_out(row, sequence)

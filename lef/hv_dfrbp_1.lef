@@ -1,0 +1,282 @@
+# hv_dfrbp_1.lef  written by cellgen/build.py, copied to lef/ by make views
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO hv_dfrbp_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN hv_dfrbp_1 0 0 ;
+  SIZE 18.24 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE HVSite ;
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 14.32 0.76 14.735 0.92 ;
+        RECT 14.735 0.735 15.025 0.945 ;
+        RECT 14.75 1.6 15.01 1.76 ;
+        RECT 14.8 0.945 14.96 1.6 ;
+        RECT 16.72 2.44 17.2 2.6 ;
+        RECT 16.72 2.86 16.845 3.02 ;
+        RECT 16.845 2.6 17.005 3.26 ;
+        RECT 17.2 2.02 17.36 2.6 ;
+        RECT 17.36 2.02 17.84 2.18 ;
+        RECT 17.615 1.155 17.905 1.365 ;
+        RECT 17.675 0.89 17.835 1.155 ;
+        RECT 17.68 1.365 17.84 2.02 ;
+    END
+  END Q
+  PIN Q_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 12.88 2.02 14.8 2.18 ;
+        RECT 13.555 2.18 13.715 3.26 ;
+        RECT 14.8 2.02 14.96 2.44 ;
+        RECT 14.8 2.44 15.44 2.6 ;
+        RECT 14.8 2.86 15.215 3.02 ;
+        RECT 15.215 0.89 15.375 1.18 ;
+        RECT 15.215 1.18 15.44 1.34 ;
+        RECT 15.215 2.6 15.375 3.26 ;
+        RECT 15.28 1.34 15.44 2.44 ;
+        RECT 15.375 2.835 15.505 3.045 ;
+        RECT 16.175 1.995 16.465 2.205 ;
+        RECT 16.24 1.6 16.4 1.995 ;
+        RECT 16.4 1.6 16.88 1.76 ;
+        RECT 16.465 2.02 16.88 2.18 ;
+    END
+  END Q_N
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.36 1.18 1.84 1.34 ;
+        RECT 1.36 1.6 1.775 1.76 ;
+        RECT 1.775 1.575 2.065 1.785 ;
+        RECT 1.84 1.18 2 1.575 ;
+        RECT 7.055 1.575 7.345 1.785 ;
+        RECT 7.12 1.18 7.28 1.575 ;
+        RECT 7.28 1.18 7.76 1.34 ;
+        RECT 7.345 1.6 7.76 1.76 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 10.48 1.18 10.64 1.6 ;
+        RECT 10.48 1.6 11.12 1.76 ;
+        RECT 10.64 1.18 11.12 1.34 ;
+    END
+  END D
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.84 0.76 2.255 0.92 ;
+        RECT 2.255 0.735 2.545 0.945 ;
+        RECT 2.32 0.945 2.48 1.18 ;
+        RECT 2.32 1.18 2.7 1.34 ;
+        RECT 2.32 1.6 2.75 1.76 ;
+        RECT 2.54 1.34 2.7 1.6 ;
+        RECT 9.73 1.6 10.16 1.76 ;
+        RECT 9.78 1.18 10.16 1.34 ;
+        RECT 9.78 1.34 9.94 1.6 ;
+        RECT 9.935 0.735 10.225 0.945 ;
+        RECT 10 0.945 10.16 1.18 ;
+        RECT 10.225 0.76 10.64 0.92 ;
+        RECT 13.09 1.6 13.52 1.76 ;
+        RECT 13.14 1.18 13.52 1.34 ;
+        RECT 13.14 1.34 13.3 1.6 ;
+        RECT 13.295 0.735 13.585 0.945 ;
+        RECT 13.36 0.945 13.52 1.18 ;
+        RECT 13.585 0.76 14 0.92 ;
+    END
+  END RESET_B
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 18.24 4 ;
+        RECT 1.295 2.44 1.455 3.56 ;
+        RECT 2.955 2.44 3.115 3.56 ;
+        RECT 3.765 2.44 3.925 3.56 ;
+        RECT 5.425 2.44 5.585 3.56 ;
+        RECT 6.005 2.44 6.165 3.56 ;
+        RECT 7.665 2.44 7.825 3.56 ;
+        RECT 9.365 2.44 9.525 3.56 ;
+        RECT 11.025 2.44 11.185 3.56 ;
+        RECT 12.725 2.44 12.885 3.56 ;
+        RECT 14.385 2.44 14.545 3.56 ;
+        RECT 16.015 2.44 16.175 3.56 ;
+        RECT 17.675 2.44 17.835 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 18.24 0.22 ;
+        RECT 2.955 0.22 3.115 1.34 ;
+        RECT 5.425 0.22 5.585 1.34 ;
+        RECT 6.005 0.22 6.165 1.34 ;
+        RECT 9.365 0.22 9.525 1.34 ;
+        RECT 12.725 0.22 12.885 1.34 ;
+        RECT 16.015 0.22 16.175 1.34 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.4 1.18 0.465 2.44 ;
+      RECT 0.4 2.44 0.88 2.6 ;
+      RECT 0.4 2.86 0.815 3.02 ;
+      RECT 0.465 0.89 0.625 1.34 ;
+      RECT 0.465 1.34 0.56 2.44 ;
+      RECT 0.465 2.6 0.625 2.86 ;
+      RECT 0.465 3.02 0.625 3.26 ;
+      RECT 0.815 1.575 1.105 1.785 ;
+      RECT 0.815 2.835 1.105 3.045 ;
+      RECT 0.88 0.76 1.52 0.92 ;
+      RECT 0.88 0.92 1.04 1.575 ;
+      RECT 0.88 2.02 2.96 2.18 ;
+      RECT 0.88 2.18 1.04 2.6 ;
+      RECT 2.125 2.18 2.285 3.26 ;
+      RECT 3.695 1.995 3.985 2.02 ;
+      RECT 3.695 2.02 4.24 2.18 ;
+      RECT 3.695 2.18 3.985 2.205 ;
+      RECT 3.76 1.18 3.925 1.34 ;
+      RECT 3.76 1.34 3.92 1.995 ;
+      RECT 3.765 0.89 3.925 1.18 ;
+      RECT 4.13 1.6 4.4 1.76 ;
+      RECT 4.24 0.76 4.655 0.92 ;
+      RECT 4.24 0.92 4.4 1.6 ;
+      RECT 4.24 2.02 4.4 2.6 ;
+      RECT 4.4 2.44 4.88 2.6 ;
+      RECT 4.595 2.6 4.755 3.26 ;
+      RECT 4.655 0.735 4.945 0.945 ;
+      RECT 4.655 1.995 4.945 2.02 ;
+      RECT 4.655 2.02 4.945 2.205 ;
+      RECT 4.72 0.945 4.88 1.34 ;
+      RECT 4.72 1.6 5.36 1.76 ;
+      RECT 4.755 2.86 4.88 3.02 ;
+      RECT 4.945 2.02 5.36 2.18 ;
+      RECT 5.2 1.76 5.36 2.02 ;
+      RECT 6.16 2.02 8.08 2.18 ;
+      RECT 6.37 1.6 6.8 1.76 ;
+      RECT 6.42 1.18 6.8 1.34 ;
+      RECT 6.42 1.34 6.58 1.6 ;
+      RECT 6.575 0.735 6.865 0.945 ;
+      RECT 6.64 0.945 6.8 1.18 ;
+      RECT 6.835 2.18 6.995 3.26 ;
+      RECT 6.865 0.76 7.28 0.92 ;
+      RECT 7.6 0.76 8.24 0.92 ;
+      RECT 8.015 1.575 8.305 1.785 ;
+      RECT 8.08 0.92 8.24 1.575 ;
+      RECT 8.08 2.02 8.24 2.44 ;
+      RECT 8.08 2.44 8.72 2.6 ;
+      RECT 8.08 2.86 8.495 3.02 ;
+      RECT 8.495 0.89 8.655 1.18 ;
+      RECT 8.495 1.18 8.72 1.34 ;
+      RECT 8.495 2.6 8.655 3.26 ;
+      RECT 8.56 1.34 8.72 2.44 ;
+      RECT 8.655 2.835 8.785 3.045 ;
+      RECT 9.455 1.995 9.745 2.18 ;
+      RECT 9.455 2.18 9.745 2.205 ;
+      RECT 9.745 2.02 11.44 2.18 ;
+      RECT 10.195 2.18 10.355 3.26 ;
+      RECT 10.96 0.76 11.6 0.92 ;
+      RECT 11.375 1.575 11.665 1.785 ;
+      RECT 11.44 0.92 11.6 1.575 ;
+      RECT 11.44 2.02 11.6 2.44 ;
+      RECT 11.44 2.44 12.08 2.6 ;
+      RECT 11.44 2.86 11.855 3.02 ;
+      RECT 11.855 0.89 12.015 1.18 ;
+      RECT 11.855 1.18 12.08 1.34 ;
+      RECT 11.855 2.6 12.015 3.26 ;
+      RECT 11.92 1.34 12.08 2.44 ;
+      RECT 12.015 2.86 12.08 3.02 ;
+      RECT 13.775 1.575 14.065 1.785 ;
+      RECT 13.84 1.18 14 1.575 ;
+      RECT 14 1.18 14.48 1.34 ;
+      RECT 14.065 1.6 14.48 1.76 ;
+      RECT 16.72 0.76 17.36 0.92 ;
+      RECT 16.72 0.92 16.88 1.34 ;
+      RECT 17.135 1.575 17.425 1.785 ;
+      RECT 17.2 0.92 17.36 1.575 ;
+      RECT 17.425 1.6 17.47 1.76 ;
+    LAYER Metal2 ;
+      RECT 0.815 1.58 1.105 1.78 ;
+      RECT 0.815 2.84 1.105 3.04 ;
+      RECT 0.86 1.78 1.06 2.42 ;
+      RECT 0.86 2.42 3.74 2.62 ;
+      RECT 0.86 3.04 1.06 3.26 ;
+      RECT 0.86 3.26 17.18 3.46 ;
+      RECT 1.775 1.58 7.345 1.78 ;
+      RECT 2.255 0.74 2.545 0.94 ;
+      RECT 2.3 0.32 13.34 0.52 ;
+      RECT 2.3 0.52 2.5 0.74 ;
+      RECT 3.695 2 3.985 2.2 ;
+      RECT 3.74 2.2 3.94 2.62 ;
+      RECT 4.655 0.74 9.5 0.94 ;
+      RECT 4.655 2 4.945 2.2 ;
+      RECT 4.7 2.2 4.9 3.26 ;
+      RECT 8.015 1.58 8.305 1.78 ;
+      RECT 8.06 1.78 8.26 3.26 ;
+      RECT 8.495 2.84 13.82 3.04 ;
+      RECT 9.455 2 9.745 2.2 ;
+      RECT 9.5 0.74 9.7 2 ;
+      RECT 9.935 0.74 10.225 0.94 ;
+      RECT 9.98 0.52 10.18 0.74 ;
+      RECT 11.375 1.58 11.665 1.78 ;
+      RECT 11.42 1.78 11.62 2.84 ;
+      RECT 13.295 0.74 13.585 0.94 ;
+      RECT 13.34 0.32 13.54 0.74 ;
+      RECT 13.775 1.58 14.065 1.78 ;
+      RECT 13.82 1.78 14.02 3.04 ;
+      RECT 14.735 0.74 15.025 0.94 ;
+      RECT 14.78 0.32 17.66 0.52 ;
+      RECT 14.78 0.52 14.98 0.74 ;
+      RECT 15.215 2.84 16.22 3.04 ;
+      RECT 16.175 2 16.465 2.2 ;
+      RECT 16.22 2.2 16.42 3.04 ;
+      RECT 17.135 1.58 17.425 1.78 ;
+      RECT 17.18 1.78 17.38 3.46 ;
+      RECT 17.615 1.16 17.905 1.36 ;
+      RECT 17.66 0.32 17.86 1.16 ;
+    LAYER Via1 ;
+      RECT 0.865 1.585 1.055 1.775 ;
+      RECT 0.865 2.845 1.055 3.035 ;
+      RECT 1.825 1.585 2.015 1.775 ;
+      RECT 2.305 0.745 2.495 0.935 ;
+      RECT 3.745 2.005 3.935 2.195 ;
+      RECT 4.705 0.745 4.895 0.935 ;
+      RECT 4.705 2.005 4.895 2.195 ;
+      RECT 6.625 0.745 6.815 0.935 ;
+      RECT 7.105 1.585 7.295 1.775 ;
+      RECT 8.065 1.585 8.255 1.775 ;
+      RECT 8.545 2.845 8.735 3.035 ;
+      RECT 9.505 2.005 9.695 2.195 ;
+      RECT 9.985 0.745 10.175 0.935 ;
+      RECT 11.425 1.585 11.615 1.775 ;
+      RECT 13.345 0.745 13.535 0.935 ;
+      RECT 13.825 1.585 14.015 1.775 ;
+      RECT 14.785 0.745 14.975 0.935 ;
+      RECT 15.265 2.845 15.455 3.035 ;
+      RECT 16.225 2.005 16.415 2.195 ;
+      RECT 17.185 1.585 17.375 1.775 ;
+      RECT 17.665 1.165 17.855 1.355 ;
+  END
+END hv_dfrbp_1
+
+END LIBRARY

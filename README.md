@@ -11,10 +11,9 @@ site, rails and pins on Metal1) on their own site, HVSite. The template is
 stated in doc/template.rst.
 
 A netlist of more than 16 fingers is built from clusters, one a static gate,
-which are routed alone and then joined by a second route
-(cellgen/cluster.py). hv_dfrbp_1 does not build this way yet, and its
-schematic and Verilog model wait in tests/cases/cluster/ (Design review of
-the 3.3 V cell library, R22).
+which are routed alone on Metal1, placed side by side by an order model
+(cellgen/cluster.py) and joined on Metal2 by a second model
+(cellgen/join.py). hv_dfrbp_1 is built this way.
 
 ## 1 Commands
 
