@@ -124,10 +124,13 @@ def generate_clustered(netlist, template, fingers, conflicts=CONFLICT_CAP, attem
         try:
             joined = join(netlist.name, metal, width, netlist.signals, template,
                           conflicts=conflicts - spent)
-        except SolveError as error:
-            if error.report is not None:
-                spent += error.report.conflicts
-                models.append((f"joining {attempt}", error.report))
+        except (SolveError, JoinError) as error:
+            # a cluster's Via1 sites depend on its neighbours, so a join
+            # without one is a fault of the order, as an infeasible one is
+            report = getattr(error, "report", None)
+            if report is not None:
+                spent += report.conflicts
+                models.append((f"joining {attempt}", report))
             failures.append(f"{error} in order {attempt}")
             joined = None
         else:

@@ -63,15 +63,21 @@ def columns(template, width):
 
 
 def rows(template):
-    """Metal1 tracks, and one more pitch below and above them where Metal2
-    keeps half of Mn.b from the cell's top and bottom edges, so that a
-    flipped row beside it keeps Mn.b."""
+    """The Metal1 tracks, and the lowest and highest rows where Metal2
+    keeps Mn.b from a Via1 pad on either rail.
+
+    A power grid drops Via1 stacks on the rails wherever a strap crosses
+    them, without regard to the cell's obstructions. The two outer rows lie
+    closer than a pitch to the next track, so the spacing clauses let only
+    one net use a column of the pair.
+    """
     t = template
-    margin = -(-t.m2_space // 2)
     half = max(t.via // 2 + t.via_m2_side, t.m2_width // 2)
-    low, high = t.m1_tracks[0] - t.m1_pitch, t.m1_tracks[-1] + t.m1_pitch
-    return ([low] if low - half >= margin else []) + list(t.m1_tracks) \
-        + ([high] if high + half <= t.height - margin else [])
+    reach = t.via // 2 + t.via_m2_end + t.m2_space
+    low = -(-(reach + half) // t.grid) * t.grid
+    high = (t.height - reach - half) // t.grid * t.grid
+    return ([low] if low < t.m1_tracks[0] else []) + list(t.m1_tracks) \
+        + ([high] if high > t.m1_tracks[-1] else [])
 
 
 def smallest_shape(template):
@@ -251,6 +257,7 @@ def join(name, placed_metal, width, pins, template, conflicts=CONFLICT_CAP):
         for net in shared:
             if engine.Value(comb.wire[e, net]):
                 joined.metal2.append((net, shape[e]))
+                joined.metal2 += filler(t, e, net, square, pad, comb, engine)
     for k, s in enumerate(sites):
         if engine.Value(comb.land[k]):
             joined.metal2.append((s.net, pad[("M2",) + s.node]))
@@ -262,6 +269,19 @@ def join(name, placed_metal, width, pins, template, conflicts=CONFLICT_CAP):
     for pin in pins:
         joined.points.setdefault(pin, [])
     return joined
+
+
+def filler(template, edge, net, square, pad, comb, engine):
+    """Metal2 that fills the notch beside a wire between rows closer than
+    Mn.b where a pad on either end is wider than the wire."""
+    u, v = edge
+    if u[1] != v[1] or square[u].distance(square[v]) >= template.m2_space:
+        return []
+    padded = [pad[w] for w in edge if engine.Value(comb.padded[w])]
+    if not padded:
+        return []
+    return [(net, Box(min(b.x0 for b in padded), square[u].y0,
+                      max(b.x1 for b in padded), square[v].y1))]
 
 
 class Comb:
@@ -390,3 +410,6 @@ def metal2_apart(model, template, comb, square, pad, shape):
             for net in nets:
                 others = sum(wire[f, n] for n in nets if n != net)
                 model.Add(wire[e, net] + others <= 1)
+                # one net on rows closer than Mn.b leaves a notch between them
+                model.AddBoolOr([wire[e, net].Not(), wire[f, net].Not()])
+

@@ -361,15 +361,15 @@ review, which ran its cases on this machine with the kit's decks.
      - Fixed. The clusters are joined by a model of its own
        (cellgen/join.py) that draws each shared net as a comb on Metal2:
        one Via1 on each cluster that holds the net, a horizontal trunk on
-       one of eight rows (the Metal1 tracks and 0.42 and 3.36), and a
+       one of eight rows (the six Metal1 tracks, 0.455 and 3.325), and a
        vertical branch on each Via1's Metal2 track. Connectivity follows
-       from the comb's form, so the model needs no flow variables, and it
-       solves in 5 to 14 s. The first order leaves CLK with no access
-       point and is refused. The second order joins with the weakest pin
-       at 3 points. The cell is 18.24 x 3.78 (68.95 um2, 1.31 times
-       sg13g2_dfrbp_1). A general Metal2 route with flow variables over
-       the same grid found no solution of four of the eight nets in 300 s
-       and was not kept.
+       from the comb's form, so the model needs no flow variables. Each
+       join solves in 4 to 8 s. The first order leaves CLK with no access
+       point and is refused, and the second joins with the weakest pin at
+       2 points, which OpenROAD finds as well. The cell is 18.24 x 3.78
+       (68.95 um2, 1.31 times sg13g2_dfrbp_1). A general Metal2 route with
+       flow variables over the same grid found no solution for four of the
+       eight nets in 300 s and was not kept.
      - tests/test_join.py and tests/test_cluster.py (the second order
        joins with at least two points on every pin), and drc, lvs, pex,
        lef, original, abutment and logic of hv_dfrbp_1 in ``signoff
@@ -433,7 +433,7 @@ review, which ran its cases on this machine with the kit's decks.
      - The join of R22 runs Metal2 across tracks with a Via1 pad at every
        line end, so its smallest shape is two pads on neighbouring tracks
        (0.154 um2). The cost to the block router is stated in
-       doc/template.rst and section 4.
+       doc/template.rst and in section 4 (R33).
      - tests/test_join.py (smallest shape against Mn.d, and two pads of
        different nets on neighbouring tracks refused), drc of hv_dfrbp_1 in
        ``signoff run``.
@@ -464,3 +464,104 @@ d = 39.84. It noted that the arrangement test (cellgen/drc.py) runs only
 the maximal deck, which does not report the Metal1 and Metal2 width and
 space rules. Those are reported by the main deck that ``signoff run`` uses
 on each cell and on its abutment rows, not on the staggered arrangement.
+
+
+4 Review of the Metal2 join
+===========================
+
+Joining the clusters on Metal2 changed the plan again: a large cell now
+holds horizontal Metal2 and Via1 of its own, written as obstructions in its
+LEF. One fresh reviewer had only the requirements and the changed plan, and
+the built GDS and LEF of every cell. The reviewer ran the kit's DRC deck on
+hv_dfrbp_1 alone and abutted in flipped rows with every other cell
+(no Metal1, Via1 or Metal2 markers), compared the LEF with the GDS (equal),
+ran OpenROAD's pin access in four orientations (the counts of the plan), a
+power grid over two flip-flops, and two routings of eight flip-flops. The
+reviewer made no solver runs and did not read the generator. The review's
+scripts are not in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R31
+     - high
+     - Trunks on the rows at 0.42 and 3.36 break M2.b (0.175 against 0.21)
+       against the Metal2 pad (0.29 tall) of the Via1 stack that pdngen
+       drops on a rail under a TopMetal1 strap, without regard to the
+       cell's obstructions.
+     - The outer rows moved to 0.455 and 3.325, which keep Mn.b from such a
+       pad. They lie 0.385 from the next track, so the spacing clauses let
+       one net use a column of the pair, and forbid parallel wires of one
+       net on it. A Via1 pad joined across the pair gets Metal2 over the
+       notch beside the wire. A first run with the outer rows moved but no
+       filler showed 14 M2.b notches of one net, 0.185 tall and 0.045 to
+       0.144 wide.
+     - tests/test_join.py (rows against the rail pad, the filler). The
+       power grid case of the review (two flip-flops, rails and one
+       TopMetal1 strap through pdngen, then run_drc.py) was run again on
+       the fixed cell: only LU.a and LU.b, since it holds no tap. No test
+       in CI places a power grid over the cell yet.
+   * - R32
+     - medium
+     - The access counts hold on the template's tracks (Metal2 at 0.48).
+       With the track file of the kit's OpenROAD-flow-scripts platform
+       (Metal2 at 0.42) Q_N falls from 10 to 3, and in two placement phases
+       CLK falls to 1.
+     - Not fixed here. The library's own platform must set Metal2 tracks
+       at 0.48 from the cell origin and Metal1 tracks at 0.42, as the
+       template states.
+     - The block issue's platform, and OpenROAD's pin access report,
+       which uses the template's tracks.
+   * - R33
+     - medium
+     - In the layout under review (outer rows at 0.42 and 3.36), only 3
+       of the 39 Metal2 tracks crossed hv_dfrbp_1, and 17 of 25 access
+       points had no Metal2 path to either rail. Eight
+       flip-flops still routed with 0 violations, with 343 um of wire
+       against 316 um for a control LEF without the Metal2 obstructions.
+     - Not fixed. The cost is stated in doc/template.rst. No objective term
+       keeps crossing tracks free yet.
+     - The routed lock detector of the block issue.
+   * - R34
+     - medium
+     - Metal2 of a pin net is written as an obstruction. Written in the
+       pin's port, OpenROAD finds 30 points on CLK instead of 3 and 61 on
+       RESET_B instead of 4.
+     - Not done. The template keeps pins on Metal1, and the solver counts
+       only Metal1 points, so its counts and OpenROAD's would no longer be
+       comparable. Left for the block issue, where the routed block shows
+       whether it is needed.
+     - Nothing while it is not done.
+   * - R35
+     - medium
+     - Two nets whose order on one column is the reverse of their order
+       on another cannot be combs, since their branches on each column
+       must not overlap, although a route with a sideways stub exists.
+     - Not fixed. The build refuses such an order and asks for another.
+     - tests/test_join.py keeps the case as a listed miss.
+   * - R36
+     - medium
+     - One conflict budget serves all six orders, and a refusal for too few
+       points does not say whether the count was proven.
+     - No change. One budget a cell is the plan's rule (R24). Every order
+       and join is a row of the solver report with its status and
+       conflicts, and the refusal of the first order of hv_dfrbp_1 is
+       OPTIMAL (weakest = 0). Refused orders are cut from the order model,
+       and a cell that runs out of orders stops with its name and every
+       cause. ortools is pinned in requirements.txt.
+     - reports/solver.csv, tests/test_cluster.py (refused order).
+   * - R37
+     - low
+     - The plan did not say that the supplies are not joined, nor what
+       happens where a Via1's Metal1 enclosure does not fit.
+     - The supplies are never joined. A Via1 site exists only where its
+       Metal1 enclosure keeps M1.b and leaves no notch, and a cluster that
+       holds a net without a site stops the order.
+     - tests/test_join.py (a cluster without a Via1 site fails).
+

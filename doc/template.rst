@@ -83,11 +83,15 @@ usable Metal1 track on the pin, and planar Metal1 exits are not counted.
 
 A cell built from clusters (hv_dfrbp_1) joins them on Metal2, because no
 Metal1 track crosses a gate. Its Metal2 runs horizontally on the Metal1
-tracks and on the rows at 0.42 and 3.36, and vertically on the Metal2
-tracks. A wire on the row at 0.42 keeps 0.32 from the cell edge, more than
-half of Mn.b (0.105), so a flipped row that shares the rail keeps Mn.b. Each
-Via1 carries a Metal2 pad 0.29 long along the row. The smallest shape that
-the joining route draws is two such pads on neighbouring Metal2 tracks,
+tracks and on two more rows at 0.455 and 3.325, and vertically on the
+Metal2 tracks. A power grid drops a Via1 stack on the rails wherever a strap
+crosses them, with a Metal2 pad reaching 0.145 from the rail centre, so the
+outer rows keep 0.145 + Mn.b (0.21) + half the wire (0.10) = 0.455 from
+each rail. They lie 0.385 from the next track, less than a wire and Mn.b,
+so only one net uses a column of such a pair, and a Via1 pad joined across
+the pair gets Metal2 that fills the notch beside the wire. Each Via1 carries
+a Metal2 pad 0.29 long along the row. The smallest shape that the joining
+route draws is two such pads on neighbouring Metal2 tracks,
 (0.48 + 0.29) x 0.20 = 0.154 um2, which meets Mn.d (0.144 um2). Every such
 shape is an obstruction to the block router's vertical Metal2 over its
 length.

@@ -15,18 +15,19 @@ MACRO hv_dfrbp_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 14.32 0.76 14.735 0.92 ;
-        RECT 14.735 0.735 15.025 0.945 ;
-        RECT 14.75 1.6 15.01 1.76 ;
-        RECT 14.8 0.945 14.96 1.6 ;
-        RECT 16.72 2.44 17.2 2.6 ;
+        RECT 14.32 0.76 14.96 0.92 ;
+        RECT 14.735 1.575 15.025 1.785 ;
+        RECT 14.8 0.92 14.96 1.575 ;
+        RECT 16.655 2.415 16.945 2.44 ;
+        RECT 16.655 2.44 17.005 2.625 ;
         RECT 16.72 2.86 16.845 3.02 ;
-        RECT 16.845 2.6 17.005 3.26 ;
-        RECT 17.2 2.02 17.36 2.6 ;
-        RECT 17.36 2.02 17.84 2.18 ;
-        RECT 17.615 1.155 17.905 1.365 ;
-        RECT 17.675 0.89 17.835 1.155 ;
-        RECT 17.68 1.365 17.84 2.02 ;
+        RECT 16.845 2.625 17.005 3.26 ;
+        RECT 17.005 2.44 17.36 2.6 ;
+        RECT 17.2 2.02 17.36 2.44 ;
+        RECT 17.36 2.02 17.68 2.18 ;
+        RECT 17.675 0.89 17.835 1.18 ;
+        RECT 17.675 1.18 17.84 1.34 ;
+        RECT 17.68 1.34 17.84 2.18 ;
     END
   END Q
   PIN Q_N
@@ -37,13 +38,15 @@ MACRO hv_dfrbp_1
         RECT 12.88 2.02 14.8 2.18 ;
         RECT 13.555 2.18 13.715 3.26 ;
         RECT 14.8 2.02 14.96 2.44 ;
-        RECT 14.8 2.44 15.44 2.6 ;
+        RECT 14.8 2.44 15.28 2.6 ;
         RECT 14.8 2.86 15.215 3.02 ;
         RECT 15.215 0.89 15.375 1.18 ;
         RECT 15.215 1.18 15.44 1.34 ;
+        RECT 15.215 1.995 15.505 2.205 ;
         RECT 15.215 2.6 15.375 3.26 ;
-        RECT 15.28 1.34 15.44 2.44 ;
-        RECT 15.375 2.835 15.505 3.045 ;
+        RECT 15.28 1.34 15.44 1.995 ;
+        RECT 15.28 2.205 15.44 2.6 ;
+        RECT 15.375 2.86 15.44 3.02 ;
         RECT 16.175 1.995 16.465 2.205 ;
         RECT 16.24 1.6 16.4 1.995 ;
         RECT 16.4 1.6 16.88 1.76 ;
@@ -159,38 +162,39 @@ MACRO hv_dfrbp_1
       RECT 3.76 1.34 3.92 1.995 ;
       RECT 3.765 0.89 3.925 1.18 ;
       RECT 4.13 1.6 4.4 1.76 ;
-      RECT 4.24 0.76 4.655 0.92 ;
+      RECT 4.24 0.76 4.72 0.92 ;
       RECT 4.24 0.92 4.4 1.6 ;
       RECT 4.24 2.02 4.4 2.6 ;
       RECT 4.4 2.44 4.88 2.6 ;
       RECT 4.595 2.6 4.755 3.26 ;
-      RECT 4.655 0.735 4.945 0.945 ;
+      RECT 4.655 1.155 4.945 1.365 ;
       RECT 4.655 1.995 4.945 2.02 ;
       RECT 4.655 2.02 4.945 2.205 ;
-      RECT 4.72 0.945 4.88 1.34 ;
+      RECT 4.72 0.76 4.88 1.155 ;
       RECT 4.72 1.6 5.36 1.76 ;
       RECT 4.755 2.86 4.88 3.02 ;
       RECT 4.945 2.02 5.36 2.18 ;
       RECT 5.2 1.76 5.36 2.02 ;
       RECT 6.16 2.02 8.08 2.18 ;
       RECT 6.37 1.6 6.8 1.76 ;
-      RECT 6.42 1.18 6.8 1.34 ;
-      RECT 6.42 1.34 6.58 1.6 ;
-      RECT 6.575 0.735 6.865 0.945 ;
-      RECT 6.64 0.945 6.8 1.18 ;
+      RECT 6.42 1.18 6.575 1.365 ;
+      RECT 6.42 1.365 6.58 1.6 ;
+      RECT 6.575 1.155 6.865 1.365 ;
+      RECT 6.64 0.76 6.8 1.155 ;
+      RECT 6.8 0.76 7.28 0.92 ;
       RECT 6.835 2.18 6.995 3.26 ;
-      RECT 6.865 0.76 7.28 0.92 ;
       RECT 7.6 0.76 8.24 0.92 ;
       RECT 8.015 1.575 8.305 1.785 ;
       RECT 8.08 0.92 8.24 1.575 ;
       RECT 8.08 2.02 8.24 2.44 ;
-      RECT 8.08 2.44 8.72 2.6 ;
-      RECT 8.08 2.86 8.495 3.02 ;
-      RECT 8.495 0.89 8.655 1.18 ;
-      RECT 8.495 1.18 8.72 1.34 ;
-      RECT 8.495 2.6 8.655 3.26 ;
-      RECT 8.56 1.34 8.72 2.44 ;
-      RECT 8.655 2.835 8.785 3.045 ;
+      RECT 8.08 2.44 8.495 2.6 ;
+      RECT 8.08 2.86 8.72 3.02 ;
+      RECT 8.495 0.89 8.655 1.34 ;
+      RECT 8.495 2.415 8.655 2.86 ;
+      RECT 8.495 3.02 8.655 3.26 ;
+      RECT 8.56 1.34 8.655 2.415 ;
+      RECT 8.655 1.18 8.72 2.415 ;
+      RECT 8.655 2.415 8.785 2.625 ;
       RECT 9.455 1.995 9.745 2.18 ;
       RECT 9.455 2.18 9.745 2.205 ;
       RECT 9.745 2.02 11.44 2.18 ;
@@ -217,65 +221,56 @@ MACRO hv_dfrbp_1
       RECT 17.425 1.6 17.47 1.76 ;
     LAYER Metal2 ;
       RECT 0.815 1.58 1.105 1.78 ;
-      RECT 0.815 2.84 1.105 3.04 ;
+      RECT 0.815 2.84 17.18 3.04 ;
       RECT 0.86 1.78 1.06 2.42 ;
       RECT 0.86 2.42 3.74 2.62 ;
-      RECT 0.86 3.04 1.06 3.26 ;
-      RECT 0.86 3.26 17.18 3.46 ;
       RECT 1.775 1.58 7.345 1.78 ;
-      RECT 2.255 0.74 2.545 0.94 ;
-      RECT 2.3 0.32 13.34 0.52 ;
-      RECT 2.3 0.52 2.5 0.74 ;
+      RECT 2.255 0.355 13.295 0.555 ;
+      RECT 2.255 0.555 2.545 0.94 ;
       RECT 3.695 2 3.985 2.2 ;
       RECT 3.74 2.2 3.94 2.62 ;
-      RECT 4.655 0.74 9.5 0.94 ;
+      RECT 4.655 1.16 9.5 1.36 ;
       RECT 4.655 2 4.945 2.2 ;
-      RECT 4.7 2.2 4.9 3.26 ;
+      RECT 4.7 2.2 4.9 2.84 ;
       RECT 8.015 1.58 8.305 1.78 ;
-      RECT 8.06 1.78 8.26 3.26 ;
-      RECT 8.495 2.84 13.82 3.04 ;
+      RECT 8.06 1.78 8.26 2.84 ;
+      RECT 8.495 2.42 13.82 2.62 ;
       RECT 9.455 2 9.745 2.2 ;
-      RECT 9.5 0.74 9.7 2 ;
-      RECT 9.935 0.74 10.225 0.94 ;
-      RECT 9.98 0.52 10.18 0.74 ;
+      RECT 9.5 1.16 9.7 2 ;
+      RECT 9.935 0.555 10.225 0.94 ;
       RECT 11.375 1.58 11.665 1.78 ;
-      RECT 11.42 1.78 11.62 2.84 ;
-      RECT 13.295 0.74 13.585 0.94 ;
-      RECT 13.34 0.32 13.54 0.74 ;
+      RECT 11.42 1.78 11.62 2.42 ;
+      RECT 13.295 0.355 13.585 0.94 ;
       RECT 13.775 1.58 14.065 1.78 ;
-      RECT 13.82 1.78 14.02 3.04 ;
-      RECT 14.735 0.74 15.025 0.94 ;
-      RECT 14.78 0.32 17.66 0.52 ;
-      RECT 14.78 0.52 14.98 0.74 ;
-      RECT 15.215 2.84 16.22 3.04 ;
-      RECT 16.175 2 16.465 2.2 ;
-      RECT 16.22 2.2 16.42 3.04 ;
+      RECT 13.82 1.78 14.02 2.62 ;
+      RECT 14.735 1.58 15.025 1.78 ;
+      RECT 14.78 1.78 14.98 2.62 ;
+      RECT 14.98 2.42 16.945 2.62 ;
+      RECT 15.215 2 16.465 2.2 ;
       RECT 17.135 1.58 17.425 1.78 ;
-      RECT 17.18 1.78 17.38 3.46 ;
-      RECT 17.615 1.16 17.905 1.36 ;
-      RECT 17.66 0.32 17.86 1.16 ;
+      RECT 17.18 1.78 17.38 3.04 ;
     LAYER Via1 ;
       RECT 0.865 1.585 1.055 1.775 ;
       RECT 0.865 2.845 1.055 3.035 ;
       RECT 1.825 1.585 2.015 1.775 ;
       RECT 2.305 0.745 2.495 0.935 ;
       RECT 3.745 2.005 3.935 2.195 ;
-      RECT 4.705 0.745 4.895 0.935 ;
+      RECT 4.705 1.165 4.895 1.355 ;
       RECT 4.705 2.005 4.895 2.195 ;
-      RECT 6.625 0.745 6.815 0.935 ;
+      RECT 6.625 1.165 6.815 1.355 ;
       RECT 7.105 1.585 7.295 1.775 ;
       RECT 8.065 1.585 8.255 1.775 ;
-      RECT 8.545 2.845 8.735 3.035 ;
+      RECT 8.545 2.425 8.735 2.615 ;
       RECT 9.505 2.005 9.695 2.195 ;
       RECT 9.985 0.745 10.175 0.935 ;
       RECT 11.425 1.585 11.615 1.775 ;
       RECT 13.345 0.745 13.535 0.935 ;
       RECT 13.825 1.585 14.015 1.775 ;
-      RECT 14.785 0.745 14.975 0.935 ;
-      RECT 15.265 2.845 15.455 3.035 ;
+      RECT 14.785 1.585 14.975 1.775 ;
+      RECT 15.265 2.005 15.455 2.195 ;
       RECT 16.225 2.005 16.415 2.195 ;
+      RECT 16.705 2.425 16.895 2.615 ;
       RECT 17.185 1.585 17.375 1.775 ;
-      RECT 17.665 1.165 17.855 1.355 ;
   END
 END hv_dfrbp_1
 

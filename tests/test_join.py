@@ -7,7 +7,8 @@ from dataclasses import replace
 import klayout.db as kdb
 import pytest
 
-from cellgen.join import JoinError, columns, join, rows, smallest_shape
+from cellgen.join import (JoinError, columns, filler, join, node_pad, node_square, rows,
+                          smallest_shape)
 from cellgen.shapes import Box
 from cellgen.solve import SolveError
 
@@ -39,13 +40,12 @@ def test_columns_keep_half_mn_b_from_the_sides(template):
     assert columns(template, 725) == []
 
 
-def test_rows_add_a_pitch_where_metal2_stays_off_the_edge(template):
-    assert rows(template) == [420] + list(template.m1_tracks) + [3360]
-    # the row below the first track needs 0.10 + 0.105 um above the cell edge
-    at_limit = replace(template, m1_tracks=(625, 1045))
-    past = replace(template, m1_tracks=(620, 1040))
-    assert rows(at_limit)[0] == 205
-    assert rows(past)[0] == 620
+def test_rows_keep_clear_of_a_via_on_the_rail(template):
+    # a Via1 pad on a rail reaches 0.145 from its centre, and Mn.b is 0.21,
+    # so Metal2 0.20 wide may be centred 0.455 from a rail at the nearest
+    assert rows(template) == [455] + list(template.m1_tracks) + [3325]
+    assert rows(replace(template, m1_tracks=(455, 3325))) == [455, 3325]
+    assert rows(replace(template, m1_tracks=(460, 3320))) == [455, 460, 3320, 3325]
 
 
 # ---------------------------------------------------------------- joining
@@ -106,3 +106,46 @@ def test_a_cluster_without_a_via_site_fails(template):
     right = {"a": [track(2000, 2160, y, template)]}
     with pytest.raises(JoinError, match="no Via1 site"):
         join("bare", [left, right], WIDTH, [], template)
+
+
+@pytest.mark.xfail(strict=True, raises=SolveError,
+                   reason="listed miss: a comb cannot join two nets whose order "
+                   "on one column is the reverse of their order on another")
+def test_nets_that_swap_rows_join(template):
+    upper, lower = template.m1_tracks[3], template.m1_tracks[2]
+    left = {"a": [track(880, 1040, upper, template)],
+            "b": [track(880, 1040, lower, template)]}
+    right = {"a": [track(3760, 3920, lower, template)],
+             "b": [track(3760, 3920, upper, template)]}
+    joined = join("swap", [left, right], WIDTH, [], template)
+    assert len(joined.vias) == 4
+
+
+# ---------------------------------------------------------------- filler
+class Stub:
+    def __init__(self, padded):
+        self.padded = padded
+
+    @staticmethod
+    def Value(literal):
+        return literal
+
+
+def test_filler_closes_the_notch_beside_a_padded_wire(template):
+    t = template
+    ys = rows(t)
+    nodes = [("M2", 0, j) for j in range(len(ys))]
+    square = {v: node_square(t, 960, ys[v[2]]) for v in nodes}
+    pad = {v: node_pad(t, 960, ys[v[2]]) for v in nodes}
+    inner, outer, next_in = nodes[-2], nodes[-1], nodes[-3]
+    padded = Stub({v: 0 for v in nodes} | {inner: 1})
+
+    # the rows at 2.94 and 3.325 are closer than Mn.b, so the pad's width
+    # is carried up to the row above
+    found = filler(t, (inner, outer), "a", square, pad, padded, padded)
+    assert found == [("a", Box(960 - 145, 2940 - 100, 960 + 145, 3325 + 100))]
+    # rows a pitch apart leave 0.22 beside the wire, and a wire without a
+    # pad is as wide as the squares
+    assert filler(t, (next_in, inner), "a", square, pad, padded, padded) == []
+    bare = Stub({v: 0 for v in nodes})
+    assert filler(t, (inner, outer), "a", square, pad, bare, bare) == []
