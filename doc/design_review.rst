@@ -544,7 +544,8 @@ scripts are not in the repository.
        on another cannot be combs, since their branches on each column
        must not overlap, although a route with a sideways stub exists.
      - Not fixed. The build refuses such an order and asks for another.
-     - tests/test_join.py keeps the case as a listed miss.
+     - tests/test_join.py keeps the case as a listed miss, and
+       signoff/pending lists it.
    * - R36
      - medium
      - One conflict budget serves all six orders, and a refusal for too few
