@@ -6,10 +6,11 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
+from cellgen.grid import hull
 from cellgen.netlist import SUPPLIES
 from cellgen.points import access_points, covers, enclosures_at, via_metal2
 from cellgen.shapes import Box
-from cellgen.solve import CONFLICT_CAP, solve_lexicographic
+from cellgen.solve import CONFLICT_CAP, both, either, solve_lexicographic
 
 
 class JoinError(Exception):
@@ -47,10 +48,6 @@ def node_pad(template, x, y):
     along  = t.via // 2 + t.via_m2_end
     across = max(t.via // 2 + t.via_m2_side, t.m2_width // 2)
     return Box(x - along, y - across, x + along, y + across)
-
-
-def hull(a, b):
-    return Box(min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1))
 
 
 def columns(template, width):
@@ -351,23 +348,6 @@ class Comb:
             self.padded[v] = either(model, at_node.get(v, []))
         self.nets = nets
         self.sites = sites
-
-
-def either(model, literals):
-    """A literal that is true when any of the literals is."""
-    flag = model.NewBoolVar("")
-    if literals:
-        model.AddMaxEquality(flag, literals)
-    else:
-        model.Add(flag == 0)
-    return flag
-
-
-def both(model, literals):
-    """A literal that is true when all of the literals are."""
-    flag = model.NewBoolVar("")
-    model.AddMinEquality(flag, literals)
-    return flag
 
 
 def metal2_apart(model, template, comb, square, pad, shape):

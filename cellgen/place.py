@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from ortools.sat.python import cp_model
 
 from cellgen.netlist import SUPPLIES
-from cellgen.solve import CONFLICT_CAP, solve_lexicographic
+from cellgen.solve import CONFLICT_CAP, either, solve_lexicographic
 
 ROWS = ("n", "p")
 
@@ -143,7 +143,7 @@ def place(name, fingers, ports, template, min_sites=1, conflicts=CONFLICT_CAP, e
         gate_pin = [at[f, c] for f in fingers if f.gate in signals]
         if gate_pin:
             use = model.NewBoolVar("")
-            model.AddMultiplicationEquality(use, [hit, clip(model, gate_pin)])
+            model.AddMultiplicationEquality(use, [hit, either(model, gate_pin)])
             on_track.append(use)
 
     # ------------------------------------------------------------ net span
@@ -157,7 +157,7 @@ def place(name, fingers, ports, template, min_sites=1, conflicts=CONFLICT_CAP, e
         for c in range(count):
             seen = [at[f, c] for f in fingers if f.gate == net]
             seen += [left_net[r, c, net] for r in ROWS] + [right_net[r, c, net] for r in ROWS]
-            present.append(clip(model, seen))
+            present.append(either(model, seen))
             model.Add(low <= x[c]).OnlyEnforceIf(present[c])
             model.Add(high >= x[c]).OnlyEnforceIf(present[c])
         model.Add(high >= low)
@@ -169,8 +169,8 @@ def place(name, fingers, ports, template, min_sites=1, conflicts=CONFLICT_CAP, e
             continue
         for c in range(1, count - 1):
             gate_here = [at[f, c] for f in fingers if f.gate == net]
-            model.AddBoolOr([split[c].Not(), clip(model, present[:c]).Not(),
-                             clip(model, present[c + 1:]).Not()] + gate_here)
+            model.AddBoolOr([split[c].Not(), either(model, present[:c]).Not(),
+                             either(model, present[c + 1:]).Not()] + gate_here)
 
     # ------------------------------------------------------------ tie-break
     order = sum((index + 1) * (c + 1) * at[f, c]
@@ -211,9 +211,3 @@ def place(name, fingers, ports, template, min_sites=1, conflicts=CONFLICT_CAP, e
     return Placement(name=name, width=engine.Value(sites) * t.site, columns=columns,
                      assignment=assignment,
                      rows=rows, joints=joints, internal=internal, report=report)
-
-
-def clip(model, literals):
-    flag = model.NewBoolVar("")
-    model.AddMaxEquality(flag, literals)
-    return flag

@@ -107,6 +107,24 @@ def hint_from(model, engine):
         model.AddHint(variable, engine.Value(variable))
 
 
+# ---------------------------------------------------------------- literals
+def either(model, literals):
+    """A literal that is true when any of the literals is."""
+    flag = model.NewBoolVar("")
+    if literals:
+        model.AddMaxEquality(flag, literals)
+    else:
+        model.Add(flag == 0)
+    return flag
+
+
+def both(model, literals):
+    """A literal that is true when all of the literals are."""
+    flag = model.NewBoolVar("")
+    model.AddMinEquality(flag, literals)
+    return flag
+
+
 # ---------------------------------------------------------------- report files
 def bounds(stages):
     """The bound of each stage as label=bound, with - where a stage has none."""
