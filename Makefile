@@ -6,6 +6,7 @@ BASE_PYTHON ?= python3
 PYTHON      ?= .venv/bin/python
 VENV        := .venv/requirements.done
 CELLS       := $(sort $(wildcard cells/*.spice))
+NAMES       := $(notdir $(basename $(CELLS)))
 BUILD       := build
 TIMES       := $(BUILD)/stage_times.txt
 JOBS        ?= $(shell nproc)
@@ -14,9 +15,9 @@ JOBS        ?= $(shell nproc)
 timed = start=$$(date +%s) && mkdir -p $(BUILD) && $(2) && \
         echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES)
 
-.PHONY: all cells access views test unit determinism signoff clean
+.PHONY: all cells access lib views test unit determinism signoff clean
 
-all: cells access
+all: cells access lib
 
 # ---------------------------------------------------------------- environment
 $(VENV): requirements.txt
@@ -31,16 +32,24 @@ cells: $(VENV)
 access: cells
 	@$(call timed,pin-access,$(PYTHON) -m cellgen.access --build $(BUILD))
 
+# ---------------------------------------------------------------- characterisation
+# Liberty and Verilog come from the netlists that signoff extract writes
+lib: cells
+	@$(call timed,extract,signoff extract signoff/hvcells.toml $(NAMES))
+	@$(call timed,characterise,$(PYTHON) -m char.characterise -j $(JOBS) --out $(BUILD) $(CELLS))
+
 # ---------------------------------------------------------------- views
-views: cells access
-	mkdir -p lef reports
+views: cells access lib
+	mkdir -p lef lib reports
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v cells/
 	cp $(BUILD)/access/pin_access.csv reports/
 	$(PYTHON) -m cellgen.solve --build $(BUILD) --out reports/solver.csv $(CELLS)
 
 # ---------------------------------------------------------------- checks
 # the arrangement test runs the kit's DRC deck on build/gds
-unit: $(VENV) cells
+unit: $(VENV) cells lib
 	@$(call timed,unit-tests,$(PYTHON) -m pytest -q -p no:cacheprovider tests \
 	    --ignore=tests/test_determinism.py)
 
@@ -50,11 +59,11 @@ determinism: cells
 	    tests/test_determinism.py)
 
 # caught.py stands in where signoff renames a failing drc item
-signoff: cells
+signoff: cells lib
 	@$(call timed,signoff-run,signoff run signoff/hvcells.toml)
 	$(PYTHON) signoff/caught.py $(BUILD)/signoff/hvcells fixed_shape_clause_dropped drc:hv_inv_1
 
-test: cells unit determinism access signoff
+test: cells lib unit determinism access signoff
 
 clean:
 	rm -rf $(BUILD)

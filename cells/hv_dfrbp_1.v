@@ -1,18 +1,25 @@
-// ----------------------------------------------------------------------------
-// hv_dfrbp_1.v  functional model of the 3.3 V D flip-flop with reset
+// hv_dfrbp_1.v  written by char.verilog from hv_cells_typ_3p30V_25C.lib; edit char/, not this file
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 module hv_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
   output Q, Q_N;
   input  CLK, D, RESET_B;
-  reg    state;
+
+  reg IQ;
 
   always @(posedge CLK or negedge RESET_B)
     if (!RESET_B)
-      state <= 1'b0;
+      IQ <= 1'b0;
     else
-      state <= D;
+      IQ <= D;
 
-  assign Q   = state;
-  assign Q_N = ~state;
+  assign Q = IQ;
+  assign Q_N = ~IQ;
+
+  specify
+    (posedge CLK => (Q : D)) = (0.629, 0.624);
+    (negedge RESET_B => (Q : 1'b0)) = (0.576);
+    (posedge CLK => (Q_N : D)) = (0.516, 0.805);
+    (negedge RESET_B => (Q_N : 1'b1)) = (0.317);
+  endspecify
 endmodule

@@ -1,6 +1,6 @@
-// ----------------------------------------------------------------------------
-// hv_fill_4.v  model of the 3.3 V filler, which has no logic
+// hv_fill_4.v  written by char.verilog from hv_cells_typ_3p30V_25C.lib; edit char/, not this file
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 module hv_fill_4 ();
+
 endmodule

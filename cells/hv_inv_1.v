@@ -1,10 +1,13 @@
-// ----------------------------------------------------------------------------
-// hv_inv_1.v  functional model of the 3.3 V inverter
+// hv_inv_1.v  written by char.verilog from hv_cells_typ_3p30V_25C.lib; edit char/, not this file
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 module hv_inv_1 (Y, A);
   output Y;
   input  A;
 
-  not (Y, A);
+  assign Y = ~A;
+
+  specify
+    (A => Y) = (0.259, 0.195);
+  endspecify
 endmodule

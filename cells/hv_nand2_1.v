@@ -1,10 +1,14 @@
-// ----------------------------------------------------------------------------
-// hv_nand2_1.v  functional model of the 3.3 V two-input NAND
+// hv_nand2_1.v  written by char.verilog from hv_cells_typ_3p30V_25C.lib; edit char/, not this file
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 module hv_nand2_1 (Y, A, B);
   output Y;
   input  A, B;
 
-  nand (Y, A, B);
+  assign Y = ~(A & B);
+
+  specify
+    (A => Y) = (0.263, 0.272);
+    (B => Y) = (0.270, 0.260);
+  endspecify
 endmodule

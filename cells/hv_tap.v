@@ -1,6 +1,6 @@
-// ----------------------------------------------------------------------------
-// hv_tap.v  model of the 3.3 V well tap, which has no logic
+// hv_tap.v  written by char.verilog from hv_cells_typ_3p30V_25C.lib; edit char/, not this file
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 module hv_tap ();
+
 endmodule

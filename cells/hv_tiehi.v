@@ -1,9 +1,8 @@
-// ----------------------------------------------------------------------------
-// hv_tiehi.v  functional model of the 3.3 V tie to logic one
+// hv_tiehi.v  written by char.verilog from hv_cells_typ_3p30V_25C.lib; edit char/, not this file
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 module hv_tiehi (L_HI);
   output L_HI;
 
-  buf (L_HI, 1'b1);
+  assign L_HI = 1'b1;
 endmodule

@@ -24,9 +24,12 @@ cells with its Metal2 joining route, the cells hv_inv_1, hv_nand2_1,
 hv_xor2_1, hv_dfrbp_1, hv_tiehi, hv_tielo, hv_tap, hv_fill_1, hv_fill_2
 and hv_fill_4, OpenROAD's pin access report
 (cellgen/access.py), the tie and leakage benches, the kit's DRC on staggered
-rows of the built cells (cellgen/arrange.py), the sign-off configuration
-with the rebuilt check of lef/ against build/lef/, and the unit tests in
-tests/. The findings and their coverage at this state are listed below.
+rows of the built cells (cellgen/arrange.py), the characterisation of every
+built cell into Liberty at the typical and slow corners with Verilog models
+whose specify delays come from the typical Liberty (char/), the sign-off
+configuration with the rebuilt checks of lef/, lib/ and the Verilog models
+against build/, and the unit tests in tests/. The findings and their
+coverage at this state are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -46,9 +49,11 @@ tests/. The findings and their coverage at this state are listed below.
      - Every tool writes under build/. ``make views`` copies into the
        committed paths, and the rebuilt check compares lef/ with build/lef/
        and lib/ with build/lib/.
-     - The rebuilt check in ``signoff run``, for lef/ only so far because
-       Liberty is not built, and the planted fault stale_lef (a committed
-       LEF edited in a copy), which rebuilt catches.
+     - The rebuilt checks in ``signoff run`` of lef/ against build/lef/,
+       lib/ against build/lib/ and cells/NAME.v against build/verilog/, and
+       the planted fault stale_lef (a committed LEF edited in a copy), which
+       rebuilt catches. char writes only under build/, and ``make views``
+       copies its Liberty and Verilog into lib/ and cells/.
    * - R2
      - medium
      - hv_dfrbp_1 resets to 0, so a separate sample register read as a
@@ -142,8 +147,12 @@ tests/. The findings and their coverage at this state are listed below.
        resolution, and the slow search starts from the typical result. An
        install line is added, and hv_dfrbp_1 is characterised first to
        measure the cost.
-     - CI prints the time of each stage. Characterisation is not built yet
-       and is listed in signoff/pending.
+     - CI prints the time of each stage, characterisation included
+       (extract and characterise). The constraint search is not built yet
+       and is listed in signoff/pending. One setup bisection of
+       hv_dfrbp_1 (D rising against CLK rising, 0.2 ns slews, typical
+       corner, the rule of R12) took 10 runs and 16 s of one core, and
+       doc/characterisation.rst projects the search from it.
    * - R10
      - medium
      - A cell with ThickGateOx, NWell and pSD cut at the boundary fails
@@ -173,8 +182,9 @@ tests/. The findings and their coverage at this state are listed below.
      - A constraint point is accepted only if capture is correct and
        CLK-to-Q stays within 5 % or 2 ps of its settled-data value. The
        passing end of the last bisection interval is written.
-     - Not built yet, as part of characterisation. The rule is recorded in
-       signoff/pending.
+     - Not built yet. The clock-to-output and reset arcs of hv_dfrbp_1 are
+       characterised, and the constraint search with this rule is listed
+       in signoff/pending. The setup bisection measured for R9 applies it.
    * - R13
      - high
      - tapcell places taps in a checkerboard and nothing at the row ends

@@ -1,0 +1,262 @@
+# ----------------------------------------------------------------------------
+# compare.py  library figures beside the kit's cells
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from char.characterise import library_name
+from char.figures import capacitance, cell_group, fo4
+from char.libread import ReadError, lookup, read_liberty, table
+from char.spice import SpiceError, corners
+
+GENERATOR = "char.compare"
+KIT_LIB   = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+KIT_FILES = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib",
+             "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+
+# inside the index ranges of both libraries
+SLEW_NS = 0.1
+LOAD_PF = 0.01
+
+DECIMALS       = {"um2": 2, "ns": 3, "fF": 2, "fJ": 2}
+LEAKAGE_DIGITS = 3
+
+
+@dataclass(frozen=True)
+class Arc:
+    pairs:  tuple     # (our cell, kit cell)
+    pin:    str
+    output: str
+    kind:   str       # timing_type
+    inputs: tuple     # pins of the capacitance rows
+    fo4:    bool
+
+
+ARCS = (Arc((("hv_inv_1", "sg13g2_inv_1"), ("hv_nand2_1", "sg13g2_nand2_1")),
+            "A",   "Y", "combinational", ("A",),       True),
+        Arc((("hv_xor2_1", "sg13g2_xor2_1"),),
+            "A",   "X", "combinational", ("A",),       False),
+        Arc((("hv_dfrbp_1", "sg13g2_dfrbp_1"),),
+            "CLK", "Q", "rising_edge",   ("CLK", "D"), False))
+
+EDGES = (("rise", "cell_rise", "rise_transition", "rise_power"),
+         ("fall", "cell_fall", "fall_transition", "fall_power"))
+
+
+class CompareError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- reading
+def kit_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CompareError("PDK_ROOT must name the folder that holds ihp-sg13g2")
+    return Path(root) / KIT_LIB
+
+
+def sources(build):
+    """(corner name, our Liberty path, kit Liberty path) of every corner."""
+    found = []
+    for corner in corners():
+        if corner.process not in KIT_FILES:
+            raise CompareError(f"corner {corner.name}: no kit Liberty for process {corner.process}")
+        ours = Path(build) / "lib" / f"{library_name(corner)}.lib"
+        found.append((corner.name, ours, kit_folder() / KIT_FILES[corner.process]))
+    return found
+
+
+def number(group, name, where):
+    text = group.attribute(name)
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise CompareError(f"{where}: {name} {text!r} is not a number") from error
+    if not math.isfinite(value):
+        raise CompareError(f"{where}: {name} is {text}")
+    return value
+
+
+# ---------------------------------------------------------------- groups of one arc
+def arc_groups(cell, arc, kind, where):
+    """{when condition or None: group} of the output's groups from the arc's pin."""
+    found = {}
+    for group in cell.one("pin", arc.output).find(kind):
+        if group.attributes.get("related_pin") != arc.pin:
+            continue
+        when = group.attributes.get("when")
+        if when in found:
+            condition = f"when {when!r}" if when else "no when condition"
+            raise CompareError(f"{where}: two {kind} groups of {arc.output} from {arc.pin} "
+                               f"with {condition}")
+        found[when] = group
+    if not found:
+        raise CompareError(f"{where}: no {kind} group of {arc.output} from {arc.pin}")
+    return found
+
+
+def place(where, when):
+    return where if when is None else f"{where} when {when}"
+
+
+def side_states(groups, kind, where):
+    """The when conditions to pick from.
+
+    A library that splits an arc by the state of the other inputs writes a
+    group for each state and a default without a when condition. The default
+    is left out: in sg13g2_xor2_1 its timing repeats one state and its
+    internal_power the other.
+    """
+    conditions = [when for when in groups if when is not None]
+    if not conditions:
+        return [None]
+    if len(conditions) == 1:
+        raise CompareError(f"{where}: one {kind} group with a when condition "
+                           f"({conditions[0]!r}), one for each side state expected")
+    return conditions
+
+
+# ---------------------------------------------------------------- figures of one cell
+def point(library, group, name, where, slew=SLEW_NS, load=LOAD_PF):
+    return lookup(table(group.one(name), library), slew, load, f"{where} {name}")
+
+
+def arc_figures(library, cell, arc, where, slew, load):
+    """Delay, slew and energy of the arc, from the slowest side state at the point.
+
+    Each output edge takes the timing group with the longest delay, and the
+    slew and internal_power of the same when condition, as char.liberty
+    builds the worst-side-state tables.
+    """
+    timing = arc_groups(cell, arc, "timing", where)
+    power = arc_groups(cell, arc, "internal_power", where)
+    for when, group in timing.items():
+        if group.attribute("timing_type") != arc.kind:
+            raise CompareError(f"{place(where, when)}: timing of {arc.output} from {arc.pin} is "
+                               f"{group.attribute('timing_type')}, {arc.kind} expected")
+
+    states = side_states(timing, "timing", where)
+    power_states = side_states(power, "internal_power", where)
+    if set(power_states) != set(states):
+        raise CompareError(f"{where}: internal_power when conditions {power_states} differ "
+                           f"from the timing ones {states}")
+
+    figures, energies = {}, []
+    for edge, delay, transition, energy in EDGES:
+        delays = {when: point(library, timing[when], delay, place(where, when), slew, load)
+                  for when in states}
+        slowest = max(states, key=delays.get)
+        spot = place(where, slowest)
+        figures[f"{edge}_delay"] = delays[slowest]
+        figures[f"{edge}_slew"] = point(library, timing[slowest], transition, spot, slew, load)
+        energies.append(point(library, power[slowest], energy, spot, slew, load))
+    figures["energy"] = sum(energies) / len(energies) * 1e3
+    return figures
+
+
+def cell_figures(library, name, arc, slew=SLEW_NS, load=LOAD_PF):
+    """Every row of the comparison for one cell, in the units of the rows."""
+    where = f"{library.args[0]} {name}"
+    try:
+        cell = cell_group(library, name)
+        figures = arc_figures(library, cell, arc, where, slew, load)
+        figures["area"] = number(cell, "area", where)
+        figures["leakage"] = number(cell, "cell_leakage_power", where)
+        for pin in arc.inputs:
+            figures[f"capacitance {pin}"] = capacitance(cell, pin) * 1e3
+        if arc.fo4:
+            figures["fo4"] = fo4(library, name, arc.pin, arc.output)["mean"]
+        return figures
+    except (ReadError, ValueError) as error:
+        raise CompareError(f"{where}: {error}") from error
+
+
+def corner_figures(ours, kit):
+    """{cell: figures} of both cells of every pair, from two Liberty files."""
+    libraries = {}
+    for side, path in (("ours", ours), ("kit", kit)):
+        try:
+            libraries[side] = read_liberty(path)
+        except ReadError as error:
+            raise CompareError(str(error)) from error
+    found = {}
+    for arc in ARCS:
+        for hv, kit_cell in arc.pairs:
+            found[hv] = cell_figures(libraries["ours"], hv, arc)
+            found[kit_cell] = cell_figures(libraries["kit"], kit_cell, arc)
+    return found
+
+
+# ---------------------------------------------------------------- table text
+def rows(arc):
+    """(label, unit, key) of each row; FO4 only for the arcs that have it."""
+    found = [("area",                             "um2", "area"),
+             (f"delay, {arc.output} rising",      "ns",  "rise_delay"),
+             (f"delay, {arc.output} falling",     "ns",  "fall_delay"),
+             (f"slew, {arc.output} rising",       "ns",  "rise_slew"),
+             (f"slew, {arc.output} falling",      "ns",  "fall_slew")]
+    if arc.fo4:
+        found.append(("FO4 delay, mean of rise and fall", "ns", "fo4"))
+    found += [(f"input capacitance of {pin}",     "fF",  f"capacitance {pin}") for pin in arc.inputs]
+    return found + [("internal energy a transition", "fJ",  "energy"),
+                    ("leakage, cell_leakage_power",  "pW",  "leakage")]
+
+
+def shown(value, unit):
+    """Fixed decimals, or three significant digits for leakage, which spans decades."""
+    if unit in DECIMALS:
+        return f"{value:.{DECIMALS[unit]}f}"
+    if value == 0:
+        return "0"
+    decimals = max(0, LEAKAGE_DIGITS - 1 - math.floor(math.log10(abs(value))))
+    return f"{value:.{decimals}f}"
+
+
+def table_lines(corner, ours, kit, arc, figures):
+    names = [name for pair in arc.pairs for name in pair]
+    note = f", FO4 by char.figures.fo4 on pin {arc.pin}" if arc.fo4 else ""
+    lines = [f".. {corner}: {Path(ours).stem} beside {Path(kit).stem}, "
+             f"{arc.pin} to {arc.output}, {arc.kind}{note}",
+             "",
+             ".. list-table::",
+             "   :header-rows: 1",
+             "   :widths: 36 8 " + " ".join(["14"] * len(names)),
+             "",
+             "   * - figure",
+             "     - unit"] + [f"     - {name}" for name in names]
+    for label, unit, key in rows(arc):
+        lines += [f"   * - {label}", f"     - {unit}"]
+        lines += [f"     - {shown(figures[name][key], unit)}" for name in names]
+    return lines
+
+
+def report(build):
+    found = [(corner, ours, kit, corner_figures(ours, kit)) for corner, ours, kit in sources(build)]
+    lines = [f".. written by {GENERATOR} at an input slew of {SLEW_NS:g} ns and a load of "
+             f"{LOAD_PF:g} pF, slowest kit group at the point"]
+    for arc in ARCS:
+        for corner, ours, kit, figures in found:
+            lines += [""] + table_lines(corner, ours, kit, arc, figures)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the library beside the kit's cells")
+    parser.add_argument("--build", default="build")
+    args = parser.parse_args(argv)
+    try:
+        text = report(args.build)
+    except (CompareError, SpiceError) as error:
+        print(f"comparison failed: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

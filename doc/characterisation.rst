@@ -1,0 +1,757 @@
+.. ----------------------------------------------------------------------------
+.. characterisation.rst  Liberty and Verilog views of the 3.3 V cells
+.. ----------------------------------------------------------------------------
+
+=====================================
+Characterisation of the 3.3 V Cells
+=====================================
+
+The 3.3 V cells are characterised with ngspice on the netlists that
+``signoff extract`` writes from their layouts. ``python -m char.characterise``
+runs the simulations, writes one Liberty file for each corner to build/lib
+and writes a Verilog model of each cell from the typical Liberty to
+build/verilog. The first line of each file names its writer. The Liberty
+files use the units of sg13g2_stdcell, which are ns, pF, pJ for internal
+energy, pW for leakage, V and degrees C.
+
+
+1 Corners and device models
+===========================
+
+The corners are those of the locked limits in signoff/hvcells.limits.toml
+and are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 16 12 16
+
+   * - corner
+     - Liberty file
+     - model section
+     - VDD (V)
+     - temperature (C)
+   * - typ_3p30V_25C
+     - hv_cells_typ_3p30V_25C.lib
+     - mos_tt
+     - 3.3
+     - 25
+   * - slow_3p00V_125C
+     - hv_cells_slow_3p00V_125C.lib
+     - mos_ss
+     - 3.0
+     - 125
+
+sg13_hv_nmos and sg13_hv_pmos are simulated with the PSP 103.6 models of the
+kit, loaded as OSDI modules, in the section of cornerMOShv.lib given in the
+table. The file lies under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models.
+
+The netlist of each cell is build/extracted/CELL.spice as ``signoff
+extract`` writes it with Magic. It holds the devices with the diffusion
+areas and perimeters of the layout and the wire capacitances between nets
+and to the rails. It holds no wire resistance. The sign-off checks the
+Liberty against simulations of the same netlist, and a cell without one
+stops the characterisation.
+
+
+2 Thresholds and input edge
+===========================
+
+The measurement thresholds are those of sg13g2_stdcell and are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 46 36
+
+   * - quantity
+     - value
+     - Liberty attribute
+   * - delay
+     - 50 % of VDD at the input and at the output
+     - input_threshold_pct_rise and _fall, output_threshold_pct_rise and
+       _fall
+   * - slew
+     - 20 % to 80 % of VDD on a rising edge, 80 % to 20 % on a falling edge
+     - slew_lower_threshold_pct_rise and _fall,
+       slew_upper_threshold_pct_rise and _fall
+   * - slew derate
+     - 1
+     - slew_derate_from_library
+   * - input edge
+     - straight ramp whose 20 % to 80 % time is the index slew
+     - variable_1 of the table templates
+
+The full ramp from one rail to the other is therefore slew / 0.6 long. It
+starts 0.5 ns after the operating point, and the run ends 25 ns after the
+end of the ramp.
+
+
+3 Index ranges
+==============
+
+All delay, slew and energy tables use the indices given below, which are
+set beside those of sg13g2_stdcell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - index
+     - points
+     - sg13g2_stdcell
+   * - input slew (ns), index_1
+     - 0.02, 0.05, 0.1, 0.2, 0.5, 1.2, 3.0
+     - 0.0186 to 2.5074
+   * - output load (pF), index_2
+     - 0.001, 0.003, 0.008, 0.02, 0.05, 0.1, 0.2
+     - 0.001 to 0.3
+
+The gates are thick-oxide devices at 3.3 V, and they are slower per unit of
+load than the thin-oxide cells of the kit. In the run of section 9 at the
+typical corner, hv_inv_1 at an input slew of 0.1 ns adds 6.4 ns/pF to its
+falling delay and 8.6 ns/pF to its rising delay between 0.1 and 0.2 pF.
+sg13g2_inv_1 adds 2.2 and 2.8 ns/pF in the typical Liberty of the kit
+(0.0966 ns input slew, 0.18 to 0.3 pF). A load of 0.2 pF already gives
+hv_inv_1 an output slew of 2.45 ns. The loads therefore end at 0.2 pF, and
+the slews reach 3 ns to cover the slews that the cells produce. The kit ends
+at 0.3 pF and 2.5 ns.
+
+Each input pin carries a max_transition of 3 ns, the end of the slew
+index. Each output with a timing arc carries as max_capacitance the largest
+load at which no rise_transition or fall_transition row of the pin passes
+3 ns, with the slew taken as linear in the load between grid points, or
+0.2 pF where no row passes. The outputs of hv_tiehi and hv_tielo have no
+timing arc and carry no max_capacitance. The limits of the run of section 9
+are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 28 28
+
+   * - cell
+     - output
+     - typ_3p30V_25C (pF)
+     - slow_3p00V_125C (pF)
+   * - hv_inv_1
+     - Y
+     - 0.2000
+     - 0.1466
+   * - hv_nand2_1
+     - Y
+     - 0.2000
+     - 0.1332
+   * - hv_xor2_1
+     - X
+     - 0.0875
+     - 0.0528
+   * - hv_dfrbp_1
+     - Q
+     - 0.2000
+     - 0.1370
+   * - hv_dfrbp_1
+     - Q_N
+     - 0.1544
+     - 0.0943
+
+
+4 Tables
+========
+
+The groups that the Liberty of each cell holds are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 56 14
+
+   * - Liberty group or attribute
+     - content
+     - unit
+   * - cell_rise, cell_fall
+     - time from the 50 % point of the input edge to the 50 % point of the
+       rising or falling output
+     - ns
+   * - rise_transition, fall_transition
+     - slew of the rising or falling output
+     - ns
+   * - rise_power, fall_power
+     - internal energy of a rising or falling output (section 4.1)
+     - pJ
+   * - rise_capacitance, fall_capacitance, capacitance
+     - input capacitance of a rising and a falling input, and their mean
+       (section 4.2)
+     - pF
+   * - leakage_power, cell_leakage_power
+     - leakage of each input state with its when condition, and the mean
+       of the states (section 4.3)
+     - pW
+   * - max_transition of an input
+     - largest slew index
+     - ns
+   * - max_capacitance of an output
+     - largest load at which no output slew passes the largest slew index
+       (section 3)
+     - pF
+
+4.1 Delay, slew and internal energy
+-----------------------------------
+
+A table run holds seven copies of the cell at one input slew, one copy for
+each load, and one input source drives all seven. Each copy has a separate
+VDD source, so that its supply charge is measured alone. The other inputs are
+held at a side state of the arc (section 5). One output edge of an arc and
+side state takes seven runs, one for each slew.
+
+The internal energy is the energy that the VDD source of the copy delivers
+from the start of the input edge to the end of the run, less the leakage
+over that time and, on a rising output, less C x VDD^2 of the load. The
+leakage is the supply current at the start of the edge times the length of
+that time. The timing tool adds the energy of the load as switching power.
+A falling output can show a small negative energy at short input slews,
+where the rising input pushes charge back into VDD through the gate
+capacitance of the pFET. The rising output draws that charge again, and the
+mean of rise_power and fall_power is the energy of one transition.
+
+4.2 Pin capacitance
+-------------------
+
+The capacitance run holds one copy for each input and each state of the other
+inputs, with each output loaded by 1 fF. The input moves to the other rail
+by an edge of 0.2 ns slew and returns 25 ns after the start of that edge.
+The charge through the input source over each edge, divided by VDD, is the
+rise or the fall capacitance of that copy. The Liberty holds the largest of
+each over the side states.
+
+The flip-flop is measured in states that store no new value, which are as
+follows:
+
+* CLK with D at the stored value, for each stored value,
+* D with CLK low, for each stored value,
+* RESET_B with 0 stored and D low or high.
+
+4.3 Leakage
+-----------
+
+The leakage run holds one copy for each input state, each on a separate VDD
+source, and reads the supply currents at the operating point. The leakage of
+a state is its supply current times VDD. The states of the flip-flop are all
+input levels and, with RESET_B high, each stored value. Each state is written
+as a leakage_power group whose when condition names the inputs and, for the
+flip-flop, Q and Q_N. cell_leakage_power is the mean of the states.
+
+
+5 Worst side state
+==================
+
+An arc whose output follows its input under more than one state of the other
+inputs has a table run for each side state. At each grid point the Liberty
+takes the side state with the longest delay, and the slew and internal energy
+of that point come from the same state. Each point then describes one real
+transition, the slowest. The rising and the falling output are picked apart,
+each from the side states that give that edge. The rule applies to both arcs
+of hv_xor2_1 and to the clear and preset arcs of hv_dfrbp_1. Each arc of
+hv_inv_1 and hv_nand2_1 has one side state.
+
+
+6 Flip-flop
+===========
+
+hv_dfrbp_1 stores D on the rising edge of CLK and is cleared while RESET_B is
+low (ff IQ, IQN with clocked_on CLK, next_state D and clear !RESET_B). Its
+arcs are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 14 16 48
+
+   * - output
+     - related pin
+     - timing_type
+     - timing_sense
+     - edges and states
+   * - Q
+     - CLK
+     - rising_edge
+     - non_unate
+     - Q rising and falling, with D at the new value and the other value
+       stored
+   * - Q
+     - RESET_B
+     - clear
+     - positive_unate
+     - Q falling with 1 stored, in each of the four states of CLK and D
+   * - Q_N
+     - CLK
+     - rising_edge
+     - non_unate
+     - Q_N rising and falling, with D at the new value and the other value
+       stored
+   * - Q_N
+     - RESET_B
+     - preset
+     - negative_unate
+     - Q_N rising with 1 stored, in each of the four states of CLK and D
+
+The operating point alone does not set the state of a flip-flop. A state run
+therefore first brings one unloaded copy into each state that a later run
+needs. The clock pulses with D at the value to be stored, and then CLK, D and
+RESET_B move in turn to the levels of the state, 5 ns apart. All nets of the
+copy are read 35 ns after the last of these moves. Each copy of a later run
+starts from these voltages as nodesets, so that its operating point lands in
+the same state. The table,
+capacitance and leakage runs of the flip-flop start when its state run ends.
+
+Setup, hold, recovery, removal and minimum pulse width are not characterised
+yet. The Liberty holds no constraint arcs for them, and they are listed in
+signoff/pending.
+
+
+7 Verilog models
+================
+
+A model of each cell is written to build/verilog/CELL.v from the typical
+Liberty. It holds the following:
+
+* the ports in the order of the Liberty pins,
+* an assign of each output from its Liberty function,
+* for the flip-flop, an always block on the rising CLK and the falling
+  RESET_B, from the ff group,
+* a specify block with the cell_rise and cell_fall of each arc at an input
+  slew of 0.2 ns and a load of 0.02 pF, which are grid points of the tables.
+
+A clear or preset arc gives one delay. A negative delay at that point stops
+the writer with the cell and the arc named.
+
+
+8 Runs
+======
+
+Each ngspice run has a separate folder, build/char/CORNER/CELL/RUN, which
+holds the deck (run.sp), the ngspice settings (.spiceinit) and the output
+(run.out). The runs of one cell at one corner are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 44 20
+
+   * - RUN
+     - content
+     - count
+   * - states
+     - states of a flip-flop (section 6)
+     - 1, flip-flop only
+   * - leakage
+     - all input states at the operating point
+     - 1
+   * - capacitance
+     - each input in each side state
+     - 1, cells with inputs
+   * - OUTPUT_PIN_KIND_EDGES_SIDE_sN, as Y_A_combinational_fr_B1_s2
+     - seven loads at slew index N, here Y rising as A falls with B high
+       at 0.1 ns
+     - one for each output edge, side state and slew
+
+In the run of section 9 this gave 16 runs for hv_inv_1, 30 for hv_nand2_1,
+58 for hv_xor2_1, 87 for hv_dfrbp_1 and one for each of the six cells
+without inputs, 394 in all at both corners.
+
+Each run uses one thread (num_threads 1 in .spiceinit and OMP_NUM_THREADS
+1). The runs go to a pool of worker processes, as many as the machine has
+cores unless -j sets another number, and the cells with the largest
+netlists start first. Each deck uses the Gear method with reltol 1e-4,
+trtol 1 and chgtol 1e-16, tightened for the 20 ps edges of the smallest
+slew, and a maximum time step of 1 ns. A run that fails, or that lacks one
+of its measures, stops the characterisation with its folder named, and no
+Liberty is written.
+
+
+9 Comparison with sg13g2_stdcell
+================================
+
+hv_inv_1, hv_nand2_1, hv_xor2_1 and hv_dfrbp_1 are compared with
+sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1 of the kit at
+each corner, against sg13g2_stdcell_typ_1p20V_25C.lib and
+sg13g2_stdcell_slow_1p08V_125C.lib. The figures come from ``python -m
+char.compare --build build`` on the Liberty of the characterisation run of
+2026-12-20 on this machine with 6 workers, all ten cells.
+
+Delay, slew and internal energy are read at an input slew of 0.1 ns and a
+load of 0.01 pF, which lie inside the indices of both libraries. The arcs
+are A to Y of the inverter and the NAND gate, A to X of the XOR gate and CLK
+to Q (rising_edge) of the flip-flop. The internal energy of a transition is
+the mean of rise_power and fall_power of the internal_power group of the
+output that is related to the same pin. For the flip-flop this is the
+energy of a clock edge that changes Q.
+
+The FO4 delay is the mean of the rising and falling delay of a stage that
+drives four copies of its own pin A, at the input slews where each equals
+the output slew of the stage before. For hv_nand2_1 this is a chain of NAND
+gates through pin A with B high. The FO4 row is left out of the tables of
+the XOR gate and the flip-flop, as neither forms such a chain.
+
+The kit splits the arc A to X of sg13g2_xor2_1 by the state of B. It has a
+timing and an internal_power group for each state (when condition) and a
+default group without one. Each output edge takes the state with the
+longest delay at the point, with the slew and the internal energy of that
+state, as the tables of section 5 do. At this point both edges take B low
+at both corners. The default group is left out, since its timing repeats
+one state and its internal_power the other. Every other arc of the
+comparison has one group in both libraries, and any other layout of the
+groups stops the comparison with the cell named.
+
+.. written by char.compare at an input slew of 0.1 ns and a load of 0.01 pF, slowest kit group at the point
+
+9.1 Inverter and NAND gate
+--------------------------
+
+The typical corners are compared below.
+
+.. typ_3p30V_25C: hv_cells_typ_3p30V_25C beside sg13g2_stdcell_typ_1p20V_25C, A to Y, combinational, FO4 by char.figures.fo4 on pin A
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14 14 14
+
+   * - figure
+     - unit
+     - hv_inv_1
+     - sg13g2_inv_1
+     - hv_nand2_1
+     - sg13g2_nand2_1
+   * - area
+     - um2
+     - 5.44
+     - 5.44
+     - 9.07
+     - 7.26
+   * - delay, Y rising
+     - ns
+     - 0.138
+     - 0.076
+     - 0.143
+     - 0.079
+   * - delay, Y falling
+     - ns
+     - 0.105
+     - 0.072
+     - 0.150
+     - 0.099
+   * - slew, Y rising
+     - ns
+     - 0.137
+     - 0.062
+     - 0.139
+     - 0.065
+   * - slew, Y falling
+     - ns
+     - 0.098
+     - 0.051
+     - 0.156
+     - 0.080
+   * - FO4 delay, mean of rise and fall
+     - ns
+     - 0.151
+     - 0.061
+     - 0.209
+     - 0.086
+   * - input capacitance of A
+     - fF
+     - 3.06
+     - 2.87
+     - 3.39
+     - 2.89
+   * - internal energy a transition
+     - fJ
+     - 9.95
+     - 1.58
+     - 12.01
+     - 2.00
+   * - leakage, cell_leakage_power
+     - pW
+     - 0.293
+     - 63.0
+     - 0.290
+     - 81.2
+
+The slow corners are compared below.
+
+.. slow_3p00V_125C: hv_cells_slow_3p00V_125C beside sg13g2_stdcell_slow_1p08V_125C, A to Y, combinational, FO4 by char.figures.fo4 on pin A
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14 14 14
+
+   * - figure
+     - unit
+     - hv_inv_1
+     - sg13g2_inv_1
+     - hv_nand2_1
+     - sg13g2_nand2_1
+   * - area
+     - um2
+     - 5.44
+     - 5.44
+     - 9.07
+     - 7.26
+   * - delay, Y rising
+     - ns
+     - 0.198
+     - 0.104
+     - 0.207
+     - 0.108
+   * - delay, Y falling
+     - ns
+     - 0.143
+     - 0.099
+     - 0.221
+     - 0.142
+   * - slew, Y rising
+     - ns
+     - 0.216
+     - 0.086
+     - 0.221
+     - 0.088
+   * - slew, Y falling
+     - ns
+     - 0.138
+     - 0.072
+     - 0.242
+     - 0.121
+   * - FO4 delay, mean of rise and fall
+     - ns
+     - 0.226
+     - 0.097
+     - 0.320
+     - 0.136
+   * - input capacitance of A
+     - fF
+     - 2.94
+     - 2.70
+     - 3.27
+     - 2.72
+   * - internal energy a transition
+     - fJ
+     - 7.78
+     - 1.30
+     - 9.73
+     - 1.65
+   * - leakage, cell_leakage_power
+     - pW
+     - 34.9
+     - 307
+     - 34.9
+     - 316
+
+9.2 XOR gate
+------------
+
+The typical corners are compared below.
+
+.. typ_3p30V_25C: hv_cells_typ_3p30V_25C beside sg13g2_stdcell_typ_1p20V_25C, A to X, combinational
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14
+
+   * - figure
+     - unit
+     - hv_xor2_1
+     - sg13g2_xor2_1
+   * - area
+     - um2
+     - 19.96
+     - 14.52
+   * - delay, X rising
+     - ns
+     - 0.393
+     - 0.163
+   * - delay, X falling
+     - ns
+     - 0.289
+     - 0.143
+   * - slew, X rising
+     - ns
+     - 0.414
+     - 0.103
+   * - slew, X falling
+     - ns
+     - 0.127
+     - 0.049
+   * - input capacitance of A
+     - fF
+     - 5.63
+     - 5.75
+   * - internal energy a transition
+     - fJ
+     - 50.78
+     - 7.58
+   * - leakage, cell_leakage_power
+     - pW
+     - 0.619
+     - 185
+
+The slow corners are compared below.
+
+.. slow_3p00V_125C: hv_cells_slow_3p00V_125C beside sg13g2_stdcell_slow_1p08V_125C, A to X, combinational
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14
+
+   * - figure
+     - unit
+     - hv_xor2_1
+     - sg13g2_xor2_1
+   * - area
+     - um2
+     - 19.96
+     - 14.52
+   * - delay, X rising
+     - ns
+     - 0.619
+     - 0.238
+   * - delay, X falling
+     - ns
+     - 0.449
+     - 0.209
+   * - slew, X rising
+     - ns
+     - 0.670
+     - 0.160
+   * - slew, X falling
+     - ns
+     - 0.193
+     - 0.077
+   * - input capacitance of A
+     - fF
+     - 5.43
+     - 5.31
+   * - internal energy a transition
+     - fJ
+     - 41.42
+     - 6.08
+   * - leakage, cell_leakage_power
+     - pW
+     - 85.4
+     - 862
+
+9.3 Flip-flop
+-------------
+
+The input capacitance of D is given as a second row.
+
+The typical corners are compared below.
+
+.. typ_3p30V_25C: hv_cells_typ_3p30V_25C beside sg13g2_stdcell_typ_1p20V_25C, CLK to Q, rising_edge
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14
+
+   * - figure
+     - unit
+     - hv_dfrbp_1
+     - sg13g2_dfrbp_1
+   * - area
+     - um2
+     - 68.95
+     - 52.62
+   * - delay, Q rising
+     - ns
+     - 0.514
+     - 0.253
+   * - delay, Q falling
+     - ns
+     - 0.505
+     - 0.232
+   * - slew, Q rising
+     - ns
+     - 0.247
+     - 0.054
+   * - slew, Q falling
+     - ns
+     - 0.213
+     - 0.041
+   * - input capacitance of CLK
+     - fF
+     - 7.67
+     - 2.80
+   * - input capacitance of D
+     - fF
+     - 3.30
+     - 1.55
+   * - internal energy a transition
+     - fJ
+     - 146.71
+     - 36.84
+   * - leakage, cell_leakage_power
+     - pW
+     - 2.62
+     - 567
+
+The slow corners are compared below.
+
+.. slow_3p00V_125C: hv_cells_slow_3p00V_125C beside sg13g2_stdcell_slow_1p08V_125C, CLK to Q, rising_edge
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14
+
+   * - figure
+     - unit
+     - hv_dfrbp_1
+     - sg13g2_dfrbp_1
+   * - area
+     - um2
+     - 68.95
+     - 52.62
+   * - delay, Q rising
+     - ns
+     - 0.800
+     - 0.376
+   * - delay, Q falling
+     - ns
+     - 0.783
+     - 0.349
+   * - slew, Q rising
+     - ns
+     - 0.389
+     - 0.083
+   * - slew, Q falling
+     - ns
+     - 0.333
+     - 0.067
+   * - input capacitance of CLK
+     - fF
+     - 7.44
+     - 2.61
+   * - input capacitance of D
+     - fF
+     - 3.18
+     - 1.46
+   * - internal energy a transition
+     - fJ
+     - 118.36
+     - 29.37
+   * - leakage, cell_leakage_power
+     - pW
+     - 349
+     - 2634
+
+9.4 Summary
+-----------
+
+At 3.3 V the inverter and the NAND gate are 1.4 to 1.9 times slower than
+the thin-oxide cells at 1.2 V at this point and 2.3 to 2.5 times slower in
+FO4. The XOR gate and the flip-flop are 2.0 to 2.6 times slower, and the
+output slews of the flip-flop are 4.6 to 5.2 times longer. A transition of
+a gate takes six to seven times the energy, somewhat less than the ratio of
+VDD squared (7.6 typical, 7.7 slow). A clock edge that changes Q takes four
+times the energy of sg13g2_dfrbp_1. The leakage is 210 to 300 times lower at
+25 C and 7.5 to 10 times lower at 125 C.
+
+
+10 Run time
+===========
+
+The characterisation of all ten cells at both corners took 224 s with 6
+workers on this machine (21.5 minutes of one core). This is the run of
+section 9.

@@ -10,6 +10,14 @@ values read from the kit's rule table, and writes the layout through
 site, rails and pins on Metal1) on their own site, HVSite. The template is
 stated in doc/template.rst.
 
+Timing, power and functional views come from the package `char`, which
+runs ngspice on the netlist that `signoff extract` writes for each cell and
+writes one Liberty file for each corner of signoff/hvcells.limits.toml
+(typical at 3.3 V and 25 C, slow at 3.0 V and 125 C) and the Verilog model of
+each cell, with specify delays from the typical Liberty. The method, the
+index ranges and a comparison with the kit's cells are in
+doc/characterisation.rst.
+
 A netlist of more than 16 fingers is built from clusters, one a static gate,
 which are routed alone on Metal1, placed side by side by an order model
 (cellgen/cluster.py) and joined on Metal2 by a second model
@@ -21,15 +29,19 @@ The library is built and checked with two commands.
 
 | command | what it does |
 |---|---|
-| `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access and build/solver, and writes OpenROAD's pin access report build/access/pin_access.csv |
-| `make test` | does the same set-up, builds the cells, runs the unit tests (among them the kit's DRC deck on staggered rows of the built cells, cellgen/arrange.py), builds the cells a second time and compares the two builds, writes the pin access report, then runs `signoff run signoff/hvcells.toml` |
-| `make views` | copies the built LEF views over the committed ones in lef/, the pin access report to reports/, and gathers the solver report of every cell into reports/solver.csv |
+| `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access and build/solver, writes OpenROAD's pin access report build/access/pin_access.csv, extracts every cell into build/extracted and characterises it into build/lib/hv_cells_CORNER.lib and build/verilog/NAME.v |
+| `make test` | does the same set-up, builds and characterises the cells, runs the unit tests (among them the kit's DRC deck on staggered rows of the built cells, cellgen/arrange.py), builds the cells a second time and compares the two builds, writes the pin access report, then runs `signoff run signoff/hvcells.toml` |
+| `make views` | copies the built LEF views over the committed ones in lef/, the Liberty files to lib/, the Verilog models to cells/, the pin access report to reports/, and gathers the solver report of every cell into reports/solver.csv |
 
 Cells are generated in a pool of `JOBS` processes (`nproc` unless set, as in
 `make JOBS=2`), each running CP-SAT with one worker, and the largest netlists
 are started first. The output bytes are the same for any pool size (a unit
 test compares a pool of two with a sequential build), and the summary lines
 are printed in cell order.
+
+Characterisation runs in a pool of `JOBS` processes as well. Each ngspice
+run has one thread and a folder of its own under build/char/CORNER/CELL/,
+which keeps its deck and output.
 
 The solver report build/solver/NAME.csv has one row for each placement and
 routing model that was solved, with the columns below. reports/solver.csv
@@ -61,6 +73,7 @@ from requirements.txt with `python3` (set `BASE_PYTHON` to choose another).
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | rule table, layer map, technology LEF, device models |
 | Python 3 with the packages of requirements.txt | `ortools` (CP-SAT), `klayout` (layout database), `pytest` |
 | OpenROAD | pin access of every cell (cellgen/access.py), run with one thread |
+| ngspice with the kit's OSDI models | characterisation (char/), one thread a run |
 | GNU make, bc | build and CI stage times |
 
 Every package that the specification names is served under its own name.
@@ -71,11 +84,13 @@ The folders follow the flow from netlist to signed-off library.
 
 | folder | contents |
 |---|---|
-| cells/ | schematic (`NAME.spice`) and Verilog model (`NAME.v`) of each cell |
+| cells/ | schematic (`NAME.spice`) of each cell and its Verilog model (`NAME.v`), which char writes from the typical Liberty and `make views` refreshes |
 | cellgen/ | the generator, one module a stage |
+| char/ | characterisation, the Liberty and Verilog writers and the Liberty reader; char/cells.toml holds the function of each cell |
 | lef/ | committed LEF views, refreshed by `make views` |
+| lib/ | committed Liberty files, one for each corner, refreshed by `make views` |
 | reports/ | short committed reports, refreshed by `make views` |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
 | benches/ | ngspice benches of the specification rows (tie levels, leakage of the cells with no logic) |
 | tests/ | unit tests; cases/ holds inputs written for them, faults/ the deliberate test bugs |
-| doc/ | template, pin access and design review |
+| doc/ | template, characterisation, pin access and design review |
