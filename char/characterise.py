@@ -5,6 +5,7 @@
 import argparse
 import os
 import re
+import shutil
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
@@ -12,8 +13,8 @@ from pathlib import Path
 
 from char.liberty import Cell, Pin, Power, Timing, LibertyError, library_text, sense_of, worst
 from char.logic import LogicError, function_of, read_functions
-from char.measure import (SLEWS_NS, cap_result, first_jobs, later_jobs, leak_result,
-                          state_result, subckt, table_result)
+from char.measure import (CAP_SLEW_NS, SLEWS_NS, cap_result, first_jobs, later_jobs, leak_result,
+                          passive_result, state_result, subckt, table_result)
 from char.spice import SpiceError, corners, run
 from char.verilog import VerilogError, write_models
 
@@ -47,7 +48,12 @@ def execute(job, out):
 def assemble(cell, function, ports, area, results):
     """One Liberty cell from the results of its runs at one corner."""
     leakage = leak_result(*results["leak"], function)
-    caps = cap_result(*results["cap"]) if "cap" in results else {}
+    caps, passive = {}, {}
+    for job, values in results["caps"]:
+        if job.context["slew"] == SLEWS_NS.index(CAP_SLEW_NS):
+            caps = cap_result(job, values)
+        for key, energies in passive_result(job, values, function).items():
+            passive.setdefault(key, [None] * len(SLEWS_NS))[job.context["slew"]] = energies
     groups = {}
     for job, values in results["tables"]:
         context = job.context
@@ -66,6 +72,13 @@ def assemble(cell, function, ports, area, results):
                       clock=function.flop is not None and name == function.flop.clocked_on)
             if pin.capacitance is None:
                 raise CharError(f"{cell}: no capacitance of input {name}")
+            for (moved, condition), rows in sorted(passive.items()):
+                if moved != name:
+                    continue
+                if None in rows:
+                    raise CharError(f"{cell}: energy of {name} when {condition} lacks a slew")
+                pin.powers.append(Power(None, {"rise_power": [row[0] for row in rows],
+                                               "fall_power": [row[1] for row in rows]}, condition))
         else:
             raise CharError(f"{cell}: port {name} is neither an input nor an output of its function")
         pins.append(pin)
@@ -103,7 +116,7 @@ def characterise(cells, out, jobs):
     for cell, netlist in netlists.items():
         if not netlist.is_file():
             raise CharError(f"{cell}: no extracted netlist {netlist}")
-    results = {(cell, corner.name): {"tables": []} for cell in cells for corner in found}
+    results = {(cell, corner.name): {"tables": [], "caps": []} for cell in cells for corner in found}
     pending, started = set(), time.time()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         order = sorted(((cell, corner) for cell in cells for corner in found),
@@ -123,6 +136,8 @@ def characterise(cells, out, jobs):
                         pending.add(pool.submit(execute, later, out))
                 elif job.kind == "table":
                     slot["tables"].append((job, values))
+                elif job.kind == "cap":
+                    slot["caps"].append((job, values))
                 else:
                     slot[job.kind] = (job, values)
     libraries = {}
@@ -145,6 +160,7 @@ def main(argv=None):
     cells = [Path(cell).stem for cell in args.cells]
     for stale in [*(Path(args.out) / "lib").glob("*.lib"), *(Path(args.out) / "verilog").glob("*.v")]:
         stale.unlink()
+    shutil.rmtree(Path(args.out) / "char", ignore_errors=True)
     try:
         libraries, seconds = characterise(cells, args.out, args.jobs)
         lib_folder = Path(args.out) / "lib"

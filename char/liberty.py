@@ -7,8 +7,9 @@ from dataclasses import dataclass, field
 
 from char.measure import DELAY_PCT, LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS
 
-DELAY_TEMPLATE = "delay_7x7"
-POWER_TEMPLATE = "energy_7x7"
+DELAY_TEMPLATE   = "delay_7x7"
+POWER_TEMPLATE   = "energy_7x7"
+PASSIVE_TEMPLATE = "passive_energy_7"
 
 
 class LibertyError(Exception):
@@ -27,6 +28,7 @@ class Timing:
 class Power:
     related_pin: str
     tables:      dict
+    when:        str = None
 
 
 @dataclass
@@ -129,6 +131,16 @@ def table_lines(name, template, grid, pad):
             + [f"{pad}  );", f"{pad}}}"])
 
 
+def row_lines(name, row, pad):
+    """A table over the input slew alone, for energy that no output takes part in."""
+    if len(row) != len(SLEWS_NS):
+        raise LibertyError(f"{name}: the row does not hold {len(SLEWS_NS)} values")
+    return [f"{pad}{name} ({PASSIVE_TEMPLATE}) {{",
+            f"{pad}  index_1 ({index(SLEWS_NS)});",
+            f'{pad}  values ("' + ", ".join(number(value) for value in row) + '");',
+            f"{pad}}}"]
+
+
 def pin_lines(pin):
     pad = "      "
     lines = [f"    pin ({pin.name}) {{", f'{pad}direction : "{pin.direction}";']
@@ -154,9 +166,17 @@ def pin_lines(pin):
                 lines += table_lines(name, DELAY_TEMPLATE, timing.tables[name], pad + "  ")
         lines.append(f"{pad}}}")
     for power in pin.powers:
-        lines += [f"{pad}internal_power () {{", f'{pad}  related_pin : "{power.related_pin}";']
+        lines.append(f"{pad}internal_power () {{")
+        if power.related_pin is not None:
+            lines.append(f'{pad}  related_pin : "{power.related_pin}";')
+        if power.when:
+            lines.append(f'{pad}  when : "{power.when}";')
         for name in ("rise_power", "fall_power"):
-            if name in power.tables:
+            if name not in power.tables:
+                continue
+            if power.related_pin is None:
+                lines += row_lines(name, power.tables[name], pad + "  ")
+            else:
                 lines += table_lines(name, POWER_TEMPLATE, power.tables[name], pad + "  ")
         lines.append(f"{pad}}}")
     return lines + ["    }"]
@@ -226,6 +246,10 @@ def library_text(name, corner, cells, generator):
              "    variable_2 : total_output_net_capacitance;",
              f"    index_1 ({index(SLEWS_NS)});",
              f"    index_2 ({index(LOADS_PF)});",
+             "  }",
+             f"  power_lut_template ({PASSIVE_TEMPLATE}) {{",
+             "    variable_1 : input_transition_time;",
+             f"    index_1 ({index(SLEWS_NS)});",
              "  }"]
     for cell in sorted(cells, key=lambda cell: cell.name):
         lines += cell_lines(cell)

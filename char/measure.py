@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from char.logic import arcs_of, states, when
+from char.logic import arcs_of, evaluate, parse, states, when
 from char.spice import SpiceError, header, pwl
 
 # ---------------------------------------------------------------- grid
@@ -24,7 +24,7 @@ PREAMBLE_RAMP = 0.1e-9       # edges that only set a flop's state
 STEP          = 5e-9         # between the edges of a preamble
 SETTLE        = 25e-9        # after the measured edge, for the slowest load
 MAX_STEP      = 1e-9         # the edges themselves are resolved by trtol
-CAP_SLEW_NS   = SLEWS_NS[3]  # input edge of the pin capacitance run
+CAP_SLEW_NS   = SLEWS_NS[3]  # input edge of the pin capacitance
 CAP_LOAD_PF   = LOADS_PF[0]
 
 
@@ -286,10 +286,26 @@ def table_result(job, values):
     return row
 
 
-# ---------------------------------------------------------------- capacitance
-def cap_job(cell, corner, netlist, function, voltages):
+# ---------------------------------------------------------------- capacitance and passive energy
+def passive(function, pin, state):
+    """True where a move of the pin leaves every output where it is."""
+    if function.flop is not None:
+        return True
+    levels = dict(state.levels)
+    return all(evaluate(parse(text), {**levels, pin: 0}) == evaluate(parse(text), {**levels, pin: 1})
+               for text in function.outputs.values())
+
+
+def cap_job(cell, corner, netlist, function, voltages, slew):
+    """Each input moved there and back in each side state, at one input slew.
+
+    The charge through the input source gives the pin capacitance, and the
+    supply charge of a copy whose outputs stay put gives the energy that the
+    pin alone costs.
+    """
     vdd = corner.vdd
     ports, _ = subckt(netlist, cell)
+    i = SLEWS_NS.index(slew)
     deck = header(f"{cell} pin capacitance at {corner.name}", corner, [netlist]) + ["vss vss 0 0"]
     back = START + SETTLE
     stop = back + SETTLE
@@ -301,7 +317,7 @@ def cap_job(cell, corner, netlist, function, voltages):
         for other, level in sorted(levels.items()):
             events = [(0.0, level, None)]
             if other == pin:
-                events += [(START, 1 - initial, ramp_s(CAP_SLEW_NS)), (back, initial, ramp_s(CAP_SLEW_NS))]
+                events += [(START, 1 - initial, ramp_s(slew)), (back, initial, ramp_s(slew))]
             deck.append(source(other, k, events, vdd))
             nets[other] = f"{other.lower()}_{k}"
         for output in function.outputs:
@@ -311,22 +327,42 @@ def cap_job(cell, corner, netlist, function, voltages):
                  instance(k, cell, ports, nets),
                  *nodesets(k, function, state if function.flop else None, voltages, nets),
                  f".meas tran a_{k} integ i(v{pin.lower()}_{k}) from={START:.6e} to={back:.6e}",
-                 f".meas tran b_{k} integ i(v{pin.lower()}_{k}) from={back:.6e} to={stop:.6e}"]
-        expected += [f"a_{k}", f"b_{k}"]
-        copies.append((pin, initial))
+                 f".meas tran b_{k} integ i(v{pin.lower()}_{k}) from={back:.6e} to={stop:.6e}",
+                 f".meas tran e_{k} integ i(vdd_{k}) from={START:.6e} to={back:.6e}",
+                 f".meas tran f_{k} integ i(vdd_{k}) from={back:.6e} to={stop:.6e}",
+                 f".meas tran l_{k} find i(vdd_{k}) at={START:.6e}"]
+        expected += [f"{kind}_{k}" for kind in "abefl"]
+        copies.append((pin, state, initial, passive(function, pin, state)))
     deck += [f".tran 100p {stop:.6e} 0 {MAX_STEP:g}", ".end"]
-    return Job(cell, corner, "cap", "capacitance", tuple(deck), tuple(expected), {"copies": copies})
+    context = {"copies": copies, "slew": i, "span": SETTLE}
+    return Job(cell, corner, "cap", f"capacitance_s{i}", tuple(deck), tuple(expected), context)
 
 
 def cap_result(job, values):
     """{pin: (rise, fall)} capacitance in pF, the largest over the side states."""
     vdd = job.corner.vdd
     found = {}
-    for k, (pin, initial) in enumerate(job.context["copies"]):
+    for k, (pin, _, initial, _) in enumerate(job.context["copies"]):
         first, second = abs(values[f"a_{k}"]) / vdd * 1e12, abs(values[f"b_{k}"]) / vdd * 1e12
         rise, fall = (first, second) if initial == 0 else (second, first)
         old = found.get(pin, (0.0, 0.0))
         found[pin] = (max(old[0], rise), max(old[1], fall))
+    return found
+
+
+def passive_result(job, values, function):
+    """{(pin, when): (rise, fall)} energy in pJ of the copies whose outputs stay put."""
+    vdd, span = job.corner.vdd, job.context["span"]
+    found = {}
+    for k, (pin, state, initial, quiet) in enumerate(job.context["copies"]):
+        if not quiet:
+            continue
+        leak = vdd * values[f"l_{k}"] * span
+        first = (-vdd * values[f"e_{k}"] + leak) * 1e12
+        second = (-vdd * values[f"f_{k}"] + leak) * 1e12
+        rise, fall = (first, second) if initial == 0 else (second, first)
+        levels = {other: level for other, level in state.levels if other != pin}
+        found[(pin, state_when(function, State(tuple(sorted(levels.items())), state.stored)))] = (rise, fall)
     return found
 
 
@@ -382,7 +418,7 @@ def first_jobs(cell, corner, netlist, function):
 def later_jobs(cell, corner, netlist, function, voltages):
     jobs = [leak_job(cell, corner, netlist, function, voltages)]
     if function.inputs:
-        jobs.append(cap_job(cell, corner, netlist, function, voltages))
+        jobs += [cap_job(cell, corner, netlist, function, voltages, slew) for slew in SLEWS_NS]
     for arc in arcs_of(function):
         for rising_input, output_rises in edges_of(arc):
             for slew in SLEWS_NS:

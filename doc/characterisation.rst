@@ -172,8 +172,12 @@ The groups that the Liberty of each cell holds are given below.
    * - rise_transition, fall_transition
      - slew of the rising or falling output
      - ns
-   * - rise_power, fall_power
+   * - rise_power, fall_power of an output
      - internal energy of a rising or falling output (section 4.1)
+     - pJ
+   * - rise_power, fall_power of an input
+     - energy of a rising or falling input that moves no output, with its
+       when condition, over the input slew (section 4.2)
      - pJ
    * - rise_capacitance, fall_capacitance, capacitance
      - input capacitance of a rising and a falling input, and their mean
@@ -210,15 +214,26 @@ where the rising input pushes charge back into VDD through the gate
 capacitance of the pFET. The rising output draws that charge again, and the
 mean of rise_power and fall_power is the energy of one transition.
 
-4.2 Pin capacitance
--------------------
+4.2 Pin capacitance and input energy
+------------------------------------
 
-The capacitance run holds one copy for each input and each state of the other
+A capacitance run holds one copy for each input and each state of the other
 inputs, with each output loaded by 1 fF. The input moves to the other rail
-by an edge of 0.2 ns slew and returns 25 ns after the start of that edge.
-The charge through the input source over each edge, divided by VDD, is the
-rise or the fall capacitance of that copy. The Liberty holds the largest of
-each over the side states.
+and returns 25 ns after the start of that edge. There is one run for each
+slew index. In the run at 0.2 ns, the charge through the input source over
+each edge, divided by VDD, is the rise or the fall capacitance of that copy.
+The Liberty holds the largest of each over the side states.
+
+Where no output moves with the input, the supply energy of the copy over
+each edge, less its leakage, is written as the rise_power and fall_power of
+the input pin, one value for each slew index, under the when condition of
+the other inputs (and, for the flip-flop, Q and Q_N). These states are the
+input of hv_nand2_1 with the other input low and every state of the
+flip-flop below, so that the energy of a clock edge that leaves Q as it is
+appears in the Liberty. The inverter and the XOR gate have no such state.
+A rising input returns charge to VDD through the gate capacitance of the
+pFET, so rise_power of an input can be negative, and the sum of the two is
+the energy of a pulse.
 
 The flip-flop is measured in states that store no new value, which are as
 follows:
@@ -341,17 +356,17 @@ holds the deck (run.sp), the ngspice settings (.spiceinit) and the output
    * - leakage
      - all input states at the operating point
      - 1
-   * - capacitance
-     - each input in each side state
-     - 1, cells with inputs
+   * - capacitance_sN
+     - each input in each side state at slew index N
+     - 7, cells with inputs
    * - OUTPUT_PIN_KIND_EDGES_SIDE_sN, as Y_A_combinational_fr_B1_s2
      - seven loads at slew index N, here Y rising as A falls with B high
        at 0.1 ns
      - one for each output edge, side state and slew
 
-In the run of section 9 this gave 16 runs for hv_inv_1, 30 for hv_nand2_1,
-58 for hv_xor2_1, 87 for hv_dfrbp_1 and one for each of the six cells
-without inputs, 394 in all at both corners.
+This gives 22 runs for hv_inv_1, 36 for hv_nand2_1, 64 for hv_xor2_1, 93
+for hv_dfrbp_1 and one for each of the six cells without inputs, 418 in all
+at both corners.
 
 Each run uses one thread (num_threads 1 in .spiceinit and OMP_NUM_THREADS
 1). The runs go to a pool of worker processes, as many as the machine has
