@@ -44,6 +44,16 @@ ARCS = (Arc((("hv_inv_1", "sg13g2_inv_1"), ("hv_nand2_1", "sg13g2_nand2_1")),
         Arc((("hv_dfrbp_1", "sg13g2_dfrbp_1"),),
             "CLK", "Q", "rising_edge",   ("CLK", "D"), False))
 
+# compared by area and leakage alone
+NO_ARC = (("hv_tiehi",  "sg13g2_tiehi"),
+          ("hv_tielo",  "sg13g2_tielo"),
+          ("hv_fill_1", "sg13g2_fill_1"),
+          ("hv_fill_2", "sg13g2_fill_2"),
+          ("hv_fill_4", "sg13g2_fill_4"))
+
+# (pairs, arc) of each table, None for the cells without one
+TABLES = tuple((arc.pairs, arc) for arc in ARCS) + ((NO_ARC, None),)
+
 EDGES = (("rise", "cell_rise", "rise_transition", "rise_power"),
          ("fall", "cell_fall", "fall_transition", "fall_power"))
 
@@ -160,13 +170,19 @@ def arc_figures(library, cell, arc, where, slew, load):
 
 
 def cell_figures(library, name, arc, slew=SLEW_NS, load=LOAD_PF):
-    """Every row of the comparison for one cell, in the units of the rows."""
+    """Every row of the comparison for one cell, in the units of the rows.
+
+    A cell without an arc (arc None) has the area and the leakage alone.
+    """
     where = f"{library.args[0]} {name}"
     try:
         cell = cell_group(library, name)
-        figures = arc_figures(library, cell, arc, where, slew, load)
-        figures["area"] = number(cell, "area", where)
-        figures["leakage"] = number(cell, "cell_leakage_power", where)
+        figures = {"area":    number(cell, "area", where),
+                   "leakage": number(cell, "cell_leakage_power", where)}
+        if arc is None:
+            return figures
+
+        figures.update(arc_figures(library, cell, arc, where, slew, load))
         for pin in arc.inputs:
             figures[f"capacitance {pin}"] = capacitance(cell, pin) * 1e3
         if arc.fo4:
@@ -185,8 +201,8 @@ def corner_figures(ours, kit):
         except ReadError as error:
             raise CompareError(str(error)) from error
     found = {}
-    for arc in ARCS:
-        for hv, kit_cell in arc.pairs:
+    for pairs, arc in TABLES:
+        for hv, kit_cell in pairs:
             found[hv] = cell_figures(libraries["ours"], hv, arc)
             found[kit_cell] = cell_figures(libraries["kit"], kit_cell, arc)
     return found
@@ -194,8 +210,16 @@ def corner_figures(ours, kit):
 
 # ---------------------------------------------------------------- table text
 def rows(arc):
-    """(label, unit, key) of each row; FO4 only for the arcs that have it."""
-    found = [("area",                             "um2", "area"),
+    """(label, unit, key) of each row; FO4 only for the arcs that have it.
+
+    Cells without an arc (arc None) have the area and leakage rows alone.
+    """
+    area    = ("area",                        "um2", "area")
+    leakage = ("leakage, cell_leakage_power", "pW",  "leakage")
+    if arc is None:
+        return [area, leakage]
+
+    found = [area,
              (f"delay, {arc.output} rising",      "ns",  "rise_delay"),
              (f"delay, {arc.output} falling",     "ns",  "fall_delay"),
              (f"slew, {arc.output} rising",       "ns",  "rise_slew"),
@@ -203,8 +227,7 @@ def rows(arc):
     if arc.fo4:
         found.append(("FO4 delay, mean of rise and fall", "ns", "fo4"))
     found += [(f"input capacitance of {pin}",     "fF",  f"capacitance {pin}") for pin in arc.inputs]
-    return found + [("internal energy a transition", "fJ",  "energy"),
-                    ("leakage, cell_leakage_power",  "pW",  "leakage")]
+    return found + [("internal energy a transition", "fJ",  "energy"), leakage]
 
 
 def shown(value, unit):
@@ -217,11 +240,16 @@ def shown(value, unit):
     return f"{value:.{decimals}f}"
 
 
-def table_lines(corner, ours, kit, arc, figures):
-    names = [name for pair in arc.pairs for name in pair]
+def subject(arc):
+    if arc is None:
+        return "no timing arc"
     note = f", FO4 by char.figures.fo4 on pin {arc.pin}" if arc.fo4 else ""
-    lines = [f".. {corner}: {Path(ours).stem} beside {Path(kit).stem}, "
-             f"{arc.pin} to {arc.output}, {arc.kind}{note}",
+    return f"{arc.pin} to {arc.output}, {arc.kind}{note}"
+
+
+def table_lines(corner, ours, kit, pairs, arc, figures):
+    names = [name for pair in pairs for name in pair]
+    lines = [f".. {corner}: {Path(ours).stem} beside {Path(kit).stem}, {subject(arc)}",
              "",
              ".. list-table::",
              "   :header-rows: 1",
@@ -239,9 +267,9 @@ def report(build):
     found = [(corner, ours, kit, corner_figures(ours, kit)) for corner, ours, kit in sources(build)]
     lines = [f".. written by {GENERATOR} at an input slew of {SLEW_NS:g} ns and a load of "
              f"{LOAD_PF:g} pF, slowest kit group at the point"]
-    for arc in ARCS:
+    for pairs, arc in TABLES:
         for corner, ours, kit, figures in found:
-            lines += [""] + table_lines(corner, ours, kit, arc, figures)
+            lines += [""] + table_lines(corner, ours, kit, pairs, arc, figures)
     return "\n".join(lines) + "\n"
 
 

@@ -33,7 +33,7 @@ class Corner:
 
 
 def corners(path=LIMITS):
-    """The corners of the library's locked limits, typical first."""
+    """The corners of the library's locked limits, in their order there."""
     try:
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:

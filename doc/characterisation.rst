@@ -383,7 +383,8 @@ Liberty is written.
 
 hv_inv_1, hv_nand2_1, hv_xor2_1 and hv_dfrbp_1 are compared with
 sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1 of the kit at
-each corner, against sg13g2_stdcell_typ_1p20V_25C.lib and
+each corner, and the tie and fill cells with the kit's tie and fill cells
+by area and leakage, against sg13g2_stdcell_typ_1p20V_25C.lib and
 sg13g2_stdcell_slow_1p08V_125C.lib. The figures come from ``python -m
 char.compare --build build`` on the Liberty of the characterisation run of
 2026-12-20 on this machine with 6 workers, all ten cells.
@@ -751,7 +752,107 @@ The slow corners are compared below.
      - 349
      - 2634
 
-9.4 Summary
+9.4 Tie and fill cells
+----------------------
+
+The tie and fill cells have no timing arc and are compared by area and
+cell_leakage_power alone. hv_tap is left out, as the kit has no tap cell,
+and sg13g2_fill_8 is left out, as the library has no fill cell of that
+width. The cell_leakage_power of hv_tiehi and hv_tielo is numerical noise
+within 5e-5 pW of zero and of either sign, as the supply current at their
+operating point is below 15 aA.
+
+The typical corners are compared below.
+
+.. typ_3p30V_25C: hv_cells_typ_3p30V_25C beside sg13g2_stdcell_typ_1p20V_25C, no timing arc
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14 14 14 14 14 14 14 14 14
+
+   * - figure
+     - unit
+     - hv_tiehi
+     - sg13g2_tiehi
+     - hv_tielo
+     - sg13g2_tielo
+     - hv_fill_1
+     - sg13g2_fill_1
+     - hv_fill_2
+     - sg13g2_fill_2
+     - hv_fill_4
+     - sg13g2_fill_4
+   * - area
+     - um2
+     - 5.44
+     - 7.26
+     - 5.44
+     - 7.26
+     - 1.81
+     - 1.81
+     - 3.63
+     - 3.63
+     - 7.26
+     - 7.26
+   * - leakage, cell_leakage_power
+     - pW
+     - 0.00000394
+     - 58.1
+     - -0.00000634
+     - 57.8
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The slow corners are compared below.
+
+.. slow_3p00V_125C: hv_cells_slow_3p00V_125C beside sg13g2_stdcell_slow_1p08V_125C, no timing arc
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14 14 14 14 14 14 14 14 14
+
+   * - figure
+     - unit
+     - hv_tiehi
+     - sg13g2_tiehi
+     - hv_tielo
+     - sg13g2_tielo
+     - hv_fill_1
+     - sg13g2_fill_1
+     - hv_fill_2
+     - sg13g2_fill_2
+     - hv_fill_4
+     - sg13g2_fill_4
+   * - area
+     - um2
+     - 5.44
+     - 7.26
+     - 5.44
+     - 7.26
+     - 1.81
+     - 1.81
+     - 3.63
+     - 3.63
+     - 7.26
+     - 7.26
+   * - leakage, cell_leakage_power
+     - pW
+     - -0.00000163
+     - 14.3
+     - -0.0000410
+     - 12.6
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+9.5 Summary
 -----------
 
 At 3.3 V the inverter and the NAND gate are 1.4 to 1.9 times slower than

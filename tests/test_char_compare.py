@@ -7,12 +7,11 @@ import pytest
 from char.compare import ARCS, KIT_LIB, cell_figures, main
 from char.libread import read_liberty
 
-OURS = {"hv_cells_typ_3p30V_25C":         ("hv_inv_1", "hv_nand2_1", "hv_xor2_1", "hv_dfrbp_1"),
-        "hv_cells_slow_3p00V_125C":       ("hv_inv_1", "hv_nand2_1", "hv_xor2_1", "hv_dfrbp_1")}
-KIT  = {"sg13g2_stdcell_typ_1p20V_25C":   ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1",
-                                           "sg13g2_dfrbp_1"),
-        "sg13g2_stdcell_slow_1p08V_125C": ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1",
-                                           "sg13g2_dfrbp_1")}
+CELLS = ("inv_1", "nand2_1", "xor2_1", "dfrbp_1", "tiehi", "tielo", "fill_1", "fill_2", "fill_4")
+OURS  = {library: tuple(f"hv_{cell}" for cell in CELLS)
+         for library in ("hv_cells_typ_3p30V_25C", "hv_cells_slow_3p00V_125C")}
+KIT   = {library: tuple(f"sg13g2_{cell}" for cell in CELLS)
+         for library in ("sg13g2_stdcell_typ_1p20V_25C", "sg13g2_stdcell_slow_1p08V_125C")}
 
 SHAPES = {"inv_1":   ("Y", "A",   ("A",),       "combinational"),
           "nand2_1": ("Y", "A",   ("A", "B"),   "combinational"),
@@ -69,6 +68,15 @@ def cell_text(name, loads=LOADS, powers=POWER, timings=None, energies=None):
             f"pin ({output}) {{ direction : output; {timing} {power} }} {pins} }}")
 
 
+def bare_text(name, statement="cell_leakage_power : 0;"):
+    """A tie or fill cell, which has no timing arc, with its leakage statement."""
+    return f"cell ({name}) {{ area : 1.8144; {statement} }}"
+
+
+def any_text(name):
+    return cell_text(name) if name.split("_", 1)[1] in SHAPES else bare_text(name)
+
+
 @pytest.fixture
 def build(tmp_path, monkeypatch):
     """Writes the four Liberty files, with a cell's text replaced or left out ("")."""
@@ -80,7 +88,7 @@ def build(tmp_path, monkeypatch):
         for folder, libraries in folders:
             folder.mkdir(parents=True, exist_ok=True)
             for library, cells in libraries.items():
-                texts = [changed.get((library, cell), cell_text(cell)) for cell in cells]
+                texts = [changed.get((library, cell), any_text(cell)) for cell in cells]
                 (folder / f"{library}.lib").write_text(f"library ({library}) {{\n"
                                                        + "\n".join(texts) + "\n}\n")
         return str(tmp_path / "build")
@@ -89,12 +97,23 @@ def build(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------- failures
-def test_missing_cell_fails(build, capsys):
-    folder = build({("sg13g2_stdcell_slow_1p08V_125C", "sg13g2_nand2_1"): ""})
+@pytest.mark.parametrize("library, cell", [("sg13g2_stdcell_slow_1p08V_125C", "sg13g2_nand2_1"),
+                                           ("hv_cells_typ_3p30V_25C",         "hv_tielo")])
+def test_missing_cell_fails(build, capsys, library, cell):
+    folder = build({(library, cell): ""})
     assert main(["--build", folder]) == 1
     out, err = capsys.readouterr()
     assert out == ""
-    assert "0 cell (sg13g2_nand2_1) groups" in err
+    assert f"0 cell ({cell}) groups" in err
+
+
+def test_missing_leakage_fails(build, capsys):
+    folder = build({("sg13g2_stdcell_typ_1p20V_25C", "sg13g2_fill_2"):
+                    bare_text("sg13g2_fill_2", "")})
+    assert main(["--build", folder]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "cell (sg13g2_fill_2) has no cell_leakage_power" in err
 
 
 def test_missing_table_fails(build, capsys):
@@ -154,3 +173,17 @@ def test_slowest_kit_group_is_taken(build, tmp_path, order):
     assert figures["fall_delay"] == pytest.approx(0.2)
     assert figures["rise_slew"] == pytest.approx(0.2)
     assert figures["energy"] == pytest.approx(300.0)
+
+
+def test_tie_leakage_is_hand_read(build, capsys):
+    folder = build({("hv_cells_slow_3p00V_125C", "hv_tielo"):
+                    bare_text("hv_tielo", "cell_leakage_power : -4.09956e-05;")})
+    library = read_liberty(f"{folder}/lib/hv_cells_slow_3p00V_125C.lib")
+    assert cell_figures(library, "hv_tielo", None) == {"area": 1.8144, "leakage": -4.09956e-05}
+
+    # hv_tiehi and sg13g2_tiehi before it, slow table only
+    assert main(["--build", folder]) == 0
+    out = capsys.readouterr().out
+    assert out.count("   * - leakage, cell_leakage_power\n     - pW\n     - 0\n     - 0\n"
+                     "     - -0.0000410\n") == 1
+    assert out.count(", no timing arc\n") == 2

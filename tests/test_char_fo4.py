@@ -16,7 +16,7 @@ from char.spice import corners, header, pwl, run
 from conftest import ROOT
 
 CELL      = "hv_inv_1"
-TYPICAL   = corners()[0]
+TYPICAL   = next(corner for corner in corners() if corner.process == "tt")
 LIBERTY   = ROOT / "build" / "lib" / f"hv_cells_{TYPICAL.name}.lib"
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
