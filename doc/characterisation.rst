@@ -868,6 +868,44 @@ times the energy of sg13g2_dfrbp_1. The leakage is 210 to 300 times lower at
 10 Run time
 ===========
 
-The characterisation of all ten cells at both corners took 224 s with 6
-workers on this machine (21.5 minutes of one core). This is the run of
-section 9.
+The run times of the characterisation of all ten cells at both corners are
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 17 17
+
+   * - run
+     - workers
+     - wall time (s)
+     - one core (min)
+   * - the run of section 9
+     - 6
+     - 224
+     - 21.5
+   * - ``make views`` on this machine, 2026-12-20
+     - 8
+     - 183
+     - not read
+   * - ``.ci/run`` on a fresh clone on two cores (taskset), 2026-12-20
+     - 2
+     - 696
+     - 23.2 at most
+
+The CI run needs 11.6 minutes against the 12 planned for extraction and
+characterisation. hv_dfrbp_1 takes about 85 % of it, in 84 table runs a
+corner.
+
+Setup, hold, recovery, removal and pulse width of hv_dfrbp_1 are still to
+come. One setup bisection was run as a probe, outside the repository: D
+rising against CLK rising at slews of 0.2 ns, the typical corner, a 20 ps
+interval, and a point counting only where Q captures D and CLK-to-Q stays
+within 5 % or 2 ps of its settled-data value. It took 10 runs (one
+settled-data run and nine halvings of a 6 ns bracket) and 16 s of one core,
+and gave 0.336 ns. A 3 x 3 table each of setup and hold for both edges of
+D, of recovery and of removal is 54 bisections, and the three pulse widths
+add three. At the typical corner these are about 570 runs and 15 minutes of
+one core. Started from the typical result with a bracket of 0.16 ns, a
+bisection at the slow corner needs about five runs, which is about 8 minutes
+of one core. The constraint search therefore adds about 12 minutes on two
+cores to the 11.6 above, against the 12 planned for the whole line.

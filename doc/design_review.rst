@@ -147,12 +147,15 @@ coverage at this state are listed below.
        resolution, and the slow search starts from the typical result. An
        install line is added, and hv_dfrbp_1 is characterised first to
        measure the cost.
-     - CI prints the time of each stage, characterisation included
-       (extract and characterise). The constraint search is not built yet
-       and is listed in signoff/pending. One setup bisection of
-       hv_dfrbp_1 (D rising against CLK rising, 0.2 ns slews, typical
-       corner, the rule of R12) took 10 runs and 16 s of one core, and
-       doc/characterisation.rst projects the search from it.
+     - CI prints the time of each stage, characterisation included. In
+       the two-core run of .ci/run on a fresh clone of this change,
+       extraction took 0.1 and characterisation 11.6 minutes against the
+       12 planned. The constraint search is not built yet and is listed in
+       signoff/pending. One setup bisection of hv_dfrbp_1 (D rising
+       against CLK rising, 0.2 ns slews, typical corner, the rule of R12),
+       run as a probe outside the repository, took 10 runs and 16 s of one
+       core, and doc/characterisation.rst projects about 12 more minutes
+       on two cores for the search from it.
    * - R10
      - medium
      - A cell with ThickGateOx, NWell and pSD cut at the boundary fails
