@@ -11,6 +11,7 @@ import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
+from cellgen.netlist import SUPPLIES
 from char.liberty import Cell, Pin, Power, Timing, LibertyError, library_text, sense_of, worst
 from char.logic import LogicError, function_of, read_functions
 from char.measure import (CAP_SLEW_NS, SLEWS_NS, cap_result, first_jobs, later_jobs, leak_result,
@@ -19,7 +20,6 @@ from char.spice import SpiceError, corners, run
 from char.verilog import VerilogError, write_models
 
 GENERATOR = "char.characterise"
-SUPPLIES  = ("VDD", "VSS")
 ERRORS    = (SpiceError, LogicError, LibertyError, VerilogError, OSError)
 
 
@@ -172,7 +172,9 @@ def main(argv=None):
             written[corner.process] = path
         if "tt" not in written:
             raise CharError("no typical corner to take the Verilog delays from")
-        write_models(written["tt"], cells, Path(args.out) / "verilog")
+        ports = {cell: [port for port in subckt(Path(args.out) / "extracted" / f"{cell}.spice", cell)[0]
+                        if port not in SUPPLIES] for cell in cells}
+        write_models(written["tt"], cells, Path(args.out) / "verilog", ports)
     except ERRORS + (CharError,) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1

@@ -325,7 +325,7 @@ def cap_job(cell, corner, netlist, function, voltages, slew):
             deck.append(f"c{output.lower()}_{k} {output.lower()}_{k} 0 {CAP_LOAD_PF}p")
         deck += [f"vdd_{k} vdd_{k} 0 {vdd}",
                  instance(k, cell, ports, nets),
-                 *nodesets(k, function, state if function.flop else None, voltages, nets),
+                 *nodesets(k, function, state, voltages, nets),
                  f".meas tran a_{k} integ i(v{pin.lower()}_{k}) from={START:.6e} to={back:.6e}",
                  f".meas tran b_{k} integ i(v{pin.lower()}_{k}) from={back:.6e} to={stop:.6e}",
                  f".meas tran e_{k} integ i(vdd_{k}) from={START:.6e} to={back:.6e}",
@@ -382,7 +382,7 @@ def leak_job(cell, corner, netlist, function, voltages):
             nets[output] = f"{output.lower()}_{k}"
         deck += [f"vdd_{k} vdd_{k} 0 {vdd}",
                  instance(k, cell, ports, nets),
-                 *nodesets(k, function, state if function.flop else None, voltages, nets)]
+                 *nodesets(k, function, state, voltages, nets)]
         reads += [f"let k_{k} = i(vdd_{k})", f"print k_{k}"]
     deck += [".control", "op", *reads, ".endc", ".end"]
     expected = tuple(f"k_{k}" for k in range(len(copies)))
