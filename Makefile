@@ -10,14 +10,17 @@ NAMES       := $(notdir $(basename $(CELLS)))
 BUILD       := build
 TIMES       := $(BUILD)/stage_times.txt
 JOBS        ?= $(shell nproc)
+FLOW_HOME   ?= /opt/orfs/flow
+BLOCK       := $(BUILD)/flow/results/ihp-sg13g2/lock_detector/base
+BLOCK_TOP   := lock_detector_core
 
 # each stage appends its seconds to $(TIMES)
 timed = start=$$(date +%s) && mkdir -p $(BUILD) && $(2) && \
         echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES)
 
-.PHONY: all cells access lib views test unit determinism signoff clean
+.PHONY: all cells access lib block tb routed-cells views test unit determinism signoff clean
 
-all: cells access lib
+all: cells access lib block
 
 # ---------------------------------------------------------------- environment
 $(VENV): requirements.txt
@@ -37,6 +40,27 @@ access: cells
 lib: cells
 	@$(call timed,extract,signoff extract signoff/hvcells.toml $(NAMES))
 	@$(call timed,characterise,$(PYTHON) -m char.characterise -j $(JOBS) --out $(BUILD) $(CELLS))
+
+# ---------------------------------------------------------------- block
+# OpenROAD-flow-scripts places and routes the lock detector from scratch each
+# time, because its own stages do not all depend on the cell views.
+ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+       DESIGN_CONFIG=$(CURDIR)/flow/lock_detector/config.mk \
+       WORK_HOME=$(CURDIR)/$(BUILD)/flow NUM_CORES=$(JOBS)
+
+block: cells lib
+	rm -rf $(BUILD)/flow
+	@$(call timed,block-flow,distance=$$($(PYTHON) -m cellgen.tapcell $(BUILD)/gds/*.gds) && \
+	    $(ORFS) TAP_DISTANCE=$$distance > $(BUILD)/block-flow.txt 2>&1 || \
+	    { tail -40 $(BUILD)/block-flow.txt; exit 1; })
+	$(PYTHON) flow/route_violations.py $(BUILD)/flow/logs/ihp-sg13g2/lock_detector/base/5_2_route.log
+
+# the lock detector bench on the RTL and on the routed netlist
+tb: block
+	@$(call timed,testbench,tb/run.sh rtl && tb/run.sh netlist $(BLOCK)/6_final.v)
+
+routed-cells: block
+	$(PYTHON) flow/routed_cells.py --top $(BLOCK_TOP) $(BLOCK)/6_final.def
 
 # ---------------------------------------------------------------- views
 views: cells access lib
@@ -59,11 +83,11 @@ determinism: cells
 	    tests/test_determinism.py)
 
 # caught.py stands in where signoff renames a failing drc item
-signoff: cells lib
+signoff: cells lib block routed-cells
 	@$(call timed,signoff-run,signoff run signoff/hvcells.toml)
 	$(PYTHON) signoff/caught.py $(BUILD)/signoff/hvcells fixed_shape_clause_dropped drc:hv_inv_1
 
-test: cells lib unit determinism access signoff
+test: cells lib unit determinism access block tb signoff
 
 clean:
 	rm -rf $(BUILD)

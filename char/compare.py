@@ -39,6 +39,8 @@ class Arc:
 
 ARCS = (Arc((("hv_inv_1", "sg13g2_inv_1"), ("hv_nand2_1", "sg13g2_nand2_1")),
             "A",   "Y", "combinational", ("A",),       True),
+        Arc((("hv_buf_2", "sg13g2_buf_2"),),
+            "A",   "X", "combinational", ("A",),       True),
         Arc((("hv_xor2_1", "sg13g2_xor2_1"),),
             "A",   "X", "combinational", ("A",),       False),
         Arc((("hv_dfrbp_1", "sg13g2_dfrbp_1"),),

@@ -381,17 +381,18 @@ Liberty is written.
 9 Comparison with sg13g2_stdcell
 ================================
 
-hv_inv_1, hv_nand2_1, hv_xor2_1 and hv_dfrbp_1 are compared with
-sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1 of the kit at
-each corner, and the tie and fill cells with the kit's tie and fill cells
+hv_inv_1, hv_nand2_1, hv_buf_2, hv_xor2_1 and hv_dfrbp_1 are compared with
+sg13g2_inv_1, sg13g2_nand2_1, sg13g2_buf_2, sg13g2_xor2_1 and sg13g2_dfrbp_1
+of the kit at each corner, and the tie and fill cells with the kit's tie and fill cells
 by area and leakage, against sg13g2_stdcell_typ_1p20V_25C.lib and
 sg13g2_stdcell_slow_1p08V_125C.lib. The figures come from ``python -m
 char.compare --build build`` on the Liberty of the characterisation run of
-2026-12-20 on this machine with 6 workers, all ten cells.
+2026-12-20 on this machine with 6 workers, all eleven cells (226 s).
 
 Delay, slew and internal energy are read at an input slew of 0.1 ns and a
 load of 0.01 pF, which lie inside the indices of both libraries. The arcs
-are A to Y of the inverter and the NAND gate, A to X of the XOR gate and CLK
+are A to Y of the inverter and the NAND gate, A to X of the buffer and the
+XOR gate and CLK
 to Q (rising_edge) of the flip-flop. The internal energy of a transition is
 the mean of rise_power and fall_power of the internal_power group of the
 output that is related to the same pin. For the flip-flop this is the
@@ -556,7 +557,109 @@ The slow corners are compared below.
      - 34.9
      - 316
 
-9.2 XOR gate
+9.2 Buffer
+----------
+
+hv_buf_2 is compared with sg13g2_buf_2 on the arc A to X. Its FO4 stage
+drives four copies of its own pin A. The typical corners are compared below.
+
+.. typ_3p30V_25C: hv_cells_typ_3p30V_25C beside sg13g2_stdcell_typ_1p20V_25C, A to X, combinational, FO4 by char.figures.fo4 on pin A
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14
+
+   * - figure
+     - unit
+     - hv_buf_2
+     - sg13g2_buf_2
+   * - area
+     - um2
+     - 12.70
+     - 9.07
+   * - delay, X rising
+     - ns
+     - 0.158
+     - 0.109
+   * - delay, X falling
+     - ns
+     - 0.172
+     - 0.111
+   * - slew, X rising
+     - ns
+     - 0.076
+     - 0.036
+   * - slew, X falling
+     - ns
+     - 0.062
+     - 0.031
+   * - FO4 delay, mean of rise and fall
+     - ns
+     - 0.180
+     - 0.078
+   * - input capacitance of A
+     - fF
+     - 3.59
+     - 2.62
+   * - internal energy a transition
+     - fJ
+     - 58.98
+     - 9.48
+   * - leakage, cell_leakage_power
+     - pW
+     - 0.874
+     - 182
+
+The slow corners are compared below.
+
+.. slow_3p00V_125C: hv_cells_slow_3p00V_125C beside sg13g2_stdcell_slow_1p08V_125C, A to X, combinational, FO4 by char.figures.fo4 on pin A
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14
+
+   * - figure
+     - unit
+     - hv_buf_2
+     - sg13g2_buf_2
+   * - area
+     - um2
+     - 12.70
+     - 9.07
+   * - delay, X rising
+     - ns
+     - 0.226
+     - 0.151
+   * - delay, X falling
+     - ns
+     - 0.246
+     - 0.153
+   * - slew, X rising
+     - ns
+     - 0.120
+     - 0.053
+   * - slew, X falling
+     - ns
+     - 0.093
+     - 0.047
+   * - FO4 delay, mean of rise and fall
+     - ns
+     - 0.272
+     - 0.124
+   * - input capacitance of A
+     - fF
+     - 3.48
+     - 2.45
+   * - internal energy a transition
+     - fJ
+     - 46.62
+     - 7.50
+   * - leakage, cell_leakage_power
+     - pW
+     - 104
+     - 882
+
+9.3 XOR gate
 ------------
 
 The typical corners are compared below.
@@ -649,7 +752,7 @@ The slow corners are compared below.
      - 85.4
      - 862
 
-9.3 Flip-flop
+9.4 Flip-flop
 -------------
 
 The input capacitance of D is given as a second row.
@@ -752,7 +855,7 @@ The slow corners are compared below.
      - 349
      - 2634
 
-9.4 Tie and fill cells
+9.5 Tie and fill cells
 ----------------------
 
 The tie and fill cells have no timing arc and are compared by area and
@@ -852,24 +955,24 @@ The slow corners are compared below.
      - 0
      - 0
 
-9.5 Summary
+9.6 Summary
 -----------
 
 At 3.3 V the inverter and the NAND gate are 1.4 to 1.9 times slower than
 the thin-oxide cells at 1.2 V at this point and 2.3 to 2.5 times slower in
-FO4. The XOR gate and the flip-flop are 2.0 to 2.6 times slower, and the
+FO4. The buffer is 1.4 to 1.6 times slower at this point and 2.2 to 2.3
+times slower in FO4, in 1.4 times the area of sg13g2_buf_2. The XOR gate and the flip-flop are 2.0 to 2.6 times slower, and the
 output slews of the flip-flop are 4.6 to 5.2 times longer. A transition of
 a gate takes six to seven times the energy, somewhat less than the ratio of
 VDD squared (7.6 typical, 7.7 slow). A clock edge that changes Q takes four
-times the energy of sg13g2_dfrbp_1. The leakage is 210 to 300 times lower at
+times the energy of sg13g2_dfrbp_1. The leakage is 200 to 300 times lower at
 25 C and 7.5 to 10 times lower at 125 C.
 
 
 10 Run time
 ===========
 
-The run times of the characterisation of all ten cells at both corners are
-given below.
+The run times of the characterisation at both corners are given below.
 
 .. list-table::
    :header-rows: 1
@@ -879,18 +982,23 @@ given below.
      - workers
      - wall time (s)
      - one core (min)
-   * - the run of section 9
+   * - ten cells, on this machine, 2026-12-20
      - 6
      - 224
      - 21.5
-   * - ``make views`` on this machine, 2026-12-20
+   * - ten cells, ``make views`` on this machine, 2026-12-20
      - 8
      - 183
      - not read
-   * - ``.ci/run`` on a fresh clone on two cores (taskset), 2026-12-20
+   * - ten cells, ``.ci/run`` on a fresh clone on two cores (taskset),
+       2026-12-20
      - 2
      - 696
      - 23.2 at most
+   * - eleven cells (hv_buf_2 added), the run of section 9
+     - 6
+     - 226
+     - not read
 
 The CI run needs 11.6 minutes against the 12 planned for extraction and
 characterisation. hv_dfrbp_1 takes about 85 % of it, in 84 table runs a

@@ -28,7 +28,8 @@ rows of the built cells (cellgen/arrange.py), the characterisation of every
 built cell into Liberty at the typical and slow corners with Verilog models
 whose specify delays come from the typical Liberty (char/), the sign-off
 configuration with the rebuilt checks of lef/, lib/ and the Verilog models
-against build/, and the unit tests in tests/. The findings and their
+against build/, hv_buf_2, the lock detector core placed and routed by
+OpenROAD-flow-scripts with its testbench, and the unit tests in tests/. The findings and their
 coverage at this state are listed below.
 
 .. list-table::
@@ -60,9 +61,12 @@ coverage at this state are listed below.
        sampled 0 at the first BEATF edge. With BEATFQ = 1, 1, 0 after reset,
        LD rose at edge 1 and band stayed 0 instead of ending at 2.
      - band and ld are decided from BEATFQ at the edge that samples it.
-     - Testbench cases (reset, then BEATFQ 1, 1, 0 expecting band 2 and LD
-       after edge 3, and one case per final band). Not built yet. The lock
-       detector block is listed in signoff/pending.
+     - tb/tb_lock_detector.v cases a (BEATFQ 1, 1, 0 after the releasing
+       edges, band 2 and LD after counted edge 3) and b (one search for each
+       final band), run by ``make tb`` on the RTL and on the routed core
+       (Lock Detector on the 3.3 V Cells, section 6). tests/test_tb.py
+       applies the separate sample register as a planted bug
+       (tests/faults/sample_register.patch) and the bench fails on it.
    * - R3
      - high
      - The stock flow buffers ports, which put hv_buf_2 between BEAT_Q and
@@ -73,9 +77,15 @@ coverage at this state are listed below.
        synthesis and resizing, placed as explicit instances under
        dont_touch, and a script checks that every row cell is in the routed
        netlist.
-     - The block flow run, the routed check and the cell-count script with
-       its test. Not built yet. The lock detector block is listed in
-       signoff/pending.
+     - The block flow (``make block``) with DONT_BUFFER_PORTS = 1 and the
+       Schmitt triggers, ties, tap and fill cells in DONT_USE_CELLS
+       (flow/platform/config.mk). flow/routed_cells.py checks the routed
+       DEF before sign-off, with tests/test_routed.py (a missing cell fails
+       unless listed, a listed cell that is used fails, a cell outside the
+       library fails, unreadable input fails). The routed check of
+       ``signoff run`` passes uses of every built cell that the core can
+       hold. The explicit instances under dont_touch wait for the top level
+       and hv_schmitt_inv_1, listed in signoff/pending.
    * - R4
      - medium
      - Planar Metal1 exits were counted as access points, but OpenROAD gives
@@ -114,8 +124,12 @@ coverage at this state are listed below.
      - The counter runs on REFCLK and is cleared by each synchronised beat
        edge, so it overflows when the beat stops. A 1 sampled at band 3 also
        ends the search.
-     - Testbench cases (beat stopping after LD, and BEATFQ held at 1). Not
-       built yet. The lock detector block is listed in signoff/pending.
+     - tb/tb_lock_detector.v cases c (BEATFQ held at 1, band 3 and LD
+       after counted edge 4), d (beat stopping after LD, OL at the 66th
+       REFCLK edge, cleared at the third edge after the next transition)
+       and f (no beat after reset), on the RTL and the routed core.
+       tests/test_tb.py applies a five-bit counter and OL one cycle late as
+       planted bugs, and the bench fails on both.
    * - R7
      - medium
      - ThickGateOx reaching the VSS edge breaks TGO.b against the substrate
@@ -204,7 +218,11 @@ coverage at this state are listed below.
      - tests/test_tap_distance.py repeats the calculation, probes one site
        past it, measures the widest diffusion run in every built cell, and
        runs tapcell on HVSite rows (worst distance 19.865 at d = 39.84 and
-       20.105 one site further). The routed block's DRC is not built yet.
+       20.105 one site further). The routed core (96 wide, eight rows)
+       holds a tap at 79.68 in each interior flipped row, and the kit's DRC
+       of its GDS in ``signoff run`` has no LU.a or LU.b violation. The
+       flow takes d from ``python -m cellgen.tapcell`` on the built cells,
+       tested in tests/test_routed.py.
    * - R14
      - medium
      - The top level instantiated hv_schmitt_inv_1, hv_buf_2 and hv_inv_4
@@ -212,8 +230,11 @@ coverage at this state are listed below.
        testbench stopped on unknown cells.
      - The logic is a core module that is routed first, and the top level
        adds the Schmitt triggers, drivers and ties around it.
-     - Not built yet. The block and its flow are listed in
-       signoff/pending.
+     - The core (rtl/lock_detector_core.v) is placed and routed by ``make
+       block`` and passes the routed drc and lvs items. The routed items of
+       hv_schmitt_inv_1, hv_inv_4 and hv_nor2_1, and the use of hv_tielo
+       (only the revision ties need it), are listed in signoff/pending
+       until the top level (rtl/lock_detector.v) can be built.
    * - R15
      - medium
      - band and ld leave reset through the two-stage synchroniser of the
@@ -223,8 +244,10 @@ coverage at this state are listed below.
      - The first sample is the third BEATF edge after reset, and the
        testbench counts its cases from there, with a case where BEATFQ = 0
        at the two releasing edges must not set LD.
-     - Not built yet. The block and its testbench are listed in
-       signoff/pending.
+     - tb/tb_lock_detector.v counts from the third BEATF edge after RST_N
+       rises. Case a checks that BEATFQ 0 at the two releasing edges does
+       not set LD, and case e asserts RST_N in a search and checks the
+       releasing edges again.
    * - R16
      - medium
      - The determinism test built every cell twice on each CI run, which
@@ -579,3 +602,35 @@ scripts are not in the repository.
        holds a net without a site stops the order.
      - tests/test_join.py (a cluster without a Via1 site fails).
 
+
+
+5 Findings of the block flow
+============================
+
+The first run of the lock detector core through OpenROAD-flow-scripts found
+the fault below, which the plan did not foresee. It is numbered after the
+findings of the plan's review of the generator (R38 to R42).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R43
+     - high
+     - The plan routed the core before hv_buf_2 existed (R14). Without a
+       buffer in the Liberty, ABC's mapping with the library's timing
+       (``&nf``, and ``stime``, ``buffer`` and ``upsize`` of the flow's
+       scripts) ends with a segmentation fault, and synthesis stops. The
+       clock tree and the resizer need a buffer as well.
+     - hv_buf_2 is built with the block (two stages, 0.50 and 0.92, then
+       1.00 and 1.84 in two fingers each, 3.36 wide), characterised at
+       both corners and used by synthesis, the clock tree and the
+       resizer. Its pending rows are closed.
+     - The block flow in ``make block`` on every CI run, and the items of
+       hv_buf_2 in ``signoff run`` (drc, lvs, pex, lef, original, logic,
+       liberty, arcs, abutment, and uses in the routed check).

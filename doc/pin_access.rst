@@ -221,9 +221,9 @@ section 6 with its reason.
 =========
 
 The results come from ``make views`` on the cells of the commit that adds
-the fill cells and draws the tie cells, which runs the two commands of section
-4 and copies the report to reports/pin_access.csv. The library cells were
-hv_inv_1, hv_nand2_1, hv_xor2_1, hv_tiehi, hv_tielo, hv_tap, hv_fill_1,
+hv_buf_2, which runs the two commands of section 4 and copies the report to
+reports/pin_access.csv. The library cells were hv_inv_1, hv_nand2_1,
+hv_buf_2, hv_xor2_1, hv_dfrbp_1, hv_tiehi, hv_tielo, hv_tap, hv_fill_1,
 hv_fill_2 and hv_fill_4. The tap and the fill cells have no signal pin.
 The flipped rows equal the unflipped rows in every column, so each pin is
 given once in the table below.
@@ -250,6 +250,48 @@ given once in the table below.
      - 4
      - 4
      - 1
+   * - hv_buf_2
+     - A
+     - 4
+     - 4
+     - 4
+     - 2
+   * - hv_buf_2
+     - X
+     - 4
+     - 4
+     - 4
+     - 2
+   * - hv_dfrbp_1
+     - CLK
+     - 2
+     - 2
+     - 2
+     - 1
+   * - hv_dfrbp_1
+     - D
+     - 4
+     - 4
+     - 4
+     - 2
+   * - hv_dfrbp_1
+     - RESET_B
+     - 4
+     - 4
+     - 4
+     - 4
+   * - hv_dfrbp_1
+     - Q
+     - 5
+     - 5
+     - 5
+     - 3
+   * - hv_dfrbp_1
+     - Q_N
+     - 3
+     - 3
+     - 3
+     - 3
    * - hv_nand2_1
      - A
      - 5
@@ -348,10 +390,12 @@ given once in the table below.
      - 1
 
 Every library pin has at least two on-grid points, and the run passed. The
-weakest pin is A of hv_inv_1.
+weakest pins are A of hv_inv_1 and CLK of hv_dfrbp_1, each with two on-grid
+points on one Metal2 track.
 
-The mean counts a pin of each library cell and of its kit cell are given
-below.
+The mean counts a pin of each library cell whose kit cell has rows in the
+report are given below, beside the kit cell. The kit rows of hv_buf_2 and
+hv_dfrbp_1 are not in the report yet.
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,7 @@ import pytest
 from char.compare import ARCS, KIT_LIB, cell_figures, main
 from char.libread import read_liberty
 
-CELLS = ("inv_1", "nand2_1", "xor2_1", "dfrbp_1", "tiehi", "tielo", "fill_1", "fill_2", "fill_4")
+CELLS = ("inv_1", "nand2_1", "buf_2", "xor2_1", "dfrbp_1", "tiehi", "tielo", "fill_1", "fill_2", "fill_4")
 OURS  = {library: tuple(f"hv_{cell}" for cell in CELLS)
          for library in ("hv_cells_typ_3p30V_25C", "hv_cells_slow_3p00V_125C")}
 KIT   = {library: tuple(f"sg13g2_{cell}" for cell in CELLS)
@@ -15,6 +15,7 @@ KIT   = {library: tuple(f"sg13g2_{cell}" for cell in CELLS)
 
 SHAPES = {"inv_1":   ("Y", "A",   ("A",),       "combinational"),
           "nand2_1": ("Y", "A",   ("A", "B"),   "combinational"),
+          "buf_2":   ("X", "A",   ("A",),       "combinational"),
           "xor2_1":  ("X", "A",   ("A", "B"),   "combinational"),
           "dfrbp_1": ("Q", "CLK", ("CLK", "D"), "rising_edge")}
 
@@ -30,6 +31,10 @@ FAST      = ("!B", 1.0, 0.1)
 SLOW      = ("B",  2.0, 0.3)
 KIT_XOR   = (FAST, SLOW, (None, 1.0, 0.1))
 ONE_STATE = ((None, 1.0, 0.1),)
+
+
+def arc_of(cell):
+    return next(arc for arc in ARCS if cell in dict(arc.pairs))
 
 
 # ---------------------------------------------------------------- Liberty text
@@ -149,15 +154,15 @@ def test_delay_is_hand_lookup(build, capsys):
     library = read_liberty(f"{folder}/lib/hv_cells_typ_3p30V_25C.lib")
 
     # a third of the way along both axes: (4 x 1 + 2 x 7 + 2 x 4 + 1 x 10) / 9
-    assert cell_figures(library, "hv_inv_1", ARCS[0])["rise_delay"] == pytest.approx(4.0)
+    assert cell_figures(library, "hv_inv_1", arc_of("hv_inv_1"))["rise_delay"] == pytest.approx(4.0)
 
     assert main(["--build", folder]) == 0
     out = capsys.readouterr().out
     assert "   * - delay, Y rising\n     - ns\n     - 4.000\n" in out
     assert "   * - input capacitance of D\n     - fF\n     - 2.00\n" in out
 
-    # FO4 rows in the two inverter and NAND tables only
-    assert out.count("FO4 delay") == 2
+    # FO4 rows in the inverter and NAND tables and the buffer tables only
+    assert out.count("FO4 delay") == 4
 
 
 @pytest.mark.parametrize("order", [(FAST, SLOW), (SLOW, FAST)])
@@ -166,7 +171,7 @@ def test_slowest_kit_group_is_taken(build, tmp_path, order):
     build({("sg13g2_stdcell_typ_1p20V_25C", "sg13g2_xor2_1"):
            cell_text("sg13g2_xor2_1", timings=states, energies=states)})
     library = read_liberty(tmp_path / "pdk" / KIT_LIB / "sg13g2_stdcell_typ_1p20V_25C.lib")
-    figures = cell_figures(library, "sg13g2_xor2_1", ARCS[1])
+    figures = cell_figures(library, "sg13g2_xor2_1", arc_of("hv_xor2_1"))
 
     # B doubles every delay and slew and has three times the energy
     assert figures["rise_delay"] == pytest.approx(8.0)

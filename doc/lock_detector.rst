@@ -1,0 +1,349 @@
+.. ----------------------------------------------------------------------------
+.. lock_detector.rst  lock detector block on the 3.3 V cells
+.. ----------------------------------------------------------------------------
+
+==================================
+Lock Detector on the 3.3 V Cells
+==================================
+
+The lock detector searches the coarse-tuning band of the VCO, hands the loop
+to the phase detector once the band is found, and flags the end of the beat.
+It follows the lock detector of A 311.6 GHz Phase-locked Loop in 0.13 um
+SiGe BiCMOS Process with -90 dBc/Hz in-band Phase Noise (section III.C,
+Fig. 3). The recovered beat BEATF samples the quadrature beat BEATFQ. While a
+1 is sampled, the reference is above the divided VCO frequency and the band
+steps up. Once a 0 is sampled, LD asserts and releases the switch Mp. A
+counter of reference cycles without a beat edge asserts OL when the beat
+stops, which happens as the frequency error goes to zero.
+
+The block is built only from cells of this library. It is a core module
+(rtl/lock_detector_core.v) that holds every register, and a top level
+(rtl/lock_detector.v) that adds the Schmitt triggers, the output drivers and
+the revision ties around the core. The core is placed and routed now. The
+top level instantiates hv_schmitt_inv_1 and hv_inv_4, which are not built
+yet, so it is neither synthesised nor simulated (section 7).
+
+
+1 Ports
+=======
+
+The ports of the top level are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 8 66
+
+   * - port
+     - direction
+     - width
+     - description
+   * - BEAT_I
+     - input
+     - 1
+     - low-pass filtered QXOR output of the in-phase path, into
+       hv_schmitt_inv_1
+   * - BEAT_Q
+     - input
+     - 1
+     - low-pass filtered QXOR output of the quadrature path, into
+       hv_schmitt_inv_1
+   * - REFCLK
+     - input
+     - 1
+     - reference clock, at most 50 MHz
+   * - RST_N
+     - input
+     - 1
+     - asynchronous reset, active low
+   * - BAND
+     - output
+     - 2
+     - coarse-tuning band of the VCO, each bit driven by hv_buf_2
+   * - LD
+     - output
+     - 1
+     - band search finished
+   * - MP_N
+     - output
+     - 1
+     - gate drive of the pFET switch Mp, driven by hv_inv_4. It is low
+       (Mp on) during the search and high once LD asserts.
+   * - OL
+     - output
+     - 1
+     - beat-edge counter overflowed
+   * - REV
+     - output
+     - 2
+     - block revision 1 (REV[0] from hv_tiehi, REV[1] from hv_tielo)
+
+The core has the ports BEATF and BEATFQ (the outputs of the two Schmitt
+triggers), REFCLK, RST_N, BAND, LD, OL and MP. MP is the inverse of LD and
+feeds hv_inv_4.
+
+Both Schmitt triggers invert, so BEATF rises when BEAT_I falls. The core
+samples BEATFQ at the rising edge of BEATF, which is the inverted BEAT_Q at
+the falling edge of BEAT_I. For two beats in quadrature, BEAT_Q at the
+falling edge of BEAT_I is the inverse of BEAT_Q at its rising edge, so the
+two inversions cancel and the core reads the same sign as BEAT_Q sampled at
+the rising edge of BEAT_I. No inverter is needed on either path, and the
+beat clock has no inverter ahead of its tree.
+
+
+2 Registers
+===========
+
+The registers of the core are listed below. Every register is an
+hv_dfrbp_1 and is reset by RST_N.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 8 66
+
+   * - register
+     - clock
+     - width
+     - behaviour
+   * - beat_reset
+     - BEATF
+     - 2
+     - reset release of the BEATF domain, a two-stage synchroniser of a
+       constant 1
+   * - band
+     - BEATF
+     - 2
+     - steps up by one at a BEATF edge where BEATFQ is 1 and LD is low,
+       and holds at 3
+   * - ld
+     - BEATF
+     - 1
+     - set at a BEATF edge where BEATFQ is 0, or where BEATFQ is 1 with band
+       at 3, and held until reset
+   * - ref_reset
+     - REFCLK
+     - 2
+     - reset release of the REFCLK domain
+   * - beat_sync
+     - REFCLK
+     - 3
+     - two-stage synchroniser of BEATF and the previous value, whose XOR
+       marks a beat edge (rising or falling)
+   * - count
+     - REFCLK
+     - 6
+     - cleared by a beat edge, otherwise counts up and holds at 63
+   * - ol
+     - REFCLK
+     - 1
+     - high while count is 63
+
+band and ld read BEATFQ at the edge that samples it, so a reset value is
+never taken for a sample.
+
+
+3 Timing of the search and the counter
+======================================
+
+RST_N asserts every register at once. Its release reaches each domain
+through two stages. After RST_N rises, the first two rising edges of BEATF
+only release the BEATF domain, and band and ld take their first sample at
+the third. The testbench counts its edges from that one (counted edge 1).
+A search that samples k ones and then a zero ends with BAND at k and LD
+asserted after counted edge k + 1. A search that samples only ones ends
+with BAND at 3 and LD asserted after counted edge 4.
+
+A BEATF transition is seen by the counter at the second REFCLK edge after
+it and clears count at the third. Without a further transition, OL asserts
+at the 66th rising REFCLK edge after the transition and deasserts at the
+third REFCLK edge after the next one. After RST_N rises with BEATF low and
+no beat at all, the REFCLK domain leaves reset after two edges and OL
+asserts at the 65th rising REFCLK edge. Band and LD then stay low, because
+the BEATF domain never leaves reset. The synchroniser resets to 0, so a
+BEATF that is high when RST_N rises counts as one beat edge, and OL then
+asserts three edges later.
+
+
+4 Implementation
+================
+
+The block is placed and routed by OpenROAD-flow-scripts with the platform
+in flow/platform, which reads the kit's technology LEF and this library's
+built LEF, Liberty and GDS. ``make block`` runs the whole flow into
+build/flow from scratch. The settings of the platform are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - setting
+     - value
+   * - site
+     - HVSite, 0.48 by 3.78
+   * - tracks
+     - Metal1 horizontal every 0.42 and Metal2 vertical every 0.48 from the
+       die origin, as in the cell template. Metal3 to Metal5 take the same
+       pitches in both directions.
+   * - routing layers
+     - Metal2 to Metal5
+   * - power grid
+     - Metal1 rails of the cells, TopMetal1 straps 2.2 wide every 30 that
+       carry the supply pins
+   * - taps
+     - hv_tap as tap and endcap, with the -distance that
+       ``python -m cellgen.tapcell`` computes from the built cells (39.84)
+   * - fill
+     - hv_fill_4, hv_fill_2, hv_fill_1
+   * - ties
+     - hv_tiehi and hv_tielo
+   * - cells kept out of synthesis and the resizer
+     - hv_schmitt_inv_1, hv_tiehi, hv_tielo, hv_tap and the fill cells
+   * - ports
+     - DONT_BUFFER_PORTS = 1, so no buffer stands between a pin and the
+       Schmitt trigger behind it
+   * - buffer
+     - hv_buf_2 (synthesis, clock tree and resizer)
+   * - Liberty
+     - the typical corner
+   * - seed
+     - OR_SEED = 1
+
+ABC's mapping with the Liberty timing (the command ``&nf`` of the flow's
+script) ends with a segmentation fault when the library holds no buffer,
+and the clock tree needs one as well. hv_buf_2 was therefore built before
+the other cells of its group.
+
+The core area is 96.00 by 30.24 (eight rows), inside a die of 111.36 by
+45.36, with both corners on the Metal1 and Metal2 track grids. The core is
+wider than twice the tap distance (79.68), so the interior flipped rows
+hold a tap at 79.68 from their start between the two endcaps. The SDC in
+flow/lock_detector sets REFCLK and BEATF at 20 ns as asynchronous groups,
+takes RST_N out of timing because it is released through the synchronisers,
+and puts 20 % of the period on the other ports.
+
+
+5 Results
+=========
+
+The figures below come from ``make block`` on this machine on 2026-12-20,
+with the cells of the commit that adds the block. The cells of the routed
+core are given below. The tap and fill cells are counted from the DEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - cell
+     - instances
+     - placed by
+   * - hv_dfrbp_1
+     - 17
+     - synthesis
+   * - hv_nand2_1
+     - 42
+     - synthesis
+   * - hv_inv_1
+     - 31
+     - synthesis
+   * - hv_xor2_1
+     - 1
+     - synthesis
+   * - hv_tiehi
+     - 2
+     - synthesis and the tie repair
+   * - hv_buf_2
+     - 12
+     - clock tree (11) and the resizer (1)
+   * - hv_tap
+     - 26
+     - tapcell
+   * - hv_fill_1, hv_fill_2, hv_fill_4
+     - 30, 18, 108
+     - filler placement
+
+The design area is 1999 um2, 69 % of the core. The detailed router ends
+with 0 violations after three iterations (8, 1 and 0).
+flow/route_violations.py fails the build otherwise. The flow takes 62 s on
+two cores (taskset).
+
+The flow's final report gives the figures below at the typical corner with
+the flow's own parasitics. The worst setup slack is 14.95 ns of 20 ns. The
+shortest periods are 5.05 ns for BEATF and 4.90 ns for REFCLK. The timing
+with the constraints of hv_dfrbp_1 is not yet run, because the Liberty does
+not hold them yet.
+
+In ``signoff run signoff/hvcells.toml --only routed`` of the same day, the
+kit's DRC of the routed GDS has no violation (LU.a and LU.b included),
+LVS matches 836 devices, and every row cell that is built and that the core
+can hold is used. The items of the cells that are missing are listed in
+signoff/pending (section 7).
+
+flow/routed_cells.py reads the COMPONENTS of the routed DEF and fails
+unless every cell of the library's list in signoff/hvcells.toml is used, or
+listed in signoff/pending as a routed item of that cell. It also fails on a
+cell outside the library, and on a row that lists a cell which is used.
+``make signoff`` runs it before the sign-off.
+
+
+6 Testbench
+===========
+
+tb/tb_lock_detector.v drives the core with REFCLK at 20 ns and BEATF at a
+period of 400 ns. Stimuli move 14 ns after a rising REFCLK edge, and
+outputs are read 5 ns after the edge that moves them and 5 ns before the
+next one, so that the same bench runs on the RTL and on a netlist whose
+cells have delays of up to about 1.5 ns. tb/run.sh compiles it with Icarus
+Verilog, either with the RTL or with a netlist and the cell models of
+cells/ with their specify delays, and fails unless the last line is TB
+PASS. ``make tb`` runs both, the netlist being the routed
+build/flow/results/ihp-sg13g2/lock_detector/base/6_final.v. Its cases are
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - case
+     - stimulus
+     - expected
+   * - a
+     - BEATFQ 0 at the two releasing edges, then 1, 1, 0
+     - LD low after the releasing edges, BAND 2 and LD after counted
+       edge 3
+   * - b
+     - searches ending in each band 0 to 3
+     - BAND k and LD after counted edge k + 1, BAND held after LD
+   * - c
+     - BEATFQ held at 1
+     - BAND 1, 2, 3 after counted edges 1 to 3, LD after edge 4
+   * - d
+     - the beat stops after LD
+     - OL low at the 65th REFCLK edge after the last transition, high at the
+       66th, low again at the third edge after the next transition
+   * - e
+     - RST_N asserted in band 2 with LD low
+     - BAND, LD and OL low at once, then a new search from the releasing
+       edges
+   * - f
+     - no beat edge after reset
+     - OL low at the 64th REFCLK edge after RST_N rises and high at the
+       65th, BAND and LD low throughout
+
+MP is checked against the inverse of LD wherever LD is checked. Both runs
+of ``make tb`` of 2026-12-20 passed every case, with 29.94 us of simulated
+time. tests/test_tb.py runs the bench on the RTL and on three planted bugs
+under tests/faults, each applied to a copy: band and ld decided from a
+separate sample register, a five-bit counter, and OL one REFCLK cycle late.
+The bench fails on each.
+
+
+7 Open items
+============
+
+The top level waits for hv_schmitt_inv_1 and hv_inv_4. Until it is built,
+the routed block is the core, and signoff/pending lists the routed items of
+hv_schmitt_inv_1, hv_inv_4 and hv_nor2_1 and the use of hv_tielo, which
+only the revision ties of the top level need. The top level will also need
+its Schmitt triggers, drivers and ties kept from the resizer by
+set_dont_touch in the flow, because the Verilog attribute in the RTL does
+not reach OpenROAD. The testbench of the top level drives BEAT_I and BEAT_Q
+through the Schmitt triggers and is written with it.

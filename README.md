@@ -23,14 +23,19 @@ which are routed alone on Metal1, placed side by side by an order model
 (cellgen/cluster.py) and joined on Metal2 by a second model
 (cellgen/join.py). hv_dfrbp_1 is built this way.
 
+The lock detector of the PLL's band search is written in rtl/ and its core
+is placed and routed with these cells alone by OpenROAD-flow-scripts, with
+the platform in flow/platform. The block, its testbench and its results are
+described in doc/lock_detector.rst.
+
 ## 1 Commands
 
 The library is built and checked with two commands.
 
 | command | what it does |
 |---|---|
-| `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access and build/solver, writes OpenROAD's pin access report build/access/pin_access.csv, extracts every cell into build/extracted and characterises it into build/lib/hv_cells_CORNER.lib and build/verilog/NAME.v |
-| `make test` | does the same set-up, builds and characterises the cells, runs the unit tests (among them the kit's DRC deck on staggered rows of the built cells, cellgen/arrange.py), builds the cells a second time and compares the two builds, writes the pin access report, then runs `signoff run signoff/hvcells.toml` |
+| `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access and build/solver, writes OpenROAD's pin access report build/access/pin_access.csv, extracts every cell into build/extracted and characterises it into build/lib/hv_cells_CORNER.lib and build/verilog/NAME.v, then places and routes the lock detector core into build/flow |
+| `make test` | does the same set-up, builds and characterises the cells, runs the unit tests (among them the kit's DRC deck on staggered rows of the built cells, cellgen/arrange.py), builds the cells a second time and compares the two builds, writes the pin access report, places and routes the lock detector core, runs its testbench on the RTL and on the routed netlist, checks that the routed core uses every row cell (flow/routed_cells.py), then runs `signoff run signoff/hvcells.toml` |
 | `make views` | copies the built LEF views over the committed ones in lef/, the Liberty files to lib/, the Verilog models to cells/, the pin access report to reports/, and gathers the solver report of every cell into reports/solver.csv |
 
 Cells are generated in a pool of `JOBS` processes (`nproc` unless set, as in
@@ -74,6 +79,8 @@ from requirements.txt with `python3` (set `BASE_PYTHON` to choose another).
 | Python 3 with the packages of requirements.txt | `ortools` (CP-SAT), `klayout` (layout database), `pytest` |
 | OpenROAD | pin access of every cell (cellgen/access.py), run with one thread |
 | ngspice with the kit's OSDI models | characterisation (char/), one thread a run |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow), with Yosys and KLayout | the lock detector block (flow/), `NUM_CORES` set to `JOBS` |
+| Icarus Verilog | the lock detector testbench (tb/run.sh) |
 | GNU make, bc | build and CI stage times |
 
 Every package that the specification names is served under its own name.
@@ -92,5 +99,7 @@ The folders follow the flow from netlist to signed-off library.
 | reports/ | short committed reports, refreshed by `make views` |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
 | benches/ | ngspice benches of the specification rows (tie levels, leakage of the cells with no logic) |
+| rtl/, tb/ | the lock detector (core and top level) and its testbench |
+| flow/ | the OpenROAD-flow-scripts platform of the library, the block's configuration and SDC, and the checks of the routed block |
 | tests/ | unit tests; cases/ holds inputs written for them, faults/ the deliberate test bugs |
-| doc/ | template, characterisation, pin access and design review |
+| doc/ | template, characterisation, pin access, lock detector and design review |
