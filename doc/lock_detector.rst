@@ -262,8 +262,9 @@ core are given below. The tap and fill cells are counted from the DEF.
 
 The design area is 1999 um2, 69 % of the core. The detailed router ends
 with 0 violations after three iterations (8, 1 and 0).
-flow/route_violations.py fails the build otherwise. The flow takes 62 s on
-two cores (taskset).
+flow/route_violations.py fails the build otherwise. The flow took 62 s on
+two cores (taskset) on this machine, and 1.4 minutes in the CI run on a
+fresh clone of the same commit, against 8 minutes planned.
 
 The flow's final report gives the figures below at the typical corner with
 the flow's own parasitics. The worst setup slack is 14.95 ns of 20 ns. The
@@ -271,9 +272,9 @@ shortest periods are 5.05 ns for BEATF and 4.90 ns for REFCLK. The timing
 with the constraints of hv_dfrbp_1 is not yet run, because the Liberty does
 not hold them yet.
 
-In ``signoff run signoff/hvcells.toml --only routed`` of the same day, the
-kit's DRC of the routed GDS has no violation (LU.a and LU.b included),
-LVS matches 836 devices, and every row cell that is built and that the core
+In ``signoff run signoff/hvcells.toml`` of that CI run, the kit's DRC of
+the routed GDS has no violation (LU.a and LU.b included), LVS matches 836
+devices, and every row cell that is built and that the core
 can hold is used. The items of the cells that are missing are listed in
 signoff/pending (section 7).
 
