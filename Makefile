@@ -12,6 +12,7 @@ TIMES       := $(BUILD)/stage_times.txt
 JOBS        ?= $(shell nproc)
 FLOW_HOME   ?= /opt/orfs/flow
 BLOCK       := $(BUILD)/flow/results/ihp-sg13g2/lock_detector/base
+BLOCK_LOGS  := $(BUILD)/flow/logs/ihp-sg13g2/lock_detector/base
 BLOCK_TOP   := lock_detector_core
 
 # each stage appends its seconds to $(TIMES)
@@ -53,7 +54,7 @@ block: cells lib
 	@$(call timed,block-flow,distance=$$($(PYTHON) -m cellgen.tapcell $(BUILD)/gds/*.gds) && \
 	    $(ORFS) TAP_DISTANCE=$$distance > $(BUILD)/block-flow.txt 2>&1 || \
 	    { tail -40 $(BUILD)/block-flow.txt; exit 1; })
-	$(PYTHON) flow/route_violations.py $(BUILD)/flow/logs/ihp-sg13g2/lock_detector/base/5_2_route.log
+	$(PYTHON) flow/route_violations.py $(BLOCK_LOGS)/5_2_route.log
 
 # the lock detector bench on the RTL and on the routed netlist
 tb: block

@@ -12,8 +12,8 @@ from cellgen.rules import RuleError, load_rules
 from cellgen.template import make_template, tap_distance
 
 
-def block_distance(layouts, cells_folder, rules):
-    """Return tapcell's -distance in nm for a block made of the given cells."""
+def logic_layouts(layouts, cells_folder):
+    """The layouts whose cell netlist holds a transistor (no tap or fill)."""
     logic = []
     for path in layouts:
         netlist = Path(cells_folder) / f"{Path(path).stem}.spice"
@@ -23,8 +23,12 @@ def block_distance(layouts, cells_folder, rules):
             logic.append(path)
     if not logic:
         raise RuleError("no built cell holds a transistor")
+    return logic
 
-    _, width = widest_run(logic, rules.layer("Activ"))
+
+def block_distance(layouts, cells_folder, rules):
+    """Return tapcell's -distance in nm for a block made of the given cells."""
+    _, width = widest_run(logic_layouts(layouts, cells_folder), rules.layer("Activ"))
     return tap_distance(make_template(rules), width)
 
 

@@ -52,8 +52,9 @@ iverilog -g2012 -Wall -Wno-timescale ${flags[@]+"${flags[@]}"} -s tb_lock_detect
   -o "$image" "$bench" "${sources[@]}"
 
 # ---------------------------------------------------------------- simulate
+# the bench's watchdog ends a run that hangs, after 200 us of simulated time
 status=0
-timeout 120 vvp -n "$image" > "$log" || status=$?
+vvp -n "$image" > "$log" || status=$?
 cat "$log"
 
 last=$(tail -n 1 "$log")

@@ -19,44 +19,82 @@ from routed_cells import main as cells_main                  # noqa: E402
 ROUTED = CASES / "routed"
 CELLS  = ["cell_inv", "cell_nand", "cell_nor", "cell_tap", "cell_fill"]
 
+# ---------------------------------------------------------------- inputs
+# DEF and router logs are written here, as the repository keeps no file of
+# either kind
+CORE = """VERSION 5.8 ;
+DESIGN core ;
+UNITS DISTANCE MICRONS 1000 ;
+COMPONENTS 5 ;
+    - FILLER_0_1 cell_fill + SOURCE DIST + PLACED ( 0 0 ) N ;
+    - TAP_0 cell_tap + SOURCE DIST + FIXED ( 960 0 ) N ;
+    - u1 cell_inv + PLACED ( 1920 0 ) N ;
+    - u2 cell_inv
+      + PLACED ( 2880 0 ) FS ;
+    - u3 cell_nand + PLACED ( 3840 0 ) N ;
+END COMPONENTS
+END DESIGN
+"""
 
-def run_check(pending, design="core.def", top="core"):
+ITERATION = "[INFO DRT-0195] Start optimization iteration.\n[INFO DRT-0199]   Number of violations = {}.\n"
+COMPLETE  = "[INFO DRT-0198] Complete detail routing.\n"
+
+WRITTEN = {
+    "core.def":           CORE,
+    "miscounted.def":     CORE.replace("COMPONENTS 5 ;", "COMPONENTS 6 ;"),
+    "garbled.def":        CORE.replace("    - u3 cell_nand", "    u3 cell_nand"),
+    "no_components.def":  "".join(line for line in CORE.splitlines(True) if "COMPONENTS" not in line),
+    "route_clean.log":    ITERATION.format(8) + ITERATION.format(0) + COMPLETE,
+    "route_one_left.log": ITERATION.format(0) + ITERATION.format(1) + COMPLETE,
+    "route_garbled.log":  ITERATION.format("0.5"),
+    "route_no_count.log": COMPLETE,
+}
+
+
+@pytest.fixture
+def written(tmp_path):
+    for name, text in WRITTEN.items():
+        (tmp_path / name).write_text(text)
+    return tmp_path
+
+
+def run_check(folder, pending, design="core.def", top="core"):
     return cells_main(["--config", str(ROUTED / "library.toml"), "--pending", str(ROUTED / pending),
-                       "--top", top, str(ROUTED / design)])
+                       "--top", top, str(folder / design)])
 
 
 # ---------------------------------------------------------------- routed cells
-def test_components_are_counted_by_cell():
-    counts = instances(ROUTED / "core.def", "core")
+def test_components_are_counted_by_cell(written):
+    counts = instances(written / "core.def", "core")
     assert dict(counts) == {"cell_fill": 1, "cell_tap": 1, "cell_inv": 2, "cell_nand": 1}
 
 
-def test_missing_cell_fails_unless_listed():
-    assert run_check("pending_none") == 1
-    assert run_check("pending_nor") == 0
+def test_missing_cell_fails_unless_listed(written):
+    assert run_check(written, "pending_none") == 1
+    assert run_check(written, "pending_nor") == 0
 
 
-def test_listed_cell_that_is_used_fails():
-    assert run_check("pending_inv") == 1
+def test_listed_cell_that_is_used_fails(written):
+    assert run_check(written, "pending_inv") == 1
 
 
-def test_rows_of_other_items_are_not_cells():
+def test_rows_of_other_items_are_not_cells(written):
     listed = pending_uses(ROUTED / "pending_nor", "library")
     assert listed == {"cell_nor": "cell_nor is not built yet", "lvs": "a row of another item"}
-    lines, failures = check(CELLS, instances(ROUTED / "core.def", "core"), listed)
+    lines, failures = check(CELLS, instances(written / "core.def", "core"), listed)
     assert failures == 0
     assert not any("lvs" in line for line in lines)
 
 
-def test_cell_outside_the_library_fails():
-    counts = instances(ROUTED / "core.def", "core")
+def test_cell_outside_the_library_fails(written):
+    counts = instances(written / "core.def", "core")
     counts["kit_inv"] = 1
     _, failures = check(CELLS, counts, {"cell_nor": "not built"})
     assert failures == 1
 
 
-def test_one_instance_is_enough():
-    counts = instances(ROUTED / "core.def", "core")
+def test_one_instance_is_enough(written):
+    counts = instances(written / "core.def", "core")
     assert counts["cell_nand"] == 1
     _, failures = check(CELLS, counts, {"cell_nor": "not built"})
     assert failures == 0
@@ -71,16 +109,16 @@ def test_one_instance_is_enough():
     ("miscounted.def",    "5 components read, 6 declared"),
     ("no_components.def", "no COMPONENTS"),
 ])
-def test_unreadable_design_fails(design, message):
+def test_unreadable_design_fails(written, design, message):
     with pytest.raises(CheckError, match=message):
-        instances(ROUTED / design, "core")
-    assert run_check("pending_nor", design) == 2
+        instances(written / design, "core")
+    assert run_check(written, "pending_nor", design) == 2
 
 
-def test_other_design_fails():
+def test_other_design_fails(written):
     with pytest.raises(CheckError, match="no design top"):
-        instances(ROUTED / "core.def", "top")
-    assert run_check("pending_nor", top="top") == 2
+        instances(written / "core.def", "top")
+    assert run_check(written, "pending_nor", top="top") == 2
 
 
 def test_missing_configuration_or_pending_fails(tmp_path):
@@ -94,11 +132,11 @@ def test_missing_configuration_or_pending_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- router violations
-def test_last_iteration_counts_in_both_orders():
-    assert final_violations(ROUTED / "route_clean.log") == 0
-    assert final_violations(ROUTED / "route_one_left.log") == 1
-    assert violations_main([str(ROUTED / "route_clean.log")]) == 0
-    assert violations_main([str(ROUTED / "route_one_left.log")]) == 1
+def test_last_iteration_counts_in_both_orders(written):
+    assert final_violations(written / "route_clean.log") == 0
+    assert final_violations(written / "route_one_left.log") == 1
+    assert violations_main([str(written / "route_clean.log")]) == 0
+    assert violations_main([str(written / "route_one_left.log")]) == 1
 
 
 @pytest.mark.parametrize("log, message", [
@@ -106,10 +144,10 @@ def test_last_iteration_counts_in_both_orders():
     ("route_no_count.log", "no violation count"),
     ("route_garbled.log",  "cannot read the violation count"),
 ])
-def test_unreadable_router_log_fails(log, message):
+def test_unreadable_router_log_fails(written, log, message):
     with pytest.raises(LogError, match=message):
-        final_violations(ROUTED / log)
-    assert violations_main([str(ROUTED / log)]) == 2
+        final_violations(written / log)
+    assert violations_main([str(written / log)]) == 2
 
 
 # ---------------------------------------------------------------- tap distance

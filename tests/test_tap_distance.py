@@ -11,8 +11,8 @@ import klayout.db as kdb
 import pytest
 
 from cellgen.diffusion import DiffusionError, widest_run
-from cellgen.netlist import read_netlist
 from cellgen.rules import RuleError, kit_root, KITS
+from cellgen.tapcell import logic_layouts
 from cellgen.template import make_template, tap_distance
 from conftest import CASES, ROOT
 from test_template import changed
@@ -105,14 +105,7 @@ def test_built_cells_keep_the_stated_distance(rules, template):
     layouts = sorted(BUILT.glob("*.gds"))
     assert layouts, f"no built cells in {BUILT}"
 
-    logic = []
-    for path in layouts:
-        netlist = ROOT / "cells" / f"{path.stem}.spice"
-        assert netlist.is_file(), f"{path.name} has no netlist in cells/"
-        if read_netlist(netlist).devices:
-            logic.append(path)
-    assert logic, "no built cell holds a transistor"
-
+    logic = logic_layouts(layouts, ROOT / "cells")
     name, width = widest_run(logic, rules.layer("Activ"))
     assert tap_distance(template, width) == stated_distance(), f"widest run {width} nm in {name}"
 

@@ -13,7 +13,7 @@ LETTERS = "abcdef"
 
 
 def run(*args):
-    return subprocess.run(["bash", str(RUN), *args], capture_output=True, text=True, timeout=60)
+    return subprocess.run(["bash", str(RUN), *args], capture_output=True, text=True)
 
 
 def results(done):

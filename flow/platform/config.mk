@@ -20,9 +20,9 @@ export LIB_FILES      = $(TYP_LIB_FILES)
 export GDS_FILES      = $(sort $(wildcard $(LIBRARY_BUILD)/gds/hv_*.gds))
 
 # ---------------------------------------------------------------- cells
-# The Schmitt triggers and ties are placed by hand in the top level, and the
-# tap and fill cells by their own steps, so neither synthesis nor the resizer
-# may pick them.
+# The Schmitt triggers and ties are explicit instances of the top level, and
+# the tap and fill cells are inserted by their own steps, so neither
+# synthesis nor the resizer may pick them.
 export DONT_USE_CELLS += hv_schmitt_inv_1 hv_tiehi hv_tielo hv_tap \
                          hv_fill_1 hv_fill_2 hv_fill_4
 
