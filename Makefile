@@ -7,6 +7,7 @@ PYTHON      ?= .venv/bin/python
 VENV        := .venv/requirements.done
 CELLS       := $(sort $(wildcard cells/*.spice))
 NAMES       := $(notdir $(basename $(CELLS)))
+CASES       := $(sort $(wildcard tests/cases/route/*.spice))
 BUILD       := build
 TIMES       := $(BUILD)/stage_times.txt
 JOBS        ?= $(shell nproc)
@@ -19,9 +20,10 @@ BLOCK_TOP   := lock_detector_core
 timed = start=$$(date +%s) && mkdir -p $(BUILD) && $(2) && \
         echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES)
 
-.PHONY: all cells access lib block tb routed-cells views test unit determinism signoff clean
+.PHONY: all cells cases access lib block tb routed-cells views test unit unit-arrangement \
+        unit-rest determinism signoff signoff-cases clean
 
-all: cells access lib block
+all: cells cases access lib block
 
 # ---------------------------------------------------------------- environment
 $(VENV): requirements.txt
@@ -32,6 +34,12 @@ $(VENV): requirements.txt
 # ---------------------------------------------------------------- cells
 cells: $(VENV)
 	@$(call timed,generate-cells,$(PYTHON) -m cellgen.build -j $(JOBS) --out $(BUILD) $(CELLS))
+
+# the generator's own cases: one that fails is recorded in its outcome file
+# and does not stop the build
+cases: cells
+	@$(call timed,generate-cases,$(PYTHON) -m cellgen.build --cases -j $(JOBS) \
+	    --out $(BUILD)/cases $(CASES))
 
 access: cells
 	@$(call timed,pin-access,$(PYTHON) -m cellgen.access --build $(BUILD))
@@ -73,13 +81,22 @@ views: cells access lib
 	$(PYTHON) -m cellgen.solve --build $(BUILD) --out reports/solver.csv $(CELLS)
 
 # ---------------------------------------------------------------- checks
-# the arrangement test runs the kit's DRC deck on build/gds
-unit: $(VENV) cells lib
-	@$(call timed,unit-tests,$(PYTHON) -m pytest -q -p no:cacheprovider tests \
-	    --ignore=tests/test_determinism.py)
+# The arrangement test runs the kit's DRC deck on build/gds for about two
+# minutes, so it runs beside the other tests. The case tests read build/cases.
+PYTEST = $(PYTHON) -m pytest -q -p no:cacheprovider
 
-# the cells of $(BUILD) are the first of the two builds compared
-determinism: cells
+unit: $(VENV) cells cases lib
+	@$(call timed,unit-tests,$(MAKE) --no-print-directory --output-sync=target -j 2 \
+	    unit-arrangement unit-rest)
+
+unit-arrangement:
+	$(PYTEST) tests/test_arrangement.py
+
+unit-rest:
+	$(PYTEST) tests --ignore=tests/test_determinism.py --ignore=tests/test_arrangement.py
+
+# the cells and cases of $(BUILD) are the first of the two builds compared
+determinism: cells cases
 	@$(call timed,determinism,$(PYTHON) -m pytest -q -p no:cacheprovider \
 	    tests/test_determinism.py)
 
@@ -88,7 +105,10 @@ signoff: cells lib block routed-cells
 	@$(call timed,signoff-run,signoff run signoff/hvcells.toml)
 	$(PYTHON) signoff/caught.py $(BUILD)/signoff/hvcells fixed_shape_clause_dropped drc:hv_inv_1
 
-test: cells lib unit determinism access block tb signoff
+signoff-cases: cases signoff
+	@$(call timed,signoff-cases,signoff run signoff/cases.toml --only drc,lvs,abutment)
+
+test: cells cases lib unit determinism access block tb signoff signoff-cases
 
 clean:
 	rm -rf $(BUILD)

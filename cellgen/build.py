@@ -18,64 +18,66 @@ from cellgen.fold import fold, FoldError
 from cellgen.join import join, JoinError
 from cellgen.lef import cell_lef, lef_file, site_lef
 from cellgen.netlist import read_netlist, NetlistError
+from cellgen.outcome import Outcome, write_outcome
 from cellgen.place import place
-from cellgen.points import access_points
+from cellgen.points import MIN_POINTS, access_points
 from cellgen.route import route, RouteError
 from cellgen.rules import load_rules, RuleError
 from cellgen.shapes import derive, GeometryError
-from cellgen.solve import CONFLICT_CAP, ReportError, SolveError, report_csv
+from cellgen.solve import Budget, ReportError, SolveError, report_csv
 from cellgen.template import make_template
 
-MIN_POINTS = 2
-ATTEMPTS   = 6
+# a pin short of access points widens the cell by a site, this many times
+WIDENINGS = 5
+VIEWS    = (("gds", "gds"), ("lef", "lef"), ("access", "csv"), ("solver", "csv"))
 
 
 class BuildError(Exception):
-    pass
+    def __init__(self, causes):
+        causes = [causes] if isinstance(causes, str) else list(causes)
+        super().__init__("; ".join(causes))
+        self.causes = causes
 
 
 ERRORS = (NetlistError, FoldError, GeometryError, SolveError, RouteError, BuildError,
           ReportError, JoinError, ClusterError)
 
 
-@dataclass(frozen=True)
-class Outcome:
-    name:  str
-    line:  str = None
-    error: str = None
-    trace: str = None
+def remaining(budget, models):
+    return budget.less([report for _, report in models])
 
 
 # ---------------------------------------------------------------- one cell
-def generate(netlist, template, conflicts=CONFLICT_CAP, metal2=True):
+def generate(netlist, template, budget=Budget(), metal2=True, models=None):
     """Return the drawing, pin directions, solver reports as (model, report)
     pairs and access points of one cell.
 
     A placement that cannot be routed, on Metal1 alone and then with Metal2,
-    is refused and the placer asked again; one with a pin short of access
-    points is widened by a site. Every solve of the cell draws on one budget
-    of conflicts, so a cell that cannot be routed stops within it.
+    is refused and the placer asked again until the budget is spent; one
+    with a pin short of access points is widened by a site. models, where
+    given, gathers the reports as they come, so that a caller keeps them on
+    failure.
     """
+    models = [] if models is None else models
     if not netlist.devices:
-        return bare_cell(netlist.name, template), {}, [], {}
+        return bare_cell(netlist.name, template), {}, models, {}
     fingers = fold(netlist, template)
     if len(fingers) > CLUSTER_FINGERS:
-        return generate_clustered(netlist, template, fingers, conflicts=conflicts)
-    sites, refused, failures, spent, models = 0, [], [], 0, []
-    for attempt in range(1, ATTEMPTS + 1):
+        return generate_clustered(netlist, template, fingers, budget=budget, models=models)
+    sites, refused, failures, widened, attempt = 0, [], [], 0, 0
+    while True:
+        attempt += 1
         try:
             placement = place(netlist.name, fingers, netlist.ports, template, min_sites=sites,
-                              conflicts=conflicts - spent, exclude=refused)
+                              budget=remaining(budget, models), exclude=refused)
         except SolveError as error:
-            if not failures:
-                raise
-            raise BuildError("; ".join(failures + [str(error)])) from error
-        spent += placement.report.conflicts
+            if error.report is not None:
+                models.append((f"placement {attempt}", error.report))
+            raise BuildError(failures + [str(error)]) from error
         models.append((f"placement {attempt}", placement.report))
         shapes = derive(placement, template)
-        routing, spent = route_layers(netlist, shapes, template, conflicts, spent,
-                                      f"routing {attempt}", f" at {placement.width} nm",
-                                      models, failures, metal2)
+        routing = route_layers(netlist, shapes, template, budget, f"routing {attempt}",
+                               f" at {placement.width} nm", models, failures, metal2)
         if routing is None:
             refused.append(placement.assignment)
         else:
@@ -84,12 +86,13 @@ def generate(netlist, template, conflicts=CONFLICT_CAP, metal2=True):
                 break
             failures.append(f"{netlist.name}: pin {pin} has {count} access points "
                             f"at {placement.width} nm")
+            widened += 1
+            if widened > WIDENINGS:
+                raise BuildError(failures)
             sites = placement.width // template.site + 1
-        if spent >= conflicts:
-            failures.append(f"{netlist.name}: the budget of {conflicts} conflicts is spent")
-            raise BuildError("; ".join(failures))
-    else:
-        raise BuildError("; ".join(failures))
+        if remaining(budget, models).spent:
+            failures.append(f"{netlist.name}: the budget of {budget} is spent")
+            raise BuildError(failures)
     ends = {n for f in fingers for n in (f.left, f.right)}
     directions = {p: ("OUTPUT" if p in ends else "INPUT") for p in netlist.signals}
     drawing = logic_cell(netlist.name, shapes, routing, template)
@@ -97,56 +100,63 @@ def generate(netlist, template, conflicts=CONFLICT_CAP, metal2=True):
     return drawing, directions, models, routing.points
 
 
-def generate_clustered(netlist, template, fingers, conflicts=CONFLICT_CAP, attempts=ATTEMPTS):
+def generate_clustered(netlist, template, fingers, budget=Budget(), models=None):
     """Route each cluster as a cell of its own on Metal1, then order the
     clusters and join their shared nets on Metal2. An order whose joining
     route fails is refused and the order model asked again."""
-    built, models, spent, failures, routed = [], [], 0, [], {}
+    models = [] if models is None else models
+    built, failures, routed = [], [], {}
     for part in sub_netlists(netlist):
         shape, names = canonical(part)
         if shape not in routed:
             k = len(routed)
-            drawing, _, part_models, _ = generate(replace(shape, name=f"{netlist.name}_shape{k}"),
-                                                  template, conflicts=conflicts - spent,
-                                                  metal2=False)
-            spent += sum(r.conflicts for _, r in part_models)
+            part_models = []
+            try:
+                drawing, _, _, _ = generate(replace(shape, name=f"{netlist.name}_shape{k}"),
+                                            template, budget=remaining(budget, models),
+                                            metal2=False, models=part_models)
+            finally:
+                models += [(f"shape {k} {label}", r) for label, r in part_models]
             routed[shape] = drawing
-            models += [(f"shape {k} {label}", r) for label, r in part_models]
         built.append(Built(netlist=part, drawing=renamed(routed[shape], names)))
 
-    refused, joined = [], None
-    for attempt in range(1, attempts + 1):
-        sequence, order_report = order_parts(netlist.name, built, template,
-                                             conflicts=conflicts - spent, exclude=refused)
-        spent += order_report.conflicts
+    refused, joined, attempt = [], None, 0
+    while True:
+        attempt += 1
+        try:
+            sequence, order_report = order_parts(netlist.name, built, template,
+                                                 budget=remaining(budget, models),
+                                                 exclude=refused)
+        except SolveError as error:
+            if error.report is not None:
+                models.append((f"order {attempt}", error.report))
+            raise BuildError(failures + [str(error)]) from error
         models.append((f"order {attempt}", order_report))
         width, metal, layers = lay_out(built, sequence)
         try:
             joined = join(netlist.name, metal, width, netlist.signals, template,
-                          conflicts=conflicts - spent)
+                          budget=remaining(budget, models))
         except (SolveError, JoinError) as error:
             # a cluster's Via1 sites depend on its neighbours, so a join
             # without one is a fault of the order, as an infeasible one is
             report = getattr(error, "report", None)
             if report is not None:
-                spent += report.conflicts
                 models.append((f"joining {attempt}", report))
             failures.append(f"{error} in order {attempt}")
             joined = None
         else:
-            spent += joined.report.conflicts
             models.append((f"joining {attempt}", joined.report))
             pin, count = weakest_pin(joined.points, netlist.signals)
             if count >= MIN_POINTS:
                 break
             failures.append(f"{netlist.name}: pin {pin} has {count} access points in order {attempt}")
             joined = None
-        if spent >= conflicts:
-            failures.append(f"{netlist.name}: the budget of {conflicts} conflicts is spent")
+        if remaining(budget, models).spent:
+            failures.append(f"{netlist.name}: the budget of {budget} is spent")
             break
         refused.append({k: (i, mirror) for i, (k, mirror, _) in enumerate(sequence)})
     if joined is None:
-        raise BuildError("; ".join(failures))
+        raise BuildError(failures)
 
     drawing = Drawing(name=netlist.name, width=width)
     for part in metal:
@@ -167,27 +177,33 @@ def generate_clustered(netlist, template, fingers, conflicts=CONFLICT_CAP, attem
     return drawing, directions, models, joined.points
 
 
-def route_layers(netlist, shapes, template, conflicts, spent, label, where, models, failures,
+# Metal1 alone, then Metal2 on its tracks, then Metal2 also across to the
+# next track, each only where the one before fails
+LAYERS = (("metal1", False, False), ("metal2", True, False), ("across", True, True))
+
+
+def route_layers(netlist, shapes, template, budget, label, where, models, failures,
                  metal2=True):
     """Route on Metal1 alone, then with Metal2, within what is left of the
     budget. Each solve goes into models and each failure into failures."""
-    for with_metal2 in ((False, True) if metal2 else (False,)):
-        if spent >= conflicts:
+    for layers, with_metal2, across in LAYERS if metal2 else LAYERS[:1]:
+        left = remaining(budget, models)
+        if left.spent:
             break
-        model = f"{label} " + ("metal2" if with_metal2 else "metal1")
+        model = f"{label} {layers}"
         try:
             routing = route(netlist.name, shapes, netlist.ports, template,
-                            conflicts=conflicts - spent, metal2=with_metal2)
+                            budget=left, metal2=with_metal2, across=across)
         except (SolveError, RouteError) as error:
             report = getattr(error, "report", None)
             if report is not None:
-                spent += report.conflicts
                 models.append((model, report))
-            failures.append(f"{error}{where}" + (" with Metal2" if with_metal2 else ""))
+            failures.append(f"{error}{where}" + {"metal1": "", "metal2": " with Metal2",
+                                                 "across": " with Metal2 across"}[layers])
             continue
         models.append((model, routing.report))
-        return routing, spent + routing.report.conflicts
-    return None, spent
+        return routing
+    return None
 
 
 def weakest_pin(points, pins):
@@ -223,10 +239,10 @@ def access_csv(points, signals):
     return "\n".join(lines) + "\n"
 
 
-def build_cell(path, rules, template, out):
+def build_cell(path, rules, template, out, budget=Budget(), models=None):
     """Write the views and reports of one cell and return its summary line."""
     netlist = read_netlist(path)
-    drawing, directions, models, points = generate(netlist, template)
+    drawing, directions, models, points = generate(netlist, template, budget, models=models)
     solver = report_csv(models)
     out = Path(out)
     for folder in ("gds", "lef", "access", "solver"):
@@ -242,10 +258,19 @@ def build_cell(path, rules, template, out):
             + f", {seconds:.1f} s in the solver")
 
 
+def clear_views(out, name):
+    """A cell that fails leaves none of its views from an earlier build."""
+    for folder, suffix in VIEWS:
+        (Path(out) / folder / f"{name}.{suffix}").unlink(missing_ok=True)
+
+
 # ---------------------------------------------------------------- pool
 def cpu_count():
-    counter = getattr(os, "process_cpu_count", os.cpu_count)
-    return counter() or 1
+    """Cores this process may run on, which a CPU mask can make fewer than
+    the machine has."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0)) or 1
+    return os.cpu_count() or 1
 
 
 def weight(path):
@@ -256,20 +281,30 @@ def weight(path):
         return 0
 
 
-def build_task(path, out, rules, template):
-    name = Path(path).stem
+def build_task(path, out, rules, template, budget=Budget()):
+    """Build one netlist and write its outcome file, built or not."""
+    name, models = Path(path).stem, []
     try:
-        return Outcome(name, line=build_cell(path, rules, template, out))
+        outcome = Outcome(name, line=build_cell(path, rules, template, out, budget, models))
     except ERRORS as error:
-        return Outcome(name, error=str(error))
+        causes = error.causes if isinstance(error, BuildError) else [str(error)]
+        outcome = Outcome(name, error=str(error), causes=causes)
+    except Exception as error:
+        outcome = crashed(path, error)
+    outcome = replace(outcome, models=tuple(models))
+    if outcome.error is not None:
+        clear_views(out, name)
+    write_outcome(out, path, budget, outcome)
+    return outcome
 
 
 def crashed(path, error):
     trace = "".join(traceback.format_exception(error)).rstrip()
-    return Outcome(Path(path).stem, error=f"{type(error).__name__}: {error}", trace=trace)
+    message = f"{type(error).__name__}: {error}"
+    return Outcome(Path(path).stem, error=message, causes=[message], trace=trace)
 
 
-def run_builds(tasks, rules, template, jobs=1):
+def run_builds(tasks, rules, template, jobs=1, budget=Budget()):
     """Build each (netlist, folder) task and yield its Outcome in task order.
 
     With more than one job the tasks go to a pool of processes, largest
@@ -279,7 +314,7 @@ def run_builds(tasks, rules, template, jobs=1):
     if jobs <= 1:
         for path, out in tasks:
             try:
-                outcome = build_task(path, out, rules, template)
+                outcome = build_task(path, out, rules, template, budget)
             except Exception as error:
                 outcome = crashed(path, error)
             yield outcome
@@ -292,7 +327,7 @@ def run_builds(tasks, rules, template, jobs=1):
     order = sorted(range(len(tasks)), key=lambda i: (-weight(tasks[i][0]), i))
     context = multiprocessing.get_context("spawn")
     with ProcessPoolExecutor(max_workers=jobs, mp_context=context) as pool:
-        futures = {i: pool.submit(build_task, *tasks[i], rules, template) for i in order}
+        futures = {i: pool.submit(build_task, *tasks[i], rules, template, budget) for i in order}
         for i, (path, _) in enumerate(tasks):
             try:
                 outcome = futures[i].result()
@@ -307,6 +342,9 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("-j", "--jobs", type=int, default=cpu_count(),
                         help="processes in the pool, one CP-SAT worker each")
+    parser.add_argument("--cases", action="store_true",
+                        help="the generator's own cases: a netlist that fails is recorded in "
+                             "its outcome file and does not fail the run, a crash still does")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -323,10 +361,11 @@ def main(argv=None):
     for outcome in run_builds(tasks, rules, template, args.jobs):
         if outcome.error is None:
             print(outcome.line, flush=True)
-        else:
-            print(f"cellgen: {outcome.name}: {outcome.error}", file=sys.stderr, flush=True)
-            if outcome.trace:
-                print(outcome.trace, file=sys.stderr, flush=True)
+            continue
+        print(f"cellgen: {outcome.name}: {outcome.error}", file=sys.stderr, flush=True)
+        if outcome.trace:
+            print(outcome.trace, file=sys.stderr, flush=True)
+        if outcome.status == "crashed" or not args.cases:
             failed += 1
     return 1 if failed else 0
 

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 from cellgen.grid import M1, M2
-from cellgen.netlist import SUPPLIES
 
 
 # ---------------------------------------------------------------- Metal1 grid
@@ -20,7 +19,7 @@ def metal1_spacing(model, grid, nets, template):
                 u, v = (M1, i, j), (M1, k, j)
                 for net in nets.names:
                     model.Add(nets.occ[u, net] + nets.used[v] - nets.occ[v, net] <= 1)
-                    if net in SUPPLIES:
+                    if net not in nets.routed:
                         continue
                     if k == i + 1:
                         between = nets.wire[(u, v), net]
@@ -45,7 +44,7 @@ def metal2_spacing(model, grid, nets, template):
                 break
             for net in nets.names:
                 model.Add(nets.occ[v, net] + nets.used[u] - nets.occ[u, net] <= 1)
-                if net in SUPPLIES:
+                if net not in nets.routed:
                     continue
                 if k == j + 1:
                     model.AddBoolOr([nets.occ[v, net].Not(), nets.occ[u, net].Not(),
@@ -53,6 +52,27 @@ def metal2_spacing(model, grid, nets, template):
                 else:
                     model.AddBoolOr([nets.occ[v, net].Not(), nets.occ[u, net].Not(),
                                      nets.occ[(M2, i, j + 1), net]])
+
+
+def metal2_across(model, grid, nets, template):
+    """A Metal2 wire across tracks comes closer than Mn.b to the pads of the
+    rows beside it, which hold its own net, joined to its ends, or nothing."""
+    t = template
+    for e in grid.edges:
+        a, b = e
+        if a[0] != M2 or a[2] != b[2]:
+            continue
+        for i in (a[1], b[1]):
+            for m in (a[2] - 1, a[2] + 1):
+                u = (M2, i, m)
+                if u not in grid.box or grid.edge_box[e].distance(grid.box[u]) >= t.m2_space:
+                    continue
+                low, high = sorted(((M2, i, a[2]), u), key=lambda v: v[2])
+                for net in nets.routed:
+                    across = nets.wire[e, net]
+                    model.Add(nets.used[u] - nets.occ[u, net] == 0).OnlyEnforceIf(across)
+                    model.AddBoolOr([across.Not(), nets.occ[u, net].Not(),
+                                     nets.wire[(low, high), net]])
 
 
 def via_spacing(model, grid, nets, template):

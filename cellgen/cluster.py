@@ -8,7 +8,7 @@ from ortools.sat.python import cp_model
 
 from cellgen.netlist import Netlist, SUPPLIES
 from cellgen.shapes import Box
-from cellgen.solve import CONFLICT_CAP, solve_lexicographic
+from cellgen.solve import Budget, solve_lexicographic
 
 # Above this many fingers one placement and one routing model grow too large
 # to close, so the cell is built cluster by cluster.
@@ -106,7 +106,7 @@ def pin_centre(drawing, net, mirror):
 
 
 # ---------------------------------------------------------------- order
-def order_parts(name, built, template, conflicts=CONFLICT_CAP, exclude=()):
+def order_parts(name, built, template, budget=Budget(), exclude=()):
     """Order and flip of the routed clusters that keeps shared nets short;
     exclude lists orders, as {cluster: (position, mirrored)}, already refused,
     and every flip of a refused sequence is refused with it."""
@@ -162,7 +162,7 @@ def order_parts(name, built, template, conflicts=CONFLICT_CAP, exclude=()):
     engine, report = solve_lexicographic(model, [
         ("span", spans, "min"),
         ("order", order, "min"),
-    ], name=f"{name} cluster order", conflicts=conflicts)
+    ], name=f"{name} cluster order", budget=budget)
     sequence = sorted((i, k) for k in range(count) for i in range(count) if engine.Value(at[k, i]))
     return [(k, engine.Value(mirror[k]), engine.Value(start[i])) for i, k in sequence], report
 

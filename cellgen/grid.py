@@ -122,8 +122,7 @@ def fixed_shapes(shapes, template):
     t = template
     h = t.rail_width // 2
     fixed = [(s.net, s.box) for s in shapes.strips]
-    fixed.append(("VSS", Box(0, -h, shapes.width, h)))
-    fixed.append(("VDD", Box(0, t.height - h, shapes.width, t.height + h)))
+    fixed += [(net, rail_box(t, shapes.width, net)) for net in ("VSS", "VDD")]
     return fixed
 
 
@@ -134,7 +133,7 @@ def columns(shapes, template):
     return sorted(xs)
 
 
-def build_grid(shapes, template, metal2=False):
+def build_grid(shapes, template, metal2=False, across=False):
     t    = template
     grid = Grid(width=shapes.width, xs=columns(shapes, t), ys=list(t.m1_tracks))
     grid.fixed  = fixed_shapes(shapes, t)
@@ -164,6 +163,11 @@ def build_grid(shapes, template, metal2=False):
                 grid.vias.append((i, j))
                 if j + 1 < len(ys):
                     grid.edges.append(((M2, i, j), (M2, i, j + 1)))
+
+        # short wires across to the next track, for nets that must cross
+        for i, k in zip(tracks, tracks[1:]) if across else ():
+            for j in (0, len(ys) - 1):
+                grid.edges.append(((M2, i, j), (M2, k, j)))
     for a, b in grid.edges:
         grid.edge_box[a, b] = hull(grid.box[a], grid.box[b])
 
@@ -226,6 +230,29 @@ def gate_bars(grid, template):
                 for y in sorted(heights):
                     poly = Box(left.x - half_gate, y - half_poly, right.x + half_gate, y + half_poly)
                     found.append(Option("bar", left.net, None, y, None, poly, (a, b)))
+    return found
+
+
+def rail_box(template, width, net):
+    h = template.rail_width // 2
+    y = 0 if net == "VSS" else template.height
+    return Box(0, y - h, width, y + h)
+
+
+def rail_stubs(grid, template, net):
+    """Metal1 from the track nearest a rail into the rail, at each column
+    where it keeps clear of fixed shapes, as (node, box) pairs."""
+    t = template
+    j = 0 if net == "VSS" else len(grid.ys) - 1
+    y = grid.ys[j]
+    found = []
+    for i, x in enumerate(grid.xs):
+        if net == "VSS":
+            box = Box(x - t.wire // 2, 0, x + t.wire // 2, y + t.wire // 2)
+        else:
+            box = Box(x - t.wire // 2, y - t.wire // 2, x + t.wire // 2, t.height)
+        if fits(box, net, grid.fixed, t):
+            found.append(((M1, i, j), box))
     return found
 
 

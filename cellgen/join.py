@@ -8,9 +8,9 @@ from ortools.sat.python import cp_model
 
 from cellgen.grid import hull
 from cellgen.netlist import SUPPLIES
-from cellgen.points import access_points, covers, enclosures_at, via_metal2
+from cellgen.points import MIN_POINTS, access_points, covers, enclosures_at, via_metal2
 from cellgen.shapes import Box
-from cellgen.solve import CONFLICT_CAP, both, either, solve_lexicographic
+from cellgen.solve import Budget, both, either, solve_lexicographic
 
 
 class JoinError(Exception):
@@ -145,7 +145,7 @@ def pin_points(metal, pins, template, width):
 
 
 # ---------------------------------------------------------------- model
-def join(name, placed_metal, width, pins, template, conflicts=CONFLICT_CAP):
+def join(name, placed_metal, width, pins, template, budget=Budget()):
     """Join every net that more than one placed cluster holds, on Metal2.
 
     placed_metal holds {net: [Box]} of Metal1 for each placed cluster, pins
@@ -242,7 +242,7 @@ def join(name, placed_metal, width, pins, template, conflicts=CONFLICT_CAP):
         ("points", sum(counts.values()), "max"),
         ("metal2", metal2, "min"),
         ("order", order, "min"),
-    ], name=f"{name} joining", conflicts=conflicts)
+    ], name=f"{name} joining", budget=budget, least=MIN_POINTS)
 
     # ------------------------------------------------------------ result
     joined = Joined(report=report)

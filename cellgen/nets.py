@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass, field
 
-from cellgen.grid import M1, M2, covering_nets, fits, via_options
+from cellgen.grid import M1, M2, covering_nets, fits, rail_box, rail_stubs, via_options
 from cellgen.netlist import SUPPLIES
 
 
@@ -22,15 +22,27 @@ class Nets:
     contact:  dict = field(default_factory=dict)
     bar:      dict = field(default_factory=dict)
     via:      dict = field(default_factory=dict)
+    stub:     dict = field(default_factory=dict)
     drawn:    list = field(default_factory=list)
+
+
+def loose_supplies(shapes, template):
+    """Supplies that reach a gate, or a strip away from their rail. These are
+    routed as nets, with the rail as one of their terminals."""
+    t = template
+    loose = {g.net for g in shapes.gates if g.net in SUPPLIES}
+    loose |= {s.net for s in shapes.strips
+              if s.net in SUPPLIES and not s.box.touches(rail_box(t, shapes.width, s.net))}
+    return loose
 
 
 # ---------------------------------------------------------------- occupancy
 def net_variables(model, grid, shapes, template):
     """One literal for each net on each node, edge, contact, bar and Via1."""
     t      = template
-    names  = sorted({s.net for s in shapes.strips} | {g.net for g in shapes.gates})
-    routed = [n for n in names if n not in SUPPLIES]
+    loose  = loose_supplies(shapes, t)
+    names  = sorted({s.net for s in shapes.strips} | {g.net for g in shapes.gates} | loose)
+    routed = [n for n in names if n not in SUPPLIES or n in loose]
     nets   = Nets(names=names, routed=routed)
 
     for v in grid.nodes:
@@ -41,7 +53,7 @@ def net_variables(model, grid, shapes, template):
                 model.Add(var == 0)
             if covered:
                 model.Add(var == (1 if net in covered else 0))
-            elif net in SUPPLIES:
+            elif net not in routed:
                 model.Add(var == 0)
             nets.occ[v, net] = var
         model.AddAtMostOne(nets.occ[v, n] for n in names)
@@ -50,7 +62,7 @@ def net_variables(model, grid, shapes, template):
     for e in grid.edges:
         for net in names:
             var = model.NewBoolVar("")
-            if net in SUPPLIES or (e[0][0] == M1 and not fits(grid.edge_box[e], net, grid.fixed, t)):
+            if net not in routed or (e[0][0] == M1 and not fits(grid.edge_box[e], net, grid.fixed, t)):
                 model.Add(var == 0)
             model.AddImplication(var, nets.occ[e[0], net])
             model.AddImplication(var, nets.occ[e[1], net])
@@ -70,6 +82,14 @@ def net_variables(model, grid, shapes, template):
         if not reach:
             raise RouteError(f"gate at x={piece.x} has no legal contact")
         model.AddBoolOr(reach)
+
+    # ------------------------------------------------------------ rail stubs
+    for net in sorted(loose):
+        for index, (node, box) in enumerate(rail_stubs(grid, t, net)):
+            var = model.NewBoolVar(f"stub_{net}_{index}")
+            model.AddImplication(var, nets.occ[node, net])
+            nets.stub[net, index] = (var, node)
+            nets.drawn.append((var, net, box, node))
 
     # ------------------------------------------------------------ Via1
     for i, j in grid.vias:
@@ -92,10 +112,15 @@ def net_variables(model, grid, shapes, template):
 
 
 # ---------------------------------------------------------------- connectivity
-def connect(model, grid, shapes, nets):
-    """Each routed net is one flow from its first terminal to every used node."""
+def connect(model, grid, shapes, nets, template):
+    """Each routed net is one flow from its first terminal to every used
+    node. A supply's first terminal is its rail, which holds the strips
+    that run into it and the stubs that the router may draw."""
     for net in nets.routed:
-        terminals = [("strip", s) for s in shapes.strips if s.net == net]
+        rail = rail_box(template, grid.width, net) if net in SUPPLIES else None
+        on_rail = [s for s in shapes.strips if s.net == net and rail and s.box.touches(rail)]
+        terminals = [("rail", on_rail)] if rail else []
+        terminals += [("strip", s) for s in shapes.strips if s.net == net and s not in on_rail]
         terminals += [("piece", k) for k, p in enumerate(grid.pieces) if p.net == net]
         vertices  = [v for v in grid.nodes] + [("terminal", k) for k in range(len(terminals))]
         arcs = []
@@ -105,12 +130,17 @@ def connect(model, grid, shapes, nets):
             arcs.append(((M1, i, j), (M2, i, j), nets.via[i, j, net]))
         piece_terminal = {}
         for k, (kind, term) in enumerate(terminals):
-            if kind == "strip":
-                for v in grid.metal1():
-                    if grid.box[v].touches(term.box):
-                        arcs.append((("terminal", k), v, nets.occ[v, net]))
-            else:
+            if kind == "piece":
                 piece_terminal[term] = k
+                continue
+            boxes = [s.box for s in term] if kind == "rail" else [term.box]
+            for v in grid.metal1():
+                if any(grid.box[v].touches(box) for box in boxes):
+                    arcs.append((("terminal", k), v, nets.occ[v, net]))
+            if kind == "rail":
+                for (supply, _), (literal, node) in sorted(nets.stub.items()):
+                    if supply == net:
+                        arcs.append((("terminal", k), node, literal))
         for index, option in enumerate(grid.contacts):
             if option.net == net:
                 arcs.append((("terminal", piece_terminal[option.pieces[0]]), option.node,

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from ortools.sat.python import cp_model
 
 from cellgen.netlist import SUPPLIES
-from cellgen.solve import CONFLICT_CAP, either, solve_lexicographic
+from cellgen.solve import Budget, either, solve_lexicographic
 
 ROWS = ("n", "p")
 
@@ -42,7 +42,7 @@ def internal_nets(fingers, ports):
                      and net not in gates and net not in ports)
 
 
-def place(name, fingers, ports, template, min_sites=1, conflicts=CONFLICT_CAP, exclude=()):
+def place(name, fingers, ports, template, min_sites=1, budget=Budget(), exclude=()):
     """Columns and flips of every finger; exclude lists assignments, as
     {finger name: column}, that routing has already refused."""
     t        = template
@@ -183,7 +183,7 @@ def place(name, fingers, ports, template, min_sites=1, conflicts=CONFLICT_CAP, e
         ("span", sum(spans), "min"),
         ("access", sum(on_track), "max"),
         ("order", order + sum(x), "min"),
-    ], name=f"{name} placement", conflicts=conflicts)
+    ], name=f"{name} placement", budget=budget)
 
     # ------------------------------------------------------------ result
     columns = tuple(engine.Value(v) for v in x)

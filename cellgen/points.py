@@ -6,6 +6,9 @@ import klayout.db as kdb
 
 from cellgen.shapes import Box
 
+# a pin needs two access points, so that a block router has a choice
+MIN_POINTS = 2
+
 
 def via_enclosures(template, x, y):
     t = template

@@ -7,13 +7,13 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from cellgen.clauses import (drawn_shapes, gate_poly, keep_clear, metal1_spacing,
-                             metal2_spacing, shapes_apart, via_spacing)
+                             metal2_across, metal2_spacing, shapes_apart, via_spacing)
 from cellgen.grid import M1, M2, build_grid, covering_nets
 from cellgen.nets import RouteError, connect, net_variables
 from cellgen.netlist import SUPPLIES
-from cellgen.points import via_enclosures, via_in_cell, via_metal2
+from cellgen.points import MIN_POINTS, via_enclosures, via_in_cell, via_metal2
 from cellgen.shapes import Box
-from cellgen.solve import CONFLICT_CAP, solve_lexicographic
+from cellgen.solve import Budget, solve_lexicographic
 
 __all__ = ["Routing", "RouteError", "route"]
 
@@ -100,11 +100,11 @@ def objective(grid, nets, points, pins, template):
 
 
 # ---------------------------------------------------------------- model
-def route(name, shapes, ports, template, conflicts=CONFLICT_CAP, metal2=False):
+def route(name, shapes, ports, template, budget=Budget(), metal2=False, across=False):
     t     = template
     model = cp_model.CpModel()
     pins  = [p for p in ports if p not in SUPPLIES]
-    grid  = build_grid(shapes, t, metal2=metal2)
+    grid  = build_grid(shapes, t, metal2=metal2, across=across)
     try:
         nets = net_variables(model, grid, shapes, t)
     except RouteError as error:
@@ -112,10 +112,11 @@ def route(name, shapes, ports, template, conflicts=CONFLICT_CAP, metal2=False):
 
     metal1_spacing(model, grid, nets, t)
     metal2_spacing(model, grid, nets, t)
+    metal2_across(model, grid, nets, t)
     via_spacing(model, grid, nets, t)
     drawn_shapes(model, grid, nets, t)
     gate_poly(model, grid, nets, t)
-    connect(model, grid, shapes, nets)
+    connect(model, grid, shapes, nets, t)
     points = access_points(model, grid, nets, pins, t)
 
     counts, stages = objective(grid, nets, points, pins, t)
@@ -123,7 +124,8 @@ def route(name, shapes, ports, template, conflicts=CONFLICT_CAP, metal2=False):
     for net in pins:
         model.Add(weakest <= counts[net])
     stages.insert(0, ("weakest", weakest, "max"))
-    engine, report = solve_lexicographic(model, stages, name=f"{name} routing", conflicts=conflicts)
+    engine, report = solve_lexicographic(model, stages, name=f"{name} routing", budget=budget,
+                                         least=MIN_POINTS)
     return result(name, grid, nets, points, pins, engine, report, t)
 
 

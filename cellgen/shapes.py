@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 
 from cellgen.place import ROWS
 
+RAILS = {"n": "VSS", "p": "VDD"}
+
 
 class GeometryError(Exception):
     pass
@@ -67,7 +69,28 @@ def snap(value, grid):
 def row_span(template, row, w):
     if row == "n":
         return template.n_diff_bottom, template.n_diff_bottom + w
-    return template.p_diff_top - w, template.p_diff_top
+    top = min(template.p_diff_top, narrow_top(template, w))
+    return top - w, top
+
+
+def narrow_top(template, w):
+    """Highest top of a pFET w wide whose contact keeps M1.b from the VDD
+    rail. A pFET narrower than that allows is set down by the shortfall."""
+    t = template
+    margin = t.activ_past_contact - t.contact // 2
+    return snap(signal_ceiling(t, "p") - t.contact_endcap - t.contact - margin + w, t.grid)
+
+
+def signal_ceiling(template, row):
+    """Top of a signal strip's Metal1 in a row, M1.b below the VDD rail."""
+    t = template
+    return t.height - t.rail_width // 2 - t.m1_space if row == "p" else None
+
+
+def signal_floor(template, row):
+    """Bottom of a signal strip's Metal1 in a row, M1.b above the VSS rail."""
+    t = template
+    return t.rail_width // 2 + t.m1_space if row == "n" else None
 
 
 def derive(placement, template):
@@ -168,20 +191,18 @@ def contact_stack(t, x, y0, y1, low=None, high=None):
 
 
 def add_strip(shapes, t, row, net, x, y0, y1):
-    # a strip of a signal keeps M1.b from the rail of its row
-    rail = t.rail_width // 2
-    low  = rail + t.m1_space if row == "n" and net != "VSS" else None
-    high = t.height - rail - t.m1_space if row == "p" and net != "VDD" else None
+    # The strip of the row's own supply runs into its rail. Any other strip
+    # keeps M1.b from the rail, a supply of the other row included, which
+    # the router joins to its rail as a net.
+    rail = RAILS[row]
+    low  = signal_floor(t, row) if net != rail else None
+    high = signal_ceiling(t, row) if net != rail else None
     contacts = contact_stack(t, x, y0, y1, low, high)
     box = Box(x - t.wire // 2, contacts[0].y0 - t.contact_endcap,
               x + t.wire // 2, contacts[-1].y1 + t.contact_endcap)
-    if net == "VSS":
-        if row != "n":
-            raise GeometryError(f"VSS on a pFET at x={x} is not drawn")
+    if net == rail == "VSS":
         box = Box(box.x0, 0, box.x1, box.y1)
-    if net == "VDD":
-        if row != "p":
-            raise GeometryError(f"VDD on an nFET at x={x} is not drawn")
+    if net == rail == "VDD":
         box = Box(box.x0, box.y0, box.x1, t.height)
     shapes.strips.append(Strip(net=net, row=row, x=x, contacts=contacts, box=box))
 

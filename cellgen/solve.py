@@ -12,13 +12,19 @@ from pathlib import Path
 from ortools.sat.python import cp_model
 
 SEED          = 1
-CONFLICT_CAP  = 200000
+
+# The budget of one cell, shared by all its solves. CP-SAT's deterministic
+# time bounds the work outside the search (presolve, probing), which the
+# conflict count does not see.
+CONFLICT_CAP  = 100000
+DTIME_CAP     = 30.0
 
 STATUSES      = ("OPTIMAL", "FEASIBLE", "INFEASIBLE", "MODEL_INVALID", "UNKNOWN")
-REPORT_HEADER = "model,variables,constraints,conflicts,status,bound,seconds"
+REPORT_HEADER = "model,variables,constraints,conflicts,dtime,status,bound,seconds"
 REPORT_TITLE  = "# solver.csv  gathered from build/solver by cellgen/solve.py, run by make views"
 MODEL_NAME    = re.compile(r"[A-Za-z0-9_]+( [A-Za-z0-9_]+)*")
 COUNT         = re.compile(r"[0-9]+")
+DTIME         = re.compile(r"[0-9]+\.[0-9]{3}")
 STAGE_BOUND   = re.compile(r"[a-z0-9_]+=(-?[0-9]+|-)")
 SECONDS       = re.compile(r"[0-9]+\.[0-9]{2}")
 
@@ -33,55 +39,81 @@ class SolveError(Exception):
         self.report = report
 
 
+@dataclass(frozen=True)
+class Budget:
+    conflicts: int   = CONFLICT_CAP
+    dtime:     float = DTIME_CAP
+
+    def less(self, reports):
+        """What is left after the solves of reports."""
+        return Budget(self.conflicts - sum(r.conflicts for r in reports),
+                      self.dtime - sum(r.dtime for r in reports))
+
+    def half(self):
+        return Budget(self.conflicts // 2, self.dtime / 2)
+
+    @property
+    def spent(self):
+        return self.conflicts <= 0 or self.dtime <= 0
+
+    def __str__(self):
+        return f"{self.conflicts} conflicts and {self.dtime:.1f} of deterministic time"
+
+
 @dataclass
 class SolveReport:
     name:        str
     variables:   int = 0
     constraints: int = 0
     conflicts:   int = 0
+    dtime:       float = 0.0
     seconds:     float = 0.0
     status:      str = "UNKNOWN"
     stages:      list = field(default_factory=list)
     times:       list = field(default_factory=list)
 
 
-def solver(conflicts=CONFLICT_CAP):
+def solver(budget=Budget()):
     engine = cp_model.CpSolver()
     engine.parameters.random_seed = SEED
     engine.parameters.num_workers = 1
-    engine.parameters.max_number_of_conflicts = conflicts
+    engine.parameters.max_number_of_conflicts = max(budget.conflicts, 0)
+    engine.parameters.max_deterministic_time  = max(budget.dtime, 0.0)
     return engine
 
 
-def solve_lexicographic(model, objectives, name, conflicts=CONFLICT_CAP):
+def solve_lexicographic(model, objectives, name, budget=Budget(), least=None):
     """Solve each (label, expression, sense) in turn, holding earlier optima.
 
-    conflicts caps the sum over every stage. A later stage that finds
-    nothing within what is left keeps the solution of the stage before.
+    budget caps the sum over every stage. A later stage that finds nothing
+    within what is left keeps the solution of the stage before. Where the
+    first stage's value ends below least, the later stages are not run.
     """
     report = SolveReport(name=name)
     proto  = model.Proto()
     report.variables   = len(proto.variables)
     report.constraints = len(proto.constraints)
-    best = None
+    best, stop = None, False
     for label, expression, sense in objectives:
-        left = conflicts - report.conflicts
-        if left <= 0 and best is not None:
+        left = budget.less([report])
+        if (left.spent or stop) and best is not None:
             report.stages.append((label, "NOT_RUN", None, None))
             continue
         if sense == "max":
             model.Maximize(expression)
         else:
             model.Minimize(expression)
-        engine = solver(max(left, 0))
+        engine = solver(left)
         status = engine.Solve(model)
         report.conflicts += engine.NumConflicts()
+        report.dtime     += engine.deterministic_time
         report.seconds   += engine.WallTime()
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             if best is None:
                 report.status = engine.StatusName(status)
                 raise SolveError(f"{name}: {label} stage ended {engine.StatusName(status)} "
-                                 f"after {report.conflicts} conflicts", report)
+                                 f"after {report.conflicts} conflicts and "
+                                 f"{report.dtime:.1f} of deterministic time", report)
             report.stages.append((label, engine.StatusName(status), None, None))
             continue
         value = round(engine.ObjectiveValue())
@@ -94,6 +126,7 @@ def solve_lexicographic(model, objectives, name, conflicts=CONFLICT_CAP):
             model.Add(expression <= value)
         hint_from(model, engine)
         best = engine
+        stop = least is not None and len(report.stages) == 1 and value < least
     model.ClearObjective()
     optimal = all(s[1] == "OPTIMAL" for s in report.stages)
     report.status = "OPTIMAL" if optimal else "FEASIBLE"
@@ -136,7 +169,7 @@ def bounds(stages):
 def report_row(model, report):
     """One row of a solver report. The row is read back before it is
     returned, so the writer never writes what the gatherer would refuse."""
-    fields  = ("variables", "constraints", "conflicts", "status", "seconds", "stages")
+    fields  = ("variables", "constraints", "conflicts", "dtime", "status", "seconds", "stages")
     missing = [f for f in fields if getattr(report, f, None) is None]
     if missing:
         raise ReportError(f"{model}: the solver report has no {', '.join(missing)}")
@@ -145,13 +178,15 @@ def report_row(model, report):
     counts = (report.variables, report.constraints, report.conflicts)
     if not all(isinstance(n, Integral) and not isinstance(n, bool) and n >= 0 for n in counts):
         raise ReportError(f"{model}: counts {counts} are not whole numbers")
+    if not isinstance(report.dtime, Real) or report.dtime < 0:
+        raise ReportError(f"{model}: {report.dtime!r} is not a deterministic time")
     if not isinstance(report.seconds, Real) or report.seconds < 0:
         raise ReportError(f"{model}: {report.seconds!r} is not a time in seconds")
     if not all(len(stage) == 4 for stage in report.stages):
         raise ReportError(f"{model}: a stage is not (label, status, value, bound)")
 
     line = (f"{model},{report.variables},{report.constraints},{report.conflicts},"
-            f"{report.status},{bounds(report.stages)},{report.seconds:.2f}")
+            f"{report.dtime:.3f},{report.status},{bounds(report.stages)},{report.seconds:.2f}")
     parse_row(line, model)
     return line
 
@@ -163,13 +198,15 @@ def report_csv(models):
 
 def parse_row(line, where):
     fields = line.split(",")
-    if len(fields) != 7:
-        raise ReportError(f"{where}: {len(fields)} fields, not 7: {line!r}")
-    model, variables, constraints, conflicts, status, bound, seconds = fields
+    if len(fields) != 8:
+        raise ReportError(f"{where}: {len(fields)} fields, not 8: {line!r}")
+    model, variables, constraints, conflicts, dtime, status, bound, seconds = fields
     if not MODEL_NAME.fullmatch(model):
         raise ReportError(f"{where}: model name {model!r} is not words and digits")
     if not all(COUNT.fullmatch(n) for n in (variables, constraints, conflicts)):
         raise ReportError(f"{where}: counts are not whole numbers: {line!r}")
+    if not DTIME.fullmatch(dtime):
+        raise ReportError(f"{where}: unparsed deterministic time {dtime!r}")
     if status not in STATUSES:
         raise ReportError(f"{where}: unknown solver status {status!r}")
     if bound != "-" and not all(STAGE_BOUND.fullmatch(b) for b in bound.split(" ")):

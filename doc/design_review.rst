@@ -323,7 +323,8 @@ and reported faults with failing cases. They are listed below.
        mux2i still does not build. hv_dfrbp_1 is drawn from NAND gates
        with no split column instead (R22).
      - tests/test_route.py keeps mux2i as a listed miss, and
-       signoff/pending lists it.
+       signoff/pending lists its drc, lvs and abutment items of the cases
+       run.
    * - R20
      - medium
      - A pFET narrower than 0.34 cannot be drawn. A signal strip keeps M1.b
@@ -331,21 +332,26 @@ and reported faults with failing cases. They are listed below.
        the diffusion of a narrow pFET starts 0.07 below its top at 3.44. An
        inverter with a 0.30 pFET (the kit's least hv width) stops with
        "diffusion of 300 nm holds no contact".
-     - Not fixed yet. The fix is to set a pFET narrower than 0.34 down by
-       the shortfall. No library cell has such a device so far.
-     - tests/test_route.py keeps tests/cases/narrow_pfet.spice as a listed
-       miss, and signoff/pending lists it.
+     - Fixed. A pFET narrower than 0.34 is set down by the shortfall, so
+       its top is at 3.10 + w and its contact ends M1.b below the rail
+       (3.3 V Cell Template, section 5).
+     - tests/test_template.py repeats the calculation at 0.30, 0.335 and
+       0.34. The case narrow_pfet (an inverter with 0.30 devices) builds
+       at 1.44 and passes drc, lvs and abutment in the cases run of
+       ``make test``.
    * - R21
      - low
      - A gate tied to VDD or VSS has no legal contact, because a supply net
        may only hold nodes inside its strips and rails. A single nFET with
        its gate on VDD is INFEASIBLE after 0 conflicts, and the build then
        reported only that the placer had run out.
-     - The build now reports the routing failures together with the
-       placer's. A contact joined to its rail is not built yet. The tie
-       cells need it.
-     - tests/test_route.py keeps tests/cases/supply_gate.spice as a listed
-       miss, and signoff/pending lists it.
+     - Fixed. A supply on a gate, or at a device of the other row, is
+       routed as a net whose first terminal is its rail, and the router may
+       draw a Metal1 stub from the outer track into the rail (Cell
+       Generator, section 1).
+     - tests/test_supplies.py (which supplies are routed, the strips and
+       the stubs). The cases supply_gate and schmitt6 build and pass drc,
+       lvs and abutment in the cases run of ``make test``.
 
 The review also built tgate and tinv (one split column each), aoi21, nand3,
 nor3, oai22 and two tie cells drawn as the kit draws them, and found them
@@ -634,3 +640,80 @@ findings of the plan's review of the generator (R38 to R42).
      - The block flow in ``make block`` on every CI run, and the items of
        hv_buf_2 in ``signoff run`` (drc, lvs, pex, lef, original, logic,
        liberty, arcs, abutment, and uses in the routed check).
+
+
+6 Review of the generator's generality
+======================================
+
+The plan's review of the generator (R38 to R42) found the faults below in
+the way the generator's own cases were to be built and signed off. They are
+brought in with the work that builds the cases, the budget and the outcome
+files, with the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R38
+     - high
+     - Cases built in the same pool as the cells made ``make cells`` fail
+       on a listed miss (mux2i), which stopped ``make test`` before the
+       tests and both sign-off runs and made every generator fault's
+       ``make cells`` fail in its copy.
+     - ``make cases`` builds tests/cases/route into build/cases after the
+       cells, with ``cellgen.build --cases``, which records a failing case
+       in its outcome file and keeps the exit status. A crash still fails
+       it. The faults' ``make cells`` builds the library alone.
+     - The CI run of ``make test``, where mux2i fails and the faults check
+       of ``signoff run signoff/hvcells.toml`` catches what it caught
+       before. tests/test_route.py reads the outcome of every case.
+   * - R39
+     - high
+     - The budget was counted in conflicts alone, which does not bound
+       CP-SAT's work outside its search. A folded NOR2 spent 812 s, and each
+       refused routing was solved through every stage.
+     - One budget a cell of 100,000 conflicts and 30.0 of deterministic
+       time, above hv_dfrbp_1's 76,527 and 24.8 (Cell Generator, section
+       3). A routing or join whose weakest-pin stage ends below two points
+       skips its later stages.
+     - tests/test_route.py builds mux2i with a budget of 3.0 and of half of
+       it: both stop with the name and the causes within the budget, the
+       second sooner. tests/test_solver.py covers the early stop and the
+       arithmetic of the budget. CI prints the time of ``make cases``.
+   * - R40
+     - medium
+     - A failing cell wrote no file, so a listed miss looked the same as
+       a build that never ran.
+     - Every netlist leaves build/outcome/NAME.txt or
+       build/cases/outcome/NAME.txt with its status, causes and solver
+       rows (Cell Generator, section 4).
+     - tests/test_outcome.py (written by the build for a built, a garbled
+       and an unplaceable netlist, read back, and garbled in twelve ways)
+       and tests/test_route.py (a missing outcome and one older than its
+       netlist or than the generator fail).
+   * - R41
+     - medium
+     - signoff lays every cell of one height in one abutment array, so a
+       case that fails abutment could only be pended as the shared item.
+     - signoff/cases.toml puts every case in one array while all of them
+       pass abutment or have no layout. A case with no layout (mux2i) is
+       left out of the array by signoff and fails only its own item. A
+       case whose layout fails abutment is to be moved into a variant of
+       its own.
+     - The cases run of ``make test``, in which the shared item
+       rows_3.78um passes.
+   * - R42
+     - medium
+     - oai22 was the only netlist whose route used Metal2, and its second
+       build was dropped from the plan, so a set-order fault on the Metal2
+       path would show first as a rebuilt or fault mismatch.
+     - tests/test_determinism.py builds every library cell and every case
+       a second time in a pool and compares GDS, LEF, solver reports and
+       outcome files, seconds aside. oai22 uses Metal2 and schmitt6 uses
+       Metal2 across.
+     - The determinism stage of CI.

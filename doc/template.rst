@@ -287,6 +287,14 @@ signal strip keeps M1.b from the rail of its row. Two centred contacts in a
 0.64 pFET would bring the strip within 0.14 of the VDD rail, so the strip
 holds one contact there.
 
+A signal strip in the pFET row ends at 3.78 - 0.22 - M1.b 0.18 = 3.38, so
+its contact ends by M1.c1 (0.05) lower, at 3.33, and starts at 3.17. The
+diffusion reaches Cnt.c (0.07) below that, to 3.10, so a pFET w wide
+holds a contact with its top at 3.44 only from w = 0.34 on. A narrower pFET
+is set down by the shortfall, with its top at 3.10 + w (3.40 for the kit's
+least hv width of 0.30). Its gate still reaches Gat.c past the row's top of
+3.44, and a neighbour that shares its diffusion keeps its own height.
+
 
 6 Drawn widths and enclosures
 =============================

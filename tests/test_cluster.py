@@ -6,11 +6,11 @@ from dataclasses import replace
 
 import pytest
 
-from cellgen.build import generate
 from cellgen.cluster import (Built, ClusterError, canonical, clusters, lay_out, order_parts,
-                             renamed, sub_netlists)
-from cellgen.join import join
+                             sub_netlists)
+from cellgen.draw import Drawing
 from cellgen.netlist import read_netlist
+from cellgen.outcome import fresh_outcome
 from cellgen.shapes import Box
 from conftest import ROOT
 
@@ -52,15 +52,20 @@ def test_names_come_back(flop):
     assert all(n.startswith("net") for n in names)
 
 
-# ---------------------------------------------------------------- joining
+# ---------------------------------------------------------------- order
 @pytest.fixture(scope="module")
 def parts(flop, template):
-    built, shapes = [], {}
-    for part in sub_netlists(flop):
-        shape, names = canonical(part)
-        if shape not in shapes:
-            shapes[shape] = generate(replace(shape, name="shape"), template, metal2=False)[0]
-        built.append(Built(netlist=part, drawing=renamed(shapes[shape], names)))
+    """The flip-flop's clusters with stand-in drawings: each pin a Metal1
+    box at a place of its own, in clusters of the shape's routed width."""
+    y = template.m1_tracks[2]
+    built = []
+    for k, part in enumerate(sub_netlists(flop)):
+        width = 2400 + 480 * (k % 2)
+        pins = [n for n in part.ports if n not in ("VDD", "VSS")]
+        metal = {net: [Box(240 + 480 * i, y - 80, 400 + 480 * i, y + 80)]
+                 for i, net in enumerate(pins)}
+        built.append(Built(netlist=part, drawing=Drawing(name=part.name, width=width,
+                                                         metal=metal)))
     return built
 
 
@@ -78,25 +83,6 @@ def test_order_keeps_shared_nets_short(parts, template):
     assert second != first and second != first[::-1]
 
 
-def test_flip_flop_joins(flop, parts, template):
-    """The build's first order leaves a pin without access, so the build
-    refuses it and asks for a second order, which joins."""
-    first, _ = order_parts(flop.name, parts, template)
-    refused = {k: (i, mirror) for i, (k, mirror, _) in enumerate(first)}
-    sequence, _ = order_parts(flop.name, parts, template, exclude=[refused])
-    width, metal, _ = lay_out(parts, sequence)
-    joined = join(flop.name, metal, width, flop.signals, template)
-    assert min(len(joined.points[p]) for p in flop.signals) >= 2
-
-    # one Via1 on each cluster that holds a shared net
-    holders = {}
-    for position, part in enumerate(metal):
-        for net in part:
-            holders.setdefault(net, set()).add(position)
-    shared = {n for n, found in holders.items() if len(found) > 1 and n not in ("VDD", "VSS")}
-    assert sorted(n for n, _ in joined.vias) == sorted(n for n in shared for _ in holders[n])
-
-
 def test_row_refuses_a_cluster_with_metal2(parts):
     drawing = parts[0].drawing
     with_metal2 = replace(drawing, metal2={"t1": [Box(480, 1580, 960, 1780)]})
@@ -104,3 +90,20 @@ def test_row_refuses_a_cluster_with_metal2(parts):
     sequence = [(k, False, sum(p.drawing.width for p in parts[:k])) for k in range(len(parts))]
     with pytest.raises(ClusterError, match="uses Metal2"):
         lay_out(row, sequence)
+
+
+# ---------------------------------------------------------------- the make build
+def test_flip_flop_joins_in_the_second_order():
+    """The make build's first order leaves a pin without access, so the
+    build refuses it and asks for a second order, which joins."""
+    record = fresh_outcome(ROOT / "build", FLOP, sorted((ROOT / "cellgen").glob("*.py")))
+    assert record.status == "built"
+    rows = {row[0]: row for row in record.rows}
+    assert rows["joining 1"][6].startswith("weakest=0 ")
+    assert rows["joining 2"][5] == "OPTIMAL" and rows["joining 2"][6].startswith("weakest=2 ")
+    assert "joining 3" not in rows
+
+    access = (ROOT / "build" / "access" / "hv_dfrbp_1.csv").read_text().splitlines()
+    assert access[0] == "pin,metal1_tracks,metal2_tracks,points"
+    assert sorted(line.split(",")[0] for line in access[1:]) == sorted(read_netlist(FLOP).signals)
+    assert all(int(line.split(",")[3]) >= 2 for line in access[1:])

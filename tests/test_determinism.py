@@ -4,52 +4,74 @@
 
 from pathlib import Path
 
-from cellgen.build import main
+from cellgen.build import cpu_count, run_builds
+from cellgen.outcome import FOLDER, read_outcome
 from conftest import ROOT
 
-BUILD = ROOT / "build"
+BUILD   = ROOT / "build"
+CASES   = BUILD / "cases"
+SOURCES = sorted((ROOT / "cellgen").glob("*.py"))
 
 
-def cells():
-    return sorted((ROOT / "cells").glob("*.spice"))
+def netlists():
+    """Each netlist with the folder that make builds it into."""
+    return ([(path, BUILD) for path in sorted((ROOT / "cells").glob("*.spice"))]
+            + [(path, CASES) for path in sorted((ROOT / "tests" / "cases" / "route").glob("*.spice"))])
 
 
-def expected_files(names):
-    files = [Path("lef/hv_site.lef")]
-    for name in names:
-        files += [Path(f"gds/{name}.gds"), Path(f"lef/{name}.lef"), Path(f"solver/{name}.csv")]
+def built_files(folder, name):
+    """The views of a netlist that a build left in folder, outcome first."""
+    files = [Path(FOLDER) / f"{name}.txt"]
+    for kind, suffix in (("gds", "gds"), ("lef", "lef"), ("solver", "csv")):
+        if (Path(folder) / kind / f"{name}.{suffix}").is_file():
+            files.append(Path(kind) / f"{name}.{suffix}")
     return files
 
 
 def without_seconds(text):
-    return [line.rsplit(",", 1)[0] for line in text.splitlines()]
+    """Solver rows and the spend line without their wall-clock figures, and
+    no netlist path, which the two builds give in other forms."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("netlist "):
+            continue
+        if line.startswith("spent "):
+            line = line.rsplit(" seconds=", 1)[0]
+        elif "," in line:
+            line = line.rsplit(",", 1)[0]
+        lines.append(line)
+    return lines
 
 
-def check_make_build(names):
-    missing = [str(p) for p in expected_files(names) if not (BUILD / p).is_file()]
-    assert not missing, f"run make cells first, {BUILD} lacks {', '.join(missing)}"
+def check_make_build(tasks):
+    for path, folder in tasks:
+        outcome = folder / FOLDER / f"{path.stem}.txt"
+        assert outcome.is_file(), f"run make cells cases first, {outcome} is missing"
 
-    # A build older than its sources was made by other code, and comparing it
-    # with a new build would not show whether the generator is deterministic.
-    sources = cells() + sorted((ROOT / "cellgen").glob("*.py"))
-    newest  = max(sources, key=lambda p: p.stat().st_mtime)
-    oldest  = min((BUILD / p for p in expected_files(names)), key=lambda p: p.stat().st_mtime)
-    assert oldest.stat().st_mtime >= newest.stat().st_mtime, \
-        f"run make cells first, {oldest} is older than {newest}"
+        # A build older than its sources was made by other code, and comparing
+        # it with a new build would not show whether the generator is
+        # deterministic.
+        newest = max([path] + SOURCES, key=lambda p: p.stat().st_mtime)
+        assert outcome.stat().st_mtime >= newest.stat().st_mtime, \
+            f"run make cells cases first, {outcome} is older than {newest}"
 
 
-def test_second_build_matches_the_make_build(tmp_path):
-    names = [c.stem for c in cells()]
-    check_make_build(names)
-    # the make build runs a pool, so this one runs alone in one process
-    assert main([str(c) for c in cells()] + ["--out", str(tmp_path), "-j", "1"]) == 0
+def test_second_build_matches_the_make_build(tmp_path, rules, template):
+    tasks = netlists()
+    check_make_build(tasks)
+    again = [(path, tmp_path / folder.relative_to(BUILD)) for path, folder in tasks]
+    outcomes = list(run_builds(again, rules, template, cpu_count()))
+    assert all(o.status != "crashed" for o in outcomes), [o.error for o in outcomes]
 
-    built = sorted(p.relative_to(tmp_path) for p in tmp_path.rglob("*")
-                   if p.suffix in (".gds", ".lef") or p.parent.name == "solver")
-    assert built == sorted(expected_files(names))
-    for path in built:
-        first, second = BUILD / path, tmp_path / path
-        if path.suffix == ".csv":
-            assert without_seconds(first.read_text()) == without_seconds(second.read_text()), path
-        else:
-            assert first.read_bytes() == second.read_bytes(), path
+    for (path, first), (_, second) in zip(tasks, again):
+        name = path.stem
+        files = built_files(first, name)
+        assert files == built_files(second, name), name
+        status = read_outcome((first / files[0]).read_text(), name).status
+        assert read_outcome((second / files[0]).read_text(), name).status == status, name
+        for relative in files:
+            a, b = first / relative, second / relative
+            if relative.suffix in (".txt", ".csv"):
+                assert without_seconds(a.read_text()) == without_seconds(b.read_text()), relative
+            else:
+                assert a.read_bytes() == b.read_bytes(), relative

@@ -43,4 +43,4 @@ def test_cell_without_devices_must_be_fill_or_tap(case, message, template, tmp_p
         bare_cell(case, template)
     assert main([str(CASES / f"{case}.spice"), "--out", str(tmp_path)]) == 1
     assert message in capsys.readouterr().err
-    assert not list(tmp_path.glob(f"*/{case}.*"))
+    assert [p.parent.name for p in tmp_path.glob(f"*/{case}.*")] == ["outcome"]

@@ -22,12 +22,12 @@ def test_inverter_reads(template):
     ("missing_port", "port VSS is missing"),
     ("unused_port", "port B of unused_port connects to no device"),
 ])
-def test_bad_netlist_fails_and_writes_nothing(case, message, tmp_path, capsys):
+def test_bad_netlist_fails_and_writes_only_its_outcome(case, message, tmp_path, capsys):
     with pytest.raises(NetlistError, match=message):
         read_netlist(CASES / f"{case}.spice")
     assert main([str(CASES / f"{case}.spice"), "--out", str(tmp_path)]) == 1
     assert message.split(":")[-1].strip() in capsys.readouterr().err
-    assert not list(tmp_path.glob(f"*/{case}.*"))
+    assert [p.parent.name for p in tmp_path.glob(f"*/{case}.*")] == ["outcome"]
 
 
 def test_length_units():

@@ -1,86 +1,118 @@
 # ----------------------------------------------------------------------------
-# test_route.py  the router on functions outside the library
+# test_route.py  the generator's own cases, as make cases built them
 # ----------------------------------------------------------------------------
+
+import os
+import shutil
 
 import pytest
 
-from cellgen.build import BuildError, cpu_count, generate, main, run_builds
+from cellgen.build import BuildError, generate
 from cellgen.netlist import read_netlist
-from conftest import CASES
+from cellgen.outcome import OutcomeError, fresh_outcome, read_outcome
+from cellgen.solve import Budget
+from conftest import CASES, ROOT
 
-ROUTE  = CASES / "route"
-COPIES = ("first", "second")
+ROUTE   = CASES / "route"
 
-# functions that do not build, with the reason the build gave
+# CP-SAT checks its deterministic time between steps of its presolve and
+# search, so the last solve of a cell may end up to a step past the budget
+OVERRUN = 0.25
+BUILD   = ROOT / "build" / "cases"
+SOURCES = sorted((ROOT / "cellgen").glob("*.py"))
+
+# cases that do not build, with the reason the build gave
 MISSES = {
     "mux2i": "the contacts of its split columns take both free Metal1 tracks between the "
-             "rows, and every placement tried is INFEASIBLE on Metal1 and with Metal2",
+             "rows, and every placement tried is refused on Metal1 and with Metal2",
 }
 
 
-def functions():
+def cases():
     return sorted(p.stem for p in ROUTE.glob("*.spice"))
 
 
-def test_enough_functions():
-    # a stack of three (nand3, nor3) and transmission gates (mux2i) among them
-    names = functions()
-    assert len(names) >= 4
-    assert {"nand3", "mux2i"} <= set(names)
+def test_enough_cases():
+    # stacks of three, transmission gates, supplies at the opposite row and
+    # on a gate, and a pFET under 0.34 um among them
+    names = cases()
+    assert {"nand3", "nor3", "mux2i", "schmitt6", "supply_gate", "narrow_pfet"} <= set(names)
     for name in names:
         devices = read_netlist(ROUTE / f"{name}.spice").devices
-        assert 4 <= len(devices) <= 12, name
+        assert 1 <= len(devices) <= 16, name
 
 
-@pytest.fixture(scope="module")
-def builds(tmp_path_factory, rules, template):
-    # both copies of every function share one pool
-    folder = tmp_path_factory.mktemp("route")
-    tasks  = [(ROUTE / f"{n}.spice", folder / copy) for n in functions() for copy in COPIES]
-    outcomes = run_builds(tasks, rules, template, cpu_count())
-    return {(path.stem, out.name): outcome for (path, out), outcome in zip(tasks, outcomes)}, folder
-
-
+# ---------------------------------------------------------------- outcomes
 @pytest.mark.parametrize("name", [
     pytest.param(n, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISSES[n]))
-    if n in MISSES else n for n in functions()])
-def test_function_builds_twice_alike(name, builds):
+    if n in MISSES else n for n in cases()])
+def test_case_builds(name):
     # the build recounts every access point on the drawn Metal1 and stops
     # on a point that the drawing does not hold
-    outcomes, folder = builds
-    for copy in COPIES:
-        assert outcomes[name, copy].error is None, outcomes[name, copy].error
-    first, second = (folder / copy for copy in COPIES)
-    for kind in ("gds", "lef"):
-        path = f"{kind}/{name}.{kind}"
-        assert (first / path).read_bytes() == (second / path).read_bytes(), path
+    record = fresh_outcome(BUILD, ROUTE / f"{name}.spice", SOURCES)
+    views = [BUILD / "gds" / f"{name}.gds", BUILD / "lef" / f"{name}.lef"]
+    assert record.status == "built", "; ".join(record.causes)
+    assert all(v.is_file() for v in views)
 
 
-def test_unroutable_function_stops_with_the_reason(template):
+@pytest.mark.parametrize("name", cases())
+def test_case_stays_within_the_budget(name):
+    record = fresh_outcome(BUILD, ROUTE / f"{name}.spice", SOURCES)
+    budget = Budget()
+    assert record.conflicts <= budget.conflicts
+    assert record.dtime <= budget.dtime + OVERRUN
+    if record.status != "built":
+        assert not (BUILD / "gds" / f"{name}.gds").exists()
+        assert record.causes and all(c.startswith(name) for c in record.causes)
+
+
+def copy_build(tmp_path, name):
+    folder = tmp_path / "cases"
+    (folder / "outcome").mkdir(parents=True)
+    netlist = tmp_path / f"{name}.spice"
+    shutil.copy(ROUTE / f"{name}.spice", netlist)
+    shutil.copy(BUILD / "outcome" / f"{name}.txt", folder / "outcome" / f"{name}.txt")
+    return folder, netlist
+
+
+def test_missing_outcome_fails(tmp_path):
+    folder, netlist = copy_build(tmp_path, "nand3")
+    assert fresh_outcome(folder, netlist, []).name == "nand3"
+    (folder / "outcome" / "nand3.txt").unlink()
+    with pytest.raises(OutcomeError, match="no outcome file"):
+        fresh_outcome(folder, netlist, [])
+
+
+@pytest.mark.parametrize("newer", ["netlist", "generator"])
+def test_stale_outcome_fails(tmp_path, newer):
+    folder, netlist = copy_build(tmp_path, "nand3")
+    source = tmp_path / "place.py"
+    source.write_text("")
+    made = (folder / "outcome" / "nand3.txt").stat().st_mtime
+    for path in (netlist, source):
+        os.utime(path, (made - 10, made - 10))
+    assert fresh_outcome(folder, netlist, [source]).status == "built"
+    os.utime(netlist if newer == "netlist" else source, (made + 10, made + 10))
+    with pytest.raises(OutcomeError, match="older than"):
+        fresh_outcome(folder, netlist, [source])
+
+
+# ---------------------------------------------------------------- budget
+def spent(models):
+    return (sum(r.conflicts for _, r in models), sum(r.dtime for _, r in models))
+
+
+def test_unroutable_case_stops_within_its_budget_and_sooner_with_half(template):
+    # a small budget, so that the test is short; make cases spends the whole
+    # one on each case that fails
     netlist = read_netlist(ROUTE / "mux2i.spice")
-    with pytest.raises(BuildError, match="mux2i routing: weakest stage ended INFEASIBLE"):
-        generate(netlist, template)
-
-
-def test_budget_spent_stops_the_build(template):
-    # a cell that does not route stops once its budget is spent, however
-    # many placements are left to try
-    netlist = read_netlist(ROUTE / "mux2i.spice")
-    with pytest.raises(BuildError, match="budget of 2000 conflicts is spent"):
-        generate(netlist, template, conflicts=2000)
-
-
-# ---------------------------------------------------------------- known gaps
-GAPS = {
-    "narrow_pfet": "a signal strip keeps M1.b from the VDD rail, which leaves no room "
-                   "for a contact in a pFET narrower than 0.34 um",
-    "supply_gate": "a gate contact node may not hold VDD or VSS, so a gate tied to a "
-                   "supply has no legal contact",
-}
-
-
-@pytest.mark.parametrize("name", [
-    pytest.param(n, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=GAPS[n]))
-    for n in sorted(GAPS)])
-def test_known_gap_builds(name, tmp_path):
-    assert main([str(CASES / f"{name}.spice"), "--out", str(tmp_path)]) == 0
+    budget = Budget(conflicts=100000, dtime=3.0)
+    found = {}
+    for label, given in (("whole", budget), ("half", budget.half())):
+        models = []
+        with pytest.raises(BuildError, match=f"mux2i: the budget of {given} is spent"):
+            generate(netlist, template, budget=given, models=models)
+        found[label] = spent(models)
+        assert found[label][1] <= given.dtime + OVERRUN
+    assert found["half"][1] < found["whole"][1]
+    assert found["half"][0] <= found["whole"][0]

@@ -17,23 +17,24 @@ STAGES = [("width", "OPTIMAL", 3, 3), ("order", "NOT_RUN", None, None)]
 
 def report(**values):
     fields = dict(name="hv_one placement", variables=37, constraints=39, conflicts=2,
-                  seconds=0.014, status="OPTIMAL", stages=STAGES)
+                  dtime=0.0123, seconds=0.014, status="OPTIMAL", stages=STAGES)
     fields.update(values)
     return SolveReport(**fields)
 
 
 class NoStatus:
-    variables, constraints, conflicts, seconds, stages = 37, 39, 2, 0.0, []
+    variables, constraints, conflicts, dtime, seconds, stages = 37, 39, 2, 0.0, 0.0, []
 
 
 # ---------------------------------------------------------------- writer
 def test_row_written():
-    assert report_row("placement 1", report()) == "placement 1,37,39,2,OPTIMAL,width=3 order=-,0.01"
+    assert report_row("placement 1", report()) == \
+        "placement 1,37,39,2,0.012,OPTIMAL,width=3 order=-,0.01"
 
 
 def test_failed_model_has_no_bound():
     row = report_row("routing 1 metal1", report(status="INFEASIBLE", stages=[], conflicts=0))
-    assert row == "routing 1 metal1,37,39,0,INFEASIBLE,-,0.01"
+    assert row == "routing 1 metal1,37,39,0,0.012,INFEASIBLE,-,0.01"
 
 
 def test_report_read_back():
@@ -42,8 +43,8 @@ def test_report_read_back():
     assert [r[0] for r in read_report(text, "hv_one")] == ["placement 1", "routing 1 metal1"]
 
 
-@pytest.mark.parametrize("field", ["variables", "constraints", "conflicts", "seconds", "status",
-                                   "stages"])
+@pytest.mark.parametrize("field", ["variables", "constraints", "conflicts", "dtime", "seconds",
+                                   "status", "stages"])
 def test_missing_field_fails(field):
     with pytest.raises(ReportError, match=f"has no {field}"):
         report_row("placement 1", report(**{field: None}))
@@ -64,6 +65,12 @@ def test_negative_count_fails():
     assert report_row("placement 1", report(conflicts=0))
     with pytest.raises(ReportError, match="not whole numbers"):
         report_row("placement 1", report(conflicts=-1))
+
+
+def test_negative_deterministic_time_fails():
+    assert report_row("placement 1", report(dtime=0.0))
+    with pytest.raises(ReportError, match="not a deterministic time"):
+        report_row("placement 1", report(dtime=-0.001))
 
 
 @pytest.mark.parametrize("model, stages", [("placement,1", STAGES),
@@ -89,7 +96,7 @@ def test_gathered_in_cell_order(tmp_path):
     assert lines[:2] == [REPORT_TITLE, "cell," + REPORT_HEADER]
     assert [line.split(",")[:2] for line in lines[2:]] == [
         ["hv_one", "placement 1"], ["hv_one", "routing 1 metal1"], ["hv_one", "routing 1 metal2"]]
-    assert lines[3] == "hv_one,routing 1 metal1,1442,5883,950,INFEASIBLE,-,2.17"
+    assert lines[3] == "hv_one,routing 1 metal1,1442,5883,950,0.512,INFEASIBLE,-,2.17"
 
 
 def test_missing_report_fails(tmp_path):
@@ -138,7 +145,7 @@ def test_pool_matches_sequential_build(tmp_path, capsys):
         sequential, pool = (read_report((tmp_path / f / "solver" / f"{name}.csv").read_text(), name)
                             for f in ("sequential", "pool"))
         assert [row[:-1] for row in sequential] == [row[:-1] for row in pool]
-    assert not list((tmp_path / "pool").glob("*/ring.*"))
+    assert [p.parent.name for p in (tmp_path / "pool").glob("*/ring.*")] == ["outcome"]
 
 
 def test_crash_in_pool_names_the_cell(tmp_path, rules, template):

@@ -95,3 +95,16 @@ def test_psd_edge_just_past_pSD_j1(rules):
 def test_template_is_plain_data(template):
     assert dataclasses.is_dataclass(template)
     assert template.site == 480 and template.height == 3780
+
+
+def test_narrow_pfet_set_down_by_hand(template):
+    # a signal strip ends M1.b below the rail, 3.78 - 0.22 - 0.18 = 3.38, so
+    # its contact ends by M1.c1 0.05 lower at 3.33 and starts 0.16 lower at
+    # 3.17; Activ reaches Cnt.c 0.07 below that, 3.10. A pFET w wide then
+    # tops out at 3.10 + w, which is 3.44 from w = 0.34 on.
+    from cellgen.shapes import row_span
+    assert row_span(template, "p", 340) == (3100, 3440)
+    assert row_span(template, "p", 335) == (3100, 3435)
+    assert row_span(template, "p", 300) == (3100, 3400)
+    assert row_span(template, "p", 920) == (2520, 3440)
+    assert row_span(template, "n", 300) == (770, 1070)

@@ -1,0 +1,251 @@
+.. ----------------------------------------------------------------------------
+.. generator.rst  cell generator: supplies, routing layers, budget, cases
+.. ----------------------------------------------------------------------------
+
+=================
+Cell Generator
+=================
+
+cellgen turns a cell's SPICE schematic into its GDS, LEF, access counts and
+solver report under build/. Placement and routing are CP-SAT models whose
+rule values come from the 3.3 V Cell Template. Every netlist, built
+or not, also leaves an outcome file. This page gives the parts of the
+generator that a user of new netlists meets: supplies that do not sit at
+their own rail, the routing layers, the budget of one cell, the outcome file
+and the generator's own cases. All lengths are in um.
+
+
+1 Supplies
+==========
+
+A strip of the supply of its own row (VSS at an nFET, VDD at a pFET) runs
+into the rail, as in every cell of the first release. A supply at a device of
+the other row, such as the feedback nFET of a Schmitt trigger whose drain is
+on VDD, is drawn as a signal strip that keeps M1.b from the rail of its row.
+The same holds for a gate tied to a supply. Such a supply is routed as a
+net, with its rail as the first terminal of its flow. The rail holds every
+strip that runs into it, and the router may draw a stub of Metal1 from the
+outer track into the rail at any column where the stub keeps its spacing
+from fixed shapes. The stubs are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 30 30
+
+   * - rail
+     - stub runs from
+     - stub runs to
+     - width
+   * - VSS
+     - track 0.84
+     - 0.00 (rail centre)
+     - 0.16 (M1.a)
+   * - VDD
+     - track 2.94
+     - 3.78 (rail centre)
+     - 0.16 (M1.a)
+
+A stub is a drawn shape of its net, so the clauses that keep contact pads and
+Via1 enclosures apart from other nets (M1.b, line ends and notches) hold for
+it too. The Metal1 of a routed supply is part of that supply's pin in the
+LEF.
+
+A pFET narrower than 0.34 is set down by the shortfall, so that its contact
+keeps M1.b from the VDD rail. The calculation is in 3.3 V Cell Template,
+section 5.
+
+
+2 Routing layers
+================
+
+Each placement is routed in up to three models, each tried only where the
+one before fails. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - model
+     - layers
+   * - metal1
+     - Metal1 tracks and columns, GatPoly contacts and bars
+   * - metal2
+     - as metal1, with Metal2 on its tracks (every 0.48) and Via1
+   * - across
+     - as metal2, with Metal2 also across to the next Metal2 track on the
+       outer tracks 0.84 and 2.94
+
+A Metal2 wire across tracks is as tall as a Via1 pad (0.30) and so comes
+0.12 from the pads of the neighbouring rows, under Mn.b (0.21). Those pads may
+only hold the wire's own net, joined to the wire's ends by Metal2. Across
+wires are kept to the outer tracks, which lie over the diffusion rows where
+the strips cut Metal1 anyway. Offered on all six tracks, they made the
+model of the six-transistor Schmitt trigger run past 60 of deterministic time
+without a second access point on any pin, and oai22 lost its build in the
+budget of section 3.
+
+All in-cell Metal2 and Via1 are obstructions in the LEF. The library cells
+of the first release route on Metal1 alone (reports/solver.csv).
+
+
+3 Budget
+========
+
+All the models of one cell share one budget, counted both in conflicts and in
+CP-SAT's deterministic time, never in seconds. Deterministic time bounds the
+work that CP-SAT spends outside its search (loading, presolve, probing),
+which the count of conflicts does not see. Each model gets what is left of
+the budget, and a model that reaches the limit with a solution keeps it and
+reports FEASIBLE with its bound. The budget is given below beside what the
+largest library cell spends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - item
+     - conflicts
+     - deterministic time
+     - seconds on one core
+   * - budget of one cell (cellgen/solve.py)
+     - 100,000
+     - 30.0
+     - about 110 to 135, as spent below
+   * - hv_dfrbp_1, every model together
+     - 76,527
+     - 24.8
+     - 97
+   * - hv_xor2_1
+     - 8,048
+     - 19.0
+     - 78
+
+The cell figures come from the outcome files of ``make cells`` on this
+machine with four processes in the pool. A placement that routing refuses is
+cut from the placement model, and the placer is asked again until the budget
+is spent or no placement is left. A placement whose pins have access is
+widened by a site for a pin with fewer than two access points, at most five
+times. The first stage of each routing model maximises the access points of
+the weakest pin, and a routing whose first stage ends below two points is
+refused at once, before its later stages are solved. The joining route of a
+clustered cell is refused in the same way. A cell that cannot be built stops
+with its name and every cause once the budget is spent, and no GDS or LEF of
+it is written. CP-SAT checks its limit between steps, so the last model of a
+failing cell may end a small step past the budget. The unit tests allow 0.25
+of deterministic time for that step, and the largest step seen in the
+cases was 0.14.
+
+
+4 Outcome file
+==============
+
+cellgen.build writes build/outcome/NAME.txt for each library netlist and
+build/cases/outcome/NAME.txt for each case, whether the netlist builds,
+fails or crashes. Its lines are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - line
+     - content
+   * - title
+     - ``# NAME outcome  written by cellgen/build.py``
+   * - status
+     - built, failed or crashed
+   * - netlist
+     - the schematic as given to the build
+   * - budget
+     - conflicts and deterministic time of the budget
+   * - spent
+     - conflicts, deterministic time and seconds of every model together
+   * - cause
+     - one line for each cause of a failure, none for a built cell
+   * - solver
+     - the solver rows, as in build/solver/NAME.csv
+
+The tests read a case's outcome file and fail when it is missing, garbled,
+or older than its netlist or any module of cellgen, because such a file
+was not made by the code under test. A cell that fails also loses any
+views left from an earlier build.
+
+
+5 The generator's own cases
+===========================
+
+The cases in tests/cases/route are netlists of the kinds that a growing
+library needs. ``make cases`` builds them into build/cases after the
+library, with ``cellgen.build --cases``, which records a failing case in its
+outcome file without failing the run. A crash still fails it, and a library
+cell that fails still fails ``make cells``. signoff/cases.toml lists the
+cases with hv_inv_1 and hv_tap, and ``make test`` runs ``signoff run
+signoff/cases.toml --only drc,lvs,abutment`` after the library's run. The
+cases and the first build of them on this machine are given below, widths
+beside the nearest sg13g2_stdcell cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 11 14 14 13
+
+   * - case
+     - kind
+     - width
+     - kit cell
+     - status
+     - spent (dtime)
+   * - aoi21
+     - a stack of two beside a single device
+     - 3.36
+     - sg13g2_a21oi_1, 2.40
+     - built
+     - 6.4
+   * - nand3
+     - a stack of three nFETs
+     - 3.36
+     - sg13g2_nand3_1, 2.40
+     - built
+     - 18.3
+   * - nor3
+     - a stack of three pFETs
+     - 3.36
+     - sg13g2_nor3_1, 2.40
+     - built
+     - 24.5
+   * - oai22
+     - two stacks of parallel pairs, routed with Metal2
+     - 3.84
+     - sg13g2_a22oi_1, 2.88
+     - built
+     - 30.0
+   * - schmitt6
+     - six-transistor Schmitt trigger, a supply at each row's feedback
+       device, routed with Metal2 across
+     - 3.84
+     - none
+     - built
+     - 30.0
+   * - supply_gate
+     - an nFET with its gate on VDD
+     - 1.44
+     - none
+     - built
+     - 0.1
+   * - narrow_pfet
+     - an inverter with a 0.30 pFET
+     - 1.44
+     - sg13g2_inv_1, 1.44
+     - built
+     - 0.1
+   * - mux2i
+     - two transmission gates and an inverter (split columns)
+     - none
+     - sg13g2_mux2_1, 4.80
+     - listed miss
+     - 30.0
+
+mux2i fails in every placement tried, because the two gate contacts of a
+split column take both free Metal1 tracks between the rows (design review
+R19). It stays in the cases as a listed miss, in tests/test_route.py and in
+signoff/pending. A case that fails abutment while the others pass would be
+moved into a variant of signoff/cases.toml of its own, so that the shared
+abutment item of the other cases is never pending.

@@ -23,6 +23,13 @@ which are routed alone on Metal1, placed side by side by an order model
 (cellgen/cluster.py) and joined on Metal2 by a second model
 (cellgen/join.py). hv_dfrbp_1 is built this way.
 
+The generator also routes a supply at a device of the other row or on a
+gate, sets down a pFET narrower than 0.34 um, and spends one bounded budget
+on all the models of a cell. Its own test netlists of these and other kinds
+(tests/cases/route) are built by `make cases` and signed off for drc, lvs
+and abutment by signoff/cases.toml. The budget, the routing layers and the
+cases are described in doc/generator.rst.
+
 The lock detector of the PLL's band search is written in rtl/ and its core
 is placed and routed with these cells alone by OpenROAD-flow-scripts, with
 the platform in flow/platform. The block, its testbench and its results are
@@ -34,8 +41,9 @@ The library is built and checked with two commands.
 
 | command | what it does |
 |---|---|
-| `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access and build/solver, writes OpenROAD's pin access report build/access/pin_access.csv, extracts every cell into build/extracted and characterises it into build/lib/hv_cells_CORNER.lib and build/verilog/NAME.v, then places and routes the lock detector core into build/flow |
-| `make test` | does the same set-up, builds and characterises the cells, runs the unit tests (among them the kit's DRC deck on staggered rows of the built cells, cellgen/arrange.py), builds the cells a second time and compares the two builds, writes the pin access report, places and routes the lock detector core, runs its testbench on the RTL and on the routed netlist, checks that the routed core uses every row cell (flow/routed_cells.py), then runs `signoff run signoff/hvcells.toml` |
+| `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access, build/solver and build/outcome, builds the generator's own cases of tests/cases/route into build/cases, writes OpenROAD's pin access report build/access/pin_access.csv, extracts every cell into build/extracted and characterises it into build/lib/hv_cells_CORNER.lib and build/verilog/NAME.v, then places and routes the lock detector core into build/flow |
+| `make test` | does the same set-up, builds and characterises the cells and builds the cases, runs the unit tests (among them the kit's DRC deck on staggered rows of the built cells, cellgen/arrange.py, beside the others), builds the cells and cases a second time and compares the two builds, writes the pin access report, places and routes the lock detector core, runs its testbench on the RTL and on the routed netlist, checks that the routed core uses every row cell (flow/routed_cells.py), then runs `signoff run signoff/hvcells.toml` and `signoff run signoff/cases.toml --only drc,lvs,abutment` |
+| `make cases` | builds the generator's cases into build/cases; a case that fails is recorded in build/cases/outcome/NAME.txt and does not fail the target |
 | `make views` | copies the built LEF views over the committed ones in lef/, the Liberty files to lib/, the Verilog models to cells/, the pin access report to reports/, and gathers the solver report of every cell into reports/solver.csv |
 
 Cells are generated in a pool of `JOBS` processes (`nproc` unless set, as in
@@ -50,13 +58,16 @@ which keeps its deck and output.
 
 The solver report build/solver/NAME.csv has one row for each placement and
 routing model that was solved, with the columns below. reports/solver.csv
-holds the same rows with the cell name in front.
+holds the same rows with the cell name in front. The outcome file
+build/outcome/NAME.txt holds the same rows with the status and causes of
+the build, for a cell that fails as well.
 
 | column | contents |
 |---|---|
-| model | `placement N`, `routing N metal1` or `routing N metal2`, where N counts the placements tried |
+| model | `placement N`, `routing N metal1`, `routing N metal2` or `routing N across`, where N counts the placements tried, and for a clustered cell the models of its shapes, orders and joins |
 | variables, constraints | size of the CP-SAT model |
 | conflicts | conflicts spent on the model over every stage |
+| dtime | CP-SAT's deterministic time spent on the model over every stage |
 | status | `OPTIMAL` when every stage is optimal, `FEASIBLE` when a solution was found but not every stage is optimal, otherwise the CP-SAT status of the first stage (`INFEASIBLE`, `UNKNOWN`, `MODEL_INVALID`) |
 | bound | the bound of each stage as `label=bound`, `-` where a stage has none |
 | seconds | solver wall time, which varies from run to run and is left out of the determinism test |
@@ -74,7 +85,7 @@ from requirements.txt with `python3` (set `BASE_PYTHON` to choose another).
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment and model checks, configured in signoff/hvcells.toml |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment and model checks, configured in signoff/hvcells.toml for the library and signoff/cases.toml for the generator's cases |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | rule table, layer map, technology LEF, device models |
 | Python 3 with the packages of requirements.txt | `ortools` (CP-SAT), `klayout` (layout database), `pytest` |
 | OpenROAD | pin access of every cell (cellgen/access.py), run with one thread |
@@ -97,9 +108,9 @@ The folders follow the flow from netlist to signed-off library.
 | lef/ | committed LEF views, refreshed by `make views` |
 | lib/ | committed Liberty files, one for each corner, refreshed by `make views` |
 | reports/ | short committed reports, refreshed by `make views` |
-| signoff/ | sign-off configuration, the locked limits copy and the pending list |
+| signoff/ | sign-off configurations of the library and of the generator's cases, the locked limits copy and the pending list |
 | benches/ | ngspice benches of the specification rows (tie levels, leakage of the cells with no logic) |
 | rtl/, tb/ | the lock detector (core and top level) and its testbench |
 | flow/ | the OpenROAD-flow-scripts platform of the library, the block's configuration and SDC, and the checks of the routed block |
-| tests/ | unit tests; cases/ holds inputs written for them, faults/ the deliberate test bugs |
-| doc/ | template, characterisation, pin access, lock detector and design review |
+| tests/ | unit tests; cases/ holds inputs written for them (cases/route the generator's own cases), faults/ the deliberate test bugs |
+| doc/ | template, generator, characterisation, pin access, lock detector and design review |
