@@ -27,7 +27,8 @@ from cellgen.shapes import derive, GeometryError
 from cellgen.solve import Budget, ReportError, SolveError, report_csv
 from cellgen.template import make_template
 
-# a pin short of access points widens the cell by a site, this many times
+# a pin short of access points, or no placement left to route, widens the
+# cell by a site, this many times
 WIDENINGS = 5
 VIEWS    = (("gds", "gds"), ("lef", "lef"), ("access", "csv"), ("solver", "csv"))
 
@@ -53,9 +54,10 @@ def generate(netlist, template, budget=Budget(), metal2=True, models=None):
     pairs and access points of one cell.
 
     A placement that cannot be routed, on Metal1 alone and then with Metal2,
-    is refused and the placer asked again until the budget is spent; one
-    with a pin short of access points is widened by a site. models, where
-    given, gathers the reports as they come, so that a caller keeps them on
+    is refused and the placer asked again until the budget is spent. A
+    placement with a pin short of access points, or a width with no
+    placement left to route, is widened by a site. models, where given,
+    gathers the reports as they come, so that a caller keeps them on
     failure.
     """
     models = [] if models is None else models
@@ -64,7 +66,7 @@ def generate(netlist, template, budget=Budget(), metal2=True, models=None):
     fingers = fold(netlist, template)
     if len(fingers) > CLUSTER_FINGERS:
         return generate_clustered(netlist, template, fingers, budget=budget, models=models)
-    sites, refused, failures, widened, attempt = 0, [], [], 0, 0
+    sites, refused, failures, widened, attempt, width = 0, [], [], 0, 0, 0
     while True:
         attempt += 1
         try:
@@ -73,8 +75,17 @@ def generate(netlist, template, budget=Budget(), metal2=True, models=None):
         except SolveError as error:
             if error.report is not None:
                 models.append((f"placement {attempt}", error.report))
-            raise BuildError(failures + [str(error)]) from error
+            spent = remaining(budget, models).spent
+            if not refused or widened == WIDENINGS or spent:
+                raise BuildError(failures + [str(error)]) from error
+
+            # every placement at this width is refused: try them all again
+            # with a site more room for the wiring
+            failures.append(f"{netlist.name}: no placement left to route at {width} nm")
+            widened, sites, refused = widened + 1, width // template.site + 1, []
+            continue
         models.append((f"placement {attempt}", placement.report))
+        width = placement.width
         shapes = derive(placement, template)
         routing = route_layers(netlist, shapes, template, budget, f"routing {attempt}",
                                f" at {placement.width} nm", models, failures, metal2)
@@ -304,6 +315,18 @@ def crashed(path, error):
     return Outcome(Path(path).stem, error=message, causes=[message], trace=trace)
 
 
+def crash_recorded(path, out, budget, error):
+    """A crash outside build_task, such as a worker that died, still leaves
+    an outcome file where the folder allows one."""
+    outcome = crashed(path, error)
+    try:
+        write_outcome(out, path, budget, outcome)
+    except OSError as failure:
+        message = f"{outcome.error}; no outcome file: {failure}"
+        outcome = replace(outcome, error=message, causes=(message,))
+    return outcome
+
+
 def run_builds(tasks, rules, template, jobs=1, budget=Budget()):
     """Build each (netlist, folder) task and yield its Outcome in task order.
 
@@ -316,7 +339,7 @@ def run_builds(tasks, rules, template, jobs=1, budget=Budget()):
             try:
                 outcome = build_task(path, out, rules, template, budget)
             except Exception as error:
-                outcome = crashed(path, error)
+                outcome = crash_recorded(path, out, budget, error)
             yield outcome
         return
 
@@ -332,7 +355,7 @@ def run_builds(tasks, rules, template, jobs=1, budget=Budget()):
             try:
                 outcome = futures[i].result()
             except Exception as error:
-                outcome = crashed(path, error)
+                outcome = crash_recorded(path, tasks[i][1], budget, error)
             yield outcome
 
 

@@ -129,4 +129,8 @@ def read_netlist(path):
         text = path.read_text()
     except OSError as error:
         raise NetlistError(f"cannot read {path}: {error}") from error
-    return parse_netlist(text, where=str(path))
+    netlist = parse_netlist(text, where=str(path))
+    if netlist.name != path.stem:
+        raise NetlistError(f"{path}: the subcircuit {netlist.name} is not named as its file, "
+                           f"so its views and its outcome file would not match")
+    return netlist

@@ -8,6 +8,7 @@ from ortools.sat.python import cp_model
 
 from cellgen.netlist import SUPPLIES
 from cellgen.solve import Budget, either, solve_lexicographic
+from cellgen.template import row_span
 
 ROWS = ("n", "p")
 
@@ -31,12 +32,13 @@ class Placement:
     report:     object
 
 
-def internal_nets(fingers, ports):
-    """Nets seen by exactly two diffusion ends of one row and nothing else."""
+def internal_nets(fingers, ports, template):
+    """Nets seen by exactly two diffusion ends of one row, of fingers with
+    one diffusion span, and nothing else."""
     ends, gates = {}, {f.gate for f in fingers}
     for f in fingers:
         for net in (f.left, f.right):
-            ends.setdefault(net, []).append(f.kind)
+            ends.setdefault(net, []).append((f.kind, row_span(template, f.kind, f.w)))
     return frozenset(net for net, kinds in ends.items()
                      if len(kinds) == 2 and kinds[0] == kinds[1]
                      and net not in gates and net not in ports)
@@ -47,7 +49,7 @@ def place(name, fingers, ports, template, min_sites=1, budget=Budget(), exclude=
     {finger name: column}, that routing has already refused."""
     t        = template
     model    = cp_model.CpModel()
-    internal = internal_nets(fingers, ports)
+    internal = internal_nets(fingers, ports, t)
     by_row   = {r: [f for f in fingers if f.kind == r] for r in ROWS}
     count    = max(len(by_row["n"]), len(by_row["p"]))
     nets     = sorted({n for f in fingers for n in (f.gate, f.left, f.right)})
@@ -125,6 +127,16 @@ def place(name, fingers, ports, template, min_sites=1, budget=Budget(), exclude=
             model.Add(x[c + 1] - x[c] >= t.gate_to_gate
                       + (2 * t.contact_to_gate - t.gate_to_gate) * shared_contact[r, c]
                       + (2 * t.contact_to_gate + t.diffusion_break - t.gate_to_gate) * broken[r, c])
+
+    # Fingers of different diffusion spans never share: a step in the shared
+    # Activ would come closer than Act.c to the wider finger's gate.
+    for r in ROWS:
+        for f in by_row[r]:
+            for g in by_row[r]:
+                if row_span(t, r, f.w) == row_span(t, r, g.w):
+                    continue
+                for c in range(count - 1):
+                    model.AddBoolOr([at[f, c].Not(), at[g, c + 1].Not(), broken[r, c]])
 
     # an internal net must be shared, since it is drawn without a contact
     for r in ROWS:

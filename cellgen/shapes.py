@@ -5,6 +5,7 @@
 from dataclasses import dataclass, field
 
 from cellgen.place import ROWS
+from cellgen.template import row_span, signal_ceiling, signal_floor
 
 RAILS = {"n": "VSS", "p": "VDD"}
 
@@ -64,33 +65,6 @@ class DeviceShapes:
 
 def snap(value, grid):
     return (value // grid) * grid
-
-
-def row_span(template, row, w):
-    if row == "n":
-        return template.n_diff_bottom, template.n_diff_bottom + w
-    top = min(template.p_diff_top, narrow_top(template, w))
-    return top - w, top
-
-
-def narrow_top(template, w):
-    """Highest top of a pFET w wide whose contact keeps M1.b from the VDD
-    rail. A pFET narrower than that allows is set down by the shortfall."""
-    t = template
-    margin = t.activ_past_contact - t.contact // 2
-    return snap(signal_ceiling(t, "p") - t.contact_endcap - t.contact - margin + w, t.grid)
-
-
-def signal_ceiling(template, row):
-    """Top of a signal strip's Metal1 in a row, M1.b below the VDD rail."""
-    t = template
-    return t.height - t.rail_width // 2 - t.m1_space if row == "p" else None
-
-
-def signal_floor(template, row):
-    """Bottom of a signal strip's Metal1 in a row, M1.b above the VSS rail."""
-    t = template
-    return t.rail_width // 2 + t.m1_space if row == "n" else None
 
 
 def derive(placement, template):

@@ -17,7 +17,7 @@ SEED          = 1
 # time bounds the work outside the search (presolve, probing), which the
 # conflict count does not see.
 CONFLICT_CAP  = 100000
-DTIME_CAP     = 30.0
+DTIME_CAP     = 27.0
 
 STATUSES      = ("OPTIMAL", "FEASIBLE", "INFEASIBLE", "MODEL_INVALID", "UNKNOWN")
 REPORT_HEADER = "model,variables,constraints,conflicts,dtime,status,bound,seconds"

@@ -29,7 +29,9 @@ built cell into Liberty at the typical and slow corners with Verilog models
 whose specify delays come from the typical Liberty (char/), the sign-off
 configuration with the rebuilt checks of lef/, lib/ and the Verilog models
 against build/, hv_buf_2, the lock detector core placed and routed by
-OpenROAD-flow-scripts with its testbench, and the unit tests in tests/. The findings and their
+OpenROAD-flow-scripts with its testbench, the generator's own cases with
+their sign-off configuration, supplies routed as nets, the bounded budget
+and the outcome files, and the unit tests in tests/. The findings and their
 coverage at this state are listed below.
 
 .. list-table::
@@ -677,7 +679,7 @@ files, with the test or run that covers each.
      - The budget was counted in conflicts alone, which does not bound
        CP-SAT's work outside its search. A folded NOR2 spent 812 s, and each
        refused routing was solved through every stage.
-     - One budget a cell of 100,000 conflicts and 30.0 of deterministic
+     - One budget a cell of 100,000 conflicts and 27.0 of deterministic
        time, above hv_dfrbp_1's 76,527 and 24.8 (Cell Generator, section
        3). A routing or join whose weakest-pin stage ends below two points
        skips its later stages.
@@ -717,3 +719,89 @@ files, with the test or run that covers each.
        outcome files, seconds aside. oai22 uses Metal2 and schmitt6 uses
        Metal2 across.
      - The determinism stage of CI.
+
+
+7 Review of the changed generator
+=================================
+
+The generator changed the plan once more while the cases were built: a
+supply away from its rail is routed as a net to its rail, a narrow pFET is
+set down, a third routing model draws Metal2 across tracks on the outer
+tracks, and refused placements are tried again until the budget is spent.
+One reviewer had only the requirements, the plan and the Cell Generator
+document, ran its own netlists on this machine with the generator and
+signoff, and reported the faults below with failing cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R44
+     - medium
+     - A NAND2 with parallel pFETs of 0.30 and 0.92 that share the Y
+       contact built at 2.40 and was reported built, but failed Act.c at
+       3.42 (the set-down step) and 2.81 (the width step) in the kit's
+       DRC. A NOR2 with series pFETs of 0.30 and 0.92 failed the same way.
+       The width step alone was already a fault of every cell with mixed
+       widths in a row.
+     - Fingers of one row whose diffusion spans differ never share
+       diffusion, and a net between two such fingers in series is no
+       internal net, so it gets contacts and is routed (Cell Generator,
+       section 1). Diffusion shared across a width step is left for later.
+     - tests/test_solver.py places the NAND2 (tests/cases/nand2_np.spice)
+       and finds a break between its pFETs. The case nor2_np builds at
+       3.36 and passes drc, lvs and abutment in the cases run.
+   * - R45
+     - medium
+     - A pFET with its gate on VSS beside an nFET with its gate on VDD
+       (ties2), and an nFET from VDD to Y beside a pFET from VSS to Y,
+       failed with no placement left at 1.44 after 0.0 of deterministic
+       time, though both build a site wider.
+     - When the placer has no placement left at a width, every placement
+       is tried again a site wider, up to five widenings and within the
+       budget.
+     - tests/test_solver.py (a router that refuses everything widens
+       hv_inv_1 five times and then stops with the causes). The case ties2
+       builds at 2.40 and passes drc, lvs and abutment.
+   * - R46
+     - medium
+     - Measured against the plan's CI table: the cases took 5.5 minutes
+       on two cores against 5, and the second build of cells and cases
+       about 6.2 against 6.
+     - The budget is 27.0 of deterministic time, about a tenth above
+       hv_dfrbp_1's spend, and the arrangement test runs beside the other
+       unit tests. CI prints the time of each stage on every run. Listed
+       misses stay in the second build, because the plan builds every case
+       twice.
+     - CI stage times.
+   * - R47
+     - low
+     - A worker of the pool killed during a build left no outcome file for
+       any netlist of the pool, not even for those that had not started.
+     - The main process writes a crashed outcome for every netlist whose
+       build raised, where the folder allows it.
+     - tests/test_outcome.py (a crash outside the build leaves a crashed
+       outcome, and a folder that is a file is named in the error).
+   * - R48
+     - low
+     - A file renamed.spice holding .subckt supply_gate wrote
+       outcome/renamed.txt and gds/supply_gate.gds, so a later failure
+       would clear the wrong views.
+     - The schematic reader refuses a subcircuit not named as its file.
+     - tests/test_netlist.py (tests/cases/misnamed.spice).
+
+The reviewer also reported what did not fail: every case of the table in
+the Cell Generator document gave the same deterministic time as listed, the
+supplies routed as nets were clean in drc and lvs in all its netlists (a
+pFET with its gate on VSS among them), the across wires of schmitt6 were
+clean and written as obstructions, a second build of schmitt6 on one core
+was byte for byte the same, and an unroutable netlist of three crossed
+pairs stopped at the budget after 123 s of one core. It noted that oai22
+and schmitt6 build only at the end of the budget with their last stages
+not run, and that schmitt6's pins have two access points each, so a small
+rise in cost could turn either into a failure.

@@ -52,7 +52,14 @@ LEF.
 
 A pFET narrower than 0.34 is set down by the shortfall, so that its contact
 keeps M1.b from the VDD rail. The calculation is in 3.3 V Cell Template,
-section 5.
+section 5. Two fingers of one row whose diffusion spans differ (different
+widths, or a set-down pFET beside a full one) never share diffusion, because
+the step in the shared Activ would come closer than Act.c (0.23) to the
+wider finger's gate. The placer puts a diffusion break between them, and a
+net between two such fingers in series is drawn with contacts and routed.
+
+A schematic must name its subcircuit as its file, because the views are
+named after the subcircuit and the outcome file after the file.
 
 
 2 Routing layers
@@ -79,10 +86,12 @@ A Metal2 wire across tracks is as tall as a Via1 pad (0.30) and so comes
 0.12 from the pads of the neighbouring rows, under Mn.b (0.21). Those pads may
 only hold the wire's own net, joined to the wire's ends by Metal2. Across
 wires are kept to the outer tracks, which lie over the diffusion rows where
-the strips cut Metal1 anyway. Offered on all six tracks, they made the
-model of the six-transistor Schmitt trigger run past 60 of deterministic time
-without a second access point on any pin, and oai22 lost its build in the
-budget of section 3.
+the strips cut Metal1 anyway. In a trial on this machine with across wires
+on all six tracks, offered in the metal2 model itself, the routing of the
+six-transistor Schmitt trigger at 4.32 and 4.80 stopped at a limit of 60 of
+deterministic time with its weakest pin at no access point, and oai22 did
+not build within a budget of 30. With the outer tracks alone, schmitt6
+routes at 3.84.
 
 All in-cell Metal2 and Via1 are obstructions in the LEF. The library cells
 of the first release route on Metal1 alone (reports/solver.csv).
@@ -97,43 +106,50 @@ work that CP-SAT spends outside its search (loading, presolve, probing),
 which the count of conflicts does not see. Each model gets what is left of
 the budget, and a model that reaches the limit with a solution keeps it and
 reports FEASIBLE with its bound. The budget is given below beside what the
-largest library cell spends.
+largest library cells spend.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 40 20 20 20
 
    * - item
      - conflicts
      - deterministic time
-     - seconds on one core
+     - solver seconds
    * - budget of one cell (cellgen/solve.py)
      - 100,000
-     - 30.0
-     - about 110 to 135, as spent below
+     - 27.0
+     - 91 for mux2i, which spends it all
    * - hv_dfrbp_1, every model together
      - 76,527
      - 24.8
-     - 97
+     - 108
    * - hv_xor2_1
      - 8,048
      - 19.0
-     - 78
+     - 84
 
-The cell figures come from the outcome files of ``make cells`` on this
-machine with four processes in the pool. A placement that routing refuses is
-cut from the placement model, and the placer is asked again until the budget
-is spent or no placement is left. A placement whose pins have access is
-widened by a site for a pin with fewer than two access points, at most five
-times. The first stage of each routing model maximises the access points of
-the weakest pin, and a routing whose first stage ends below two points is
-refused at once, before its later stages are solved. The joining route of a
-clustered cell is refused in the same way. A cell that cannot be built stops
-with its name and every cause once the budget is spent, and no GDS or LEF of
-it is written. CP-SAT checks its limit between steps, so the last model of a
-failing cell may end a small step past the budget. The unit tests allow 0.25
-of deterministic time for that step, and the largest step seen in the
-cases was 0.14.
+The figures come from the outcome files of ``make cells cases JOBS=4`` on
+this machine, with other runs on the other cores, so the seconds are only a
+guide. The deterministic time is the same on every machine with the pinned
+ortools. The budget stays above hv_dfrbp_1's spend with a margin of about a
+tenth, and a failing cell of up to 16 fingers stops within about one and a
+half minutes of one core.
+
+A placement that routing refuses is cut from the placement model, and the
+placer is asked again until the budget is spent. When no placement is left
+at a width, every placement is tried again a site wider, and a placement
+whose pins have access is widened by a site for a pin with fewer than two
+access points, at most five widenings in all. The first stage of each
+routing model maximises the access points of the weakest pin, and a routing
+whose first stage ends below two points is refused at once, before its later
+stages are solved. The joining route of a clustered cell is refused in the
+same way. A cell that cannot be built stops with its name and every cause
+once the budget is spent, and no GDS or LEF of it is written. CP-SAT checks
+its limit between steps, so the last model of a failing cell may end a small
+step past the budget. The unit tests allow 0.25 of deterministic time for
+that step. The largest step seen was 0.14, in the unit test's build of mux2i
+with a budget of 1.5, and 0.05 for oai22 in the build above.
 
 
 4 Outcome file
@@ -141,7 +157,9 @@ cases was 0.14.
 
 cellgen.build writes build/outcome/NAME.txt for each library netlist and
 build/cases/outcome/NAME.txt for each case, whether the netlist builds,
-fails or crashes. Its lines are given below.
+fails or crashes. A crash outside the build of the cell, such as a worker
+of the pool that dies, is written by the main process. Its lines are given
+below.
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +198,8 @@ outcome file without failing the run. A crash still fails it, and a library
 cell that fails still fails ``make cells``. signoff/cases.toml lists the
 cases with hv_inv_1 and hv_tap, and ``make test`` runs ``signoff run
 signoff/cases.toml --only drc,lvs,abutment`` after the library's run. The
-cases and the first build of them on this machine are given below, widths
-beside the nearest sg13g2_stdcell cell.
+cases and their build above are given below, widths beside the nearest
+sg13g2_stdcell cell.
 
 .. list-table::
    :header-rows: 1
@@ -216,32 +234,46 @@ beside the nearest sg13g2_stdcell cell.
      - 3.84
      - sg13g2_a22oi_1, 2.88
      - built
-     - 30.0
+     - 27.0
    * - schmitt6
      - six-transistor Schmitt trigger, a supply at each row's feedback
        device, routed with Metal2 across
      - 3.84
      - none
      - built
-     - 30.0
+     - 27.0
    * - supply_gate
      - an nFET with its gate on VDD
      - 1.44
      - none
      - built
      - 0.1
+   * - ties2
+     - a pFET with its gate on VSS and an nFET with its gate on VDD, which
+       route only a site wider than the least width
+     - 2.40
+     - none
+     - built
+     - 0.7
    * - narrow_pfet
      - an inverter with a 0.30 pFET
      - 1.44
      - sg13g2_inv_1, 1.44
      - built
      - 0.1
+   * - nor2_np
+     - a NOR2 whose series pFETs are 0.30 and 0.92, which may not share
+       diffusion
+     - 3.36
+     - none
+     - built
+     - 4.6
    * - mux2i
      - two transmission gates and an inverter (split columns)
      - none
      - sg13g2_mux2_1, 4.80
      - listed miss
-     - 30.0
+     - 27.0
 
 mux2i fails in every placement tried, because the two gate contacts of a
 split column take both free Metal1 tracks between the rows (design review

@@ -21,6 +21,7 @@ def test_inverter_reads(template):
     ("unknown_model", "unknown device model sg13_lv_nmos"),
     ("missing_port", "port VSS is missing"),
     ("unused_port", "port B of unused_port connects to no device"),
+    ("misnamed", "the subcircuit renamed is not named as its file"),
 ])
 def test_bad_netlist_fails_and_writes_only_its_outcome(case, message, tmp_path, capsys):
     with pytest.raises(NetlistError, match=message):

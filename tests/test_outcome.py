@@ -4,7 +4,7 @@
 
 import pytest
 
-from cellgen.build import build_task
+from cellgen.build import build_task, crash_recorded
 from cellgen.outcome import Outcome, OutcomeError, outcome_text, read_outcome
 from cellgen.solve import Budget, SolveReport
 from conftest import CASES, ROOT
@@ -94,3 +94,16 @@ def test_failed_cell_leaves_no_views(tmp_path, rules, template):
     build_task(CASES / "ring.spice", tmp_path, rules, template)
     assert (tmp_path / "gds" / "hv_tap.gds").is_file()
     assert not (tmp_path / "gds" / "ring.gds").exists()
+
+
+def test_crash_outside_the_task_leaves_an_outcome(tmp_path):
+    error = RuntimeError("worker died")
+    outcome = crash_recorded(CASES / "ring.spice", tmp_path, Budget(), error)
+    record = read_outcome((tmp_path / "outcome" / "ring.txt").read_text(), "ring")
+    assert (outcome.status, record.status) == ("crashed", "crashed")
+    assert record.causes == ("RuntimeError: worker died",) and record.rows == ()
+
+    blocked = tmp_path / "file"
+    blocked.write_text("")
+    outcome = crash_recorded(CASES / "ring.spice", blocked, Budget(), error)
+    assert outcome.status == "crashed" and "no outcome file" in outcome.error

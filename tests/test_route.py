@@ -34,9 +34,10 @@ def cases():
 
 def test_enough_cases():
     # stacks of three, transmission gates, supplies at the opposite row and
-    # on a gate, and a pFET under 0.34 um among them
+    # on gates, a pFET under 0.34 um alone and in a stack with a wider one
     names = cases()
-    assert {"nand3", "nor3", "mux2i", "schmitt6", "supply_gate", "narrow_pfet"} <= set(names)
+    assert {"nand3", "nor3", "mux2i", "schmitt6", "supply_gate", "ties2", "narrow_pfet",
+            "nor2_np"} <= set(names)
     for name in names:
         devices = read_netlist(ROUTE / f"{name}.spice").devices
         assert 1 <= len(devices) <= 16, name

@@ -123,3 +123,29 @@ def test_spent_budget_runs_no_search():
     model, stages = toy(3)
     with pytest.raises(SolveError, match="weakest stage ended UNKNOWN"):
         solve_lexicographic(model, stages, "toy", budget=Budget(conflicts=1000, dtime=0.0))
+
+
+def test_no_placement_left_widens_then_fails(template, monkeypatch):
+    # hv_inv_1 has one placement a width, so each refusal widens it by a site
+    import cellgen.build as build
+    widths = []
+
+    def refuse(name, shapes, ports, template, budget, metal2, across):
+        widths.append(shapes.width)
+        raise SolveError("refused")
+
+    monkeypatch.setattr(build, "route", refuse)
+    netlist = read_netlist(ROOT / "cells" / "hv_inv_1.spice")
+    with pytest.raises(build.BuildError, match="no placement left to route at 3360 nm; refused "
+                                               "at 3840 nm.* placement: width stage ended INFEASIBLE"):
+        build.generate(netlist, template)
+    assert sorted(set(widths)) == [1440 + 480 * k for k in range(build.WIDENINGS + 1)]
+
+
+def test_fingers_of_different_spans_share_no_diffusion(template):
+    # the 0.30 pFET is set down, so a shared Activ would step within Act.c of
+    # the 0.92 pFET's gate; the pair of nFETs of one width still shares
+    netlist = read_netlist(CASES / "nand2_np.spice")
+    placement = place(netlist.name, fold(netlist, template), netlist.ports, template)
+    assert placement.joints["p", 0] == "break"
+    assert placement.joints["n", 0] != "break"

@@ -1,0 +1,5 @@
+* misnamed  a subcircuit whose name is not its file's
+.subckt renamed Y A VDD VSS
+XMN0 Y A VSS VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
+XMP0 Y A VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
+.ends
