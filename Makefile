@@ -105,8 +105,11 @@ signoff: cells lib block routed-cells
 	@$(call timed,signoff-run,signoff run signoff/hvcells.toml)
 	$(PYTHON) signoff/caught.py $(BUILD)/signoff/hvcells fixed_shape_clause_dropped drc:hv_inv_1
 
+# a comma in the arguments of call would split them, so the list is a variable
+CASE_CHECKS := drc,lvs,abutment
+
 signoff-cases: cases signoff
-	@$(call timed,signoff-cases,signoff run signoff/cases.toml --only drc,lvs,abutment)
+	@$(call timed,signoff-cases,signoff run signoff/cases.toml --only $(CASE_CHECKS))
 
 test: cells cases lib unit determinism access block tb signoff signoff-cases
 
