@@ -775,10 +775,12 @@ signoff, and reported the faults below with failing cases.
        about 6.2 against 6.
      - The budget is 27.0 of deterministic time, about a tenth above
        hv_dfrbp_1's spend, and the arrangement test runs beside the other
-       unit tests. CI prints the time of each stage on every run. Listed
-       misses stay in the second build, because the plan builds every case
-       twice.
-     - CI stage times.
+       unit tests. Listed misses stay in the second build, because the plan
+       builds every case twice. In the CI run of commit a7a7e65 on a fresh
+       clone with two cores, the cases took 4.6 minutes (5 planned), the
+       unit tests 2.1 (3 planned), the second build 6.8 (6 planned, not
+       met) and the whole run 33.4 (59 planned).
+     - CI stage times, printed on every run.
    * - R47
      - low
      - A worker of the pool killed during a build left no outcome file for

@@ -195,7 +195,9 @@ The cases in tests/cases/route are netlists of the kinds that a growing
 library needs. ``make cases`` builds them into build/cases after the
 library, with ``cellgen.build --cases``, which records a failing case in its
 outcome file without failing the run. A crash still fails it, and a library
-cell that fails still fails ``make cells``. signoff/cases.toml lists the
+cell that fails still fails ``make cells``. In the CI run of commit a7a7e65
+on a fresh clone with two cores, ``make cases`` took 4.6 minutes, and the
+second build of every cell and case in the determinism test 6.8. signoff/cases.toml lists the
 cases with hv_inv_1 and hv_tap, and ``make test`` runs ``signoff run
 signoff/cases.toml --only drc,lvs,abutment`` after the library's run. The
 cases and their build above are given below, widths beside the nearest
