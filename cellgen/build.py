@@ -256,7 +256,7 @@ def build_cell(path, rules, template, out, budget=Budget(), models=None):
     drawing, directions, models, points = generate(netlist, template, budget, models=models)
     solver = report_csv(models)
     out = Path(out)
-    for folder in ("gds", "lef", "access", "solver"):
+    for folder, _ in VIEWS:
         (out / folder).mkdir(parents=True, exist_ok=True)
     write_gds(drawing, rules, template, netlist.ports, out / "gds" / f"{netlist.name}.gds")
     lef = cell_lef(drawing, template, netlist.ports, directions)

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
+from cellgen.grid import rail_box
 from cellgen.netlist import NetlistError, SUPPLIES
 from cellgen.shapes import Box, contact_stack
 
@@ -37,12 +38,11 @@ def add_metal(drawing, net, box):
 # ---------------------------------------------------------------- common
 def frame(drawing, template):
     t, w = template, drawing.width
-    h = t.rail_width // 2
     add(drawing, "ThickGateOx", Box(-t.side_tgo, t.tgo_bottom, w + t.side_tgo, t.tgo_top))
     add(drawing, "NWell", Box(-t.side_nwell, t.well_edge, w + t.side_nwell, t.nwell_top))
     add(drawing, "pSD", Box(-t.side_psd, t.psd_band_bottom, w + t.side_psd, t.psd_top))
-    add_metal(drawing, "VSS", Box(0, -h, w, h))
-    add_metal(drawing, "VDD", Box(0, t.height - h, w, t.height + h))
+    for net in ("VSS", "VDD"):
+        add_metal(drawing, net, rail_box(t, w, net))
 
 
 def psd_body(drawing, template):

@@ -120,7 +120,6 @@ def fits(box, net, fixed, template):
 # ---------------------------------------------------------------- grid
 def fixed_shapes(shapes, template):
     t = template
-    h = t.rail_width // 2
     fixed = [(s.net, s.box) for s in shapes.strips]
     fixed += [(net, rail_box(t, shapes.width, net)) for net in ("VSS", "VDD")]
     return fixed

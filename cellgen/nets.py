@@ -117,9 +117,11 @@ def connect(model, grid, shapes, nets, template):
     node. A supply's first terminal is its rail, which holds the strips
     that run into it and the stubs that the router may draw."""
     for net in nets.routed:
-        rail = rail_box(template, grid.width, net) if net in SUPPLIES else None
-        on_rail = [s for s in shapes.strips if s.net == net and rail and s.box.touches(rail)]
-        terminals = [("rail", on_rail)] if rail else []
+        on_rail, terminals = [], []
+        if net in SUPPLIES:
+            rail = rail_box(template, grid.width, net)
+            on_rail = [s for s in shapes.strips if s.net == net and s.box.touches(rail)]
+            terminals = [("rail", on_rail)]
         terminals += [("strip", s) for s in shapes.strips if s.net == net and s not in on_rail]
         terminals += [("piece", k) for k, p in enumerate(grid.pieces) if p.net == net]
         vertices  = [v for v in grid.nodes] + [("terminal", k) for k in range(len(terminals))]

@@ -5,7 +5,7 @@
 from pathlib import Path
 
 from cellgen.build import cpu_count, run_builds
-from cellgen.outcome import FOLDER, read_outcome
+from cellgen.outcome import FOLDER, fresh_outcome, read_outcome
 from conftest import ROOT
 
 BUILD   = ROOT / "build"
@@ -44,16 +44,10 @@ def without_seconds(text):
 
 
 def check_make_build(tasks):
+    # A build older than its sources was made by other code, and comparing it
+    # with a new build would not show whether the generator is deterministic.
     for path, folder in tasks:
-        outcome = folder / FOLDER / f"{path.stem}.txt"
-        assert outcome.is_file(), f"run make cells cases first, {outcome} is missing"
-
-        # A build older than its sources was made by other code, and comparing
-        # it with a new build would not show whether the generator is
-        # deterministic.
-        newest = max([path] + SOURCES, key=lambda p: p.stat().st_mtime)
-        assert outcome.stat().st_mtime >= newest.stat().st_mtime, \
-            f"run make cells cases first, {outcome} is older than {newest}"
+        fresh_outcome(folder, path, SOURCES)
 
 
 def test_second_build_matches_the_make_build(tmp_path, rules, template):
