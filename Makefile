@@ -20,10 +20,10 @@ BLOCK_TOP   := lock_detector_core
 timed = start=$$(date +%s) && mkdir -p $(BUILD) && $(2) && \
         echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES)
 
-.PHONY: all cells cases access lib block tb routed-cells views test unit unit-arrangement \
+.PHONY: all cells cases access lib block timing tb routed-cells views test unit unit-arrangement \
         unit-rest determinism signoff signoff-cases clean
 
-all: cells cases access lib block
+all: cells cases access lib block timing
 
 # ---------------------------------------------------------------- environment
 $(VENV): requirements.txt
@@ -63,6 +63,12 @@ block: cells lib
 	    $(ORFS) TAP_DISTANCE=$$distance > $(BUILD)/block-flow.txt 2>&1 || \
 	    { tail -40 $(BUILD)/block-flow.txt; exit 1; })
 	$(PYTHON) flow/route_violations.py $(BLOCK_LOGS)/5_2_route.log
+
+# worst setup and hold slack of each clock at both corners, with the
+# parasitics that the flow extracted
+timing: block
+	@$(call timed,block-timing,$(PYTHON) flow/block_timing.py --results $(BLOCK) \
+	    --lib $(BUILD)/lib --out $(BUILD)/flow/timing.csv)
 
 # the lock detector bench on the RTL and on the routed netlist
 tb: block
@@ -111,7 +117,7 @@ CASE_CHECKS := drc,lvs,abutment
 signoff-cases: cases signoff
 	@$(call timed,signoff-cases,signoff run signoff/cases.toml --only $(CASE_CHECKS))
 
-test: cells cases lib unit determinism access block tb signoff signoff-cases
+test: cells cases lib unit determinism access block timing tb signoff signoff-cases
 
 clean:
 	rm -rf $(BUILD)

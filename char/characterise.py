@@ -12,6 +12,7 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from cellgen.netlist import SUPPLIES
+from char.constraint import ConstraintError, Searches, constraint_groups
 from char.liberty import Cell, Pin, Power, Timing, LibertyError, library_text, sense_of, worst
 from char.logic import LogicError, function_of, read_functions
 from char.measure import (CAP_SLEW_NS, SLEWS_NS, cap_result, first_jobs, later_jobs, leak_result,
@@ -20,7 +21,7 @@ from char.spice import SpiceError, corners, run
 from char.verilog import VerilogError, write_models
 
 GENERATOR = "char.characterise"
-ERRORS    = (SpiceError, LogicError, LibertyError, VerilogError, OSError)
+ERRORS    = (SpiceError, LogicError, LibertyError, VerilogError, ConstraintError, OSError)
 
 
 class CharError(Exception):
@@ -40,13 +41,16 @@ def area_um2(lef):
 
 # ---------------------------------------------------------------- one run
 def execute(job, out):
-    values = run(job.deck, job.folder(out), job.expected)
+    values = run(job.deck, job.folder(out), job.expected, job.context.get("optional", ()))
     return job, values
 
 
 # ---------------------------------------------------------------- assembly
-def assemble(cell, function, ports, area, results):
-    """One Liberty cell from the results of its runs at one corner."""
+def assemble(cell, function, ports, area, results, constraints=None):
+    """One Liberty cell from the results of its runs at one corner.
+
+    A flop's constraints are {Point: ns} of its searches at the corner.
+    """
     leakage = leak_result(*results["leak"], function)
     caps, passive = {}, {}
     for job, values in results["caps"]:
@@ -104,6 +108,14 @@ def assemble(cell, function, ports, area, results):
         sense = "non_unate" if kind == "rising_edge" else sense_of([arc.positive for arc in arcs])
         by_name[output].timings.append(Timing(related, kind, sense, timing_tables))
         by_name[output].powers.append(Power(related, power_tables))
+    if function.flop is not None:
+        if not constraints:
+            raise CharError(f"{cell}: no constraints of the flop")
+        try:
+            for pin, related, kind, tables in constraint_groups(constraints, function.flop):
+                by_name[pin].timings.append(Timing(related, kind, None, tables))
+        except ConstraintError as error:
+            raise CharError(f"{cell}: {error}") from error
     return Cell(cell, area, leakage, pins, function.flop, function.filler)
 
 
@@ -117,6 +129,8 @@ def characterise(cells, out, jobs):
         if not netlist.is_file():
             raise CharError(f"{cell}: no extracted netlist {netlist}")
     results = {(cell, corner.name): {"tables": [], "caps": []} for cell in cells for corner in found}
+    searches = {cell: Searches(cell, netlists[cell], function_of(cell, functions), found)
+                for cell in cells if function_of(cell, functions).flop}
     pending, started = set(), time.time()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         order = sorted(((cell, corner) for cell in cells for corner in found),
@@ -134,6 +148,15 @@ def characterise(cells, out, jobs):
                     function = function_of(job.cell, functions)
                     for later in later_jobs(job.cell, job.corner, netlists[job.cell], function, voltages):
                         pending.add(pool.submit(execute, later, out))
+                    for later in searches[job.cell].start(job.corner, voltages):
+                        pending.add(pool.submit(execute, later, out))
+                elif job.kind == "constraint":
+                    try:
+                        following = searches[job.cell].take(job, values)
+                    except ConstraintError as error:
+                        raise CharError(f"{job.cell}: {error}") from error
+                    for later in following:
+                        pending.add(pool.submit(execute, later, out))
                 elif job.kind == "table":
                     slot["tables"].append((job, values))
                 elif job.kind == "cap":
@@ -146,8 +169,9 @@ def characterise(cells, out, jobs):
         for cell in cells:
             ports, _ = subckt(netlists[cell], cell)
             area = area_um2(Path(out) / "lef" / f"{cell}.lef")
+            constraints = searches[cell].values(corner) if cell in searches else None
             libraries[corner].append(assemble(cell, function_of(cell, functions), ports, area,
-                                              results[(cell, corner.name)]))
+                                              results[(cell, corner.name)], constraints))
     return libraries, time.time() - started
 
 

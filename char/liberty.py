@@ -5,11 +5,14 @@
 import math
 from dataclasses import dataclass, field
 
+from char.constraint import CONSTRAINT_SLEWS_NS
 from char.measure import DELAY_PCT, LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS
 
-DELAY_TEMPLATE   = "delay_7x7"
-POWER_TEMPLATE   = "energy_7x7"
-PASSIVE_TEMPLATE = "passive_energy_7"
+DELAY_TEMPLATE      = "delay_7x7"
+POWER_TEMPLATE      = "energy_7x7"
+PASSIVE_TEMPLATE    = "passive_energy_7"
+CONSTRAINT_TEMPLATE = "constraint_3x3"
+CONSTRAINT_TABLES   = ("rise_constraint", "fall_constraint")
 
 
 class LibertyError(Exception):
@@ -119,16 +122,28 @@ def index(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def table_lines(name, template, grid, pad):
-    if len(grid) != len(SLEWS_NS) or any(len(row) != len(LOADS_PF) for row in grid):
-        raise LibertyError(f"{name}: the table is not {len(SLEWS_NS)} x {len(LOADS_PF)}")
+def grid_lines(name, template, grid, first, second, pad):
+    """A table group over two indices, the rows over the first."""
+    if len(grid) != len(first) or any(len(row) != len(second) for row in grid):
+        raise LibertyError(f"{name}: the table is not {len(first)} x {len(second)}")
     rows = [f'{pad}    "' + ", ".join(number(value) for value in row) + '"' for row in grid]
     return ([f"{pad}{name} ({template}) {{",
-             f"{pad}  index_1 ({index(SLEWS_NS)});",
-             f"{pad}  index_2 ({index(LOADS_PF)});",
+             f"{pad}  index_1 ({index(first)});",
+             f"{pad}  index_2 ({index(second)});",
              f"{pad}  values ( \\"]
             + [row + (", \\" if k < len(rows) - 1 else " \\") for k, row in enumerate(rows)]
             + [f"{pad}  );", f"{pad}}}"])
+
+
+def table_lines(name, template, grid, pad):
+    return grid_lines(name, template, grid, SLEWS_NS, LOADS_PF, pad)
+
+
+def constraint_lines(name, value, pad):
+    """A 3 x 3 table over the constrained and related slews, or a scalar."""
+    if isinstance(value, (int, float)):
+        return [f"{pad}{name} (scalar) {{", f'{pad}  values ("{number(value)}");', f"{pad}}}"]
+    return grid_lines(name, CONSTRAINT_TEMPLATE, value, CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS, pad)
 
 
 def row_lines(name, row, pad):
@@ -154,16 +169,20 @@ def pin_lines(pin):
                   f"{pad}rise_capacitance : {number(rise)};",
                   f"{pad}fall_capacitance : {number(fall)};",
                   f"{pad}max_transition : {number(SLEWS_NS[-1])};"]
-    if pin.timings:
+    if pin.timings and pin.direction == "output":
         lines.append(f"{pad}max_capacitance : {number(max_capacitance(pin))};")
     for timing in pin.timings:
         lines += [f"{pad}timing () {{",
-                  f'{pad}  related_pin : "{timing.related_pin}";',
-                  f"{pad}  timing_sense : {timing.sense};",
-                  f"{pad}  timing_type : {timing.kind};"]
+                  f'{pad}  related_pin : "{timing.related_pin}";']
+        if timing.sense is not None:
+            lines.append(f"{pad}  timing_sense : {timing.sense};")
+        lines.append(f"{pad}  timing_type : {timing.kind};")
         for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             if name in timing.tables:
                 lines += table_lines(name, DELAY_TEMPLATE, timing.tables[name], pad + "  ")
+        for name in CONSTRAINT_TABLES:
+            if name in timing.tables:
+                lines += constraint_lines(name, timing.tables[name], pad + "  ")
         lines.append(f"{pad}}}")
     for power in pin.powers:
         lines.append(f"{pad}internal_power () {{")
@@ -250,6 +269,12 @@ def library_text(name, corner, cells, generator):
              f"  power_lut_template ({PASSIVE_TEMPLATE}) {{",
              "    variable_1 : input_transition_time;",
              f"    index_1 ({index(SLEWS_NS)});",
+             "  }",
+             f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+             "    variable_1 : constrained_pin_transition;",
+             "    variable_2 : related_pin_transition;",
+             f"    index_1 ({index(CONSTRAINT_SLEWS_NS)});",
+             f"    index_2 ({index(CONSTRAINT_SLEWS_NS)});",
              "  }"]
     for cell in sorted(cells, key=lambda cell: cell.name):
         lines += cell_lines(cell)

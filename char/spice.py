@@ -69,8 +69,12 @@ def spiceinit():
 
 
 # ---------------------------------------------------------------- runs
-def run(deck, folder, expected):
-    """Run one deck in its folder; give {measure: value} for every expected name."""
+def run(deck, folder, expected, optional=()):
+    """Run one deck in its folder; give {measure: value} for every expected name.
+
+    A measure named in optional may fail, as one that times an edge that a
+    trial never makes, and is then left out of the values.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
@@ -78,13 +82,13 @@ def run(deck, folder, expected):
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                           env={**os.environ, "OMP_NUM_THREADS": "1"})
     (folder / "run.out").write_text(done.stdout + done.stderr)
-    return parse(done.stdout + done.stderr, expected, folder, done.returncode)
+    return parse(done.stdout + done.stderr, expected, folder, done.returncode, optional)
 
 
-def parse(text, expected, where="ngspice", returncode=0):
+def parse(text, expected, where="ngspice", returncode=0, optional=()):
     errors = [line for line in text.splitlines()
               if re.search(r"\berror\b|failed|not found|singular|timestep too small|non-increasing",
-                           line, re.I)]
+                           line, re.I) and not failed_measure(line, optional)]
     if returncode != 0 or errors:
         detail = "; ".join(errors[:3]) or f"exit {returncode}"
         raise SpiceError(f"{where}: {detail}")
@@ -93,11 +97,18 @@ def parse(text, expected, where="ngspice", returncode=0):
         match = MEASURE.match(line.strip())
         if match and match.group(1).lower() in expected:
             values[match.group(1).lower()] = float(match.group(2))
-    missing = sorted(set(expected) - set(values))
+    missing = sorted(set(expected) - set(values) - set(optional))
     if missing:
         raise SpiceError(f"{where}: no value for {', '.join(missing[:5])}"
                          + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
     return values
+
+
+def failed_measure(line, optional):
+    """True where the line only reports that an optional measure found no value."""
+    match = (re.match(r"\s*error: measure\s+(\w+)\s", line, re.I)
+             or re.match(r"\s*\.meas\w*\s+tran\s+(\w+)\s.*\bfailed!\s*$", line, re.I))
+    return bool(match) and match.group(1).lower() in optional
 
 
 # ---------------------------------------------------------------- waveforms

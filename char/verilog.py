@@ -11,6 +11,8 @@ from char.logic import LogicError, parse
 SPECIFY_SLEW_NS = 0.2
 SPECIFY_LOAD_PF = 0.02
 
+CHECKS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+
 
 class VerilogError(Exception):
     pass
@@ -46,6 +48,27 @@ def delay(group, library, name, where):
     return value
 
 
+def constraint(group, library, name, where):
+    """A constraint table at the specify slews of both pins, or a scalar."""
+    found = group.find(name)
+    if not found:
+        return None
+    if found[0].args and found[0].args[0] == "scalar":
+        return scalar(found[0], f"{where} {name}")
+    return lookup(table(found[0], library), SPECIFY_SLEW_NS, SPECIFY_SLEW_NS, f"{where} {name}")
+
+
+def scalar(group, where):
+    values = group.complex.get("values")
+    try:
+        found = [float(word) for word in " ".join(values or []).replace(",", " ").split()]
+    except ValueError as error:
+        raise VerilogError(f"{where}: {error}") from error
+    if len(found) != 1:
+        raise VerilogError(f"{where}: a scalar holds {len(found)} values")
+    return found[0]
+
+
 # ---------------------------------------------------------------- one module
 def flop_lines(cell):
     found = cell.find("ff")
@@ -72,14 +95,53 @@ def flop_lines(cell):
                    "clock": clock, "data": data}
 
 
-def specify_lines(cell, library, flop):
+def check_lines(pin, related, groups, library, where):
+    """Timing checks of one constrained pin against its related pin."""
     lines = []
+    setup, hold = groups.pop("setup_rising", None), groups.pop("hold_rising", None)
+    if (setup is None) != (hold is None):
+        raise VerilogError(f"{where}: setup_rising and hold_rising come together")
+    if setup is not None:
+        for edge, table_name in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+            before = constraint(setup, library, table_name, f"{where} setup_rising")
+            after = constraint(hold, library, table_name, f"{where} hold_rising")
+            if before is None or after is None:
+                raise VerilogError(f"{where}: setup or hold lacks its {table_name}")
+            lines.append(f"    $setuphold(posedge {related}, {edge} {pin}, {before:.3f}, {after:.3f});")
+    recovery, removal = groups.pop("recovery_rising", None), groups.pop("removal_rising", None)
+    if (recovery is None) != (removal is None):
+        raise VerilogError(f"{where}: recovery_rising and removal_rising come together")
+    if recovery is not None:
+        before = constraint(recovery, library, "rise_constraint", f"{where} recovery_rising")
+        after = constraint(removal, library, "rise_constraint", f"{where} removal_rising")
+        if before is None or after is None:
+            raise VerilogError(f"{where}: recovery or removal lacks its rise_constraint")
+        lines.append(f"    $recrem(posedge {pin}, posedge {related}, {before:.3f}, {after:.3f});")
+    width = groups.pop("min_pulse_width", None)
+    if width is not None:
+        for edge, table_name in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+            value = constraint(width, library, table_name, f"{where} min_pulse_width")
+            if value is not None:
+                lines.append(f"    $width({edge} {pin}, {value:.3f});")
+    if groups:
+        raise VerilogError(f"{where}: timing_type {', '.join(sorted(groups))} is not written")
+    return lines
+
+
+def specify_lines(cell, library, flop):
+    lines, checks = [], []
     name = cell.args[0]
     for pin in cell.find("pin"):
+        constraints = {}
         for timing in pin.find("timing"):
             related = timing.attribute("related_pin")
             kind = timing.attributes.get("timing_type", "combinational")
             where = f"{name} {pin.args[0]} from {related}"
+            if kind in CHECKS:
+                if kind in constraints.setdefault(related, {}):
+                    raise VerilogError(f"{where}: two {kind} groups")
+                constraints[related][kind] = timing
+                continue
             rise = delay(timing, library, "cell_rise", where)
             fall = delay(timing, library, "cell_fall", where)
             if kind == "combinational":
@@ -98,7 +160,10 @@ def specify_lines(cell, library, flop):
                 lines.append(f"    ({flop['edge']} {related} => ({pin.args[0]} : {level})) = ({value:.3f});")
             else:
                 raise VerilogError(f"{where}: timing_type {kind} is not written")
-    return lines
+        for related, groups in sorted(constraints.items()):
+            checks += check_lines(pin.args[0], related, groups, library,
+                                  f"{name} {pin.args[0]} from {related}")
+    return lines + checks
 
 
 def module_text(cell, library, order, source):
