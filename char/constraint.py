@@ -111,7 +111,6 @@ class Plan:
 
 def plan(point, offset_ns, flop):
     """Edges of one trial at an offset in ns, each placed by its 50 % point."""
-    kind = KINDS[point.kind]
     clock, data, clear = flop.clocked_on, flop.next_state, flop.clear_pin
     low, high = search_range(point)
     if not low <= offset_ns <= high:
@@ -181,9 +180,9 @@ def trial_job(cell, corner, netlist, function, point, offset_ns, voltages):
     deck += nodesets(0, function, found.state, voltages, nets)
     pin, rising = found.trigger
     half = vdd / 2
+    ends_high = {output: int(function.outputs[output] == flop.state) == found.after for output in outputs}
     expected = []
-    for output in outputs:
-        high = int(function.outputs[output] == flop.state) == found.after
+    for output, high in ends_high.items():
         name = output.lower()
         deck += [f".meas tran d_{name} trig v({pin.lower()}) val={half:g} {'rise' if rising else 'fall'}=1 "
                  f"targ v({name}) val={half:g} {'rise' if high else 'fall'}=last",
@@ -193,9 +192,7 @@ def trial_job(cell, corner, netlist, function, point, offset_ns, voltages):
         expected += [f"d_{name}", f"e_{name}", f"x_{name}"]
     deck += [f".tran 10p {stop:.6e} 0 {MAX_STEP:g}", ".end"]
     context = {"point": point, "offset": offset_ns,
-               "optional": tuple(f"d_{output.lower()}" for output in outputs),
-               "high": {output: int(function.outputs[output] == flop.state) == found.after
-                        for output in outputs}}
+               "optional": tuple(f"d_{output.lower()}" for output in outputs), "high": ends_high}
     return Job(cell, corner, "constraint", f"{point.label()}_{offset_ns:+.4f}", tuple(deck),
                tuple(expected), context)
 

@@ -194,6 +194,14 @@ The groups that the Liberty of each cell holds are given below.
      - largest load at which no output slew passes the largest slew index
        (section 3)
      - pF
+   * - rise_constraint, fall_constraint of setup_rising, hold_rising,
+       recovery_rising and removal_rising
+     - least time between the edges of the constrained pin and CLK, over
+       the slews of both (section 6.1)
+     - ns
+   * - rise_constraint, fall_constraint of min_pulse_width
+     - least width of a high or a low pulse (section 6.2)
+     - ns
 
 4.1 Delay, slew and internal energy
 -----------------------------------
@@ -314,9 +322,231 @@ starts from these voltages as nodesets, so that its operating point lands in
 the same state. The table,
 capacitance and leakage runs of the flip-flop start when its state run ends.
 
-Setup, hold, recovery, removal and minimum pulse width are not characterised
-yet. The Liberty holds no constraint arcs for them, and they are listed in
-signoff/pending.
+6.1 Setup, hold, recovery and removal
+------------------------------------
+
+The constraints of hv_dfrbp_1 are given below. Each is a 3 x 3 table whose
+rows follow the slew of the constrained pin (constrained_pin_transition) and
+whose columns follow the slew of CLK (related_pin_transition), both at 0.02,
+0.5 and 3 ns, which are the first, fifth and last slew index of the delay
+tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 20 48
+
+   * - pin
+     - timing_type
+     - table
+     - edge of the pin, against CLK rising
+   * - D
+     - setup_rising
+     - rise_constraint, fall_constraint
+     - D rising or falling before CLK, to the new value
+   * - D
+     - hold_rising
+     - rise_constraint, fall_constraint
+     - D rising or falling after CLK, away from the value captured
+   * - RESET_B
+     - recovery_rising
+     - rise_constraint
+     - RESET_B released before CLK, which then captures D high
+   * - RESET_B
+     - removal_rising
+     - rise_constraint
+     - RESET_B released after CLK, whose edge must leave Q low
+
+A constraint is the time between the 50 % points of the two edges, positive
+where the edge of the constrained pin comes first for setup and recovery and
+last for hold and removal. It is found by bisection on one copy of the cell,
+unloaded but for 1 fF on each output, started in its state by nodesets from
+the state run. A trial passes when both outputs end within 10 % of their
+rails at the right value and the CLK-to-Q delay of each output stays within
+5 % or 2 ps of its settled value, whichever is larger (design review R12).
+For removal, Q must stay low and Q_N high, each within 10 % of its rail over
+the whole trial. The settled values are those of the first trial, at the
+passing end of the search range (6 ns), which must pass.
+
+The search range runs from -4 to 6 ns. At the typical corner, the second
+trial is the failing end of the range, which must fail, and nine halvings
+close the bracket to 20 ps. At the slow corner the search starts from the
+typical result of the same point, with a bracket of 0.08 ns each side. An
+end of this bracket that does not fail or pass as it should is moved outward
+by twice the last half-width, at most eight times, and the bisection then
+closes the bracket to 20 ps as before. The passing end of the last interval
+is written. A search whose range does not hold both outcomes, or whose
+bracket is still wider than 20 ps after twelve halvings, stops the
+characterisation with the cell, the point and the corner named.
+
+Passing on the delay as well as on the captured value moves each limit out.
+For D rising at slews of 0.5 ns at the typical corner, the flip-flop still
+captures D 0.2 ns before CLK, with a CLK-to-Q delay of 0.616 ns against the
+settled 0.473 ns, while the table gives 0.434 ns (section 6.3).
+
+6.2 Pulse width
+---------------
+
+The minimum pulse widths are scalars, given in a min_pulse_width group of
+the pin itself: rise_constraint for a high pulse and fall_constraint for a
+low one. They are measured with edges of 0.05 ns, which is the second slew
+index and a sharp edge such as a clock tree gives. A slower edge needs a
+longer pulse, since the width is taken between the 50 % points. The pulses
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - pin
+     - pulse
+     - trial
+   * - CLK
+     - high
+     - CLK rises and falls again with D at the other value than the one
+       stored, and Q must take D
+   * - CLK
+     - low
+     - CLK falls and rises again after D has moved to the other value while
+       CLK was high, and Q must take D
+   * - RESET_B
+     - low
+     - RESET_B falls and rises again with 1 stored, and Q must end low
+
+A trial passes by the rule of section 6.1, with the delay taken from the
+rising CLK or the falling RESET_B. The CLK pulses are searched with D low and
+with D high, and the RESET_B pulse under each of the four levels of CLK and
+D. The Liberty holds the largest width of each pin and pulse. The level of
+CLK sets the RESET_B pulse: with CLK high it takes 0.257 ns at the typical
+corner, against 0.153 ns with CLK low.
+
+The search range of a pulse runs from the length of its own ramp (0.083 ns)
+to 6 ns, and the bisection is that of section 6.1.
+
+6.3 Setup against a direct sweep
+--------------------------------
+
+One value of the setup table is checked against a second simulation that
+shares no code with the search. benches/setup_sweep.sp clears the
+flip-flop with RESET_B, raises D at a swept time before CLK rises, both
+with slews of 0.5 ns, and prints the CLK-to-Q delay and the final level of Q
+for each arrival, in one ngspice run with alterparam. tests/test_char_sweep.py
+runs it at the typical corner on the extracted netlist, takes the least
+arrival from which every later one captures within 5 % of the delay at 6 ns,
+and compares it with rise_constraint of setup_rising at the same slews. The
+two must agree within 25 ps, and the fall_constraint of the same point must
+lie further than that from the sweep, so that a swapped edge would fail the
+test. A run of the bench on the build of this change (2026-12-20, this
+machine) gave the delays below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - D before CLK (ns)
+     - CLK-to-Q (ns)
+     - over the settled value
+   * - 6.00
+     - 0.4726
+     - settled
+   * - 0.50
+     - 0.4820
+     - 2.0 %
+   * - 0.45
+     - 0.4887
+     - 3.4 %
+   * - 0.43
+     - 0.4926
+     - 4.2 %
+   * - 0.42
+     - 0.4948
+     - 4.7 %
+   * - 0.41
+     - 0.4973
+     - 5.2 %
+   * - 0.40
+     - 0.5000
+     - 5.8 %
+   * - 0.30
+     - 0.5425
+     - 14.8 %
+   * - 0.20
+     - 0.6155
+     - 30.2 %
+
+The delay leaves 5 % of its settled value between 0.42 and 0.41 ns. The
+Liberty gives 0.434 ns for D rising and 0.375 ns for D falling at this
+point.
+
+6.4 Comparison with sg13g2_dfrbp_1
+----------------------------------
+
+The constraints are compared below with those of sg13g2_dfrbp_1 in the
+kit's Liberty of the same corner. Tables are read at slews of 0.5 ns for
+both pins, a grid point of this library that the kit interpolates. Pulse
+widths are those of this library at 0.05 ns and of the kit's tables at an
+edge of 0.05 ns, interpolated. The figures come from the Liberty of the run
+of section 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - constraint (ns)
+     - hv_dfrbp_1 typ
+     - sg13g2 typ
+     - hv_dfrbp_1 slow
+     - sg13g2 slow
+   * - setup, D rising
+     - 0.434
+     - 0.184
+     - 0.594
+     - 0.282
+   * - setup, D falling
+     - 0.375
+     - 0.169
+     - 0.455
+     - 0.235
+   * - hold, D rising
+     - 0.023
+     - -0.135
+     - 0.023
+     - -0.188
+   * - hold, D falling
+     - 0.004
+     - -0.092
+     - 0.044
+     - -0.100
+   * - recovery, RESET_B
+     - 0.395
+     - 0.189
+     - 0.575
+     - 0.290
+   * - removal, RESET_B
+     - -0.035
+     - -0.176
+     - -0.055
+     - -0.264
+   * - pulse width, CLK high
+     - 0.395
+     - 0.159
+     - 0.615
+     - 0.219
+   * - pulse width, CLK low
+     - 0.488
+     - 0.177
+     - 0.768
+     - 0.255
+   * - pulse width, RESET_B low
+     - 0.257
+     - 0.159
+     - 0.385
+     - 0.213
+
+Setup, recovery and the pulse widths are 1.6 to 3.0 times those of the
+kit, about the ratio of the CLK-to-Q delays (2.0 typical and 2.1 slow,
+section 9.4). The hold and removal limits lie 0.1 to 0.2 ns later than the
+kit's, which states negative holds. The rule by which the kit's limits were set is not stated in its
+Liberty, so the two columns need not share a definition.
 
 
 7 Verilog models
@@ -330,10 +560,38 @@ Liberty. It holds the following:
 * for the flip-flop, an always block on the rising CLK and the falling
   RESET_B, from the ff group,
 * a specify block with the cell_rise and cell_fall of each arc at an input
-  slew of 0.2 ns and a load of 0.02 pF, which are grid points of the tables.
+  slew of 0.2 ns and a load of 0.02 pF, which are grid points of the tables,
+* for the flip-flop, the timing checks of its constraints in the same
+  specify block.
 
 A clear or preset arc gives one delay. A negative delay at that point stops
 the writer with the cell and the arc named.
+
+The timing checks are given below. The tables are read at a slew of 0.2 ns
+on both pins, between their grid points, and the pulse widths are the
+scalars of the Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 44
+
+   * - check
+     - from
+   * - $setuphold(posedge CLK, posedge D, setup, hold)
+     - rise_constraint of setup_rising and hold_rising of D
+   * - $setuphold(posedge CLK, negedge D, setup, hold)
+     - fall_constraint of the same groups
+   * - $recrem(posedge RESET_B, posedge CLK, recovery, removal)
+     - rise_constraint of recovery_rising and removal_rising of RESET_B
+   * - $width(posedge CLK, high) and $width(negedge CLK, low)
+     - min_pulse_width of CLK
+   * - $width(negedge RESET_B, low)
+     - min_pulse_width of RESET_B
+
+A setup without its hold, or a recovery without its removal, stops the
+writer. Icarus Verilog reads the checks and warns that it does not run them.
+Yosys reads the models without its -specify option, which skips the block.
+With -specify, Yosys stops at $width, which it does not know.
 
 
 8 Runs
@@ -363,10 +621,20 @@ holds the deck (run.sp), the ngspice settings (.spiceinit) and the output
      - seven loads at slew index N, here Y rising as A falls with B high
        at 0.1 ns
      - one for each output edge, side state and slew
+   * - KIND_cI_dJ_OFFSET, as setup_rise_c1_d1_+0.4336
+     - one trial of a constraint search at CLK slew index I and data slew
+       index J of section 6.1, with the constrained edge at OFFSET ns
+     - 11 for each of 54 searches at typical, 6 to 8 at slow
+   * - KIND_dD_cC_OFFSET, as clock_high_d1_c0_+0.3953
+     - one trial of a pulse search with D at D and CLK at C
+     - 11 for each of 8 searches at typical, 6 to 8 at slow
 
-This gives 22 runs for hv_inv_1, 36 for hv_nand2_1, 64 for hv_xor2_1, 93
-for hv_dfrbp_1 and one for each of the six cells without inputs, 418 in all
-at both corners.
+This gives 22 runs each for hv_inv_1 and hv_buf_2, 36 for hv_nand2_1, 64
+for hv_xor2_1, 93 for hv_dfrbp_1 and one for each of the six cells without
+inputs, 486 in all at both corners. The constraint searches of hv_dfrbp_1 add 682 trials at the
+typical corner and 383 at the slow corner in the run of section 10. Each
+search is a chain of trials, each started when the one before it ends, and
+the pool runs the trials of all searches beside the other runs.
 
 Each run uses one thread (num_threads 1 in .spiceinit and OMP_NUM_THREADS
 1). The runs go to a pool of worker processes, as many as the machine has

@@ -201,9 +201,17 @@ coverage at this state are listed below.
      - A constraint point is accepted only if capture is correct and
        CLK-to-Q stays within 5 % or 2 ps of its settled-data value. The
        passing end of the last bisection interval is written.
-     - Not built yet. The clock-to-output and reset arcs of hv_dfrbp_1 are
-       characterised, and the constraint search with this rule is listed
-       in signoff/pending. The setup bisection measured for R9 applies it.
+     - char/constraint.py applies the rule to setup, hold, recovery and
+       pulse width, and for removal requires Q to stay within 10 % of its
+       rail (characterisation of the 3.3 V cells, section 6.1).
+       tests/test_char_constraint.py probes the rule just inside and just
+       past 5 % and the 2 ps floor, and a stand-in latch whose delay grows
+       short of its limit moves the result from capture (0.2 ns) to the
+       push-out limit (0.7 ns). tests/test_char_sweep.py compares setup of D
+       rising at 0.5 ns slews with a direct ngspice sweep (0.434 ns against
+       a sweep limit between 0.41 and 0.42 ns). In ``signoff run``, the arcs
+       items of every constraint of hv_dfrbp_1 pass at both corners: the
+       cell works at each stated value and is disturbed 30 % short of it.
    * - R13
      - high
      - tapcell places taps in a checkerboard and nothing at the row ends

@@ -14,9 +14,11 @@ Timing, power and functional views come from the package `char`, which
 runs ngspice on the netlist that `signoff extract` writes for each cell and
 writes one Liberty file for each corner of signoff/hvcells.limits.toml
 (typical at 3.3 V and 25 C, slow at 3.0 V and 125 C) and the Verilog model of
-each cell, with specify delays from the typical Liberty. The method, the
-index ranges and a comparison with the kit's cells are in
-doc/characterisation.rst.
+each cell, with specify delays from the typical Liberty. The setup, hold,
+recovery, removal and pulse width of hv_dfrbp_1 are found by bisection
+(char/constraint.py), and its Verilog model carries the matching timing
+checks. The method, the index ranges and a comparison with the kit's cells
+are in doc/characterisation.rst.
 
 A netlist of more than 16 fingers is built from clusters, one a static gate,
 which are routed alone on Metal1, placed side by side by an order model
@@ -41,8 +43,8 @@ The library is built and checked with two commands.
 
 | command | what it does |
 |---|---|
-| `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access, build/solver and build/outcome, builds the generator's own cases of tests/cases/route into build/cases, writes OpenROAD's pin access report build/access/pin_access.csv, extracts every cell into build/extracted and characterises it into build/lib/hv_cells_CORNER.lib and build/verilog/NAME.v, then places and routes the lock detector core into build/flow |
-| `make test` | does the same set-up, builds and characterises the cells and builds the cases, runs the unit tests (among them the kit's DRC deck on staggered rows of the built cells, cellgen/arrange.py, beside the others), builds the cells and cases a second time and compares the two builds, writes the pin access report, places and routes the lock detector core, runs its testbench on the RTL and on the routed netlist, checks that the routed core uses every row cell (flow/routed_cells.py), then runs `signoff run signoff/hvcells.toml` and `signoff run signoff/cases.toml --only drc,lvs,abutment` |
+| `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access, build/solver and build/outcome, builds the generator's own cases of tests/cases/route into build/cases, writes OpenROAD's pin access report build/access/pin_access.csv, extracts every cell into build/extracted and characterises it into build/lib/hv_cells_CORNER.lib and build/verilog/NAME.v, then places and routes the lock detector core into build/flow and writes the worst setup and hold slack of each clock at both corners to build/flow/timing.csv (flow/block_timing.py) |
+| `make test` | does the same set-up, builds and characterises the cells and builds the cases, runs the unit tests (among them the kit's DRC deck on staggered rows of the built cells, cellgen/arrange.py, beside the others), builds the cells and cases a second time and compares the two builds, writes the pin access report, places and routes the lock detector core and writes its worst slacks, runs its testbench on the RTL and on the routed netlist, checks that the routed core uses every row cell (flow/routed_cells.py), then runs `signoff run signoff/hvcells.toml` and `signoff run signoff/cases.toml --only drc,lvs,abutment` |
 | `make cases` | builds the generator's cases into build/cases; a case that fails is recorded in build/cases/outcome/NAME.txt and does not fail the target |
 | `make views` | copies the built LEF views over the committed ones in lef/, the Liberty files to lib/, the Verilog models to cells/, the pin access report to reports/, and gathers the solver report of every cell into reports/solver.csv |
 
@@ -109,8 +111,8 @@ The folders follow the flow from netlist to signed-off library.
 | lib/ | committed Liberty files, one for each corner, refreshed by `make views` |
 | reports/ | short committed reports, refreshed by `make views` |
 | signoff/ | sign-off configurations of the library and of the generator's cases, the locked limits copy and the pending list |
-| benches/ | ngspice benches of the specification rows (tie levels, leakage of the cells with no logic) |
+| benches/ | ngspice benches of the specification rows (tie levels, leakage of the cells with no logic) and the setup sweep of hv_dfrbp_1 that tests/test_char_sweep.py runs |
 | rtl/, tb/ | the lock detector (core and top level) and its testbench |
-| flow/ | the OpenROAD-flow-scripts platform of the library, the block's configuration and SDC, and the checks of the routed block |
+| flow/ | the OpenROAD-flow-scripts platform of the library, the block's configuration and SDC, the checks of the routed block and its timing report |
 | tests/ | unit tests; cases/ holds inputs written for them (cases/route the generator's own cases), faults/ the deliberate test bugs |
 | doc/ | template, generator, characterisation, pin access, lock detector and design review |
