@@ -1268,20 +1268,41 @@ The run times of the characterisation at both corners are given below.
      - 226
      - not read
 
-The CI run needs 11.6 minutes against the 12 planned for extraction and
-characterisation. hv_dfrbp_1 takes about 85 % of it, in 84 table runs a
-corner.
+The first CI run needed 11.6 minutes against the 12 then planned for
+extraction and characterisation. hv_dfrbp_1 took about 85 % of it, in 84
+table runs a corner.
 
-Setup, hold, recovery, removal and pulse width of hv_dfrbp_1 are still to
-come. One setup bisection was run as a probe, outside the repository: D
-rising against CLK rising at slews of 0.2 ns, the typical corner, a 20 ps
-interval, and a point counting only where Q captures D and CLK-to-Q stays
-within 5 % or 2 ps of its settled-data value. It took 10 runs (one
-settled-data run and nine halvings of a 6 ns bracket) and 16 s of one core,
-and gave 0.336 ns. A 3 x 3 table each of setup and hold for both edges of
-D, of recovery and of removal is 54 bisections, and the three pulse widths
-add three. At the typical corner these are about 570 runs and 15 minutes of
-one core. Started from the typical result with a bracket of 0.16 ns, a
-bisection at the slow corner needs about five runs, which is about 8 minutes
-of one core. The constraint search therefore adds about 12 minutes on two
-cores to the 11.6 above, against the 12 planned for the whole line.
+The runs with the constraint search of hv_dfrbp_1 are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 17 17
+
+   * - run
+     - workers
+     - wall time (s)
+     - one core (min)
+   * - eleven cells with the search, on this machine, 2026-12-20
+     - 8
+     - 147
+     - 18.3
+   * - eleven cells with the search, ``make`` on a fresh clone of 46f5997
+     - 6
+     - 194
+     - not read
+   * - eleven cells with the search, ``.ci/run`` on a fresh clone of
+       a5b23f2 on two cores (taskset), 2026-12-20
+     - 2
+     - 595
+     - 19.5
+
+The one-core figure of the CI run is the sum of the elapsed times that
+ngspice prints for its runs. Of its 19.5 minutes, the constraint search
+takes 5.2 at the typical corner (682 trials) and 2.5 at the slow corner
+(383 trials), 7.8 minutes of one core in all and about 3.9 minutes of the
+two-core run. The projection from one bisection, before the search was
+built, was about 12 minutes on two cores. A trial takes about 0.44 s of one
+core, against the 1.6 s a run of that probe. Seeded from the typical
+result, a slow search takes 6 to 8 trials against 11 at the typical
+corner. The extraction and characterisation line of the CI run is 9.9
+minutes, against 24 planned.

@@ -26,10 +26,13 @@ and hv_fill_4, OpenROAD's pin access report
 (cellgen/access.py), the tie and leakage benches, the kit's DRC on staggered
 rows of the built cells (cellgen/arrange.py), the characterisation of every
 built cell into Liberty at the typical and slow corners with Verilog models
-whose specify delays come from the typical Liberty (char/), the sign-off
+whose specify delays and timing checks come from the typical Liberty
+(char/), the constraint search of hv_dfrbp_1 (char/constraint.py), the
+sign-off
 configuration with the rebuilt checks of lef/, lib/ and the Verilog models
 against build/, hv_buf_2, the lock detector core placed and routed by
-OpenROAD-flow-scripts with its testbench, the generator's own cases with
+OpenROAD-flow-scripts with its testbench and its timing report
+(flow/block_timing.py), the generator's own cases with
 their sign-off configuration, supplies routed as nets, the bounded budget
 and the outcome files, and the unit tests in tests/. The findings and their
 coverage at this state are listed below.
@@ -163,15 +166,15 @@ coverage at this state are listed below.
        resolution, and the slow search starts from the typical result. An
        install line is added, and hv_dfrbp_1 is characterised first to
        measure the cost.
-     - CI prints the time of each stage, characterisation included. In
-       the two-core run of .ci/run on a fresh clone of this change,
-       extraction took 0.1 and characterisation 11.6 minutes against the
-       12 planned. The constraint search is not built yet and is listed in
-       signoff/pending. One setup bisection of hv_dfrbp_1 (D rising
-       against CLK rising, 0.2 ns slews, typical corner, the rule of R12),
-       run as a probe outside the repository, took 10 runs and 16 s of one
-       core, and doc/characterisation.rst projects about 12 more minutes
-       on two cores for the search from it.
+     - CI prints the time of each stage, characterisation included. The
+       constraint search (char/constraint.py) has 3 x 3 tables of setup,
+       hold, recovery and removal and scalar pulse widths, closes each
+       bracket to 20 ps, and seeds the slow corner from the typical result.
+       In the two-core run of .ci/run on a fresh clone of a5b23f2,
+       extraction took 0.05 and characterisation 9.9 minutes against the
+       24 planned. The search took 682 trials at the typical corner and
+       383 at the slow corner, 7.8 minutes of one core in all
+       (characterisation of the 3.3 V cells, section 10).
    * - R10
      - medium
      - A cell with ThickGateOx, NWell and pSD cut at the boundary fails
@@ -815,3 +818,36 @@ pairs stopped at the budget after 123 s of one core. It noted that oai22
 and schmitt6 build only at the end of the budget with their last stages
 not run, and that schmitt6's pins have two access points each, so a small
 rise in cost could turn either into a failure.
+
+
+8 Findings of the constraint search
+===================================
+
+The first ``signoff run`` on the Liberty with the constraints of hv_dfrbp_1
+found the fault below. It is numbered after the findings of the plan's
+review of the generator's soundness and the CI plan (R49 to R52).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R53
+     - medium
+     - The pulse width of RESET_B was searched with CLK low and gave
+       0.153 ns at the typical corner. With CLK high the flip-flop needs a
+       longer pulse, and the arcs check of ``signoff run`` found the cell
+       still failing at 168.5 ps (typical) and 238.7 ps (slow), from
+       CLK high, D high and 1 stored.
+     - The RESET_B pulse is searched under each of the four levels of CLK
+       and D, and the CLK pulses under both levels of D. The Liberty holds
+       the largest width of each pulse. With CLK high the RESET_B pulse is
+       0.257 ns at the typical corner and 0.385 ns at the slow corner.
+     - tests/test_char_constraint.py (a RESET_B pulse under either level
+       of CLK; the largest width taken in either order), and the arcs
+       items pulse/RESET_B-RESET_B/fall of hv_dfrbp_1 at both corners in
+       ``signoff run``, which pass.

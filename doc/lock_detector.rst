@@ -268,9 +268,93 @@ fresh clone of the same commit, against 8 minutes planned.
 
 The flow's final report gives the figures below at the typical corner with
 the flow's own parasitics. The worst setup slack is 14.95 ns of 20 ns. The
-shortest periods are 5.05 ns for BEATF and 4.90 ns for REFCLK. The timing
-with the constraints of hv_dfrbp_1 is not yet run, because the Liberty does
-not hold them yet.
+shortest periods are 5.05 ns for BEATF and 4.90 ns for REFCLK. These
+figures come from the run of the commit that adds the block, before the
+Liberty held the constraints of hv_dfrbp_1.
+
+5.1 Timing with the constraints of the flip-flop
+------------------------------------------------
+
+``make timing`` runs flow/block_timing.py after the block flow. It reads
+the routed database 6_final.odb, its SDC and the parasitics that the flow
+extracted into 6_final.spef, with the typical Liberty at one corner and the
+slow Liberty at the other, and propagates the clocks through the built
+tree. For each clock, corner and check, OpenSTA gives the worst path of
+every path group that ends at a register or port of that clock, and the
+script keeps the least slack. Setup includes the recovery checks of
+RESET_B and hold the removal checks. The script writes
+build/flow/timing.csv and fails when a clock, corner or check has no path,
+when a line of OpenSTA cannot be read, or when a slack is negative.
+
+The worst slacks at 20 ns on both clocks are given below, from ``make`` on
+a fresh clone of commit 46f5997 on this machine on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 16 16 42
+
+   * - clock
+     - corner
+     - check
+     - slack (ns)
+     - endpoint
+   * - BEATF
+     - typical
+     - setup
+     - 14.928
+     - BAND[0]
+   * - BEATF
+     - typical
+     - hold
+     - 0.393
+     - beat_reset[1] D
+   * - BEATF
+     - slow
+     - setup
+     - 14.355
+     - BAND[0]
+   * - BEATF
+     - slow
+     - hold
+     - 0.625
+     - beat_reset[1] D
+   * - REFCLK
+     - typical
+     - setup
+     - 15.060
+     - OL
+   * - REFCLK
+     - typical
+     - hold
+     - 0.381
+     - beat_sync[1] D
+   * - REFCLK
+     - slow
+     - setup
+     - 14.544
+     - OL
+   * - REFCLK
+     - slow
+     - hold
+     - 0.607
+     - beat_sync[1] D
+
+The worst setup paths end at the output ports, whose output delay takes
+4 ns of the period. The worst register path of REFCLK in setup is the
+recovery check of beat_sync[1] at the slow corner, with 17.45 ns of slack
+and a library recovery time of 0.78 ns. The worst hold paths are the
+synchroniser stages, where Q of one flip-flop drives D of the next with no
+gate between.
+
+The hold slack of REFCLK at the typical corner was worked out from the
+Liberty as a check of the figure. beat_sync[0] and beat_sync[1] hang on the
+same clock buffer, so the skew is zero. The falling Q of beat_sync[0] takes
+0.47 ns from CLK with a CLK slew of 0.32 ns, and reaches D with a slew of
+0.13 ns. The hold of D falling at those slews, interpolated in the
+fall_constraint table of hold_rising between the grid points 0.082, 0.141,
+-0.035 and 0.004 ns, is 0.771 x 0.375 x 0.082 + 0.229 x 0.375 x (-0.035) +
+0.771 x 0.625 x 0.141 + 0.229 x 0.625 x 0.004 = 0.089 ns. The slack is
+0.47 - 0.089 = 0.38 ns, as OpenSTA reports (0.381 ns).
 
 In ``signoff run signoff/hvcells.toml`` of that CI run, the kit's DRC of
 the routed GDS has no violation (LU.a and LU.b included), LVS matches 836

@@ -56,6 +56,37 @@ def test_flop_specify(small):
     assert "    (negedge RESET_B => (Q_N : 1'b1)) = (0.300);" in lines
 
 
+def test_flop_timing_checks(small):
+    # setup of D rising at 0.2 ns on both pins: u = (0.2 - 0.1) / 0.2 = 0.5
+    # over D and v = (0.2 - 0.1) / 0.4 = 0.25 over CLK, so
+    # 0.5 * 0.75 * (0.3 + 0.7) + 0.5 * 0.25 * (0.5 + 0.9) = 0.55
+    lines = module_text(small.one("cell", "tc_dfrbp"), small, DFRBP, SMALL.name).splitlines()
+    checks = [line.strip() for line in lines if line.strip().startswith("$")]
+    assert checks == ["$width(posedge CLK, 0.410);",
+                      "$width(negedge CLK, 0.520);",
+                      "$setuphold(posedge CLK, posedge D, 0.550, -0.100);",
+                      "$setuphold(posedge CLK, negedge D, 0.200, 0.050);",
+                      "$recrem(posedge RESET_B, posedge CLK, 0.350, -0.040);",
+                      "$width(negedge RESET_B, 0.260);"]
+
+
+def test_scalar_with_two_values_fails(small):
+    cell = read_liberty(SMALL).one("cell", "tc_dfrbp")
+    width = cell.one("pin", "CLK").find("timing")[0].one("rise_constraint")
+    width.complex["values"] = ["0.41, 0.42"]
+    with pytest.raises(VerilogError, match="2 values"):
+        module_text(cell, small, DFRBP, SMALL.name)
+
+
+def test_recovery_without_removal_fails(small):
+    cell = read_liberty(SMALL).one("cell", "tc_dfrbp")
+    pin = cell.one("pin", "RESET_B")
+    pin.groups = [group for group in pin.groups
+                  if group.kind != "timing" or group.attributes.get("timing_type") != "removal_rising"]
+    with pytest.raises(VerilogError, match="come together"):
+        module_text(cell, small, DFRBP, SMALL.name)
+
+
 def test_active_high_clear_edge(small):
     cell = read_liberty(SMALL).one("cell", "tc_dfrbp")
     cell.one("ff").attributes["clear"] = "RESET_B"

@@ -1,4 +1,4 @@
-/* small.lib  one gate and one flop with 2 x 2 tables from a template */
+/* small.lib  one gate and one flop with 2 x 2 tables from templates */
 library (small) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -8,6 +8,12 @@ library (small) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 0.5");
     index_2 ("0.01, 0.03");
+  }
+  lu_table_template (constraint_2x2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.1, 0.3");
+    index_2 ("0.1, 0.5");
   }
   cell (tc_nand2) {
     area : 10;
@@ -88,12 +94,63 @@ library (small) {
     pin (CLK) {
       direction : "input";
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("0.41");
+        }
+        fall_constraint (scalar) {
+          values ("0.52");
+        }
+      }
     }
     pin (D) {
       direction : "input";
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          values ("0.3, 0.5", "0.7, 0.9");
+        }
+        fall_constraint (constraint_2x2) {
+          values ("0.2, 0.2", "0.2, 0.2");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          values ("-0.1, -0.1", "-0.1, -0.1");
+        }
+        fall_constraint (constraint_2x2) {
+          values ("0.05, 0.05", "0.05, 0.05");
+        }
+      }
     }
     pin (RESET_B) {
       direction : "input";
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_2x2) {
+          values ("0.35, 0.35", "0.35, 0.35");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_2x2) {
+          values ("-0.04, -0.04", "-0.04, -0.04");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (scalar) {
+          values ("0.26");
+        }
+      }
     }
   }
 }
