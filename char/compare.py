@@ -11,7 +11,7 @@ from pathlib import Path
 
 from char.characterise import library_name
 from char.figures import capacitance, cell_group, fo4
-from char.libread import ReadError, lookup, read_liberty, table
+from char.libread import ReadError, bracket, lookup, numbers, read_liberty, table
 from char.spice import SpiceError, corners
 
 GENERATOR = "char.compare"
@@ -45,6 +45,21 @@ ARCS = (Arc((("hv_inv_1", "sg13g2_inv_1"), ("hv_nand2_1", "sg13g2_nand2_1")),
             "A",   "X", "combinational", ("A",),       False),
         Arc((("hv_dfrbp_1", "sg13g2_dfrbp_1"),),
             "CLK", "Q", "rising_edge",   ("CLK", "D"), False))
+
+# constraints of the flip-flop: tables at a grid point of this library that
+# the kit interpolates, pulse widths at the edge of this library's scalars
+FLOPS              = (("hv_dfrbp_1", "sg13g2_dfrbp_1"),)
+CONSTRAINT_SLEW_NS = 0.5
+PULSE_SLEW_NS      = 0.05
+CONSTRAINTS = (("setup, D rising",          "D",       "setup_rising",    "rise_constraint"),
+               ("setup, D falling",         "D",       "setup_rising",    "fall_constraint"),
+               ("hold, D rising",           "D",       "hold_rising",     "rise_constraint"),
+               ("hold, D falling",          "D",       "hold_rising",     "fall_constraint"),
+               ("recovery, RESET_B",        "RESET_B", "recovery_rising", "rise_constraint"),
+               ("removal, RESET_B",         "RESET_B", "removal_rising",  "rise_constraint"),
+               ("pulse width, CLK high",    "CLK",     "min_pulse_width", "rise_constraint"),
+               ("pulse width, CLK low",     "CLK",     "min_pulse_width", "fall_constraint"),
+               ("pulse width, RESET_B low", "RESET_B", "min_pulse_width", "fall_constraint"))
 
 # compared by area and leakage alone
 NO_ARC = (("hv_tiehi",  "sg13g2_tiehi"),
@@ -194,6 +209,60 @@ def cell_figures(library, name, arc, slew=SLEW_NS, load=LOAD_PF):
         raise CompareError(f"{where}: {error}") from error
 
 
+# ---------------------------------------------------------------- constraints
+def pulse_width(group, where):
+    """A scalar, or a table over the pin's own slew read at PULSE_SLEW_NS."""
+    values = numbers(" ".join(group.complex.get("values", [])), where)
+    if group.args and group.args[0] == "scalar":
+        if len(values) != 1:
+            raise CompareError(f"{where}: a scalar holds {len(values)} values")
+        return values[0]
+    axis = numbers(" ".join(group.complex.get("index_1", [])), where)
+    if not axis or len(axis) != len(values) or "index_2" in group.complex:
+        raise CompareError(f"{where}: a pulse width is a scalar or a table over one index")
+    k, share = bracket(axis, PULSE_SLEW_NS, f"{where} index_1")
+    return values[k] + share * (values[k + 1] - values[k])
+
+
+def constraint_figures(library, name):
+    """{label: ns} of every constraint of the flip-flop at the comparison point."""
+    where = f"{library.args[0]} {name}"
+    try:
+        cell = cell_group(library, name)
+        found = {}
+        for label, pin, kind, table_name in CONSTRAINTS:
+            groups = [group for group in cell.one("pin", pin).find("timing")
+                      if group.attributes.get("timing_type") == kind]
+            if len(groups) != 1:
+                raise CompareError(f"{where}: {len(groups)} {kind} groups of {pin}")
+            spot = f"{where} {pin} {kind} {table_name}"
+            group = groups[0].one(table_name)
+            if kind == "min_pulse_width":
+                found[label] = pulse_width(group, spot)
+            else:
+                found[label] = lookup(table(group, library), CONSTRAINT_SLEW_NS, CONSTRAINT_SLEW_NS, spot)
+        return found
+    except (ReadError, ValueError) as error:
+        raise CompareError(f"{where}: {error}") from error
+
+
+def constraint_lines(found):
+    """One table of the flip-flops, our cell and the kit's at each corner."""
+    columns = [(corner, name) for name_pair in FLOPS for corner in found for name in name_pair]
+    lines = [f".. constraints at slews of {CONSTRAINT_SLEW_NS:g} ns on both pins, pulse widths "
+             f"at an edge of {PULSE_SLEW_NS:g} ns",
+             "",
+             ".. list-table::",
+             "   :header-rows: 1",
+             "   :widths: 36 " + " ".join(["16"] * len(columns)),
+             "",
+             "   * - constraint (ns)"] + [f"     - {name}, {corner}" for corner, name in columns]
+    for label, *_ in CONSTRAINTS:
+        lines.append(f"   * - {label}")
+        lines += [f"     - {found[corner][name][label]:.3f}" for corner, name in columns]
+    return lines
+
+
 def corner_figures(ours, kit):
     """{cell: figures} of both cells of every pair, from two Liberty files."""
     libraries = {}
@@ -202,12 +271,15 @@ def corner_figures(ours, kit):
             libraries[side] = read_liberty(path)
         except ReadError as error:
             raise CompareError(str(error)) from error
-    found = {}
+    found, constraints = {}, {}
     for pairs, arc in TABLES:
         for hv, kit_cell in pairs:
             found[hv] = cell_figures(libraries["ours"], hv, arc)
             found[kit_cell] = cell_figures(libraries["kit"], kit_cell, arc)
-    return found
+    for hv, kit_cell in FLOPS:
+        constraints[hv] = constraint_figures(libraries["ours"], hv)
+        constraints[kit_cell] = constraint_figures(libraries["kit"], kit_cell)
+    return found, constraints
 
 
 # ---------------------------------------------------------------- table text
@@ -266,12 +338,13 @@ def table_lines(corner, ours, kit, pairs, arc, figures):
 
 
 def report(build):
-    found = [(corner, ours, kit, corner_figures(ours, kit)) for corner, ours, kit in sources(build)]
+    found = [(corner, ours, kit, *corner_figures(ours, kit)) for corner, ours, kit in sources(build)]
     lines = [f".. written by {GENERATOR} at an input slew of {SLEW_NS:g} ns and a load of "
              f"{LOAD_PF:g} pF, slowest kit group at the point"]
     for pairs, arc in TABLES:
-        for corner, ours, kit, figures in found:
+        for corner, ours, kit, figures, _ in found:
             lines += [""] + table_lines(corner, ours, kit, pairs, arc, figures)
+    lines += [""] + constraint_lines({corner: constraints for corner, *_, constraints in found})
     return "\n".join(lines) + "\n"
 
 

@@ -481,21 +481,24 @@ point.
 ----------------------------------
 
 The constraints are compared below with those of sg13g2_dfrbp_1 in the
-kit's Liberty of the same corner. Tables are read at slews of 0.5 ns for
-both pins, a grid point of this library that the kit interpolates. Pulse
-widths are those of this library at 0.05 ns and of the kit's tables at an
-edge of 0.05 ns, interpolated. The figures come from the Liberty of the run
-of section 10.
+kit's Liberty of the same corner (typical at 1.2 V and 25 C, slow at 1.08 V
+and 125 C). Tables are read at slews of 0.5 ns on both pins, a grid point of
+this library that the kit interpolates. Pulse widths are the scalars of this
+library, measured at 0.05 ns, and the kit's tables over the edge read at
+0.05 ns. The table is written by ``python -m char.compare --build build``
+from the Liberty of the run of section 10, which equals the committed one.
+
+.. constraints at slews of 0.5 ns on both pins, pulse widths at an edge of 0.05 ns
 
 .. list-table::
    :header-rows: 1
    :widths: 36 16 16 16 16
 
    * - constraint (ns)
-     - hv_dfrbp_1 typ
-     - sg13g2 typ
-     - hv_dfrbp_1 slow
-     - sg13g2 slow
+     - hv_dfrbp_1, typ_3p30V_25C
+     - sg13g2_dfrbp_1, typ_3p30V_25C
+     - hv_dfrbp_1, slow_3p00V_125C
+     - sg13g2_dfrbp_1, slow_3p00V_125C
    * - setup, D rising
      - 0.434
      - 0.184

@@ -4,8 +4,9 @@
 
 import pytest
 
-from char.compare import ARCS, KIT_LIB, cell_figures, main
-from char.libread import read_liberty
+from char.compare import (ARCS, CONSTRAINTS, KIT_LIB, CompareError, cell_figures, constraint_figures,
+                          main, pulse_width)
+from char.libread import Group, read_liberty
 
 CELLS = ("inv_1", "nand2_1", "buf_2", "xor2_1", "dfrbp_1", "tiehi", "tielo", "fill_1", "fill_2", "fill_4")
 OURS  = {library: tuple(f"hv_{cell}" for cell in CELLS)
@@ -48,12 +49,46 @@ def grid(name, values, loads, scale=1.0):
             f"values ({rows}); }}")
 
 
+# constraint tables over D or RESET_B slew (rows) and CLK slew (columns)
+CONSTRAINT_SLEWS = (0.2, 1.0)
+CONSTRAINT_GRID  = ((0.1, 0.3), (0.5, 0.9))
+PULSE_SLEWS      = (0.0, 0.1)
+PULSE_ROW        = (0.2, 0.4)
+
+
+def constraint_text(kit, skipped=()):
+    """The constraint groups of a flip-flop: scalar pulse widths, or the kit's over the slew."""
+    tables = {}
+    for _, pin, kind, name in CONSTRAINTS:
+        if (pin, kind) in skipped:
+            continue
+        if kind != "min_pulse_width":
+            rows = ", ".join(index(row) for row in CONSTRAINT_GRID)
+            body = f"index_1 ({index(CONSTRAINT_SLEWS)}); index_2 ({index(CONSTRAINT_SLEWS)}); values ({rows});"
+            tables.setdefault((pin, kind), []).append(f"{name} (grid) {{ {body} }}")
+        elif kit:
+            body = f"index_1 ({index(PULSE_SLEWS)}); values ({index(PULSE_ROW)});"
+            tables.setdefault((pin, kind), []).append(f"{name} (mpw) {{ {body} }}")
+        else:
+            tables.setdefault((pin, kind), []).append(f'{name} (scalar) {{ values ("0.3"); }}')
+    groups = {}
+    for (pin, kind), texts in tables.items():
+        related = pin if kind == "min_pulse_width" else "CLK"
+        groups.setdefault(pin, []).append(f'timing () {{ related_pin : "{related}"; timing_type : {kind}; '
+                                          + " ".join(texts) + " }")
+    return groups
+
+
 def condition(when):
     return f'when : "{when}"; ' if when else ""
 
 
-def cell_text(name, loads=LOADS, powers=POWER, timings=None, energies=None):
-    """A cell of the shape of its name; (when, delay scale, energy) per group."""
+def cell_text(name, loads=LOADS, powers=POWER, timings=None, energies=None, skipped=()):
+    """A cell of the shape of its name; (when, delay scale, energy) per group.
+
+    A flip-flop has its constraint groups, less the (pin, timing_type) pairs
+    that are skipped.
+    """
     output, pin, inputs, kind = SHAPES[name.split("_", 1)[1]]
     default = KIT_XOR if name == "sg13g2_xor2_1" else ONE_STATE
     timings = default if timings is None else timings
@@ -68,7 +103,10 @@ def cell_text(name, loads=LOADS, powers=POWER, timings=None, energies=None):
         f'internal_power () {{ related_pin : "{pin}"; {condition(when)}'
         + " ".join(grid(table, FLAT, loads, energy / 0.1) for table in powers) + " }"
         for when, _, energy in energies)
-    pins = " ".join(f"pin ({port}) {{ direction : input; capacitance : 0.002; }}" for port in inputs)
+    checks = constraint_text(name.startswith("sg13g2"), skipped) if name.endswith("dfrbp_1") else {}
+    ports = inputs + tuple(port for port in checks if port not in inputs)
+    pins = " ".join(f"pin ({port}) {{ direction : input; capacitance : 0.002; {' '.join(checks.get(port, []))} }}"
+                    for port in ports)
     return (f"cell ({name}) {{ area : 5.4432; cell_leakage_power : 1.5; "
             f"pin ({output}) {{ direction : output; {timing} {power} }} {pins} }}")
 
@@ -178,6 +216,51 @@ def test_slowest_kit_group_is_taken(build, tmp_path, order):
     assert figures["fall_delay"] == pytest.approx(0.2)
     assert figures["rise_slew"] == pytest.approx(0.2)
     assert figures["energy"] == pytest.approx(300.0)
+
+
+# ---------------------------------------------------------------- constraints
+def test_constraint_is_hand_lookup(build):
+    folder = build()
+    ours = read_liberty(f"{folder}/lib/hv_cells_typ_3p30V_25C.lib")
+    kit = read_liberty(f"{folder}/../pdk/{KIT_LIB}/sg13g2_stdcell_typ_1p20V_25C.lib")
+
+    # 0.5 ns is 0.375 of the way along both axes:
+    # 0.390625 x 0.1 + 0.234375 x (0.3 + 0.5) + 0.140625 x 0.9 = 0.353125
+    assert constraint_figures(ours, "hv_dfrbp_1")["setup, D rising"] == pytest.approx(0.353125)
+    assert constraint_figures(ours, "hv_dfrbp_1")["pulse width, CLK low"] == pytest.approx(0.3)
+
+    # the kit's pulse width half way from 0 to 0.1 ns: 0.2 + 0.5 x 0.2
+    assert constraint_figures(kit, "sg13g2_dfrbp_1")["pulse width, CLK high"] == pytest.approx(0.3)
+
+
+def test_constraint_table_of_the_report(build, capsys):
+    assert main(["--build", build()]) == 0
+    out = capsys.readouterr().out
+    assert ("   * - removal, RESET_B\n     - 0.353\n     - 0.353\n     - 0.353\n     - 0.353\n"
+            in out)
+    assert "     - sg13g2_dfrbp_1, slow_3p00V_125C\n" in out
+
+
+@pytest.mark.parametrize("library, cell, pin, kind", [
+    ("hv_cells_typ_3p30V_25C",         "hv_dfrbp_1",     "RESET_B", "removal_rising"),
+    ("sg13g2_stdcell_slow_1p08V_125C", "sg13g2_dfrbp_1", "CLK",     "min_pulse_width")])
+def test_missing_constraint_fails(build, capsys, library, cell, pin, kind):
+    folder = build({(library, cell): cell_text(cell, skipped=((pin, kind),))})
+    assert main(["--build", folder]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert f"0 {kind} groups of {pin}" in err
+
+
+@pytest.mark.parametrize("args, complex_", [
+    (["scalar"], {"values": ["0.3, 0.4"]}),
+    (["mpw"],    {"index_1": ["0, 0.1"], "values": ["0.2"]}),
+    (["mpw"],    {"index_1": ["0, 0.1"], "index_2": ["0, 0.1"], "values": ["0.2, 0.4"]})])
+def test_garbled_pulse_width_fails(args, complex_):
+    group = Group("rise_constraint", args, 1)
+    group.complex.update(complex_)
+    with pytest.raises(CompareError):
+        pulse_width(group, "test")
 
 
 def test_tie_leakage_is_hand_read(build, capsys):
