@@ -11,7 +11,7 @@ from pathlib import Path
 
 from char.characterise import library_name
 from char.figures import capacitance, cell_group, fo4
-from char.libread import ReadError, bracket, lookup, numbers, read_liberty, table
+from char.libread import ReadError, bracket, lookup, numbers, read_liberty, scalar, table
 from char.spice import SpiceError, corners
 
 GENERATOR = "char.compare"
@@ -212,15 +212,16 @@ def cell_figures(library, name, arc, slew=SLEW_NS, load=LOAD_PF):
 # ---------------------------------------------------------------- constraints
 def pulse_width(group, where):
     """A scalar, or a table over the pin's own slew read at PULSE_SLEW_NS."""
-    values = numbers(" ".join(group.complex.get("values", [])), where)
-    if group.args and group.args[0] == "scalar":
-        if len(values) != 1:
-            raise CompareError(f"{where}: a scalar holds {len(values)} values")
-        return values[0]
-    axis = numbers(" ".join(group.complex.get("index_1", [])), where)
-    if not axis or len(axis) != len(values) or "index_2" in group.complex:
-        raise CompareError(f"{where}: a pulse width is a scalar or a table over one index")
-    k, share = bracket(axis, PULSE_SLEW_NS, f"{where} index_1")
+    try:
+        if group.args and group.args[0] == "scalar":
+            return scalar(group, where)
+        values = numbers(" ".join(group.complex.get("values", [])), where)
+        axis = numbers(" ".join(group.complex.get("index_1", [])), where)
+        if not axis or len(axis) != len(values) or "index_2" in group.complex:
+            raise CompareError(f"{where}: a pulse width is a scalar or a table over one index")
+        k, share = bracket(axis, PULSE_SLEW_NS, f"{where} index_1")
+    except ReadError as error:
+        raise CompareError(str(error)) from error
     return values[k] + share * (values[k + 1] - values[k])
 
 

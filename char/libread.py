@@ -174,6 +174,14 @@ def table(group, library=None):
     return axes[0], axes[1], rows
 
 
+def scalar(group, where):
+    """The one value of a scalar table group."""
+    found = numbers(" ".join(group.complex.get("values", [])), where)
+    if len(found) != 1:
+        raise ReadError(f"{where}: a scalar holds {len(found)} values")
+    return found[0]
+
+
 def bracket(axis, value, where):
     if not axis[0] <= value <= axis[-1]:
         raise ReadError(f"{where}: {value:g} is outside the index {axis[0]:g} to {axis[-1]:g}")

@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from char.libread import ReadError, lookup, read_liberty, table
+from char.libread import ReadError, lookup, read_liberty, scalar, table
 from char.logic import LogicError, parse
 
 # one point of every delay table, stated in doc/characterisation.rst
@@ -54,19 +54,11 @@ def constraint(group, library, name, where):
     if not found:
         return None
     if found[0].args and found[0].args[0] == "scalar":
-        return scalar(found[0], f"{where} {name}")
+        try:
+            return scalar(found[0], f"{where} {name}")
+        except ReadError as error:
+            raise VerilogError(str(error)) from error
     return lookup(table(found[0], library), SPECIFY_SLEW_NS, SPECIFY_SLEW_NS, f"{where} {name}")
-
-
-def scalar(group, where):
-    values = group.complex.get("values")
-    try:
-        found = [float(word) for word in " ".join(values or []).replace(",", " ").split()]
-    except ValueError as error:
-        raise VerilogError(f"{where}: {error}") from error
-    if len(found) != 1:
-        raise VerilogError(f"{where}: a scalar holds {len(found)} values")
-    return found[0]
 
 
 # ---------------------------------------------------------------- one module
