@@ -14,7 +14,7 @@ JOBS        ?= $(shell nproc)
 FLOW_HOME   ?= /opt/orfs/flow
 BLOCK       := $(BUILD)/flow/results/ihp-sg13g2/lock_detector/base
 BLOCK_LOGS  := $(BUILD)/flow/logs/ihp-sg13g2/lock_detector/base
-BLOCK_TOP   := lock_detector_core
+BLOCK_TOP   := lock_detector
 
 # each stage appends its seconds to $(TIMES)
 timed = start=$$(date +%s) && mkdir -p $(BUILD) && $(2) && \

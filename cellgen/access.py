@@ -16,7 +16,8 @@ from cellgen.template import SITE_NAME, make_template
 KIT          = "ihp-sg13g2"
 KIT_LEF      = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_SITE     = "CoreSite"
-KIT_CELLS    = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1")
+KIT_CELLS    = ("sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_buf_2", "sg13g2_nand2_1", "sg13g2_nor2_1",
+                "sg13g2_xor2_1", "sg13g2_dfrbp_1", "sg13g2_tiehi", "sg13g2_tielo")
 KIT_PREFIX   = "sg13g2_"
 PREFIX       = "hv_"
 SITE_LEF     = "hv_site.lef"

@@ -11,6 +11,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from cellgen.area import meet_metal1_area
 from cellgen.cluster import (CLUSTER_FINGERS, Built, ClusterError, canonical, lay_out,
                              order_parts, renamed, sub_netlists)
 from cellgen.draw import Drawing, bare_cell, logic_cell, write_gds
@@ -107,6 +108,7 @@ def generate(netlist, template, budget=Budget(), metal2=True, models=None):
     ends = {n for f in fingers for n in (f.left, f.right)}
     directions = {p: ("OUTPUT" if p in ends else "INPUT") for p in netlist.signals}
     drawing = logic_cell(netlist.name, shapes, routing, template)
+    meet_metal1_area(drawing, netlist.signals, template)
     recount(drawing, routing.points, netlist.signals, template)
     return drawing, directions, models, routing.points
 
@@ -181,6 +183,7 @@ def generate_clustered(netlist, template, fingers, budget=Budget(), models=None)
         drawing.metal2.setdefault(net, []).append(box)
     for _, box in joined.vias:
         drawing.layers.setdefault("Via1", []).append(box)
+    meet_metal1_area(drawing, netlist.signals, template)
     recount(drawing, joined.points, netlist.signals, template)
 
     ends = {n for f in fingers for n in (f.left, f.right)}

@@ -77,6 +77,7 @@ class Template:
     m2_space:          int
     m2_end:            int
     m2_area:           int
+    m1_area:           int
     via_space:         int
     poly_space:        int
     split_offset:      int
@@ -201,7 +202,8 @@ def make_template(rules):
         via=nm("V1_a"), via_m1_side=nm("V1_c"), via_m1_end=nm("V1_c1"),
         via_m2_side=nm("Mn_c"), via_m2_end=nm("Vn_c1"),
         m1_space=nm("M1_b"), m2_width=nm("Mn_a"), m2_space=nm("Mn_b"),
-        m2_end=m2_end, m2_area=m2_area, via_space=nm("V1_b"), poly_space=nm("Gat_b"),
+        m2_end=m2_end, m2_area=m2_area, m1_area=int(round(rules["M1_d"] * 1e6)),
+        via_space=nm("V1_b"), poly_space=nm("Gat_b"),
         split_offset=split_offset,
         psd_space=nm("pSD_b"), psd_over_tie=psd_over_tie,
         tap_width=tap_width, tie_inset=tie_inset, tie_reach=tie_reach,

@@ -39,6 +39,10 @@ class Arc:
 
 ARCS = (Arc((("hv_inv_1", "sg13g2_inv_1"), ("hv_nand2_1", "sg13g2_nand2_1")),
             "A",   "Y", "combinational", ("A",),       True),
+        Arc((("hv_inv_4", "sg13g2_inv_4"), ("hv_nor2_1", "sg13g2_nor2_1")),
+            "A",   "Y", "combinational", ("A",),       True),
+        Arc((("hv_schmitt_inv_1", "sg13g2_inv_1"),),
+            "A",   "Y", "combinational", ("A",),       True),
         Arc((("hv_buf_2", "sg13g2_buf_2"),),
             "A",   "X", "combinational", ("A",),       True),
         Arc((("hv_xor2_1", "sg13g2_xor2_1"),),

@@ -135,10 +135,26 @@ are given below.
      - Y
      - 0.2000
      - 0.1466
+   * - hv_inv_4
+     - Y
+     - 0.2000
+     - 0.2000
    * - hv_nand2_1
      - Y
      - 0.2000
      - 0.1332
+   * - hv_nor2_1
+     - Y
+     - 0.1233
+     - 0.0758
+   * - hv_buf_2
+     - X
+     - 0.2000
+     - 0.2000
+   * - hv_schmitt_inv_1
+     - Y
+     - 0.1215
+     - 0.0748
    * - hv_xor2_1
      - X
      - 0.0875
@@ -271,7 +287,8 @@ of that point come from the same state. Each point then describes one real
 transition, the slowest. The rising and the falling output are picked apart,
 each from the side states that give that edge. The rule applies to both arcs
 of hv_xor2_1 and to the clear and preset arcs of hv_dfrbp_1. Each arc of
-hv_inv_1 and hv_nand2_1 has one side state.
+the inverters, the NAND and NOR gates, the buffer and the Schmitt trigger
+has one side state.
 
 
 6 Flip-flop
@@ -632,9 +649,10 @@ holds the deck (run.sp), the ngspice settings (.spiceinit) and the output
      - one trial of a pulse search with D at D and CLK at C
      - 11 for each of 8 searches at typical, 6 to 8 at slow
 
-This gives 22 runs each for hv_inv_1 and hv_buf_2, 36 for hv_nand2_1, 64
-for hv_xor2_1, 93 for hv_dfrbp_1 and one for each of the six cells without
-inputs, 486 in all at both corners. The constraint searches of hv_dfrbp_1 add 682 trials at the
+This gives 22 runs each for hv_inv_1, hv_inv_4, hv_buf_2 and
+hv_schmitt_inv_1, 36 each for hv_nand2_1 and hv_nor2_1, 64 for hv_xor2_1, 93
+for hv_dfrbp_1 and one for each of the six cells without inputs, 646 in all
+at both corners. The constraint searches of hv_dfrbp_1 add 682 trials at the
 typical corner and 383 at the slow corner in the run of section 10. Each
 search is a chain of trials, each started when the one before it ends, and
 the pool runs the trials of all searches beside the other runs.
@@ -652,19 +670,21 @@ Liberty is written.
 9 Comparison with sg13g2_stdcell
 ================================
 
-hv_inv_1, hv_nand2_1, hv_buf_2, hv_xor2_1 and hv_dfrbp_1 are compared with
-sg13g2_inv_1, sg13g2_nand2_1, sg13g2_buf_2, sg13g2_xor2_1 and sg13g2_dfrbp_1
-of the kit at each corner, and the tie and fill cells with the kit's tie and fill cells
-by area and leakage, against sg13g2_stdcell_typ_1p20V_25C.lib and
-sg13g2_stdcell_slow_1p08V_125C.lib. The figures come from ``python -m
-char.compare --build build`` on the Liberty of the characterisation run of
-2026-12-20 on this machine with 6 workers, all eleven cells (226 s).
+hv_inv_1, hv_inv_4, hv_nand2_1, hv_nor2_1, hv_buf_2, hv_xor2_1 and
+hv_dfrbp_1 are compared with the kit cells of the same name at each corner,
+hv_schmitt_inv_1 with sg13g2_inv_1, and the tie and fill cells with the
+kit's tie and fill cells by area and leakage, against
+sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
+The figures come from ``python -m char.compare --build build`` on the
+Liberty of the characterisation run of 2026-12-21 on this machine with 8
+workers, all fourteen cells (163 s). The tables of sections 9.1 to 9.5 are
+the same as those of the run of 2026-12-20 with eleven cells.
 
 Delay, slew and internal energy are read at an input slew of 0.1 ns and a
 load of 0.01 pF, which lie inside the indices of both libraries. The arcs
-are A to Y of the inverter and the NAND gate, A to X of the buffer and the
-XOR gate and CLK
-to Q (rising_edge) of the flip-flop. The internal energy of a transition is
+are A to Y of the inverters, the NAND and NOR gates and the Schmitt trigger,
+A to X of the buffer and the XOR gate and CLK to Q (rising_edge) of the
+flip-flop. The internal energy of a transition is
 the mean of rise_power and fall_power of the internal_power group of the
 output that is related to the same pin. For the flip-flop this is the
 energy of a clock edge that changes Q.
@@ -1226,7 +1246,275 @@ The slow corners are compared below.
      - 0
      - 0
 
-9.6 Summary
+9.6 Drive strength and NOR gate
+-------------------------------
+
+hv_inv_4 is compared with sg13g2_inv_4 and hv_nor2_1 with sg13g2_nor2_1 on
+the arc A to Y. The FO4 stage of hv_inv_4 drives four copies of its own
+pin A, 50 fF at the typical corner, and that of hv_nor2_1 is a chain of
+NOR gates through pin A with B low. The typical corners are compared below.
+
+.. typ_3p30V_25C: hv_cells_typ_3p30V_25C beside sg13g2_stdcell_typ_1p20V_25C, A to Y, combinational, FO4 by char.figures.fo4 on pin A
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14 14 14
+
+   * - figure
+     - unit
+     - hv_inv_4
+     - sg13g2_inv_4
+     - hv_nor2_1
+     - sg13g2_nor2_1
+   * - area
+     - um2
+     - 14.52
+     - 10.89
+     - 9.07
+     - 7.26
+   * - delay, Y rising
+     - ns
+     - 0.072
+     - 0.041
+     - 0.246
+     - 0.122
+   * - delay, Y falling
+     - ns
+     - 0.052
+     - 0.041
+     - 0.120
+     - 0.081
+   * - slew, Y rising
+     - ns
+     - 0.054
+     - 0.032
+     - 0.278
+     - 0.106
+   * - slew, Y falling
+     - ns
+     - 0.044
+     - 0.027
+     - 0.112
+     - 0.056
+   * - FO4 delay, mean of rise and fall
+     - ns
+     - 0.155
+     - 0.058
+     - 0.241
+     - 0.109
+   * - input capacitance of A
+     - fF
+     - 12.57
+     - 11.22
+     - 3.12
+     - 3.04
+   * - internal energy a transition
+     - fJ
+     - 39.95
+     - 5.18
+     - 19.07
+     - 3.04
+   * - leakage, cell_leakage_power
+     - pW
+     - 1.17
+     - 252
+     - 0.309
+     - 82.9
+
+The slow corners are compared below.
+
+.. slow_3p00V_125C: hv_cells_slow_3p00V_125C beside sg13g2_stdcell_slow_1p08V_125C, A to Y, combinational, FO4 by char.figures.fo4 on pin A
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14 14 14
+
+   * - figure
+     - unit
+     - hv_inv_4
+     - sg13g2_inv_4
+     - hv_nor2_1
+     - sg13g2_nor2_1
+   * - area
+     - um2
+     - 14.52
+     - 10.89
+     - 9.07
+     - 7.26
+   * - delay, Y rising
+     - ns
+     - 0.095
+     - 0.057
+     - 0.384
+     - 0.177
+   * - delay, Y falling
+     - ns
+     - 0.072
+     - 0.056
+     - 0.164
+     - 0.111
+   * - slew, Y rising
+     - ns
+     - 0.075
+     - 0.041
+     - 0.447
+     - 0.158
+   * - slew, Y falling
+     - ns
+     - 0.053
+     - 0.036
+     - 0.159
+     - 0.079
+   * - FO4 delay, mean of rise and fall
+     - ns
+     - 0.231
+     - 0.090
+     - 0.376
+     - 0.169
+   * - input capacitance of A
+     - fF
+     - 12.10
+     - 10.55
+     - 3.01
+     - 2.84
+   * - internal energy a transition
+     - fJ
+     - 28.27
+     - 3.94
+     - 15.69
+     - 2.47
+   * - leakage, cell_leakage_power
+     - pW
+     - 139
+     - 1226
+     - 48.2
+     - 409
+
+At the point of the tables hv_inv_4 is 1.3 to 1.8 times slower than
+sg13g2_inv_4, and 2.6 to 2.7 times slower in FO4, in 1.33 times the area.
+Its input capacitance is 1.1 times the kit's. hv_nor2_1 is 1.5 to 2.2
+times slower, and 2.2 times slower in FO4, in 1.25 times the area of
+sg13g2_nor2_1. Its output rises through two series pFETs of 0.92, which
+makes the rising delay two to 2.3 times the falling one.
+
+
+9.7 Schmitt trigger
+-------------------
+
+The kit has no Schmitt trigger, so hv_schmitt_inv_1 is compared with
+sg13g2_inv_1, the nearest kit cell of the plan, on the arc A to Y. Its
+thresholds are given in section 11. The typical corners are compared
+below.
+
+.. typ_3p30V_25C: hv_cells_typ_3p30V_25C beside sg13g2_stdcell_typ_1p20V_25C, A to Y, combinational, FO4 by char.figures.fo4 on pin A
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14
+
+   * - figure
+     - unit
+     - hv_schmitt_inv_1
+     - sg13g2_inv_1
+   * - area
+     - um2
+     - 14.52
+     - 5.44
+   * - delay, Y rising
+     - ns
+     - 0.352
+     - 0.076
+   * - delay, Y falling
+     - ns
+     - 0.245
+     - 0.072
+   * - slew, Y rising
+     - ns
+     - 0.317
+     - 0.062
+   * - slew, Y falling
+     - ns
+     - 0.186
+     - 0.051
+   * - FO4 delay, mean of rise and fall
+     - ns
+     - 0.765
+     - 0.061
+   * - input capacitance of A
+     - fF
+     - 6.21
+     - 2.87
+   * - internal energy a transition
+     - fJ
+     - 76.70
+     - 1.58
+   * - leakage, cell_leakage_power
+     - pW
+     - 0.561
+     - 63.0
+
+The slow corners are compared below.
+
+.. slow_3p00V_125C: hv_cells_slow_3p00V_125C beside sg13g2_stdcell_slow_1p08V_125C, A to Y, combinational, FO4 by char.figures.fo4 on pin A
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 14 14
+
+   * - figure
+     - unit
+     - hv_schmitt_inv_1
+     - sg13g2_inv_1
+   * - area
+     - um2
+     - 14.52
+     - 5.44
+   * - delay, Y rising
+     - ns
+     - 0.537
+     - 0.104
+   * - delay, Y falling
+     - ns
+     - 0.345
+     - 0.099
+   * - slew, Y rising
+     - ns
+     - 0.507
+     - 0.086
+   * - slew, Y falling
+     - ns
+     - 0.287
+     - 0.072
+   * - FO4 delay, mean of rise and fall
+     - ns
+     - 1.170
+     - 0.097
+   * - input capacitance of A
+     - fF
+     - 5.97
+     - 2.70
+   * - internal energy a transition
+     - fJ
+     - 58.56
+     - 1.30
+   * - leakage, cell_leakage_power
+     - pW
+     - 93.2
+     - 307
+
+The Liberty of hv_schmitt_inv_1 times it as an inverter from the 50 % point
+of the input, as the arcs check drives it. The output switches only once
+the input has passed the rising or falling threshold, so the delays grow
+with the input slew faster than an inverter's. At the typical corner with
+no load, the rising output takes 0.15 ns at an input slew of 0.02 ns and
+1.26 ns at 3 ns, against 0.03 and 0.42 ns for hv_inv_1. A transition also
+takes more energy (rise_power 3.3 times that of hv_inv_1 at the sharpest
+edge), mostly because each feedback device conducts against its stack until
+the output flips. The cell is meant for the slow beat inputs of the block,
+not for a path where delay counts.
+
+
+9.8 Summary
 -----------
 
 At 3.3 V the inverter and the NAND gate are 1.4 to 1.9 times slower than
@@ -1266,7 +1554,7 @@ The run times of the characterisation at both corners are given below.
      - 2
      - 696
      - 23.2 at most
-   * - eleven cells (hv_buf_2 added), the run of section 9
+   * - eleven cells (hv_buf_2 added), on this machine, 2026-12-20
      - 6
      - 226
      - not read
@@ -1309,3 +1597,88 @@ core, against the 1.6 s a run of that probe. Seeded from the typical
 result, a slow search takes 6 to 8 trials against 11 at the typical
 corner. The extraction and characterisation line of the CI run is 9.9
 minutes, against 24 planned.
+
+The run of section 9, with hv_inv_4, hv_nor2_1 and hv_schmitt_inv_1 added
+to the eleven cells and the constraint search included, took 163 s with 8
+workers on this machine on 2026-12-21.
+
+
+11 Schmitt trigger thresholds
+=============================
+
+hv_schmitt_inv_1 is the six-transistor inverting Schmitt trigger. Two
+series nFETs and two series pFETs switch Y, and a feedback nFET from the
+middle of the nFET stack to VDD and a feedback pFET from the middle of the
+pFET stack to VSS, both gated by Y, move the switching point up on a
+rising input and down on a falling one. Every nFET is 0.50 and every pFET
+0.92 wide, the widths of hv_inv_1.
+
+benches/schmitt.sp sweeps the input from 0 to VDD and back in DC steps of
+0.0005 of VDD. Each step starts from the solution of the one before, so the
+upward sweep stays on the branch with Y high until Y flips, and the
+downward sweep on the branch with Y low. vt_rise_frac and vt_fall_frac are
+the input, as a fraction of VDD, where Y crosses VDD / 2 in each sweep, and
+hysteresis_v is their difference in volts. ``signoff run`` runs the bench
+on the extracted netlist at both corners and judges the three rows of the
+specification (hysteresis at least 0.30 V, rising threshold at most 0.70 of
+VDD, falling threshold at least 0.30 of VDD).
+
+The figures of the extracted netlist from ``signoff run`` of 2026-12-21 on
+this machine are given below, beside a transient run of
+benches/schmitt_ramp.sp on the schematic. That deck ramps the input up and
+down in 10 us each and reads the input where Y crosses VDD / 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - typical, sweep
+     - typical, ramp
+     - slow, sweep
+     - slow, ramp
+   * - vt_rise_frac (of VDD)
+     - 0.6212
+     - 0.6215
+     - 0.6327
+     - 0.6333
+   * - vt_fall_frac (of VDD)
+     - 0.3403
+     - 0.3397
+     - 0.3503
+     - 0.3496
+   * - hysteresis_v (V)
+     - 0.927
+     - 0.930
+     - 0.847
+     - 0.851
+
+The narrowest margin is that of the falling threshold at the slow corner,
+0.050 of VDD above its limit, and the rising threshold keeps 0.067 of VDD
+below its limit there. A schematic with feedback devices of 0.30 (nFET) and
+0.50 (pFET) centres the thresholds better (0.591 and 0.391 of VDD at the
+slow corner, 0.60 V of hysteresis) and was built by the generator at the
+same width of 3.84, but the step from 0.50 to 0.30 within the nFET row
+drew a Metal1 notch under M1.b (0.18) that the kit's DRC refuses, although
+the generator called the cell built. The library therefore keeps one width
+a row until the generator draws width steps without a notch.
+
+tests/test_benches.py holds the bench to a second simulation. It runs the
+bench through ``signoff sim`` on the schematic and benches/schmitt_ramp.sp
+with ngspice at both corners, and requires the thresholds to agree within
+0.005 of VDD and the hysteresis within 0.02 V. The two thresholds lie 0.28
+of VDD apart, so a swap of rise and fall, or a hysteresis off by a factor
+of two, fails the test. Stand-in cells in tests/cases/bench, a switch with a
+pull-up whose thresholds are set fractions of VDD, put the hysteresis
+just inside its limit (0.3015 V at the slow corner) and each row just past
+it (0.2985 V, 0.70125 and 0.29875 of VDD), and a stand-in whose output
+never switches leaves every row unmeasured, which fails.
+
+The planted fault schmitt_input_moved (tests/faults) moves the input A from
+the upper nFET of the stack to the nFET feedback device, whose gate Y takes
+its place. In a schematic simulation the two thresholds then meet at 0.42
+of VDD (typical), and Y only falls to 0.27 of VDD. The patched schematic
+does not build, because no routing found within the budget leaves pin Y
+two access points, so the faults check of ``signoff run`` counts no catch,
+and the fault is listed in signoff/pending as a miss.
+

@@ -20,21 +20,21 @@ changed plan.
 Built so far are the generator (rules, template, netlist, fold, place, route,
 draw and lef stages) with the general router (split gate columns, GatPoly
 bars, Metal2 where Metal1 alone fails) and the cluster build for large
-cells with its Metal2 joining route, the cells hv_inv_1, hv_nand2_1,
-hv_xor2_1, hv_dfrbp_1, hv_tiehi, hv_tielo, hv_tap, hv_fill_1, hv_fill_2
-and hv_fill_4, OpenROAD's pin access report
-(cellgen/access.py), the tie and leakage benches, the kit's DRC on staggered
-rows of the built cells (cellgen/arrange.py), the characterisation of every
-built cell into Liberty at the typical and slow corners with Verilog models
-whose specify delays and timing checks come from the typical Liberty
-(char/), the constraint search of hv_dfrbp_1 (char/constraint.py), the
-sign-off
-configuration with the rebuilt checks of lef/, lib/ and the Verilog models
-against build/, hv_buf_2, the lock detector core placed and routed by
-OpenROAD-flow-scripts with its testbench and its timing report
-(flow/block_timing.py), the generator's own cases with
-their sign-off configuration, supplies routed as nets, the bounded budget
-and the outcome files, and the unit tests in tests/. The findings and their
+cells with its Metal2 joining route, every cell of the first release
+(hv_inv_1, hv_inv_4, hv_nand2_1, hv_nor2_1, hv_buf_2, hv_xor2_1,
+hv_dfrbp_1, hv_schmitt_inv_1, hv_tiehi, hv_tielo, hv_tap, hv_fill_1,
+hv_fill_2 and hv_fill_4), OpenROAD's pin access report
+(cellgen/access.py), the tie, leakage and Schmitt trigger benches, the
+kit's DRC on staggered rows of the built cells (cellgen/arrange.py), the
+characterisation of every built cell into Liberty at the typical and slow
+corners with Verilog models whose specify delays and timing checks come
+from the typical Liberty (char/), the constraint search of hv_dfrbp_1
+(char/constraint.py), the sign-off configuration with the rebuilt checks
+of lef/, lib/ and the Verilog models against build/, the lock detector's
+top level placed and routed by OpenROAD-flow-scripts with its testbench
+and its timing report (flow/block_timing.py), the generator's own cases
+with their sign-off configuration, supplies routed as nets, the bounded
+budget and the outcome files, and the unit tests in tests/. The findings and their
 coverage at this state are listed below.
 
 .. list-table::
@@ -82,15 +82,19 @@ coverage at this state are listed below.
        synthesis and resizing, placed as explicit instances under
        dont_touch, and a script checks that every row cell is in the routed
        netlist.
-     - The block flow (``make block``) with DONT_BUFFER_PORTS = 1 and the
-       Schmitt triggers, ties, tap and fill cells in DONT_USE_CELLS
-       (flow/platform/config.mk). flow/routed_cells.py checks the routed
-       DEF before sign-off, with tests/test_routed.py (a missing cell fails
-       unless listed, a listed cell that is used fails, a cell outside the
-       library fails, unreadable input fails). The routed check of
-       ``signoff run`` passes uses of every built cell that the core can
-       hold. The explicit instances under dont_touch wait for the top level
-       and hv_schmitt_inv_1, listed in signoff/pending.
+     - The block flow (``make block``) on the top level, with
+       DONT_BUFFER_PORTS = 1 and the Schmitt triggers, ties, tap and fill
+       cells in DONT_USE_CELLS (flow/platform/config.mk). The top level
+       places its two Schmitt triggers, two hv_buf_2, hv_inv_4 and the ties
+       as explicit instances under ``(* dont_touch = 1 *)``, which
+       OpenROAD's Verilog reader turns into its dont_touch mark (R54).
+       flow/routed_cells.py checks the routed DEF before sign-off, with
+       tests/test_routed.py (a missing cell fails unless listed, a listed
+       cell that is used fails, a cell outside the library fails,
+       unreadable input fails). In the run of 2026-12-21 the routed block
+       holds every row cell, hv_nor2_1 (16) and hv_xor2_1 (1) among them,
+       and the routed check of ``signoff run`` passes its uses, drc and lvs
+       items.
    * - R4
      - medium
      - Planar Metal1 exits were counted as access points, but OpenROAD gives
@@ -117,9 +121,13 @@ coverage at this state are listed below.
        clause out of cellgen/route.py and rebuild in the copy:
        fixed_shape_clause_dropped makes hv_inv_1 fail M1.a, which
        signoff/caught.py confirms because signoff renames the failing drc
-       item; terminal_demand_dropped and no_spacing_clause are listed
-       misses. The Schmitt trigger fault waits for that cell and is listed in
-       signoff/pending.
+       item, terminal_demand_dropped is caught by lvs, and
+       no_spacing_clause is a listed miss. schmitt_input_moved patches
+       cells/hv_schmitt_inv_1.spice, rebuilds that cell and names
+       spec:schmitt_hysteresis. It was tried once written: the patched
+       schematic does not build within the budget, which counts as no
+       catch, so it is a listed miss in signoff/pending and the cell was
+       not changed (Characterisation of the 3.3 V Cells, section 11).
    * - R6
      - high
      - The beat-edge counter counted only while LD was high. When the FTL
@@ -243,11 +251,12 @@ coverage at this state are listed below.
        testbench stopped on unknown cells.
      - The logic is a core module that is routed first, and the top level
        adds the Schmitt triggers, drivers and ties around it.
-     - The core (rtl/lock_detector_core.v) is placed and routed by ``make
-       block`` and passes the routed drc and lvs items. The routed items of
-       hv_schmitt_inv_1, hv_inv_4 and hv_nor2_1, and the use of hv_tielo
-       (only the revision ties need it), are listed in signoff/pending
-       until the top level (rtl/lock_detector.v) can be built.
+     - The core (rtl/lock_detector_core.v) was placed and routed first.
+       Since hv_schmitt_inv_1 and hv_inv_4 exist, ``make block`` routes the
+       top level (rtl/lock_detector.v), the routed check of ``signoff
+       run`` passes on it (uses of every row cell, drc, lvs), and ``make
+       tb`` passes on its RTL and on its routed netlist. No routed item is
+       pending.
    * - R15
      - medium
      - band and ld leave reset through the two-stage synchroniser of the
@@ -851,3 +860,63 @@ review of the generator's soundness and the CI plan (R49 to R52).
        of CLK; the largest width taken in either order), and the arcs
        items pulse/RESET_B-RESET_B/fall of hv_dfrbp_1 at both corners in
        ``signoff run``, which pass.
+
+
+9 Findings of the complete block
+================================
+
+Building the last four cells and routing the top level found the faults
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R54
+     - high
+     - The top level's explicit cells carried ``(* dont_touch = "true"
+       *)``. OpenROAD's Verilog reader takes the value as an integer and
+       stopped link_design with "stoi". Written as a number, the mark
+       reaches OpenROAD, but global_connect then skips every marked
+       instance, and LVS of the routed block found 14 supply nets of the
+       seven explicit cells open.
+     - The attribute is ``(* dont_touch = 1 *)``, and
+       flow/platform/pdn.tcl lifts the mark for the global connection and
+       puts it back.
+     - The block flow in ``make block`` and the routed lvs item of
+       ``signoff run`` (833 devices match).
+   * - R55
+     - high
+     - hv_inv_4 was called built, yet pin A held a Metal1 wire of 0.50 by
+       0.16 (0.08 um2), which the kit's DRC refuses under M1.d. No clause
+       or drawing step used M1.d.
+     - The draw stage lengthens every Metal1 piece under M1.d along its
+       long side where it keeps M1.b and every access point, and stops the
+       build otherwise (Cell Generator, section 2.1).
+     - tests/test_area.py, and the drc items of hv_inv_4 in ``signoff
+       run``.
+   * - R56
+     - medium
+     - The top level named the core's band output band, beside the port
+       BAND. LVS compares SPICE netlists, which ignore case, so the
+       schematic joined the buffer's input and output, and the routed lvs
+       item failed.
+     - The wire is core_band. No net of the top level differs from a port
+       in case alone.
+     - The routed lvs item of ``signoff run``.
+   * - R57
+     - medium
+     - hv_schmitt_inv_1 with feedback devices of 0.30 and 0.50, which
+       centre its thresholds better, was called built but drew a Metal1
+       notch under M1.b where the nFET row steps from 0.50 to 0.30.
+     - None in the generator yet. The cell keeps one width a row and meets
+       its rows with 0.050 of VDD to spare at the slow corner.
+     - The drc item of hv_schmitt_inv_1 in ``signoff run`` on the cell as
+       built; the probe is in Characterisation of the 3.3 V Cells,
+       section 11.
+

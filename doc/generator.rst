@@ -94,7 +94,32 @@ not build within a budget of 30. With the outer tracks alone, schmitt6
 routes at 3.84.
 
 All in-cell Metal2 and Via1 are obstructions in the LEF. The library cells
-of the first release route on Metal1 alone (reports/solver.csv).
+of the first release route on Metal1 alone, except hv_schmitt_inv_1, which
+routes in the across model (reports/solver.csv).
+
+
+2.1 Metal1 area
+---------------
+
+The routing models hold no clause for M1.d, the least area of a Metal1
+piece (0.09 um2). hv_inv_4 came out of them with pin A in two Metal1 pieces
+joined through GatPoly, one a wire of 0.50 by 0.16 (0.08 um2) that the
+kit's DRC refused, while the build called the cell built. The draw stage
+(cellgen/area.py) now lengthens every merged Metal1 piece under M1.d along
+its long side before the access points are counted again, by the length
+that the area needs on the 5 nm grid: at both ends by half, else at the
+high end, else at the low end. An extension is taken only if it keeps M1.b
+from every other net and half of M1.b from the side edges, leaves no notch
+under M1.b in its own net, and takes no access point from any pin. A piece
+under M1.d that is no rectangle, or that has no room to grow, stops the
+build with the net and the place named. The area comes from the rule table
+(M1_d) through the template. Of the library cells only pin A of hv_inv_4
+needed it: its wire grew by 0.065 at the high end to 0.565 by 0.16, because
+at the low end Metal1 of Y lies 0.205 away and leaves no room for 0.035. The LEF of every other
+library cell is unchanged.
+tests/test_area.py holds a piece just under and just at the area, a
+neighbour at either end, the side edge, a piece with no room, and an
+extension that would take another pin's point.
 
 
 3 Budget

@@ -19,9 +19,8 @@ stops, which happens as the frequency error goes to zero.
 The block is built only from cells of this library. It is a core module
 (rtl/lock_detector_core.v) that holds every register, and a top level
 (rtl/lock_detector.v) that adds the Schmitt triggers, the output drivers and
-the revision ties around the core. The core is placed and routed now. The
-top level instantiates hv_schmitt_inv_1 and hv_inv_4, which are not built
-yet, so it is neither synthesised nor simulated (section 7).
+the revision ties around the core. The top level is placed and routed as
+the block.
 
 
 1 Ports
@@ -197,6 +196,9 @@ build/flow from scratch. The settings of the platform are given below.
      - hv_tiehi and hv_tielo
    * - cells kept out of synthesis and the resizer
      - hv_schmitt_inv_1, hv_tiehi, hv_tielo, hv_tap and the fill cells
+   * - explicit cells of the top level
+     - two hv_schmitt_inv_1, two hv_buf_2, hv_inv_4, hv_tiehi and hv_tielo,
+       each under the dont_touch attribute
    * - ports
      - DONT_BUFFER_PORTS = 1, so no buffer stands between a pin and the
        Schmitt trigger behind it
@@ -212,21 +214,41 @@ script) ends with a segmentation fault when the library holds no buffer,
 and the clock tree needs one as well. hv_buf_2 was therefore built before
 the other cells of its group.
 
+The explicit cells of the top level keep their place through synthesis,
+which maps only the core's logic, and carry ``(* dont_touch = 1 *)``.
+OpenROAD's Verilog reader sets its dont_touch mark from that attribute, so
+neither the buffer removal and timing repair of the floorplan step nor the
+resizer can remove or resize them. The reader takes the value as an integer
+and stops link_design with the message "stoi" on the string "true", so the
+value is written as a number. global_connect skips an instance that is
+marked dont_touch, which left the supply pins of the seven explicit cells
+unconnected and failed LVS of the routed block with 14 open supply nets.
+flow/platform/pdn.tcl therefore lifts the mark for the global connection
+and puts it back. A net of the top level must also differ from every port
+in more than case, because LVS compares SPICE netlists, which ignore case.
+A wire named band beside the port BAND joined the two in the schematic, so
+the wire is named core_band.
+
 The core area is 96.00 by 30.24 (eight rows), inside a die of 111.36 by
 45.36, with both corners on the Metal1 and Metal2 track grids. The core is
 wider than twice the tap distance (79.68), so the interior flipped rows
 hold a tap at 79.68 from their start between the two endcaps. The SDC in
 flow/lock_detector sets REFCLK and BEATF at 20 ns as asynchronous groups,
 takes RST_N out of timing because it is released through the synchronisers,
-and puts 20 % of the period on the other ports.
+and puts 20 % of the period on the other ports. BEATF is defined on the
+port BEAT_I, and the registers of its domain take their clock through the
+inverting Schmitt trigger, so the input delay of BEAT_Q and the output
+delays of BAND, LD and MP_N are set from the falling edge of BEATF at the
+port.
 
 
 5 Results
 =========
 
-The figures below come from ``make block`` on this machine on 2026-12-20,
-with the cells of the commit that adds the block. The cells of the routed
-core are given below. The tap and fill cells are counted from the DEF.
+The figures below come from the block flow of the commit that adds the top
+level, run on this machine on 2026-12-21. The cells of the routed block are
+given below, counted from the COMPONENTS of the routed DEF by
+flow/routed_cells.py.
 
 .. list-table::
    :header-rows: 1
@@ -239,38 +261,45 @@ core are given below. The tap and fill cells are counted from the DEF.
      - 17
      - synthesis
    * - hv_nand2_1
-     - 42
+     - 27
+     - synthesis
+   * - hv_nor2_1
+     - 16
      - synthesis
    * - hv_inv_1
-     - 31
+     - 10
      - synthesis
    * - hv_xor2_1
      - 1
      - synthesis
-   * - hv_tiehi
+   * - hv_schmitt_inv_1
      - 2
-     - synthesis and the tie repair
+     - the top level
+   * - hv_inv_4
+     - 1
+     - the top level
    * - hv_buf_2
-     - 12
-     - clock tree (11) and the resizer (1)
+     - 13
+     - the top level (2), the clock tree and the resizer
+   * - hv_tiehi
+     - 3
+     - the top level (1), synthesis and the tie repair
+   * - hv_tielo
+     - 1
+     - the top level
    * - hv_tap
      - 26
      - tapcell
    * - hv_fill_1, hv_fill_2, hv_fill_4
-     - 30, 18, 108
+     - 35, 26, 108
      - filler placement
 
-The design area is 1999 um2, 69 % of the core. The detailed router ends
-with 0 violations after three iterations (8, 1 and 0).
-flow/route_violations.py fails the build otherwise. The flow took 62 s on
-two cores (taskset) on this machine, and 1.4 minutes in the CI run on a
-fresh clone of the same commit, against 8 minutes planned.
-
-The flow's final report gives the figures below at the typical corner with
-the flow's own parasitics. The worst setup slack is 14.95 ns of 20 ns. The
-shortest periods are 5.05 ns for BEATF and 4.90 ns for REFCLK. These
-figures come from the run of the commit that adds the block, before the
-Liberty held the constraints of hv_dfrbp_1.
+With hv_nor2_1 in the Liberty, ABC maps part of the core's logic onto it,
+and the core needs 15 fewer NAND gates and 21 fewer inverters than in the
+run before the cell existed. The design area is 1961 um2, 68 % of the
+core. The detailed router ends with 0 violations, and
+flow/route_violations.py fails the build otherwise. The flow took 60 s with
+four threads on this machine.
 
 5.1 Timing with the constraints of the flip-flop
 ------------------------------------------------
@@ -286,8 +315,8 @@ RESET_B and hold the removal checks. The script writes
 build/flow/timing.csv and fails when a clock, corner or check has no path,
 when a line of OpenSTA cannot be read, or when a slack is negative.
 
-The worst slacks at 20 ns on both clocks are given below, from ``make`` on
-a fresh clone of commit 46f5997 on this machine on 2026-12-20.
+The worst slacks at 20 ns on both clocks are given below, from ``make
+timing`` on the routed top level of 2026-12-21 on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -301,66 +330,67 @@ a fresh clone of commit 46f5997 on this machine on 2026-12-20.
    * - BEATF
      - typical
      - setup
-     - 14.928
-     - BAND[0]
+     - 14.347
+     - MP_N
    * - BEATF
      - typical
      - hold
-     - 0.393
-     - beat_reset[1] D
+     - 0.395
+     - core.beat_reset[1] D
    * - BEATF
      - slow
      - setup
-     - 14.355
-     - BAND[0]
+     - 13.437
+     - MP_N
    * - BEATF
      - slow
      - hold
-     - 0.625
-     - beat_reset[1] D
+     - 0.629
+     - core.beat_reset[1] D
    * - REFCLK
      - typical
      - setup
-     - 15.060
+     - 15.088
      - OL
    * - REFCLK
      - typical
      - hold
      - 0.381
-     - beat_sync[1] D
+     - core.ref_reset[1] D
    * - REFCLK
      - slow
      - setup
-     - 14.544
+     - 14.586
      - OL
    * - REFCLK
      - slow
      - hold
      - 0.607
-     - beat_sync[1] D
+     - core.ref_reset[1] D
 
 The worst setup paths end at the output ports, whose output delay takes
-4 ns of the period. The worst register path of REFCLK in setup is the
-recovery check of beat_sync[1] at the slow corner, with 17.45 ns of slack
-and a library recovery time of 0.78 ns. The worst hold paths are the
-synchroniser stages, where Q of one flip-flop drives D of the next with no
-gate between.
+4 ns of the period. The worst path of BEATF ends at MP_N, which passes
+hv_inv_4 after the register, and the slow corner takes 0.91 ns more of its
+slack than the typical one. The worst hold paths are the synchroniser
+stages, where Q of one flip-flop drives D of the next with no gate between.
 
 The hold slack of REFCLK at the typical corner was worked out from the
-Liberty as a check of the figure. beat_sync[0] and beat_sync[1] hang on the
-same clock buffer, so the skew is zero. The falling Q of beat_sync[0] takes
-0.47 ns from CLK with a CLK slew of 0.32 ns, and reaches D with a slew of
-0.13 ns. The hold of D falling at those slews, interpolated in the
-fall_constraint table of hold_rising between the grid points 0.082, 0.141,
--0.035 and 0.004 ns, is 0.771 x 0.375 x 0.082 + 0.229 x 0.375 x (-0.035) +
-0.771 x 0.625 x 0.141 + 0.229 x 0.625 x 0.004 = 0.089 ns. The slack is
-0.47 - 0.089 = 0.38 ns, as OpenSTA reports (0.381 ns).
+Liberty as a check of the figure, on the routed core of commit 46f5997,
+whose worst hold path ran from beat_sync[0] to beat_sync[1] with 0.381 ns.
+Both hang on the same clock buffer, so the skew is zero. The falling Q of
+beat_sync[0] takes 0.47 ns from CLK with a CLK slew of 0.32 ns, and
+reaches D with a slew of 0.13 ns. The hold of D falling at those slews,
+interpolated in the fall_constraint table of hold_rising between the grid
+points 0.082, 0.141, -0.035 and 0.004 ns, is 0.771 x 0.375 x 0.082 + 0.229
+x 0.375 x (-0.035) + 0.771 x 0.625 x 0.141 + 0.229 x 0.625 x 0.004 = 0.089
+ns. The slack is 0.47 - 0.089 = 0.38 ns, as OpenSTA reported. The top level
+gives the same least hold slack of REFCLK (0.381 ns) on the same kind of
+path, between the stages of ref_reset.
 
-In ``signoff run signoff/hvcells.toml`` of that CI run, the kit's DRC of
-the routed GDS has no violation (LU.a and LU.b included), LVS matches 836
-devices, and every row cell that is built and that the core
-can hold is used. The items of the cells that are missing are listed in
-signoff/pending (section 7).
+In ``signoff run signoff/hvcells.toml`` of 2026-12-21 on this machine, the
+routed check passes on the top level. The kit's DRC of the routed GDS has
+no violation (LU.a and LU.b included), LVS matches 833 devices, and every
+row cell of the library is used.
 
 flow/routed_cells.py reads the COMPONENTS of the routed DEF and fails
 unless every cell of the library's list in signoff/hvcells.toml is used, or
@@ -372,14 +402,16 @@ cell outside the library, and on a row that lists a cell which is used.
 6 Testbench
 ===========
 
-tb/tb_lock_detector.v drives the core with REFCLK at 20 ns and BEATF at a
-period of 400 ns. Stimuli move 14 ns after a rising REFCLK edge, and
+tb/tb_lock_detector.v drives the top level with REFCLK at 20 ns and a beat
+period of 400 ns. Its cases are written for the beats as the core sees
+them (BEATF and BEATFQ), and the bench drives BEAT_I and BEAT_Q with their
+inverse, which the Schmitt triggers invert back. Stimuli move 14 ns after a rising REFCLK edge, and
 outputs are read 5 ns after the edge that moves them and 5 ns before the
 next one, so that the same bench runs on the RTL and on a netlist whose
 cells have delays of up to about 1.5 ns. tb/run.sh compiles it with Icarus
-Verilog, either with the RTL or with a netlist and the cell models of
-cells/ with their specify delays, and fails unless the last line is TB
-PASS. ``make tb`` runs both, the netlist being the routed
+Verilog, either with the RTL and the cell models of cells/, or with a
+netlist and the same models with their specify delays, and fails unless the
+last line is TB PASS. ``make tb`` runs both, the netlist being the routed
 build/flow/results/ihp-sg13g2/lock_detector/base/6_final.v. Its cases are
 given below.
 
@@ -413,9 +445,9 @@ given below.
      - OL low at the 64th REFCLK edge after RST_N rises and high at the
        65th, BAND and LD low throughout
 
-MP is checked against the inverse of LD wherever LD is checked. Both runs
-of ``make tb`` of 2026-12-20 passed every case, with 29.94 us of simulated
-time. tests/test_tb.py runs the bench on the RTL and on three planted bugs
+MP_N is checked against LD, and REV against 01, wherever LD is checked.
+Both runs of ``make tb`` of 2026-12-21 on the top level passed every case,
+with 29.94 us of simulated time. tests/test_tb.py runs the bench on the RTL and on three planted bugs
 under tests/faults, each applied to a copy: band and ld decided from a
 separate sample register, a five-bit counter, and OL one REFCLK cycle late.
 The bench fails on each.
@@ -424,11 +456,8 @@ The bench fails on each.
 7 Open items
 ============
 
-The top level waits for hv_schmitt_inv_1 and hv_inv_4. Until it is built,
-the routed block is the core, and signoff/pending lists the routed items of
-hv_schmitt_inv_1, hv_inv_4 and hv_nor2_1 and the use of hv_tielo, which
-only the revision ties of the top level need. The top level will also need
-its Schmitt triggers, drivers and ties kept from the resizer by
-set_dont_touch in the flow, because the Verilog attribute in the RTL does
-not reach OpenROAD. The testbench of the top level drives BEAT_I and BEAT_Q
-through the Schmitt triggers and is written with it.
+None of the block's items is open. The Schmitt triggers at BEAT_I and BEAT_Q
+were simulated as cells with their own benches (Characterisation of the
+3.3 V Cells, section 11), and in the testbench only as the inverters of
+their Verilog model, whose delays come from the Liberty. The block's
+response to a slow or noisy beat was not simulated at transistor level.

@@ -36,7 +36,9 @@ libraries are set up as given below.
      - CoreSite
    * - cells
      - one macro for each LEF file, named as the file
-     - sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_xor2_1
+     - sg13g2_inv_1, sg13g2_inv_4, sg13g2_buf_2, sg13g2_nand2_1,
+       sg13g2_nor2_1, sg13g2_xor2_1, sg13g2_dfrbp_1, sg13g2_tiehi and
+       sg13g2_tielo, the kit cell of each library cell that has one
 
 The cells stand from left to right with two empty sites before each cell and
 after the last. Every instance origin lies on a track crossing, at a multiple
@@ -220,13 +222,14 @@ section 6 with its reason.
 5 Results
 =========
 
-The results come from ``make views`` on the cells of the commit that adds
-hv_buf_2, which runs the two commands of section 4 and copies the report to
-reports/pin_access.csv. The library cells were hv_inv_1, hv_nand2_1,
-hv_buf_2, hv_xor2_1, hv_dfrbp_1, hv_tiehi, hv_tielo, hv_tap, hv_fill_1,
-hv_fill_2 and hv_fill_4. The tap and the fill cells have no signal pin.
-The flipped rows equal the unflipped rows in every column, so each pin is
-given once in the table below.
+The results come from the pin access report of the commit that adds
+hv_inv_4, hv_nor2_1 and hv_schmitt_inv_1, written by ``python -m
+cellgen.access --build build`` on this machine on 2026-12-21 and copied to
+reports/pin_access.csv. The library cells were hv_inv_1, hv_inv_4,
+hv_nand2_1, hv_nor2_1, hv_buf_2, hv_xor2_1, hv_dfrbp_1, hv_schmitt_inv_1,
+hv_tiehi, hv_tielo, hv_tap, hv_fill_1, hv_fill_2 and hv_fill_4. The tap
+and the fill cells have no signal pin. The flipped rows equal the unflipped
+rows in every column, so each pin is given once in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -238,18 +241,6 @@ given once in the table below.
      - OpenROAD total
      - on-grid
      - Metal2 tracks on-grid
-   * - hv_inv_1
-     - A
-     - 2
-     - 3
-     - 2
-     - 1
-   * - hv_inv_1
-     - Y
-     - 4
-     - 4
-     - 4
-     - 1
    * - hv_buf_2
      - A
      - 4
@@ -275,12 +266,6 @@ given once in the table below.
      - 4
      - 2
    * - hv_dfrbp_1
-     - RESET_B
-     - 4
-     - 4
-     - 4
-     - 4
-   * - hv_dfrbp_1
      - Q
      - 5
      - 5
@@ -292,6 +277,36 @@ given once in the table below.
      - 3
      - 3
      - 3
+   * - hv_dfrbp_1
+     - RESET_B
+     - 4
+     - 4
+     - 4
+     - 4
+   * - hv_inv_1
+     - A
+     - 2
+     - 3
+     - 2
+     - 1
+   * - hv_inv_1
+     - Y
+     - 4
+     - 4
+     - 4
+     - 1
+   * - hv_inv_4
+     - A
+     - 5
+     - 5
+     - 5
+     - 4
+   * - hv_inv_4
+     - Y
+     - 11
+     - 11
+     - 11
+     - 7
    * - hv_nand2_1
      - A
      - 5
@@ -310,6 +325,36 @@ given once in the table below.
      - 6
      - 6
      - 3
+   * - hv_nor2_1
+     - A
+     - 2
+     - 3
+     - 2
+     - 2
+   * - hv_nor2_1
+     - B
+     - 5
+     - 5
+     - 5
+     - 2
+   * - hv_nor2_1
+     - Y
+     - 8
+     - 8
+     - 8
+     - 4
+   * - hv_schmitt_inv_1
+     - A
+     - 2
+     - 4
+     - 2
+     - 1
+   * - hv_schmitt_inv_1
+     - Y
+     - 2
+     - 3
+     - 2
+     - 2
    * - hv_tiehi
      - L_HI
      - 4
@@ -340,6 +385,48 @@ given once in the table below.
      - 4
      - 4
      - 3
+   * - sg13g2_buf_2
+     - A
+     - \-
+     - 14
+     - 1
+     - 1
+   * - sg13g2_buf_2
+     - X
+     - \-
+     - 8
+     - 1
+     - 1
+   * - sg13g2_dfrbp_1
+     - CLK
+     - \-
+     - 10
+     - 1
+     - 1
+   * - sg13g2_dfrbp_1
+     - D
+     - \-
+     - 4
+     - 2
+     - 1
+   * - sg13g2_dfrbp_1
+     - Q
+     - \-
+     - 4
+     - 4
+     - 1
+   * - sg13g2_dfrbp_1
+     - Q_N
+     - \-
+     - 6
+     - 6
+     - 1
+   * - sg13g2_dfrbp_1
+     - RESET_B
+     - \-
+     - 8
+     - 1
+     - 1
    * - sg13g2_inv_1
      - A
      - \-
@@ -352,6 +439,18 @@ given once in the table below.
      - 6
      - 6
      - 1
+   * - sg13g2_inv_4
+     - A
+     - \-
+     - 4
+     - 4
+     - 4
+   * - sg13g2_inv_4
+     - Y
+     - \-
+     - 7
+     - 7
+     - 3
    * - sg13g2_nand2_1
      - A
      - \-
@@ -369,6 +468,36 @@ given once in the table below.
      - \-
      - 5
      - 5
+     - 1
+   * - sg13g2_nor2_1
+     - A
+     - \-
+     - 34
+     - 1
+     - 1
+   * - sg13g2_nor2_1
+     - B
+     - \-
+     - 34
+     - 1
+     - 1
+   * - sg13g2_nor2_1
+     - Y
+     - \-
+     - 5
+     - 5
+     - 2
+   * - sg13g2_tiehi
+     - L_HI
+     - \-
+     - 3
+     - 1
+     - 1
+   * - sg13g2_tielo
+     - L_LO
+     - \-
+     - 3
+     - 1
      - 1
    * - sg13g2_xor2_1
      - A
@@ -390,12 +519,14 @@ given once in the table below.
      - 1
 
 Every library pin has at least two on-grid points, and the run passed. The
-weakest pins are A of hv_inv_1 and CLK of hv_dfrbp_1, each with two on-grid
-points on one Metal2 track.
+weakest pins are A of hv_inv_1, CLK of hv_dfrbp_1 and A of
+hv_schmitt_inv_1, each with two on-grid points on one Metal2 track. A of
+hv_nor2_1 and both pins of hv_schmitt_inv_1 also have two on-grid points,
+on two Metal2 tracks.
 
-The mean counts a pin of each library cell whose kit cell has rows in the
-report are given below, beside the kit cell. The kit rows of hv_buf_2 and
-hv_dfrbp_1 are not in the report yet.
+The mean counts a pin of each library cell are given below, beside its kit
+cell. hv_schmitt_inv_1 is set beside sg13g2_inv_1, the nearest kit cell of
+the library's plan, as the kit holds no Schmitt trigger.
 
 .. list-table::
    :header-rows: 1
@@ -413,26 +544,72 @@ hv_dfrbp_1 are not in the report yet.
      - sg13g2_inv_1
      - 3.5
      - 17.0
+   * - hv_inv_4
+     - 8.0
+     - 8.0
+     - sg13g2_inv_4
+     - 5.5
+     - 5.5
+   * - hv_buf_2
+     - 4.0
+     - 4.0
+     - sg13g2_buf_2
+     - 1.0
+     - 11.0
    * - hv_nand2_1
      - 5.0
      - 5.0
      - sg13g2_nand2_1
      - 2.3
      - 18.7
+   * - hv_nor2_1
+     - 5.0
+     - 5.3
+     - sg13g2_nor2_1
+     - 2.3
+     - 24.3
    * - hv_xor2_1
      - 6.0
      - 6.0
      - sg13g2_xor2_1
      - 1.7
      - 6.7
+   * - hv_dfrbp_1
+     - 3.6
+     - 3.6
+     - sg13g2_dfrbp_1
+     - 2.8
+     - 6.4
+   * - hv_schmitt_inv_1
+     - 2.0
+     - 3.5
+     - sg13g2_inv_1
+     - 3.5
+     - 17.0
+   * - hv_tiehi
+     - 4.0
+     - 4.0
+     - sg13g2_tiehi
+     - 1.0
+     - 3.0
+   * - hv_tielo
+     - 5.0
+     - 5.0
+     - sg13g2_tielo
+     - 1.0
+     - 3.0
 
 The kit cells have many more points in all, nearly all of them off the
 track grid. Their input pins have one on-grid point each, except B of
-sg13g2_xor2_1 with two, where every input of the library has two or more.
-hv_inv_1 trails sg13g2_inv_1 in the mean on-grid count because its output
-has four on-grid points against six on the kit output, while its input has
-two against one. hv_xor2_1 is 5.28 wide against 3.84 for sg13g2_xor2_1, and
-its wider pins give it more than three times the kit cell's on-grid points.
+sg13g2_xor2_1, D of sg13g2_dfrbp_1 with two and A of sg13g2_inv_4 with
+four, where every input of the library has two or more. sg13g2_inv_4 is
+the only kit cell whose points all lie on the grid. hv_inv_1 trails
+sg13g2_inv_1 in the mean on-grid count because its output has four on-grid
+points against six on the kit output, while its input has two against one.
+hv_schmitt_inv_1 holds the fewest points of the library, two on each pin.
+It is the only library cell that routes only with Metal2 across the cell,
+after Metal1 alone and Metal2 on its tracks were infeasible
+(reports/solver.csv).
 
 
 6 Solver and OpenROAD

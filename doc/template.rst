@@ -501,7 +501,8 @@ ties. The hand calculation is as follows.
   between two of them holds a diffusion run of up to 38.40 - 2 x 0.105 = 38.19
   (Act.b / 2 at each side edge).
 
-The widest continuous diffusion of the built cells is 3.62, in hv_xor2_1.
+The widest continuous diffusion of the built cells is 3.62, in hv_inv_4
+(four fingers that share diffusion), and hv_xor2_1 has a run as wide.
 tap_distance in cellgen/template.py stops with a rule error for a run that
 does not fit between two taps of a boundary row. A 3.3 V row that shares its
 VSS rail with a 1.2 V row has no hv_tap across that rail, so its substrate

@@ -22,7 +22,7 @@ mode=${1:-}
 case $mode in
   rtl)
     [[ $# -eq 1 ]] || usage
-    sources=("$root/rtl/lock_detector_core.v")
+    sources=("$root/rtl/lock_detector.v" "$root/rtl/lock_detector_core.v" "$root"/cells/*.v)
     flags=()
     ;;
   netlist)

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// tb_lock_detector.v  self-checking bench of lock_detector_core
+// tb_lock_detector.v  self-checking bench of the lock detector
 // ----------------------------------------------------------------------------
 
 `timescale 1ns/1ps
@@ -17,26 +17,32 @@ module tb_lock_detector;
   localparam real    BEAT_QUARTER = 100.0;
   localparam real    WATCHDOG     = 200000.0;
   localparam integer SHOWN        = 20;
+  localparam [1:0]   REVISION     = 2'b01;
 
   // ---------------------------------------------------------------- design under test
+  // The cases are written for the core's view of the beats. The Schmitt
+  // triggers of the top level invert BEAT_I and BEAT_Q, so the bench drives
+  // them inverted.
   reg        BEATF  = 1'b0;
   reg        BEATFQ = 1'b0;
   reg        REFCLK = 1'b0;
   reg        RST_N  = 1'b1;
   wire [1:0] BAND;
   wire       LD;
-  wire       MP;
+  wire       MP_N;
   wire       OL;
+  wire [1:0] REV;
 
-  lock_detector_core dut (
-    .BEATF  (BEATF),
-    .BEATFQ (BEATFQ),
+  lock_detector dut (
+    .BEAT_I (~BEATF),
+    .BEAT_Q (~BEATFQ),
     .REFCLK (REFCLK),
     .RST_N  (RST_N),
     .BAND   (BAND),
     .LD     (LD),
-    .MP     (MP),
-    .OL     (OL)
+    .MP_N   (MP_N),
+    .OL     (OL),
+    .REV    (REV)
   );
 
   always #(REF_HALF) REFCLK = ~REFCLK;
@@ -65,9 +71,9 @@ module tb_lock_detector;
   // ---------------------------------------------------------------- checks
   task automatic check_beat(input string where);
     begin
-      if (BAND !== band_expect || LD !== ld_expect || MP !== !ld_expect)
-        fail($sformatf("%s: BAND %b LD %b MP %b, expected %b %b %b",
-                       where, BAND, LD, MP, band_expect, ld_expect, !ld_expect));
+      if (BAND !== band_expect || LD !== ld_expect || MP_N !== ld_expect || REV !== REVISION)
+        fail($sformatf("%s: BAND %b LD %b MP_N %b REV %b, expected %b %b %b %b",
+                       where, BAND, LD, MP_N, REV, band_expect, ld_expect, ld_expect, REVISION));
     end
   endtask
 
@@ -78,9 +84,9 @@ module tb_lock_detector;
     end
   endtask
 
-  // BAND, LD and MP are checked after every REFCLK edge once a reset has
-  // been applied. OL is checked for X there, and for a low level only while
-  // watch_ol is set.
+  // BAND, LD, MP_N and REV are checked after every REFCLK edge once a reset
+  // has been applied. OL is checked for X there, and for a low level only
+  // while watch_ol is set.
   always @(posedge REFCLK) begin
     #(SETTLE);
     if (watch_beat) check_beat("REFCLK watch");

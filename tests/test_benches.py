@@ -3,14 +3,19 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import os
+import re
 import subprocess
 
 import pytest
 
+from char.spice import corners, spiceinit
 from conftest import CASES, ROOT
 
 LIBRARY  = ROOT / "signoff" / "hvcells.toml"
 STAND_IN = CASES / "bench" / "stand_in.toml"
+SCHMITT  = CASES / "bench" / "schmitt_stand_in.toml"
+RAMP     = ROOT / "benches" / "schmitt_ramp.sp"
 TYPICAL  = "typ_3p30V_25C"
 SLOW     = "slow_3p00V_125C"
 VDD      = {TYPICAL: 3.3, SLOW: 3.0}
@@ -106,3 +111,74 @@ def test_cell_without_its_supply_port_fails(tmp_path):
     assert "row nologic_leakage, not measured" in done.stdout
     assert "Too many parameters for subcircuit" in done.stdout
     assert values == {}
+
+
+# ---------------------------------------------------------------- Schmitt trigger
+# The stand-ins are switches with fixed thresholds, a fraction of VDD each,
+# so each row can be put just inside or just past its limit at 3.0 V.
+def test_schmitt_just_inside(tmp_path):
+    done, values = simulate(SCHMITT, "schmitt", tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert values[("schmitt_hysteresis", SLOW)][0] == pytest.approx(0.302, abs=0.001)
+    assert values[("schmitt_hysteresis", TYPICAL)][0] == pytest.approx(0.302 * 1.1, abs=0.001)
+
+
+@pytest.mark.parametrize("variant, row, shown", [
+    ("narrow", "schmitt_hysteresis",     "0.2985 V"),
+    ("high",   "schmitt_rise_threshold", "0.70125 VDD"),
+    ("low",    "schmitt_fall_threshold", "0.29875 VDD"),
+])
+def test_schmitt_just_past(tmp_path, variant, row, shown):
+    done, values = simulate(SCHMITT, "schmitt", tmp_path, schmitt=variant)
+    assert done.returncode == 1
+    assert f"row {row}, missed on the schematic: {shown}" in done.stdout
+    missed = [line for line in done.stdout.splitlines() if ", missed on the" in line]
+    assert len(missed) == 1, done.stdout
+
+
+def test_schmitt_that_never_switches_fails(tmp_path):
+    done, values = simulate(SCHMITT, "schmitt", tmp_path, schmitt="stuck")
+    assert done.returncode == 1
+    for row in ("schmitt_hysteresis", "schmitt_rise_threshold", "schmitt_fall_threshold"):
+        assert f"row {row}, not measured" in done.stdout
+    assert values == {}
+
+
+# ---------------------------------------------------------------- sweep against a ramp
+RAMP_LINE = re.compile(r"^(ramp_rise_frac|ramp_fall_frac|ramp_hysteresis_v) = (\S+)\s*$", re.M)
+
+
+def ramp_figures(corner, netlist, folder):
+    """Thresholds of one transient run of benches/schmitt_ramp.sp."""
+    root = os.environ["PDK_ROOT"]
+    deck = [f"{corner.name} Schmitt ramp",
+            f".lib {root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_{corner.process}",
+            f".include {netlist}",
+            f".temp {corner.temp:g}",
+            f".param vdd = {corner.vdd:g}"]
+    deck += RAMP.read_text().splitlines()[1:]
+    folder.mkdir()
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    (folder / ".spiceinit").write_text(spiceinit())
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-2000:]
+    found = {name: float(value) for name, value in RAMP_LINE.findall(done.stdout)}
+    assert len(found) == 3, done.stdout[-2000:]
+    return found
+
+
+def test_schmitt_sweep_against_a_transient_ramp(tmp_path):
+    # Both runs read the schematic. The rising and falling thresholds lie
+    # about 0.28 of VDD apart, so a swap of the two shows, and a hysteresis
+    # off by a factor of two is far outside the agreement.
+    done, values = simulate(LIBRARY, "schmitt", tmp_path / "sweep")
+    assert done.returncode == 0, done.stdout + done.stderr
+    for corner in corners():
+        ramp = ramp_figures(corner, ROOT / "cells" / "hv_schmitt_inv_1.spice", tmp_path / corner.name)
+        rise = values[("schmitt_rise_threshold", corner.name)][0]
+        fall = values[("schmitt_fall_threshold", corner.name)][0]
+        hysteresis = values[("schmitt_hysteresis", corner.name)][0]
+        assert rise == pytest.approx(ramp["ramp_rise_frac"], abs=0.005)
+        assert fall == pytest.approx(ramp["ramp_fall_frac"], abs=0.005)
+        assert hysteresis == pytest.approx(ramp["ramp_hysteresis_v"], abs=0.02)
+        assert abs(rise - ramp["ramp_fall_frac"]) > 0.1

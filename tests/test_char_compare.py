@@ -8,14 +8,19 @@ from char.compare import (ARCS, CONSTRAINTS, KIT_LIB, CompareError, cell_figures
                           main, pulse_width)
 from char.libread import Group, read_liberty
 
-CELLS = ("inv_1", "nand2_1", "buf_2", "xor2_1", "dfrbp_1", "tiehi", "tielo", "fill_1", "fill_2", "fill_4")
-OURS  = {library: tuple(f"hv_{cell}" for cell in CELLS)
+# the kit has no Schmitt trigger; hv_schmitt_inv_1 is set beside sg13g2_inv_1
+CELLS = ("inv_1", "inv_4", "nand2_1", "nor2_1", "buf_2", "xor2_1", "dfrbp_1", "tiehi", "tielo",
+         "fill_1", "fill_2", "fill_4")
+OURS  = {library: tuple(f"hv_{cell}" for cell in CELLS + ("schmitt_inv_1",))
          for library in ("hv_cells_typ_3p30V_25C", "hv_cells_slow_3p00V_125C")}
 KIT   = {library: tuple(f"sg13g2_{cell}" for cell in CELLS)
          for library in ("sg13g2_stdcell_typ_1p20V_25C", "sg13g2_stdcell_slow_1p08V_125C")}
 
 SHAPES = {"inv_1":   ("Y", "A",   ("A",),       "combinational"),
+          "inv_4":   ("Y", "A",   ("A",),       "combinational"),
           "nand2_1": ("Y", "A",   ("A", "B"),   "combinational"),
+          "nor2_1":  ("Y", "A",   ("A", "B"),   "combinational"),
+          "schmitt_inv_1": ("Y", "A", ("A",),   "combinational"),
           "buf_2":   ("X", "A",   ("A",),       "combinational"),
           "xor2_1":  ("X", "A",   ("A", "B"),   "combinational"),
           "dfrbp_1": ("Q", "CLK", ("CLK", "D"), "rising_edge")}
@@ -199,8 +204,10 @@ def test_delay_is_hand_lookup(build, capsys):
     assert "   * - delay, Y rising\n     - ns\n     - 4.000\n" in out
     assert "   * - input capacitance of D\n     - fF\n     - 2.00\n" in out
 
-    # FO4 rows in the inverter and NAND tables and the buffer tables only
-    assert out.count("FO4 delay") == 4
+    # FO4 rows in the tables of the inverters, the NAND and NOR gates, the
+    # Schmitt trigger and the buffer, at two corners; not the XOR gate's or
+    # the flip-flop's
+    assert out.count("FO4 delay") == 8
 
 
 @pytest.mark.parametrize("order", [(FAST, SLOW), (SLOW, FAST)])

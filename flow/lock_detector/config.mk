@@ -7,9 +7,10 @@
 export PLATFORM         = ihp-sg13g2
 export PLATFORM_DIR     = $(realpath $(dir $(DESIGN_CONFIG))/../platform)
 export DESIGN_NICKNAME  = lock_detector
-export DESIGN_NAME     ?= lock_detector_core
+export DESIGN_NAME     ?= lock_detector
 
-export VERILOG_FILES = $(realpath $(dir $(DESIGN_CONFIG))/../../rtl)/lock_detector_core.v
+RTL = $(realpath $(dir $(DESIGN_CONFIG))/../../rtl)
+export VERILOG_FILES = $(RTL)/lock_detector.v $(RTL)/lock_detector_core.v
 export SDC_FILE      = $(realpath $(dir $(DESIGN_CONFIG)))/constraint.sdc
 
 # ---------------------------------------------------------------- floorplan

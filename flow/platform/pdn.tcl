@@ -5,7 +5,21 @@
 # ---------------------------------------------------------------- global connections
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+
+# global_connect skips an instance marked dont_touch, which would leave the
+# supplies of the top level's explicit cells open, so the mark is lifted for
+# the connection and then put back.
+set kept {}
+foreach instance [[ord::get_db_block] getInsts] {
+  if {[$instance isDoNotTouch]} {
+    lappend kept $instance
+    $instance setDoNotTouch 0
+  }
+}
 global_connect
+foreach instance $kept {
+  $instance setDoNotTouch 1
+}
 
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 

@@ -1,0 +1,13 @@
+// hv_inv_4.v  written by char.verilog from hv_cells_typ_3p30V_25C.lib; edit char/, not this file
+// ----------------------------------------------------------------------------
+`timescale 1ns/1ps
+module hv_inv_4 (Y, A);
+  output Y;
+  input  A;
+
+  assign Y = ~A;
+
+  specify
+    (A => Y) = (0.127, 0.087);
+  endspecify
+endmodule

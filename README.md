@@ -32,9 +32,11 @@ on all the models of a cell. Its own test netlists of these and other kinds
 and abutment by signoff/cases.toml. The budget, the routing layers and the
 cases are described in doc/generator.rst.
 
-The lock detector of the PLL's band search is written in rtl/ and its core
-is placed and routed with these cells alone by OpenROAD-flow-scripts, with
-the platform in flow/platform. The block, its testbench and its results are
+The lock detector of the PLL's band search is written in rtl/, a core with
+every register and a top level that adds the Schmitt triggers on the beat
+inputs, the output drivers and the revision ties. The top level is placed
+and routed with these cells alone by OpenROAD-flow-scripts, with the
+platform in flow/platform. The block, its testbench and its results are
 described in doc/lock_detector.rst.
 
 ## 1 Commands
@@ -43,8 +45,8 @@ The library is built and checked with two commands.
 
 | command | what it does |
 |---|---|
-| `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access, build/solver and build/outcome, builds the generator's own cases of tests/cases/route into build/cases, writes OpenROAD's pin access report build/access/pin_access.csv, extracts every cell into build/extracted and characterises it into build/lib/hv_cells_CORNER.lib and build/verilog/NAME.v, then places and routes the lock detector core into build/flow and writes the worst setup and hold slack of each clock at both corners to build/flow/timing.csv (flow/block_timing.py) |
-| `make test` | does the same set-up, builds and characterises the cells and builds the cases, runs the unit tests (among them the kit's DRC deck on staggered rows of the built cells, cellgen/arrange.py, beside the others), builds the cells and cases a second time and compares the two builds, writes the pin access report, places and routes the lock detector core and writes its worst slacks, runs its testbench on the RTL and on the routed netlist, checks that the routed core uses every row cell (flow/routed_cells.py), then runs `signoff run signoff/hvcells.toml` and `signoff run signoff/cases.toml --only drc,lvs,abutment` |
+| `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access, build/solver and build/outcome, builds the generator's own cases of tests/cases/route into build/cases, writes OpenROAD's pin access report build/access/pin_access.csv, extracts every cell into build/extracted and characterises it into build/lib/hv_cells_CORNER.lib and build/verilog/NAME.v, then places and routes the lock detector into build/flow and writes the worst setup and hold slack of each clock at both corners to build/flow/timing.csv (flow/block_timing.py) |
+| `make test` | does the same set-up, builds and characterises the cells and builds the cases, runs the unit tests (among them the kit's DRC deck on staggered rows of the built cells, cellgen/arrange.py, beside the others), builds the cells and cases a second time and compares the two builds, writes the pin access report, places and routes the lock detector and writes its worst slacks, runs its testbench on the RTL and on the routed netlist, checks that the routed block uses every row cell (flow/routed_cells.py), then runs `signoff run signoff/hvcells.toml` and `signoff run signoff/cases.toml --only drc,lvs,abutment` |
 | `make cases` | builds the generator's cases into build/cases; a case that fails is recorded in build/cases/outcome/NAME.txt and does not fail the target |
 | `make views` | copies the built LEF views over the committed ones in lef/, the Liberty files to lib/, the Verilog models to cells/, the pin access report to reports/, and gathers the solver report of every cell into reports/solver.csv |
 
@@ -111,7 +113,7 @@ The folders follow the flow from netlist to signed-off library.
 | lib/ | committed Liberty files, one for each corner, refreshed by `make views` |
 | reports/ | short committed reports, refreshed by `make views` |
 | signoff/ | sign-off configurations of the library and of the generator's cases, the locked limits copy and the pending list |
-| benches/ | ngspice benches of the specification rows (tie levels, leakage of the cells with no logic) and the setup sweep of hv_dfrbp_1 that tests/test_char_sweep.py runs |
+| benches/ | ngspice benches of the specification rows (Schmitt trigger thresholds, tie levels, leakage of the cells with no logic), the transient ramp of the Schmitt trigger that tests/test_benches.py sets beside its sweep, and the setup sweep of hv_dfrbp_1 that tests/test_char_sweep.py runs |
 | rtl/, tb/ | the lock detector (core and top level) and its testbench |
 | flow/ | the OpenROAD-flow-scripts platform of the library, the block's configuration and SDC, the checks of the routed block and its timing report |
 | tests/ | unit tests; cases/ holds inputs written for them (cases/route the generator's own cases), faults/ the deliberate test bugs |
