@@ -68,7 +68,7 @@ coverage at this state are listed below.
      - band and ld are decided from BEATFQ at the edge that samples it.
      - tb/tb_lock_detector.v cases a (BEATFQ 1, 1, 0 after the releasing
        edges, band 2 and LD after counted edge 3) and b (one search for each
-       final band), run by ``make tb`` on the RTL and on the routed core
+       final band), run by ``make tb`` on the RTL and on the routed block
        (Lock Detector on the 3.3 V Cells, section 6). tests/test_tb.py
        applies the separate sample register as a planted bug
        (tests/faults/sample_register.patch) and the bench fails on it.
@@ -140,7 +140,7 @@ coverage at this state are listed below.
      - tb/tb_lock_detector.v cases c (BEATFQ held at 1, band 3 and LD
        after counted edge 4), d (beat stopping after LD, OL at the 66th
        REFCLK edge, cleared at the third edge after the next transition)
-       and f (no beat after reset), on the RTL and the routed core.
+       and f (no beat after reset), on the RTL and the routed block.
        tests/test_tb.py applies a five-bit counter and OL one cycle late as
        planted bugs, and the bench fails on both.
    * - R7
@@ -239,7 +239,7 @@ coverage at this state are listed below.
      - tests/test_tap_distance.py repeats the calculation, probes one site
        past it, measures the widest diffusion run in every built cell, and
        runs tapcell on HVSite rows (worst distance 19.865 at d = 39.84 and
-       20.105 one site further). The routed core (96 wide, eight rows)
+       20.105 one site further). The routed block (96 wide, eight rows)
        holds a tap at 79.68 in each interior flipped row, and the kit's DRC
        of its GDS in ``signoff run`` has no LU.a or LU.b violation. The
        flow takes d from ``python -m cellgen.tapcell`` on the built cells,

@@ -2,6 +2,8 @@
 # conftest.py  shared fixtures of the unit tests
 # ----------------------------------------------------------------------------
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from cellgen.rules import load_rules          # noqa: E402
 from cellgen.template import make_template    # noqa: E402
+from char.spice import spiceinit              # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -24,3 +27,26 @@ def rules():
 @pytest.fixture(scope="session")
 def template(rules):
     return make_template(rules)
+
+
+# ---------------------------------------------------------------- own benches
+def run_bench(corner, netlist, bench, folder):
+    """Run one of benches/ with ngspice on a netlist at a corner; give its output.
+
+    The bench's title line is replaced by the corner's models, the netlist
+    and the .param vdd line, which its runner puts in front of it.
+    """
+    root = os.environ["PDK_ROOT"]
+    deck = [f"{corner.name} {Path(bench).stem}",
+            f".lib {root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_{corner.process}",
+            f".include {netlist}",
+            f".temp {corner.temp:g}",
+            f".param vdd = {corner.vdd:g}"]
+    deck += Path(bench).read_text().splitlines()[1:]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    (folder / ".spiceinit").write_text(spiceinit())
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-2000:]
+    return done.stdout
+

@@ -1,16 +1,15 @@
 # ----------------------------------------------------------------------------
-# test_benches.py  tie and nologic benches on the cells and on stand-ins
+# test_benches.py  Schmitt, tie and nologic benches on cells and stand-ins
 # ----------------------------------------------------------------------------
 
 import csv
-import os
 import re
 import subprocess
 
 import pytest
 
-from char.spice import corners, spiceinit
-from conftest import CASES, ROOT
+from char.spice import corners
+from conftest import CASES, ROOT, run_bench
 
 LIBRARY  = ROOT / "signoff" / "hvcells.toml"
 STAND_IN = CASES / "bench" / "stand_in.toml"
@@ -150,20 +149,9 @@ RAMP_LINE = re.compile(r"^(ramp_rise_frac|ramp_fall_frac|ramp_hysteresis_v) = (\
 
 def ramp_figures(corner, netlist, folder):
     """Thresholds of one transient run of benches/schmitt_ramp.sp."""
-    root = os.environ["PDK_ROOT"]
-    deck = [f"{corner.name} Schmitt ramp",
-            f".lib {root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_{corner.process}",
-            f".include {netlist}",
-            f".temp {corner.temp:g}",
-            f".param vdd = {corner.vdd:g}"]
-    deck += RAMP.read_text().splitlines()[1:]
-    folder.mkdir()
-    (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text(spiceinit())
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr[-2000:]
-    found = {name: float(value) for name, value in RAMP_LINE.findall(done.stdout)}
-    assert len(found) == 3, done.stdout[-2000:]
+    output = run_bench(corner, netlist, RAMP, folder)
+    found = {name: float(value) for name, value in RAMP_LINE.findall(output)}
+    assert len(found) == 3, output[-2000:]
     return found
 
 

@@ -2,15 +2,13 @@
 # test_char_sweep.py  one setup value of the Liberty against a direct sweep
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 
 import pytest
 
 from char.libread import read_liberty, table
-from char.spice import corners, spiceinit
-from conftest import ROOT
+from char.spice import corners
+from conftest import ROOT, run_bench
 
 BENCH    = ROOT / "benches" / "setup_sweep.sp"
 NETLIST  = ROOT / "build" / "extracted" / "hv_dfrbp_1.spice"
@@ -110,18 +108,8 @@ def constraint_at(liberty, kind, name):
 def test_setup_of_d_rising_against_a_direct_sweep(tmp_path):
     corner = corners()[0]
     assert corner.process == "tt"
-    root = os.environ["PDK_ROOT"]
-    deck = [f"{corner.name} setup sweep",
-            f".lib {root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_{corner.process}",
-            f".include {NETLIST}",
-            f".temp {corner.temp:g}",
-            f".param vdd = {corner.vdd:g}"]
-    deck += BENCH.read_text().splitlines()[1:]
-    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
-    (tmp_path / ".spiceinit").write_text(spiceinit())
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr[-2000:]
-    limit = sweep_limit(sweep_rows(done.stdout), corner.vdd)
+    output = run_bench(corner, NETLIST, BENCH, tmp_path)
+    limit = sweep_limit(sweep_rows(output), corner.vdd)
 
     liberty = read_liberty(LIBERTY)
     rising = constraint_at(liberty, "setup_rising", "rise_constraint")
