@@ -93,8 +93,9 @@ def generate(netlist, template, budget=Budget(), metal2=True, models=None):
         if routing is None:
             refused.append(placement.assignment)
         else:
-            pin, count = weakest_pin(routing.points, netlist.signals)
+            pin, count = read_back(netlist.name, routing, netlist.signals)
             if count >= MIN_POINTS:
+                routing.report.drawn = True
                 break
             failures.append(f"{netlist.name}: pin {pin} has {count} access points "
                             f"at {placement.width} nm")
@@ -159,8 +160,9 @@ def generate_clustered(netlist, template, fingers, budget=Budget(), models=None)
             joined = None
         else:
             models.append((f"joining {attempt}", joined.report))
-            pin, count = weakest_pin(joined.points, netlist.signals)
+            pin, count = read_back(netlist.name, joined, netlist.signals)
             if count >= MIN_POINTS:
+                joined.report.drawn = True
                 break
             failures.append(f"{netlist.name}: pin {pin} has {count} access points in order {attempt}")
             joined = None
@@ -226,6 +228,17 @@ def weakest_pin(points, pins):
         return None, MIN_POINTS
     counts = [(len(points.get(p, [])), index, p) for index, p in enumerate(pins)]
     count, _, pin = min(counts)
+    return pin, count
+
+
+def read_back(name, routing, pins):
+    """The weakest pin of a routing and its count, which must be the value
+    that the routing's weakest stage reported for the same solution."""
+    pin, count = weakest_pin(routing.points, pins)
+    reported = routing.report.value("weakest")
+    if pins and reported != count:
+        raise BuildError(f"{name}: the weakest stage of {routing.report.name} reported "
+                         f"{reported} access points, but pin {pin} has {count} in its solution")
     return pin, count
 
 

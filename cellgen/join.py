@@ -229,20 +229,20 @@ def join(name, placed_metal, width, pins, template, budget=Budget()):
 
     # ------------------------------------------------------------ objective
     counts = {p: sum(v for (q, _, _), v in points.items() if q == p) for p in pins}
-    weakest = model.NewIntVar(0, len(nodes), "weakest")
-    for p in pins:
-        model.Add(weakest <= counts[p])
     metal2 = sum(comb.occ[v, n] for v in nodes for n in shared)
     rank = {v: index + 1 for index, v in enumerate(nodes)}
     order = sum(comb.occ[v, n] * rank[v] * (1 + index)
                 for v in nodes for index, n in enumerate(shared))
     order += sum(literal * (k + 1) for k, literal in enumerate(comb.land))
-    engine, report = solve_lexicographic(model, [
-        ("weakest", weakest, "max"),
-        ("points", sum(counts.values()), "max"),
-        ("metal2", metal2, "min"),
-        ("order", order, "min"),
-    ], name=f"{name} joining", budget=budget, least=MIN_POINTS)
+    stages = [("points", sum(counts.values()), "max"), ("metal2", metal2, "min"),
+              ("order", order, "min")]
+    if pins:
+        weakest = model.NewIntVar(0, len(nodes), "weakest")
+        for p in pins:
+            model.Add(weakest <= counts[p])
+        stages.insert(0, ("weakest", weakest, "max", [counts[p] for p in pins]))
+    engine, report = solve_lexicographic(model, stages, name=f"{name} joining", budget=budget,
+                                         least=MIN_POINTS if pins else None)
 
     # ------------------------------------------------------------ result
     joined = Joined(report=report)

@@ -113,6 +113,11 @@ def read_outcome(text, name):
         raise OutcomeError(f"{name}: unknown status {fields['status']!r}")
     if (fields["status"] == "built") != (not causes):
         raise OutcomeError(f"{name}: status {fields['status']} with {len(causes)} causes")
+    drawn = sum(r[6] == "yes" for r in rows)
+    if fields["status"] != "built" and drawn:
+        raise OutcomeError(f"{name}: status {fields['status']} with {drawn} solver rows drawn")
+    if fields["status"] == "built" and rows and not drawn:
+        raise OutcomeError(f"{name}: status built, but no solver row is drawn")
     figures(fields["budget"], ("conflicts", "dtime"), "budget", name)
     conflicts, dtime, seconds = figures(fields["spent"], ("conflicts", "dtime", "seconds"),
                                         "spend", name)

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from ortools.sat.python import cp_model
 
 from cellgen.netlist import SUPPLIES
-from cellgen.solve import Budget, either, solve_lexicographic
+from cellgen.solve import PLACE_LIMIT, Budget, either, solve_lexicographic
 from cellgen.template import row_span
 
 ROWS = ("n", "p")
@@ -44,9 +44,11 @@ def internal_nets(fingers, ports, template):
                      and net not in gates and net not in ports)
 
 
-def place(name, fingers, ports, template, min_sites=1, budget=Budget(), exclude=()):
+def place(name, fingers, ports, template, min_sites=1, budget=Budget(), exclude=(),
+          limit=PLACE_LIMIT):
     """Columns and flips of every finger; exclude lists assignments, as
-    {finger name: column}, that routing has already refused."""
+    {finger name: column}, that routing has already refused. The stages
+    after the width stop at limit."""
     t        = template
     model    = cp_model.CpModel()
     internal = internal_nets(fingers, ports, t)
@@ -195,7 +197,7 @@ def place(name, fingers, ports, template, min_sites=1, budget=Budget(), exclude=
         ("span", sum(spans), "min"),
         ("access", sum(on_track), "max"),
         ("order", order + sum(x), "min"),
-    ], name=f"{name} placement", budget=budget)
+    ], name=f"{name} placement", budget=budget, later=limit)
 
     # ------------------------------------------------------------ result
     columns = tuple(engine.Value(v) for v in x)

@@ -119,13 +119,16 @@ def route(name, shapes, ports, template, budget=Budget(), metal2=False, across=F
     connect(model, grid, shapes, nets, t)
     points = access_points(model, grid, nets, pins, t)
 
+    # weakest is held only below each pin's count, and a solution found at
+    # the limit may set it lower. The stage reports the least count instead.
     counts, stages = objective(grid, nets, points, pins, t)
-    weakest = model.NewIntVar(0, len(grid.nodes), "weakest")
-    for net in pins:
-        model.Add(weakest <= counts[net])
-    stages.insert(0, ("weakest", weakest, "max"))
+    if pins:
+        weakest = model.NewIntVar(0, len(grid.nodes), "weakest")
+        for net in pins:
+            model.Add(weakest <= counts[net])
+        stages.insert(0, ("weakest", weakest, "max", [counts[net] for net in pins]))
     engine, report = solve_lexicographic(model, stages, name=f"{name} routing", budget=budget,
-                                         least=MIN_POINTS)
+                                         least=MIN_POINTS if pins else None)
     return result(name, grid, nets, points, pins, engine, report, t)
 
 

@@ -19,13 +19,20 @@ SEED          = 1
 CONFLICT_CAP  = 100000
 DTIME_CAP     = 27.0
 
-STATUSES      = ("OPTIMAL", "FEASIBLE", "INFEASIBLE", "MODEL_INVALID", "UNKNOWN")
-REPORT_HEADER = "model,variables,constraints,conflicts,dtime,status,bound,seconds"
+# The stages of a placement after its width only choose among placements of
+# that width, and the proof of their optimum can take most of the budget.
+# They stop at this limit, so that routing keeps most of the budget.
+PLACE_CONFLICTS = 10000
+PLACE_DTIME     = 1.0
+
+STATUSES      = ("OPTIMAL", "FEASIBLE", "REFUSED", "INFEASIBLE", "MODEL_INVALID", "UNKNOWN")
+REPORT_HEADER = "model,variables,constraints,conflicts,dtime,status,drawn,stages,seconds"
 REPORT_TITLE  = "# solver.csv  gathered from build/solver by cellgen/solve.py, run by make views"
 MODEL_NAME    = re.compile(r"[A-Za-z0-9_]+( [A-Za-z0-9_]+)*")
 COUNT         = re.compile(r"[0-9]+")
 DTIME         = re.compile(r"[0-9]+\.[0-9]{3}")
-STAGE_BOUND   = re.compile(r"[a-z0-9_]+=(-?[0-9]+|-)")
+STAGE         = re.compile(r"[a-z0-9_]+=(-?[0-9]+|-)/(-?[0-9]+|-)/([0-9]+\.[0-9]{3}|-)")
+DRAWN         = ("yes", "no")
 SECONDS       = re.compile(r"[0-9]+\.[0-9]{2}")
 
 
@@ -60,6 +67,9 @@ class Budget:
         return f"{self.conflicts} conflicts and {self.dtime:.1f} of deterministic time"
 
 
+PLACE_LIMIT = Budget(PLACE_CONFLICTS, PLACE_DTIME)
+
+
 @dataclass
 class SolveReport:
     name:        str
@@ -69,8 +79,15 @@ class SolveReport:
     dtime:       float = 0.0
     seconds:     float = 0.0
     status:      str = "UNKNOWN"
+    drawn:       bool = False
     stages:      list = field(default_factory=list)
-    times:       list = field(default_factory=list)
+
+    def value(self, label):
+        """The value of a stage that found a solution, else None."""
+        for stage in self.stages:
+            if stage[0] == label:
+                return stage[2]
+        return None
 
 
 def solver(budget=Budget()):
@@ -82,22 +99,30 @@ def solver(budget=Budget()):
     return engine
 
 
-def solve_lexicographic(model, objectives, name, budget=Budget(), least=None):
+def solve_lexicographic(model, objectives, name, budget=Budget(), least=None, later=None):
     """Solve each (label, expression, sense) in turn, holding earlier optima.
 
-    budget caps the sum over every stage. A later stage that finds nothing
+    An objective may carry a fourth item, a list of expressions whose least
+    value in the solution is the stage's value, where the expression is only
+    held below them. budget caps the sum over every stage, and later, where
+    given, caps the stages after the first. A later stage that finds nothing
     within what is left keeps the solution of the stage before. Where the
-    first stage's value ends below least, the later stages are not run.
+    first stage's value ends below least, the later stages are not run and
+    the model is REFUSED. Each stage is (label, status, value, bound, dtime).
     """
     report = SolveReport(name=name)
     proto  = model.Proto()
     report.variables   = len(proto.variables)
     report.constraints = len(proto.constraints)
-    best, stop = None, False
-    for label, expression, sense in objectives:
+    best, stop, first = None, False, None
+    for label, expression, sense, *least_of in objectives:
         left = budget.less([report])
+        if later is not None and first is not None:
+            rest = Budget(later.conflicts - (report.conflicts - first.conflicts),
+                          later.dtime - (report.dtime - first.dtime))
+            left = Budget(min(left.conflicts, rest.conflicts), min(left.dtime, rest.dtime))
         if (left.spent or stop) and best is not None:
-            report.stages.append((label, "NOT_RUN", None, None))
+            report.stages.append((label, "NOT_RUN", None, None, None))
             continue
         if sense == "max":
             model.Maximize(expression)
@@ -108,28 +133,38 @@ def solve_lexicographic(model, objectives, name, budget=Budget(), least=None):
         report.conflicts += engine.NumConflicts()
         report.dtime     += engine.deterministic_time
         report.seconds   += engine.WallTime()
+        if first is None:
+            first = Budget(report.conflicts, report.dtime)
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            report.stages.append((label, engine.StatusName(status), None, None,
+                                  engine.deterministic_time))
             if best is None:
                 report.status = engine.StatusName(status)
+                report.stages += [(other[0], "NOT_RUN", None, None, None)
+                                  for other in objectives[1:]]
                 raise SolveError(f"{name}: {label} stage ended {engine.StatusName(status)} "
                                  f"after {report.conflicts} conflicts and "
                                  f"{report.dtime:.1f} of deterministic time", report)
-            report.stages.append((label, engine.StatusName(status), None, None))
             continue
-        value = round(engine.ObjectiveValue())
-        bound = round(engine.BestObjectiveBound())
-        report.stages.append((label, engine.StatusName(status), value, bound))
-        report.times.append(round(engine.WallTime(), 1))
+        reached = round(engine.ObjectiveValue())
+        value   = min(engine.Value(term) for term in least_of[0]) if least_of else reached
+        bound   = round(engine.BestObjectiveBound())
+        report.stages.append((label, engine.StatusName(status), value, bound,
+                              engine.deterministic_time))
         if sense == "max":
-            model.Add(expression >= value)
+            model.Add(expression >= reached)
         else:
-            model.Add(expression <= value)
+            model.Add(expression <= reached)
         hint_from(model, engine)
         best = engine
         stop = least is not None and len(report.stages) == 1 and value < least
     model.ClearObjective()
-    optimal = all(s[1] == "OPTIMAL" for s in report.stages)
-    report.status = "OPTIMAL" if optimal else "FEASIBLE"
+    if stop:
+        report.status = "REFUSED"
+    elif all(s[1] == "OPTIMAL" for s in report.stages):
+        report.status = "OPTIMAL"
+    else:
+        report.status = "FEASIBLE"
     return best, report
 
 
@@ -159,17 +194,25 @@ def both(model, literals):
 
 
 # ---------------------------------------------------------------- report files
-def bounds(stages):
-    """The bound of each stage as label=bound, with - where a stage has none."""
+def figure(number, places=0):
+    if number is None:
+        return "-"
+    return f"{number:.{places}f}" if places else str(number)
+
+
+def stage_text(stages):
+    """Each stage as label=value/bound/dtime, with - where a stage has none."""
     if not stages:
         return "-"
-    return " ".join(f"{label}={'-' if bound is None else bound}" for label, _, _, bound in stages)
+    return " ".join(f"{label}={figure(value)}/{figure(bound)}/{figure(dtime, 3)}"
+                    for label, _, value, bound, dtime in stages)
 
 
 def report_row(model, report):
     """One row of a solver report. The row is read back before it is
     returned, so the writer never writes what the gatherer would refuse."""
-    fields  = ("variables", "constraints", "conflicts", "dtime", "status", "seconds", "stages")
+    fields  = ("variables", "constraints", "conflicts", "dtime", "status", "drawn", "seconds",
+               "stages")
     missing = [f for f in fields if getattr(report, f, None) is None]
     if missing:
         raise ReportError(f"{model}: the solver report has no {', '.join(missing)}")
@@ -182,11 +225,14 @@ def report_row(model, report):
         raise ReportError(f"{model}: {report.dtime!r} is not a deterministic time")
     if not isinstance(report.seconds, Real) or report.seconds < 0:
         raise ReportError(f"{model}: {report.seconds!r} is not a time in seconds")
-    if not all(len(stage) == 4 for stage in report.stages):
-        raise ReportError(f"{model}: a stage is not (label, status, value, bound)")
+    if not all(len(stage) == 5 for stage in report.stages):
+        raise ReportError(f"{model}: a stage is not (label, status, value, bound, dtime)")
+    if report.drawn and report.status not in ("OPTIMAL", "FEASIBLE"):
+        raise ReportError(f"{model}: a model that ended {report.status} cannot be drawn")
 
     line = (f"{model},{report.variables},{report.constraints},{report.conflicts},"
-            f"{report.dtime:.3f},{report.status},{bounds(report.stages)},{report.seconds:.2f}")
+            f"{report.dtime:.3f},{report.status},{'yes' if report.drawn else 'no'},"
+            f"{stage_text(report.stages)},{report.seconds:.2f}")
     parse_row(line, model)
     return line
 
@@ -198,9 +244,9 @@ def report_csv(models):
 
 def parse_row(line, where):
     fields = line.split(",")
-    if len(fields) != 8:
-        raise ReportError(f"{where}: {len(fields)} fields, not 8: {line!r}")
-    model, variables, constraints, conflicts, dtime, status, bound, seconds = fields
+    if len(fields) != 9:
+        raise ReportError(f"{where}: {len(fields)} fields, not 9: {line!r}")
+    model, variables, constraints, conflicts, dtime, status, drawn, stages, seconds = fields
     if not MODEL_NAME.fullmatch(model):
         raise ReportError(f"{where}: model name {model!r} is not words and digits")
     if not all(COUNT.fullmatch(n) for n in (variables, constraints, conflicts)):
@@ -209,8 +255,18 @@ def parse_row(line, where):
         raise ReportError(f"{where}: unparsed deterministic time {dtime!r}")
     if status not in STATUSES:
         raise ReportError(f"{where}: unknown solver status {status!r}")
-    if bound != "-" and not all(STAGE_BOUND.fullmatch(b) for b in bound.split(" ")):
-        raise ReportError(f"{where}: unparsed bound {bound!r}")
+    if drawn not in DRAWN:
+        raise ReportError(f"{where}: drawn is {drawn!r}, not yes or no")
+    if drawn == "yes" and status not in ("OPTIMAL", "FEASIBLE"):
+        raise ReportError(f"{where}: a model that ended {status} cannot be drawn")
+    if stages != "-" and not all(STAGE.fullmatch(b) for b in stages.split(" ")):
+        raise ReportError(f"{where}: unparsed stages {stages!r}")
+
+    # each stage is rounded to 0.001 on its own
+    times = [float(t) for t in re.findall(r"/([0-9.]+)(?= |$)", stages)]
+    if abs(sum(times) - float(dtime)) > 0.0005 * (len(times) + 1):
+        raise ReportError(f"{where}: the stages spent {sum(times):.3f} of deterministic time, "
+                          f"not {dtime}")
     if not SECONDS.fullmatch(seconds):
         raise ReportError(f"{where}: unparsed seconds {seconds!r}")
     return fields

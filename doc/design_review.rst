@@ -920,3 +920,104 @@ below.
        built; the probe is in Characterisation of the 3.3 V Cells,
        section 11.
 
+
+
+10 Findings of the weakest-pin count
+====================================
+
+The review of the generator's soundness and the CI plan found R49 and R52,
+which are met here. R58 is the fault that a run of the generator on netlists
+kept apart from the project showed, and R59 to R61 were found while fixing
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R49
+     - high
+     - The determinism test built every case a second time, so a listed
+       miss spent its whole budget in both builds.
+     - The second build takes every library cell and every case whose
+       outcome in the make build is built. A library cell that failed stays
+       in, so that the second build fails on it too.
+     - tests/test_determinism.py (a failed case left out, a failed cell and
+       a built case kept), and its line in the CI stage times.
+   * - R52
+     - low
+     - The solver report gave each stage's bound alone and one status a
+       model. A join refused for its weakest pin read FEASIBLE, and a
+       routing kept at the budget's end showed its bound, not the count
+       that was drawn.
+     - Each row gives every stage's value, bound and deterministic time,
+       a routing or join refused for its weakest pin has the status
+       REFUSED, and the drawn column marks the routing or join that the
+       layout comes from. reports/solver.csv is regenerated.
+     - tests/test_solver_report.py (value and bound in their places, the
+       drawn mark, garbled rows), tests/test_outcome.py (a built outcome
+       with no drawn row, a failed one with one), and the tests that the
+       drawn row of every built cell and case names the least count of its
+       access report (tests/test_solver.py, tests/test_route.py).
+   * - R58
+     - high
+     - A routing of Y = !((A1 & A2) | B1) stopped at the limit of its across
+       model with ``weakest=7`` in the report, and the build refused it for
+       1 point on pin Y. In 6 of the 16 failures of that run the across
+       model showed 2 to 7 points and the build read back 0 or 1.
+     - The 7 was the stage's bound. The solution had 1 point, so the build
+       was right. The weakest variable is held only below each pin's
+       count, so the stage now reports the least count of its solution,
+       and the build stops when that differs from what it reads back.
+       A routing whose weakest stage reached two points is drawn when the
+       budget ends in a later stage (Cell Generator, section 3.2).
+     - tests/test_solver.py: the weakest stage of each of the three routing
+       models stopped right after it by the budget, with 2 points drawn and
+       with 1 point REFUSED; a budget that ends in a later stage; a budget
+       that ends inside the stage with no solution; a read-back that
+       differs; a stage value taken from its terms.
+   * - R59
+     - medium
+     - The placement of an eight-finger gate spent 76,266 of the 100,000
+       conflicts proving its order stage, and the case nest4 spent 50,023
+       on its second placement and failed with no budget left for routing.
+     - The stages after the width stop at 10,000 conflicts and 1.0 of
+       deterministic time (Cell Generator, section 3.1). nest4 builds at
+       4.80.
+     - tests/test_solver.py (a limit 0.001 above and below what hv_xor2_1
+       needs, and span_proof.spice stopped at the conflict limit), and the
+       cases nest4 and oai21_narrow in ``make cases`` and
+       signoff/cases.toml.
+   * - R60
+     - low
+     - The order stage of a routing does not make its optimum unique, as
+       Architecture, section 4, says it does. It weighs the Metal1 nodes, gate
+       contacts and bars, but not the wires between two nodes of one net,
+       Via1, Via1 enclosures or rail stubs. In a trial build that held the
+       weakest variable equal to the least count, every stage value of
+       hv_inv_1 and hv_inv_4 stayed the same while their Metal1 moved.
+     - None. Weighing every drawn literal made the order stage of
+       hv_dfrbp_1's larger shape spend 6.8 of deterministic time in place
+       of 3.7, and the flip-flop ran out of budget. The routing model is
+       unchanged, so no library layout moved. A change to the routing
+       model can still move a cell's Metal1 with equal figures, and the
+       comparison of every rebuilt library cell in each generator change
+       is where that shows.
+     - tests/test_determinism.py (one model gives the same bytes twice),
+       and the comparison of every rebuilt library cell with the committed
+       views.
+   * - R61
+     - medium
+     - hv_dfrbp_1 spends 24.8 of the 27.0 budget, and its search path is
+       fragile. In a trial build that only added the per-pin bounds back
+       beside an equality on the weakest variable, its cluster order found
+       nothing in the budget left and the flip-flop failed.
+     - None yet. The routing model of this change is the committed one,
+       and hv_dfrbp_1 spends what it did. A generator change that touches
+       the routing model must rebuild hv_dfrbp_1 before it lands, which
+       ``make cells`` does, and a failure stops the build.
+     - ``make cells`` in CI, where hv_dfrbp_1 failing fails the run.

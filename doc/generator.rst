@@ -130,8 +130,9 @@ CP-SAT's deterministic time, never in seconds. Deterministic time bounds the
 work that CP-SAT spends outside its search (loading, presolve, probing),
 which the count of conflicts does not see. Each model gets what is left of
 the budget, and a model that reaches the limit with a solution keeps it and
-reports FEASIBLE with its bound. The budget is given below beside what the
-largest library cells spend.
+reports FEASIBLE with the value and bound of each stage. The budget and the
+placement limit of section 3.1 are given below beside what the largest
+library cells spend.
 
 .. list-table::
    :header-rows: 1
@@ -141,10 +142,14 @@ largest library cells spend.
      - conflicts
      - deterministic time
      - solver seconds
-   * - budget of one cell (cellgen/solve.py)
+   * - budget of one cell (CONFLICT_CAP, DTIME_CAP in cellgen/solve.py)
      - 100,000
      - 27.0
      - 91 for mux2i, which spends it all
+   * - placement stages after the width (PLACE_CONFLICTS, PLACE_DTIME)
+     - 10,000
+     - 1.0
+     -
    * - hv_dfrbp_1, every model together
      - 76,527
      - 24.8
@@ -165,16 +170,65 @@ A placement that routing refuses is cut from the placement model, and the
 placer is asked again until the budget is spent. When no placement is left
 at a width, every placement is tried again a site wider, and a placement
 whose pins have access is widened by a site for a pin with fewer than two
-access points, at most five widenings in all. The first stage of each
-routing model maximises the access points of the weakest pin, and a routing
-whose first stage ends below two points is refused at once, before its later
-stages are solved. The joining route of a clustered cell is refused in the
-same way. A cell that cannot be built stops with its name and every cause
-once the budget is spent, and no GDS or LEF of it is written. CP-SAT checks
-its limit between steps, so the last model of a failing cell may end a small
-step past the budget. The unit tests allow 0.25 of deterministic time for
-that step. The largest step seen was 0.14, in the unit test's build of mux2i
-with a budget of 1.5, and 0.05 for oai22 in the build above.
+access points, at most five widenings in all. A cell that cannot be built
+stops with its name and every cause once the budget is spent, and no GDS or
+LEF of it is written. CP-SAT checks its limit between steps, so the last
+model of a failing cell may end a small step past the budget. The unit tests
+allow 0.25 of deterministic time for that step. The largest step seen was
+0.14, in the unit test's build of mux2i with a budget of 1.5, and 0.05 for
+oai22 in the build above.
+
+
+3.1 Placement limit
+-------------------
+
+The width stage of a placement runs within what is left of the budget,
+because a cell must never come out wider for want of a proof. The stages
+after it (split columns, span, access estimate and order) only choose among
+placements of that width, and they stop at a limit of their own, 10,000
+conflicts and 1.0 of deterministic time, taken within the budget. Without
+it, the span stage of an eight-finger gate could take most of the budget to
+prove its optimum: tests/cases/solver/span_proof.spice spends about 33,000
+conflicts on its first placement, and the second placement of the case
+nest4 spent 50,023, after which the routing of its third placement had
+nothing left and the case failed. With the limit, the stages after the width
+spend at most a tenth of the conflicts and 1/27 of the deterministic time,
+so the routing of the first placement always has most of the budget. A
+stage stopped by the limit keeps its solution, the stages after it are
+NOT_RUN, and the placement reports FEASIBLE. CP-SAT checks the conflict count
+between steps, so the stages may end a few hundred conflicts past it
+(10,079 to 10,681 in the cases that reached it). The largest library spend
+after the width is hv_xor2_1's 6,769 conflicts and 0.221 of deterministic
+time, so no library placement changed. tests/test_solver.py places hv_xor2_1
+with a limit 0.001 above and below what it needs and span_proof.spice at the
+limit.
+
+
+3.2 Weakest pin and the drawn routing
+-------------------------------------
+
+The first stage of each routing model maximises the access points of the
+weakest pin. Its variable is held only below each pin's count, so a
+solution found at the limit may set it lower than the least count. The
+stage therefore reports the least count of the pins in its solution, which
+is the count that the build reads back from the same solution. The build
+compares the two and stops on a difference, as a fault of the generator.
+
+A routing whose weakest stage ends below two points is REFUSED at once,
+before its later stages are solved, and the joining route of a clustered
+cell is refused in the same way. A routing whose weakest stage reached two
+points is drawn even when the budget ends in that stage or a later one. The
+stages not run are NOT_RUN, the status is FEASIBLE, and the row of the
+routing that is drawn is marked ``yes`` in the drawn column of the solver
+report (README, section 1).
+
+The solver report used to give each stage's bound alone. A routing of
+Y = !((A1 & A2) | B1) that stopped at the limit of the across model with one
+point on pin Y against a bound of 7 read ``weakest=7`` and was then refused
+for one point on pin Y. Its row now reads ``weakest=1/7/24.702`` and REFUSED.
+In 11 probe solves of hv_nand2_1 and that netlist stopped at the limit in the
+weakest stage, the solver's own value equalled the least count every time,
+so the bound in the report was the whole of the difference.
 
 
 4 Outcome file
@@ -225,8 +279,10 @@ on a fresh clone with two cores, ``make cases`` took 4.6 minutes, and the
 second build of every cell and case in the determinism test 6.8. signoff/cases.toml lists the
 cases with hv_inv_1 and hv_tap, and ``make test`` runs ``signoff run
 signoff/cases.toml --only drc,lvs,abutment`` after the library's run. The
-cases and their build above are given below, widths beside the nearest
-sg13g2_stdcell cell.
+cases are given below, widths beside the nearest sg13g2_stdcell cell. The
+figures of nest4 and oai21_narrow come from ``make cells cases lib JOBS=6``
+on this machine with the placement limit of section 3.1, the others from
+that CI run.
 
 .. list-table::
    :header-rows: 1
@@ -295,6 +351,19 @@ sg13g2_stdcell cell.
      - none
      - built
      - 4.6
+   * - nest4
+     - Y = !(A & ((C & D) | B)) at the row widths, a parallel pair
+       nested in a series stack
+     - 4.80
+     - sg13g2_a22oi_1, 2.88
+     - built
+     - 15.3
+   * - oai21_narrow
+     - Y = !((B | C) & A) with nFETs of 0.40 and pFETs of 0.70
+     - 3.36
+     - sg13g2_o21ai_1, 2.40
+     - built
+     - 12.9
    * - mux2i
      - two transmission gates and an inverter (split columns)
      - none

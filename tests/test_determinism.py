@@ -6,6 +6,7 @@ from pathlib import Path
 
 from cellgen.build import cpu_count, run_builds
 from cellgen.outcome import FOLDER, fresh_outcome, read_outcome
+from cellgen.solve import REPORT_HEADER
 from conftest import ROOT
 
 BUILD   = ROOT / "build"
@@ -43,16 +44,42 @@ def without_seconds(text):
     return lines
 
 
-def check_make_build(tasks):
-    # A build older than its sources was made by other code, and comparing it
-    # with a new build would not show whether the generator is deterministic.
+def built_in_make(tasks, library=BUILD):
+    """Every cell and every case that built, from the make build's outcome
+    files. A build older than its sources was made by other code, and
+    comparing it with a new build would not show whether the generator is
+    deterministic. A case that failed drew nothing, so it is not built again."""
+    kept = []
     for path, folder in tasks:
-        fresh_outcome(folder, path, SOURCES)
+        record = fresh_outcome(folder, path, SOURCES)
+        if folder == library or record.status == "built":
+            kept.append((path, folder))
+    return kept
+
+
+def outcome_file(folder, name, status):
+    cause = "cause    budget spent\n" if status == "failed" else ""
+    (folder / FOLDER).mkdir(parents=True, exist_ok=True)
+    (folder / FOLDER / f"{name}.txt").write_text(
+        f"# {name} outcome  written by cellgen/build.py\nstatus   {status}\nnetlist  x\n"
+        f"budget   conflicts=1 dtime=1.000\nspent    conflicts=0 dtime=0.000 seconds=0.00\n"
+        f"{cause}solver\n{REPORT_HEADER}\n")
+
+
+def test_failed_case_is_not_built_again(tmp_path):
+    # a case that failed is left out, and a library cell that failed stays in
+    # for the second build to fail on
+    library, route = tmp_path / "build", ROOT / "tests" / "cases" / "route"
+    cell, failed, built = ROOT / "cells" / "hv_inv_1.spice", route / "mux2i.spice", route / "nand3.spice"
+    outcome_file(library, "hv_inv_1", "failed")
+    outcome_file(library / "cases", "mux2i", "failed")
+    outcome_file(library / "cases", "nand3", "built")
+    tasks = [(cell, library), (failed, library / "cases"), (built, library / "cases")]
+    assert built_in_make(tasks, library) == [tasks[0], tasks[2]]
 
 
 def test_second_build_matches_the_make_build(tmp_path, rules, template):
-    tasks = netlists()
-    check_make_build(tasks)
+    tasks = built_in_make(netlists())
     again = [(path, tmp_path / folder.relative_to(BUILD)) for path, folder in tasks]
     outcomes = list(run_builds(again, rules, template, cpu_count()))
     assert all(o.status != "crashed" for o in outcomes), [o.error for o in outcomes]

@@ -11,9 +11,16 @@ from conftest import CASES, ROOT
 
 PLACEMENT = SolveReport(name="p", variables=121, constraints=135, conflicts=1, dtime=0.001,
                         seconds=0.03, status="OPTIMAL",
-                        stages=[("width", "OPTIMAL", 5, 5), ("order", "OPTIMAL", 2187, 2187)])
+                        stages=[("width", "OPTIMAL", 5, 5, 0.0004),
+                                ("order", "OPTIMAL", 2187, 2187, 0.0006)])
 ROUTING   = SolveReport(name="r", variables=1442, constraints=5883, conflicts=950, dtime=0.512,
-                        seconds=2.17, status="INFEASIBLE", stages=[])
+                        seconds=2.17, status="INFEASIBLE",
+                        stages=[("weakest", "INFEASIBLE", None, None, 0.512),
+                                ("points", "NOT_RUN", None, None, None)])
+DRAWN     = SolveReport(name="r", variables=1442, constraints=5883, conflicts=950, dtime=0.512,
+                        seconds=2.17, status="OPTIMAL", drawn=True,
+                        stages=[("weakest", "OPTIMAL", 4, 4, 0.412),
+                                ("points", "OPTIMAL", 15, 15, 0.100)])
 CAUSES    = ("hv_one routing: weakest stage ended INFEASIBLE after 950 conflicts",
              "hv_one: the budget of 1000 conflicts and 1.0 of deterministic time is spent")
 
@@ -34,10 +41,28 @@ def test_failed_outcome_read_back():
     assert [row[0] for row in record.rows] == ["placement 1", "routing 1 metal1"]
 
 
+def built_text():
+    outcome = Outcome("hv_one", line="built", models=(("placement 1", PLACEMENT),
+                                                      ("routing 1 metal1", DRAWN)))
+    return outcome_text("cells/hv_one.spice", Budget(), outcome)
+
+
 def test_built_outcome_has_no_cause():
-    outcome = Outcome("hv_one", line="built", models=(("placement 1", PLACEMENT),))
-    record = read_outcome(outcome_text("cells/hv_one.spice", Budget(), outcome), "hv_one")
+    record = read_outcome(built_text(), "hv_one")
     assert record.status == "built" and record.causes == ()
+    assert [row[6] for row in record.rows] == ["no", "yes"]
+
+
+def test_built_outcome_needs_a_drawn_row():
+    text = built_text().replace(",OPTIMAL,yes,", ",OPTIMAL,no,")
+    with pytest.raises(OutcomeError, match="no solver row is drawn"):
+        read_outcome(text, "hv_one")
+
+
+def test_failed_outcome_has_no_drawn_row():
+    text = failed_text().replace("OPTIMAL,no", "OPTIMAL,yes", 1)
+    with pytest.raises(OutcomeError, match="status failed with 1 solver rows drawn"):
+        read_outcome(text, "hv_one")
 
 
 @pytest.mark.parametrize("old, new, says", [

@@ -37,7 +37,7 @@ def test_enough_cases():
     # on gates, a pFET under 0.34 um alone and in a stack with a wider one
     names = cases()
     assert {"nand3", "nor3", "mux2i", "schmitt6", "supply_gate", "ties2", "narrow_pfet",
-            "nor2_np"} <= set(names)
+            "nor2_np", "nest4", "oai21_narrow"} <= set(names)
     for name in names:
         devices = read_netlist(ROUTE / f"{name}.spice").devices
         assert 1 <= len(devices) <= 16, name
@@ -65,6 +65,19 @@ def test_case_stays_within_the_budget(name):
     if record.status != "built":
         assert not (BUILD / "gds" / f"{name}.gds").exists()
         assert record.causes and all(c.startswith(name) for c in record.causes)
+
+
+@pytest.mark.parametrize("name", [n for n in cases() if n not in MISSES])
+def test_drawn_routing_reports_its_weakest_pin(name):
+    # the weakest stage's value of the drawn routing is the least count of
+    # the access report, which is read from the same solution
+    record = fresh_outcome(BUILD, ROUTE / f"{name}.spice", SOURCES)
+    drawn = [row for row in record.rows if row[6] == "yes"]
+    assert len(drawn) == 1 and drawn[0][0].startswith("routing ")
+    weakest = drawn[0][7].split(" ")[0]
+    lines = (BUILD / "access" / f"{name}.csv").read_text().splitlines()[1:]
+    least = min(int(line.split(",")[3]) for line in lines)
+    assert weakest.startswith(f"weakest={least}/")
 
 
 def copy_build(tmp_path, name):

@@ -6,13 +6,14 @@ from pathlib import Path
 
 import pytest
 
-from cellgen.build import main
+from cellgen.build import BuildError, generate, main, read_back
 from cellgen.fold import fold
 from cellgen.netlist import read_netlist
 from cellgen.place import place
 from cellgen.route import route
 from cellgen.shapes import derive
-from cellgen.solve import Budget, SolveError, SolveReport
+from cellgen.solve import (CONFLICT_CAP, PLACE_CONFLICTS, PLACE_DTIME, Budget, SolveError,
+                           SolveReport)
 from conftest import CASES, ROOT
 
 
@@ -39,14 +40,16 @@ def test_reports_carry_status_and_bound(template):
     report = placement.report
     assert report.status in ("OPTIMAL", "FEASIBLE")
     assert [s[0] for s in report.stages] == ["width", "split", "span", "access", "order"]
-    assert all(len(s) == 4 for s in report.stages)
+    assert all(len(s) == 5 for s in report.stages)
+    assert abs(sum(s[4] for s in report.stages) - report.dtime) < 1e-9
     assert placement.width == 1440
 
 
 class FakeRouting:
     def __init__(self, points):
         self.points = points
-        self.report = SolveReport(name="fake")
+        least = min(len(found) for found in points.values())
+        self.report = SolveReport(name="fake", stages=[("weakest", "OPTIMAL", least, least, 0.0)])
 
 
 def test_pin_below_two_points_widens_then_fails(template, monkeypatch):
@@ -107,6 +110,30 @@ def test_stage_below_the_least_stops_the_rest(high, run):
     _, report = solve_lexicographic(model, stages, "toy", least=2)
     assert report.stages[0][:3] == ("weakest", "OPTIMAL", high)
     assert (report.stages[1][1] != "NOT_RUN") == run
+    assert report.status == ("OPTIMAL" if run else "REFUSED")
+
+
+def held_below(low, high):
+    # x is held below the counts a and b and further down to 1 by a clause
+    # of its own, so its value understates the least count of the solution
+    from ortools.sat.python import cp_model
+    model = cp_model.CpModel()
+    x, a, b = (model.NewIntVar(0, 9, n) for n in "xab")
+    model.Add(a == low)
+    model.Add(b == high)
+    model.Add(x <= 1)
+    return model, x, [a, b]
+
+
+@pytest.mark.parametrize("low, high", [(3, 5), (5, 3)])
+def test_stage_value_is_the_least_of_its_terms(low, high):
+    from cellgen.solve import solve_lexicographic
+    model, x, counts = held_below(low, high)
+    _, report = solve_lexicographic(model, [("weakest", x, "max", counts)], "toy", least=2)
+    assert report.stages[0][2] == 3 and report.status == "OPTIMAL"
+    model, x, counts = held_below(low, high)
+    _, report = solve_lexicographic(model, [("weakest", x, "max")], "toy", least=2)
+    assert report.stages[0][2] == 1 and report.status == "REFUSED"
 
 
 def test_budget_takes_away_what_was_spent():
@@ -149,3 +176,111 @@ def test_fingers_of_different_spans_share_no_diffusion(template):
     placement = place(netlist.name, fold(netlist, template), netlist.ports, template)
     assert placement.joints["p", 0] == "break"
     assert placement.joints["n", 0] != "break"
+
+
+# ---------------------------------------------------------------- weakest stage at the limit
+# hv_nand2_1's first placement, routed under deterministic-time caps at which
+# the weakest stage stops with a solution short of its bound
+@pytest.fixture(scope="module")
+def nand2(template):
+    netlist = read_netlist(ROOT / "cells" / "hv_nand2_1.spice")
+    placement = place(netlist.name, fold(netlist, template), netlist.ports, template)
+    return netlist, derive(placement, template)
+
+
+@pytest.mark.parametrize("metal2, across, cap, status", [
+    (False, False, 0.2, "FEASIBLE"), (True, False, 0.4, "FEASIBLE"), (True, True, 0.4, "FEASIBLE"),
+    (False, False, 0.1, "REFUSED"), (True, False, 0.2, "REFUSED"), (True, True, 0.2, "REFUSED")])
+def test_weakest_stage_at_the_limit_reads_back_its_value(nand2, template, metal2, across, cap,
+                                                         status):
+    from cellgen.build import weakest_pin
+    netlist, shapes = nand2
+    routing = route(netlist.name, shapes, netlist.ports, template,
+                    budget=Budget(CONFLICT_CAP, cap), metal2=metal2, across=across)
+    label, stage, value, bound, _ = routing.report.stages[0]
+    assert (label, stage) == ("weakest", "FEASIBLE") and value < bound
+    assert [s[1] for s in routing.report.stages[1:]] == ["NOT_RUN"] * 4
+    assert weakest_pin(routing.points, netlist.signals)[1] == value
+    assert routing.report.status == status
+
+
+def test_budget_that_ends_in_a_later_stage_keeps_the_weakest_value(nand2, template):
+    from cellgen.build import weakest_pin
+    netlist, shapes = nand2
+    routing = route(netlist.name, shapes, netlist.ports, template, budget=Budget(CONFLICT_CAP, 0.4))
+    assert routing.report.stages[0][1:3] == ("OPTIMAL", 4)
+    assert routing.report.stages[1][1] == "FEASIBLE"
+    assert weakest_pin(routing.points, netlist.signals)[1] == 4
+
+
+def test_routing_found_within_the_budget_is_drawn(template):
+    netlist = read_netlist(ROOT / "cells" / "hv_nand2_1.spice")
+    _, _, models, points = generate(netlist, template, budget=Budget(CONFLICT_CAP, 0.2))
+    (_, placement), (model, routing) = models
+    assert model == "routing 1 metal1" and routing.drawn and not placement.drawn
+    assert routing.status == "FEASIBLE" and routing.stages[0][2] == 2
+    assert [s[1] for s in routing.stages[1:]] == ["NOT_RUN"] * 4
+    assert min(len(p) for p in points.values()) == 2
+
+
+def test_budget_that_ends_inside_the_weakest_stage_fails_with_its_cause(template):
+    netlist = read_netlist(ROOT / "cells" / "hv_nand2_1.spice")
+    models = []
+    with pytest.raises(BuildError) as failure:
+        generate(netlist, template, budget=Budget(CONFLICT_CAP, 0.03), models=models)
+    assert failure.value.causes[0].startswith("hv_nand2_1 routing: weakest stage ended UNKNOWN")
+    assert "is spent" in failure.value.causes[-1]
+    assert models[-1][1].status == "UNKNOWN" and not any(r.drawn for _, r in models)
+
+
+def test_read_back_that_differs_from_the_stage_fails():
+    routing = FakeRouting({"Y": [(480, 840), (960, 840)], "A": [(480, 1680), (960, 1680)]})
+    routing.report.stages = [("weakest", "FEASIBLE", 3, 7, 0.5)]
+    with pytest.raises(BuildError, match="reported 3 access points, but pin Y has 2"):
+        read_back("hv_inv_1", routing, ["Y", "A"])
+
+
+# ---------------------------------------------------------------- placement limit
+def test_placement_limit_just_past_its_figure(template):
+    # deterministic time is held to the step; hv_xor2_1 needs 0.221 after its width
+    netlist = read_netlist(ROOT / "cells" / "hv_xor2_1.spice")
+    fingers = fold(netlist, template)
+    free = place(netlist.name, fingers, netlist.ports, template, limit=Budget(10**9, 100.0))
+    width = place(netlist.name, fingers, netlist.ports, template, limit=Budget(0, 0.0)).report
+    assert [s[1] for s in width.stages[1:]] == ["NOT_RUN"] * 4
+    need = free.report.dtime - width.dtime
+    enough = place(netlist.name, fingers, netlist.ports, template, limit=Budget(10**9, need + 0.001))
+    short = place(netlist.name, fingers, netlist.ports, template, limit=Budget(10**9, need - 0.001))
+    assert enough.report.status == "OPTIMAL" and enough.assignment == free.assignment
+    assert short.report.status == "FEASIBLE"
+    assert short.report.dtime - width.dtime <= need - 0.001 + 0.01
+
+
+def test_placement_stops_at_its_conflict_limit(template):
+    # CP-SAT checks the conflict count between steps, so a stage may end a
+    # few hundred conflicts past it
+    netlist = read_netlist(CASES / "solver" / "span_proof.spice")
+    fingers = fold(netlist, template)
+    width = place(netlist.name, fingers, netlist.ports, template, limit=Budget(0, 0.0)).report
+    report = place(netlist.name, fingers, netlist.ports, template).report
+    assert PLACE_CONFLICTS <= report.conflicts - width.conflicts < PLACE_CONFLICTS + 1000
+    assert report.dtime - width.dtime <= PLACE_DTIME
+    assert report.status == "FEASIBLE" and report.stages[0][1] == "OPTIMAL"
+
+
+# ---------------------------------------------------------------- the make build
+LIBRARY = sorted(p for p in (ROOT / "cells").glob("*.spice") if read_netlist(p).devices)
+
+
+@pytest.mark.parametrize("path", LIBRARY, ids=[p.stem for p in LIBRARY])
+def test_drawn_row_of_each_cell_reports_its_weakest_pin(path):
+    # the last drawn row is the routing or join of the whole cell; a
+    # clustered cell's shapes are drawn rows before it
+    from cellgen.outcome import fresh_outcome
+    build = ROOT / "build"
+    record = fresh_outcome(build, path, sorted((ROOT / "cellgen").glob("*.py")))
+    drawn = [row for row in record.rows if row[6] == "yes"]
+    assert drawn and drawn[-1][0].startswith(("routing ", "joining "))
+    lines = (build / "access" / f"{path.stem}.csv").read_text().splitlines()[1:]
+    least = min(int(line.split(",")[3]) for line in lines)
+    assert drawn[-1][7].startswith(f"weakest={least}/")

@@ -12,7 +12,7 @@ from cellgen.solve import REPORT_HEADER, REPORT_TITLE, ReportError, SolveReport,
 from conftest import CASES, ROOT
 
 SOLVER = CASES / "solver"
-STAGES = [("width", "OPTIMAL", 3, 3), ("order", "NOT_RUN", None, None)]
+STAGES = [("width", "OPTIMAL", 3, 3, 0.0123), ("order", "NOT_RUN", None, None, None)]
 
 
 def report(**values):
@@ -29,12 +29,26 @@ class NoStatus:
 # ---------------------------------------------------------------- writer
 def test_row_written():
     assert report_row("placement 1", report()) == \
-        "placement 1,37,39,2,0.012,OPTIMAL,width=3 order=-,0.01"
+        "placement 1,37,39,2,0.012,OPTIMAL,no,width=3/3/0.012 order=-/-/-,0.01"
 
 
-def test_failed_model_has_no_bound():
-    row = report_row("routing 1 metal1", report(status="INFEASIBLE", stages=[], conflicts=0))
-    assert row == "routing 1 metal1,37,39,0,0.012,INFEASIBLE,-,0.01"
+def test_failed_model_has_no_value_or_bound():
+    stages = [("weakest", "INFEASIBLE", None, None, 0.0123), ("order", "NOT_RUN", None, None, None)]
+    row = report_row("routing 1 metal1", report(status="INFEASIBLE", stages=stages, conflicts=0))
+    assert row == "routing 1 metal1,37,39,0,0.012,INFEASIBLE,no,weakest=-/-/0.012 order=-/-/-,0.01"
+
+
+def test_value_and_bound_in_their_places():
+    # a routing stopped at the limit found 1 point against a bound of 7
+    stages = [("weakest", "FEASIBLE", 1, 7, 0.0123), ("points", "NOT_RUN", None, None, None)]
+    row = report_row("routing 1 across", report(status="REFUSED", stages=stages))
+    assert ",REFUSED,no,weakest=1/7/0.012 points=-/-/-," in row
+
+
+def test_drawn_row_is_marked():
+    assert ",OPTIMAL,yes," in report_row("routing 1 metal1", report(drawn=True))
+    with pytest.raises(ReportError, match="ended REFUSED cannot be drawn"):
+        report_row("routing 1 metal1", report(drawn=True, status="REFUSED"))
 
 
 def test_report_read_back():
@@ -44,7 +58,7 @@ def test_report_read_back():
 
 
 @pytest.mark.parametrize("field", ["variables", "constraints", "conflicts", "dtime", "seconds",
-                                   "status", "stages"])
+                                   "status", "drawn", "stages"])
 def test_missing_field_fails(field):
     with pytest.raises(ReportError, match=f"has no {field}"):
         report_row("placement 1", report(**{field: None}))
@@ -68,14 +82,15 @@ def test_negative_count_fails():
 
 
 def test_negative_deterministic_time_fails():
-    assert report_row("placement 1", report(dtime=0.0))
+    assert report_row("placement 1", report(dtime=0.0, stages=[("width", "OPTIMAL", 3, 3, 0.0)]))
     with pytest.raises(ReportError, match="not a deterministic time"):
         report_row("placement 1", report(dtime=-0.001))
 
 
 @pytest.mark.parametrize("model, stages", [("placement,1", STAGES),
-                                           ("placement 1", [("Width", "OPTIMAL", 3, 3)]),
-                                           ("placement 1", [("width", "OPTIMAL", 3)])])
+                                           ("placement 1", [("Width", "OPTIMAL", 3, 3, 0.0123)]),
+                                           ("placement 1", [("width", "OPTIMAL", 3, 3)]),
+                                           ("placement 1", [("width", "OPTIMAL", 3, 3, 0.5)])])
 def test_row_that_reads_back_garbled_fails(model, stages):
     with pytest.raises(ReportError):
         report_row(model, report(stages=stages))
@@ -96,7 +111,8 @@ def test_gathered_in_cell_order(tmp_path):
     assert lines[:2] == [REPORT_TITLE, "cell," + REPORT_HEADER]
     assert [line.split(",")[:2] for line in lines[2:]] == [
         ["hv_one", "placement 1"], ["hv_one", "routing 1 metal1"], ["hv_one", "routing 1 metal2"]]
-    assert lines[3] == "hv_one,routing 1 metal1,1442,5883,950,0.512,INFEASIBLE,-,2.17"
+    assert lines[3] == ("hv_one,routing 1 metal1,1442,5883,950,0.512,INFEASIBLE,no,"
+                        "weakest=-/-/0.512 points=-/-/- metal2=-/-/- length=-/-/- order=-/-/-,2.17")
 
 
 def test_missing_report_fails(tmp_path):

@@ -27,7 +27,8 @@ which are routed alone on Metal1, placed side by side by an order model
 
 The generator also routes a supply at a device of the other row or on a
 gate, sets down a pFET narrower than 0.34 um, and spends one bounded budget
-on all the models of a cell. Its own test netlists of these and other kinds
+on all the models of a cell, within which the stages of a placement after
+its width have a limit of their own. Its own test netlists of these and other kinds
 (tests/cases/route) are built by `make cases` and signed off for drc, lvs
 and abutment by signoff/cases.toml. The budget, the routing layers and the
 cases are described in doc/generator.rst.
@@ -46,7 +47,7 @@ The library is built and checked with two commands.
 | command | what it does |
 |---|---|
 | `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access, build/solver and build/outcome, builds the generator's own cases of tests/cases/route into build/cases, writes OpenROAD's pin access report build/access/pin_access.csv, extracts every cell into build/extracted and characterises it into build/lib/hv_cells_CORNER.lib and build/verilog/NAME.v, then places and routes the lock detector into build/flow and writes the worst setup and hold slack of each clock at both corners to build/flow/timing.csv (flow/block_timing.py) |
-| `make test` | does the same set-up, builds and characterises the cells and builds the cases, runs the unit tests (among them the kit's DRC deck on staggered rows of the built cells, cellgen/arrange.py, beside the others), builds the cells and cases a second time and compares the two builds, writes the pin access report, places and routes the lock detector and writes its worst slacks, runs its testbench on the RTL and on the routed netlist, checks that the routed block uses every row cell (flow/routed_cells.py), then runs `signoff run signoff/hvcells.toml` and `signoff run signoff/cases.toml --only drc,lvs,abutment` |
+| `make test` | does the same set-up, builds and characterises the cells and builds the cases, runs the unit tests (among them the kit's DRC deck on staggered rows of the built cells, cellgen/arrange.py, beside the others), builds the cells and the cases that built a second time and compares the two builds, writes the pin access report, places and routes the lock detector and writes its worst slacks, runs its testbench on the RTL and on the routed netlist, checks that the routed block uses every row cell (flow/routed_cells.py), then runs `signoff run signoff/hvcells.toml` and `signoff run signoff/cases.toml --only drc,lvs,abutment` |
 | `make cases` | builds the generator's cases into build/cases; a case that fails is recorded in build/cases/outcome/NAME.txt and does not fail the target |
 | `make views` | copies the built LEF views over the committed ones in lef/, the Liberty files to lib/, the Verilog models to cells/, the pin access report to reports/, and gathers the solver report of every cell into reports/solver.csv |
 
@@ -72,8 +73,9 @@ the build, for a cell that fails as well.
 | variables, constraints | size of the CP-SAT model |
 | conflicts | conflicts spent on the model over every stage |
 | dtime | CP-SAT's deterministic time spent on the model over every stage |
-| status | `OPTIMAL` when every stage is optimal, `FEASIBLE` when a solution was found but not every stage is optimal, otherwise the CP-SAT status of the first stage (`INFEASIBLE`, `UNKNOWN`, `MODEL_INVALID`) |
-| bound | the bound of each stage as `label=bound`, `-` where a stage has none |
+| status | `OPTIMAL` when every stage is optimal, `FEASIBLE` when a solution was found but not every stage is optimal, `REFUSED` for a routing or join whose weakest pin has fewer than two access points, otherwise the CP-SAT status of the first stage (`INFEASIBLE`, `UNKNOWN`, `MODEL_INVALID`) |
+| drawn | `yes` for the routing or join that the layout is drawn from, else `no` |
+| stages | each stage as `label=value/bound/dtime`, with `-` where a stage has no value or bound, or was not run |
 | seconds | solver wall time, which varies from run to run and is left out of the determinism test |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the library is
