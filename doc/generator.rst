@@ -196,8 +196,9 @@ spend at most a tenth of the conflicts and 1/27 of the deterministic time,
 so the routing of the first placement always has most of the budget. A
 stage stopped by the limit keeps its solution, the stages after it are
 NOT_RUN, and the placement reports FEASIBLE. CP-SAT checks the conflict count
-between steps, so the stages may end a few hundred conflicts past it
-(10,079 to 10,681 in the cases that reached it). The largest library spend
+between steps, so the stages may end a few hundred conflicts past it. The
+placements of mux2i and nest4 that reached the limit spent 10,066 to 10,661
+conflicts, their width stage included. The largest library spend
 after the width is hv_xor2_1's 6,769 conflicts and 0.221 of deterministic
 time, so no library placement changed. tests/test_solver.py places hv_xor2_1
 with a limit 0.001 above and below what it needs and span_proof.spice at the

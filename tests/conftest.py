@@ -29,6 +29,17 @@ def template(rules):
     return make_template(rules)
 
 
+# ---------------------------------------------------------------- make build
+def drawn_rows(build, path):
+    """The drawn solver rows of a netlist's make build, and the least
+    count of its access report."""
+    from cellgen.outcome import fresh_outcome
+    record = fresh_outcome(build, path, sorted((ROOT / "cellgen").glob("*.py")))
+    lines = (Path(build) / "access" / f"{Path(path).stem}.csv").read_text().splitlines()[1:]
+    return ([row for row in record.rows if row[6] == "yes"],
+            min(int(line.split(",")[3]) for line in lines))
+
+
 # ---------------------------------------------------------------- own benches
 def run_bench(corner, netlist, bench, folder):
     """Run one of benches/ with ngspice on a netlist at a corner; give its output.

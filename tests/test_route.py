@@ -11,7 +11,7 @@ from cellgen.build import BuildError, generate
 from cellgen.netlist import read_netlist
 from cellgen.outcome import OutcomeError, fresh_outcome, read_outcome
 from cellgen.solve import Budget
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, drawn_rows
 
 ROUTE   = CASES / "route"
 
@@ -71,13 +71,9 @@ def test_case_stays_within_the_budget(name):
 def test_drawn_routing_reports_its_weakest_pin(name):
     # the weakest stage's value of the drawn routing is the least count of
     # the access report, which is read from the same solution
-    record = fresh_outcome(BUILD, ROUTE / f"{name}.spice", SOURCES)
-    drawn = [row for row in record.rows if row[6] == "yes"]
+    drawn, least = drawn_rows(BUILD, ROUTE / f"{name}.spice")
     assert len(drawn) == 1 and drawn[0][0].startswith("routing ")
-    weakest = drawn[0][7].split(" ")[0]
-    lines = (BUILD / "access" / f"{name}.csv").read_text().splitlines()[1:]
-    least = min(int(line.split(",")[3]) for line in lines)
-    assert weakest.startswith(f"weakest={least}/")
+    assert drawn[0][7].startswith(f"weakest={least}/")
 
 
 def copy_build(tmp_path, name):

@@ -14,7 +14,7 @@ from cellgen.route import route
 from cellgen.shapes import derive
 from cellgen.solve import (CONFLICT_CAP, PLACE_CONFLICTS, PLACE_DTIME, Budget, SolveError,
                            SolveReport)
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, drawn_rows
 
 
 def test_infeasible_cell_fails_and_writes_only_its_outcome(template, tmp_path, capsys):
@@ -276,11 +276,6 @@ LIBRARY = sorted(p for p in (ROOT / "cells").glob("*.spice") if read_netlist(p).
 def test_drawn_row_of_each_cell_reports_its_weakest_pin(path):
     # the last drawn row is the routing or join of the whole cell; a
     # clustered cell's shapes are drawn rows before it
-    from cellgen.outcome import fresh_outcome
-    build = ROOT / "build"
-    record = fresh_outcome(build, path, sorted((ROOT / "cellgen").glob("*.py")))
-    drawn = [row for row in record.rows if row[6] == "yes"]
+    drawn, least = drawn_rows(ROOT / "build", path)
     assert drawn and drawn[-1][0].startswith(("routing ", "joining "))
-    lines = (build / "access" / f"{path.stem}.csv").read_text().splitlines()[1:]
-    least = min(int(line.split(",")[3]) for line in lines)
     assert drawn[-1][7].startswith(f"weakest={least}/")
