@@ -259,11 +259,12 @@ def parse_row(line, where):
         raise ReportError(f"{where}: drawn is {drawn!r}, not yes or no")
     if drawn == "yes" and status not in ("OPTIMAL", "FEASIBLE"):
         raise ReportError(f"{where}: a model that ended {status} cannot be drawn")
-    if stages != "-" and not all(STAGE.fullmatch(b) for b in stages.split(" ")):
+    parsed = [] if stages == "-" else [STAGE.fullmatch(b) for b in stages.split(" ")]
+    if not all(parsed):
         raise ReportError(f"{where}: unparsed stages {stages!r}")
 
     # each stage is rounded to 0.001 on its own
-    times = [float(t) for t in re.findall(r"/([0-9.]+)(?= |$)", stages)]
+    times = [float(m[3]) for m in parsed if m[3] != "-"]
     if abs(sum(times) - float(dtime)) > 0.0005 * (len(times) + 1):
         raise ReportError(f"{where}: the stages spent {sum(times):.3f} of deterministic time, "
                           f"not {dtime}")

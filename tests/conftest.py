@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from cellgen.outcome import fresh_outcome    # noqa: E402
 from cellgen.rules import load_rules          # noqa: E402
 from cellgen.template import make_template    # noqa: E402
 from char.spice import spiceinit              # noqa: E402
@@ -33,7 +34,6 @@ def template(rules):
 def drawn_rows(build, path):
     """The drawn solver rows of a netlist's make build, and the least
     count of its access report."""
-    from cellgen.outcome import fresh_outcome
     record = fresh_outcome(build, path, sorted((ROOT / "cellgen").glob("*.py")))
     lines = (Path(build) / "access" / f"{Path(path).stem}.csv").read_text().splitlines()[1:]
     return ([row for row in record.rows if row[6] == "yes"],

@@ -5,8 +5,8 @@
 from pathlib import Path
 
 from cellgen.build import cpu_count, run_builds
-from cellgen.outcome import FOLDER, fresh_outcome, read_outcome
-from cellgen.solve import REPORT_HEADER
+from cellgen.outcome import FOLDER, Outcome, fresh_outcome, read_outcome, write_outcome
+from cellgen.solve import Budget
 from conftest import ROOT
 
 BUILD   = ROOT / "build"
@@ -58,12 +58,9 @@ def built_in_make(tasks, library=BUILD):
 
 
 def outcome_file(folder, name, status):
-    cause = "cause    budget spent\n" if status == "failed" else ""
-    (folder / FOLDER).mkdir(parents=True, exist_ok=True)
-    (folder / FOLDER / f"{name}.txt").write_text(
-        f"# {name} outcome  written by cellgen/build.py\nstatus   {status}\nnetlist  x\n"
-        f"budget   conflicts=1 dtime=1.000\nspent    conflicts=0 dtime=0.000 seconds=0.00\n"
-        f"{cause}solver\n{REPORT_HEADER}\n")
+    outcome = (Outcome(name, error="budget spent", causes=("budget spent",)) if status == "failed"
+               else Outcome(name, line="built"))
+    write_outcome(folder, f"{name}.spice", Budget(1, 1.0), outcome)
 
 
 def test_failed_case_is_not_built_again(tmp_path):
