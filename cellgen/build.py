@@ -19,8 +19,9 @@ from cellgen.fold import fold, FoldError
 from cellgen.join import join, JoinError
 from cellgen.lef import cell_lef, lef_file, site_lef
 from cellgen.netlist import read_netlist, NetlistError
+from cellgen.notch import fill_notches, keep_points
 from cellgen.outcome import Outcome, write_outcome
-from cellgen.place import place
+from cellgen.place import least_width, place
 from cellgen.points import MIN_POINTS, access_points
 from cellgen.route import route, RouteError
 from cellgen.rules import load_rules, RuleError
@@ -49,6 +50,14 @@ def remaining(budget, models):
     return budget.less([report for _, report in models])
 
 
+def within_width(name, width, template, what):
+    """A cell wider than the template's widest cell leaves diffusion past
+    LU.a and LU.b from the ties of the taps on either side."""
+    if width > template.widest_cell:
+        raise BuildError(f"{name}: {what} is {width} nm wide, past the {template.widest_cell} nm "
+                         f"that LU.a and LU.b allow between two hv_tap cells")
+
+
 # ---------------------------------------------------------------- one cell
 def generate(netlist, template, budget=Budget(), metal2=True, models=None):
     """Return the drawing, pin directions, solver reports as (model, report)
@@ -67,6 +76,7 @@ def generate(netlist, template, budget=Budget(), metal2=True, models=None):
     fingers = fold(netlist, template)
     if len(fingers) > CLUSTER_FINGERS:
         return generate_clustered(netlist, template, fingers, budget=budget, models=models)
+    within_width(netlist.name, least_width(fingers, template), template, "its least placement")
     sites, refused, failures, widened, attempt, width = 0, [], [], 0, 0, 0
     while True:
         attempt += 1
@@ -87,6 +97,10 @@ def generate(netlist, template, budget=Budget(), metal2=True, models=None):
             continue
         models.append((f"placement {attempt}", placement.report))
         width = placement.width
+        try:
+            within_width(netlist.name, width, template, f"placement {attempt}")
+        except BuildError as error:
+            raise BuildError(failures + error.causes) from error
         shapes = derive(placement, template)
         routing = route_layers(netlist, shapes, template, budget, f"routing {attempt}",
                                f" at {placement.width} nm", models, failures, metal2)
@@ -109,6 +123,8 @@ def generate(netlist, template, budget=Budget(), metal2=True, models=None):
     ends = {n for f in fingers for n in (f.left, f.right)}
     directions = {p: ("OUTPUT" if p in ends else "INPUT") for p in netlist.signals}
     drawing = logic_cell(netlist.name, shapes, routing, template)
+    fill_notches(drawing, netlist.signals, template)
+    keep_points(drawing, routing.points, netlist.signals, template)
     meet_metal1_area(drawing, netlist.signals, template)
     recount(drawing, routing.points, netlist.signals, template)
     return drawing, directions, models, routing.points
@@ -120,7 +136,10 @@ def generate_clustered(netlist, template, fingers, budget=Budget(), models=None)
     route fails is refused and the order model asked again."""
     models = [] if models is None else models
     built, failures, routed = [], [], {}
-    for part in sub_netlists(netlist):
+    parts = sub_netlists(netlist)
+    least = sum(least_width(fold(part, template), template) for part in parts)
+    within_width(netlist.name, least, template, "the row of its clusters at their least placements")
+    for part in parts:
         shape, names = canonical(part)
         if shape not in routed:
             k = len(routed)
@@ -133,6 +152,8 @@ def generate_clustered(netlist, template, fingers, budget=Budget(), models=None)
                 models += [(f"shape {k} {label}", r) for label, r in part_models]
             routed[shape] = drawing
         built.append(Built(netlist=part, drawing=renamed(routed[shape], names)))
+    within_width(netlist.name, sum(b.drawing.width for b in built), template,
+                 "the row of its routed clusters")
 
     refused, joined, attempt = [], None, 0
     while True:
@@ -185,6 +206,8 @@ def generate_clustered(netlist, template, fingers, budget=Budget(), models=None)
         drawing.metal2.setdefault(net, []).append(box)
     for _, box in joined.vias:
         drawing.layers.setdefault("Via1", []).append(box)
+    fill_notches(drawing, netlist.signals, template)
+    keep_points(drawing, joined.points, netlist.signals, template)
     meet_metal1_area(drawing, netlist.signals, template)
     recount(drawing, joined.points, netlist.signals, template)
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 MODELS   = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
@@ -87,7 +87,7 @@ def parse_device(number, fields, where):
 
 
 def parse_netlist(text, where="netlist"):
-    name, ports, devices, ended = None, None, [], False
+    name, ports, devices, ended, lines = None, None, [], False, {}
     for number, line in logical_lines(text):
         fields = line.split()
         head = fields[0].lower()
@@ -102,7 +102,12 @@ def parse_netlist(text, where="netlist"):
         elif head in (".end",):
             continue
         elif head[0] in "xm" and name is not None and not ended:
-            devices.append(parse_device(number, fields, where))
+            device = parse_device(number, fields, where)
+            first = lines.setdefault(device.name.lower(), number)
+            if first != number:
+                raise NetlistError(f"{where} line {number}: device {device.name} is named "
+                                   f"twice, first at line {first}")
+            devices.append(device)
         else:
             raise NetlistError(f"{where} line {number}: cannot read {line.strip()!r}")
     if name is None or not ended:
@@ -110,8 +115,9 @@ def parse_netlist(text, where="netlist"):
     for supply in SUPPLIES:
         if supply not in ports:
             raise NetlistError(f"{where}: port {supply} is missing from {name}")
-    if len(set(ports)) != len(ports):
+    if len({port.lower() for port in ports}) != len(ports):
         raise NetlistError(f"{where}: a port of {name} is listed twice")
+    devices = spelled(devices, ports)
     nets = {n for d in devices for n in (d.drain, d.gate, d.source, d.bulk)}
     for port in ports:
         if port not in SUPPLIES and port not in nets:
@@ -120,7 +126,59 @@ def parse_netlist(text, where="netlist"):
         expected = "VSS" if device.kind == "n" else "VDD"
         if device.bulk != expected:
             raise NetlistError(f"{where}: bulk of {device.name} must be {expected}")
+    undriven(devices, ports, where)
     return Netlist(name=name, ports=ports, devices=tuple(devices))
+
+
+def spelled(devices, ports):
+    """The devices with every net spelt as its port, or else as its first
+    use, since SPICE reads names without case."""
+    names = {port.lower(): port for port in ports}
+    for device in devices:
+        for net in (device.drain, device.gate, device.source, device.bulk):
+            names.setdefault(net.lower(), net)
+    return [replace(device, **{role: names[getattr(device, role).lower()]
+                               for role in ("drain", "gate", "source", "bulk")})
+            for device in devices]
+
+
+def undriven(devices, ports, where):
+    """An internal net must join two terminals or more, and a net on a gate
+    must reach a port or a supply through the channels of the devices, or
+    nothing drives that gate."""
+    terminals = {}
+    for device in devices:
+        for role in ("drain", "gate", "source"):
+            terminals.setdefault(getattr(device, role), []).append((role, device.name))
+    for net, seen in terminals.items():
+        if net not in ports and len(seen) == 1:
+            role, device = seen[0]
+            raise NetlistError(f"{where}: net {net} reaches only the {role} of {device}")
+
+    # nets joined through a channel, each group under its first net
+    owner = {net: net for net in terminals}
+    first = {net: index for index, net in enumerate(terminals)}
+
+    def root(net):
+        while owner[net] != net:
+            owner[net] = owner[owner[net]]
+            net = owner[net]
+        return net
+
+    for device in devices:
+        a, b = sorted((root(device.drain), root(device.source)), key=first.get)
+        owner[b] = a
+    groups = {}
+    for net in terminals:
+        groups.setdefault(root(net), []).append(net)
+    for group in groups.values():
+        gates = [d.name for d in devices if d.gate in group]
+        if not gates or any(net in ports for net in group):
+            continue
+        nets = ", ".join(group)
+        raise NetlistError(f"{where}: net{'s' if len(group) > 1 else ''} {nets} reach"
+                           f"{'' if len(group) > 1 else 'es'} no port or supply through a "
+                           f"channel, so nothing drives the gates of {', '.join(gates)}")
 
 
 def read_netlist(path):

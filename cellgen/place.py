@@ -8,7 +8,7 @@ from ortools.sat.python import cp_model
 
 from cellgen.netlist import SUPPLIES
 from cellgen.solve import PLACE_LIMIT, Budget, either, solve_lexicographic
-from cellgen.template import row_span
+from cellgen.template import row_span, snap_up
 
 ROWS = ("n", "p")
 
@@ -42,6 +42,16 @@ def internal_nets(fingers, ports, template):
     return frozenset(net for net, kinds in ends.items()
                      if len(kinds) == 2 and kinds[0] == kinds[1]
                      and net not in gates and net not in ports)
+
+
+def least_width(fingers, template):
+    """The narrowest cell that place can give the fingers: one column a
+    finger of the fuller row, a gate pitch apart, the end columns an end from
+    the sides."""
+    t = template
+    count = max(sum(f.kind == r for f in fingers) for r in ROWS)
+    end = t.edge_to_contact + t.contact_to_gate
+    return snap_up(2 * end + (count - 1) * t.gate_to_gate, t.site)
 
 
 def place(name, fingers, ports, template, min_sites=1, budget=Budget(), exclude=(),
@@ -113,7 +123,32 @@ def place(name, fingers, ports, template, min_sites=1, budget=Budget(), exclude=
     for c in range(count):
         model.AddModuloEquality(0, x[c], t.grid)
 
-    shared_plain, shared_contact, broken, share = {}, {}, {}, {}
+    # Fingers of different diffusion spans never share: a step in the shared
+    # Activ would come closer than Act.c to the wider finger's gate. Where a
+    # row mixes spans, the joint between two of them is a break even when the
+    # facing ends are one net, which then gets a contact on either side.
+    step = {}
+    for r in ROWS:
+        spans = sorted({row_span(t, r, f.w) for f in by_row[r]})
+        if len(spans) < 2:
+            continue
+        for c in range(count - 1):
+            here, there = {}, {}
+            for s in spans:
+                here[s], there[s] = model.NewBoolVar(""), model.NewBoolVar("")
+                model.Add(here[s] == sum(at[f, c] for f in by_row[r] if row_span(t, r, f.w) == s))
+                model.Add(there[s] == sum(at[f, c + 1] for f in by_row[r]
+                                          if row_span(t, r, f.w) == s))
+            pairs = []
+            for s in spans:
+                for other in spans:
+                    if s != other:
+                        pair = model.NewBoolVar("")
+                        model.AddMultiplicationEquality(pair, [here[s], there[other]])
+                        pairs.append(pair)
+            step[r, c] = either(model, pairs)
+
+    shared_plain, shared_contact, broken, share, stepped = {}, {}, {}, {}, []
     for r in ROWS:
         for c in range(count - 1):
             both = model.NewBoolVar("")
@@ -124,21 +159,21 @@ def place(name, fingers, ports, template, min_sites=1, budget=Budget(), exclude=
                                                 [right_net[r, c, net], left_net[r, c + 1, net]])
             shared_plain[r, c]   = sum(share[r, c, n] for n in nets if n in internal)
             shared_contact[r, c] = sum(share[r, c, n] for n in nets if n not in internal)
+            if (r, c) in step:
+                facing, contact = shared_contact[r, c], model.NewBoolVar("")
+                model.Add(contact <= facing)
+                model.Add(contact + step[r, c] <= 1)
+                model.Add(contact >= facing - step[r, c])
+                shared_contact[r, c] = contact
+                same = model.NewBoolVar("")
+                model.Add(same <= facing)
+                model.Add(same <= step[r, c])
+                stepped.append(same)
             broken[r, c] = model.NewBoolVar("")
             model.Add(broken[r, c] == both - shared_plain[r, c] - shared_contact[r, c])
             model.Add(x[c + 1] - x[c] >= t.gate_to_gate
                       + (2 * t.contact_to_gate - t.gate_to_gate) * shared_contact[r, c]
                       + (2 * t.contact_to_gate + t.diffusion_break - t.gate_to_gate) * broken[r, c])
-
-    # Fingers of different diffusion spans never share: a step in the shared
-    # Activ would come closer than Act.c to the wider finger's gate.
-    for r in ROWS:
-        for f in by_row[r]:
-            for g in by_row[r]:
-                if row_span(t, r, f.w) == row_span(t, r, g.w):
-                    continue
-                for c in range(count - 1):
-                    model.AddBoolOr([at[f, c].Not(), at[g, c + 1].Not(), broken[r, c]])
 
     # an internal net must be shared, since it is drawn without a contact
     for r in ROWS:
@@ -191,9 +226,12 @@ def place(name, fingers, ports, template, min_sites=1, budget=Budget(), exclude=
                 for index, f in enumerate(fingers) for c in range(count))
     order += sum((index + 1) * flip[f] for index, f in enumerate(fingers))
 
-    engine, report = solve_lexicographic(model, [
-        ("width", sites, "min"),
-        ("split", sum(split), "min"),
+    # a net on both sides of a width step keeps its two contacts close, so
+    # the placements of a row that mixes spans are ranked by it
+    stages = [("width", sites, "min"), ("split", sum(split), "min")]
+    if stepped:
+        stages.append(("steps", sum(stepped), "max"))
+    engine, report = solve_lexicographic(model, stages + [
         ("span", sum(spans), "min"),
         ("access", sum(on_track), "max"),
         ("order", order + sum(x), "min"),

@@ -86,6 +86,7 @@ class Template:
     tap_width:         int
     tie_inset:         int
     tie_reach:         int
+    widest_cell:       int
 
 
 def snap_up(value, grid):
@@ -178,6 +179,11 @@ def make_template(rules):
     tap_width    = TAP_SITES * SITE_WIDTH
     tie_reach    = min(nm("LU_a"), nm("LU_b"))
 
+    # ------------------------------------------------------------ widest cell
+    # A cell between two abutting taps keeps its middle within LU.a and LU.b
+    # of the tie on either side.
+    widest_cell = snap_down(2 * (tie_reach - tie_inset), SITE_WIDTH)
+
     return Template(
         grid=grid, height=CELL_HEIGHT, site=SITE_WIDTH, rail_width=RAIL_WIDTH,
         m1_pitch=m1_pitch, m2_pitch=m2_pitch, m1_tracks=tracks,
@@ -207,6 +213,7 @@ def make_template(rules):
         split_offset=split_offset,
         psd_space=nm("pSD_b"), psd_over_tie=psd_over_tie,
         tap_width=tap_width, tie_inset=tie_inset, tie_reach=tie_reach,
+        widest_cell=widest_cell,
     )
 
 

@@ -775,7 +775,8 @@ signoff, and reported the faults below with failing cases.
        section 1). Diffusion shared across a width step is left for later.
      - tests/test_solver.py places the NAND2 (tests/cases/nand2_np.spice)
        and finds a break between its pFETs. The case nor2_np builds at
-       3.36 and passes drc, lvs and abutment in the cases run.
+       2.88 (3.36 before R69) and passes drc, lvs and abutment in the
+       cases run.
    * - R45
      - medium
      - A pFET with its gate on VSS beside an nFET with its gate on VDD
@@ -974,7 +975,7 @@ it.
        count, so the stage now reports the least count of its solution,
        and the build stops when that differs from what it reads back.
        A routing whose weakest stage reached two points is drawn when the
-       budget ends in a later stage (Cell Generator, section 3.2).
+       budget ends in a later stage (Cell Generator, section 3.3).
      - tests/test_solver.py: the weakest stage of each of the three routing
        models stopped right after it by the budget, with 2 points drawn and
        with 1 point REFUSED; a budget that ends in a later stage; a budget
@@ -1021,3 +1022,165 @@ it.
        the routing model must rebuild hv_dfrbp_1 before it lands, which
        ``make cells`` does, and a failure stops the build.
      - ``make cells`` in CI, where hv_dfrbp_1 failing fails the run.
+
+
+11 Findings of the drawn rules
+==============================
+
+A review of the generator's soundness ran netlists kept apart from the
+project and found cells that the generator called built but that the kit's
+DRC refused, a recount that stopped a build, and bad schematics that built.
+The plan's finding R51 (the width limit) is met here as well. R67 to R71
+come from that review and from the project's own runs while fixing it,
+and R72 and R73 from the review of section 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R51
+     - low
+     - A cell wider than LU.a allows between two hv_tap cells would be
+       called built, and the clustered build places clusters side by side
+       with no limit.
+     - The widest cell is 82 sites, 39.36, from 2 x (LU.a - 0.185). A
+       netlist whose least width is past it stops before any solve, a
+       placement past it before routing, and a row of routed clusters
+       past it before joining (Cell Generator, section 3.2).
+     - tests/test_width.py: the limit by hand, chains of 28 and 27
+       inverters just past and just inside, hv_nand2_1 with the limit at
+       and just under its least placement, and hv_xor2_1 with a placement
+       past a limit at its least width.
+   * - R67
+     - high
+     - A three-state inverter whose enable pin reached one gate contact
+       was called built with that pin one Metal1 strip of 0.56 by 0.16
+       (0.0896 um2, under M1.d).
+     - The draw stage lengthens every Metal1 piece under M1.d, since R55
+       (Cell Generator, section 2.1).
+     - tests/test_area.py (a piece just under and just at 0.09 um2), and
+       the case tinv, whose pins EN and EN_B each reach one gate contact,
+       in the drc item of the cases run.
+   * - R68
+     - high
+     - Where the devices of a row differ in width, a NOR3 with series
+       pFETs of 0.82, 0.88 and 0.90 left an M1.b notch in the pFET row
+       and was called built. The Schmitt trigger with feedback devices of
+       0.30 and 0.50 (R57) did the same: two Via1 enclosures of Y on the
+       tracks 2.52 and 2.94 of one column faced each other 0.17 apart
+       beside the wire, because no clause keeps two drawn shapes of one
+       net apart. The NOR3's own notch was not reproduced, since that
+       netlist no longer built (R69).
+     - The draw stage fills every space or notch under M1.b within one
+       net's Metal1 and stops the build where no clean fill exists (Cell
+       Generator, section 2.2). The Schmitt trigger with 0.30 and 0.50
+       feedback devices then leaves only LU.a, which a cell without a tap
+       always fails, in the kit's deck. Activ and GatPoly cannot step at a
+       width step, because fingers of different spans never share
+       diffusion and every gate piece and pad is as wide as the gate.
+     - tests/test_notch.py (a notch just under and just at 0.18, both
+       sides of a wire, pieces that barely face, a fill near another net,
+       a fill that would take another pin's point), and the cases
+       stack3_mixed and nor3_narrow in the drc item of the cases run.
+   * - R69
+     - medium
+     - The placement model forbade a break between two ends of one net,
+       yet fingers of different spans must break. A stack of three widths
+       was flipped until every break faced two different nets, so its
+       inner nets crossed gate columns and every routing was infeasible.
+       Every NOR3 with widths of 0.40 to 0.50 and 0.70 to 0.92 that was
+       tried failed this way, and so did the C-element core stack3_mixed.
+     - A joint between different spans is a break whichever nets face,
+       and a placement stage named steps, only in a model whose rows mix
+       spans, puts one net on both sides of as many such breaks as it can
+       (Cell Generator, section 1). nor2_np now builds at 2.88 in place
+       of 3.36. Diffusion shared across a width step is still left for
+       later.
+     - tests/test_solver.py (stack3_mixed breaks at both joints of each
+       row with one net facing, and hv_xor2_1's model has no steps
+       stage), and the cases stack3_mixed, nor3_narrow and nor2_np in
+       ``make cases`` and the cases run.
+   * - R70
+     - medium
+     - The recount stopped a NOR3 with nFETs of 0.40 to 0.50 and pFETs
+       of 0.70 to 0.92: two points of input pin C that the solver counted
+       were missing from the drawing. The netlist was not kept and the
+       stop was not reproduced. The model holds a point's Via1 enclosure
+       clear of a drawn shape of its own net on the same track once the
+       two are joined by a wire, which is thinner than a pad whose contact
+       sits off its track, so the two can face each other across a notch
+       above or below the wire. A notch already in the pin also fails
+       every point near it.
+     - Notches in a net are filled first (R68), and each counted point
+       without a clean enclosure then gets the fills that let one of its
+       enclosures land (Cell Generator, section 2.2). A point that cannot
+       be made good still stops the build in the recount, which stays.
+     - tests/test_notch.py (a point beside a pad raised 0.06 fails the
+       recount and is made good, and a drawing that lacks a counted point
+       fails the recount).
+   * - R71
+     - medium
+     - Two bad schematics built: two devices named XN0, one an nFET and
+       one a pFET, gave an inverter, and a gate on a net that nothing
+       drives gave a cell with a lone gate pad.
+     - The schematic reader stops on a device name used twice (SPICE
+       names ignore case), on an internal net that reaches one terminal,
+       and on an internal net that reaches only gates, naming the file,
+       the line or the net and the devices.
+     - tests/test_netlist.py (tests/cases/twice_named.spice,
+       single_terminal.spice and gates_only.spice stop the reader and the
+       build with exit 1 and leave only the outcome file).
+
+
+12 Review of the drawn rules
+============================
+
+The changes of section 11 (the width limit, the notch fills, the steps
+stage of the placer and the checks of the schematic reader) went to one
+reviewer who had only the requirements and the changed plan. The reviewer
+ran its own netlists on this machine with the generator and with
+``signoff run`` and reported the faults below with failing cases. Ten
+netlists with width steps in a row built and passed drc, lvs and abutment,
+only the Schmitt trigger of R68 needed a fill, and no library cell or case
+did. The width limit was checked against the kit's LU.a deck by
+calculation, not by a run near 39.36.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R72
+     - medium
+     - SPICE reads names without case, and the reader compared device
+       names so, but not net names. A NOR2 whose nFET sources were
+       written vss beside the port VSS was built with the two nFETs on a
+       net of their own, away from the rail, and LVS failed. An inverter
+       with a second pair on y beside Y failed the same way.
+     - The reader spells every net as its port, or else as its first use,
+       and a port list whose names differ in case alone is listed twice.
+     - tests/test_netlist.py (tests/cases/case_blind.spice reads vss as
+       VSS and y as Y, and ports Y, A and a are refused).
+   * - R73
+     - low
+     - The check of R71 took each net alone. A gate on a net that reaches
+       a drain or source still floated when those channels joined no port
+       or supply: an island of two nets (f1 and f2 joined through one
+       nFET, each on the gate of another device) and a net on one gate
+       and both ends of a shorted device were built.
+     - The reader joins nets through the channel of each device and stops
+       on a group that reaches a gate but no port or supply, naming its
+       nets and the gates. A group that reaches no gate, such as the loop
+       of three nFETs in tests/cases/ring.spice, is left to the placer,
+       which refuses it.
+     - tests/test_netlist.py (tests/cases/floating_island.spice and
+       shorted_gate.spice stop the reader and the build with exit 1).

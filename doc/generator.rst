@@ -56,7 +56,19 @@ section 5. Two fingers of one row whose diffusion spans differ (different
 widths, or a set-down pFET beside a full one) never share diffusion, because
 the step in the shared Activ would come closer than Act.c (0.23) to the
 wider finger's gate. The placer puts a diffusion break between them, and a
-net between two such fingers in series is drawn with contacts and routed.
+net between two such fingers in series is drawn with a contact strip on
+each side of the break and routed.
+
+The break is allowed whichever nets face each other across it. In a model
+whose rows mix spans, a placement stage named steps follows the split stage
+and maximises the breaks at a width step that face one net, so that the
+inner nets of a stack keep their two strips 0.51 apart and need not cross a
+gate column. Before this stage the placement model forbade a break between
+two ends of one net, so the fingers of a stack of three widths were flipped
+until every break faced two different nets, and the routing of such stacks
+was infeasible in every placement (the cases stack3_mixed and nor3_narrow
+of section 5). A model whose rows hold one span each has no steps stage and
+is the same model as before, so no library cell moved.
 
 A schematic must name its subcircuit as its file, because the views are
 named after the subcircuit and the outcome file after the file.
@@ -120,6 +132,66 @@ library cell is unchanged.
 tests/test_area.py holds a piece just under and just at the area, a
 neighbour at either end, the side edge, a piece with no room, and an
 extension that would take another pin's point.
+
+
+2.2 Metal1 notches and counted points
+-------------------------------------
+
+The routing model keeps the drawn shapes of different nets M1.b apart, but
+two drawn shapes of one net may face each other across a gap under M1.b
+(0.18) that no clause sees. The six-transistor Schmitt trigger with feedback
+devices of 0.30 (nFET) and 0.50 (pFET) showed it: the Via1 enclosures of Y
+on the tracks 2.52 and 2.94 of one column, 0.29 and 0.21 wide on a wire of
+0.16, stood 0.17 apart beside the wire, and the kit's DRC refused the notch
+while the build called the cell built. The draw stage (cellgen/notch.py)
+therefore fills every space or notch under M1.b inside the Metal1 of one
+net before the area step of section 2.1. The fills tried are given below in
+order, and the first that passes is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - fill
+     - extent
+   * - strip
+     - the part of the gap where the two edges face each other
+   * - wire
+     - the strip widened to M1.a (0.16) about its middle, where it is
+       narrower
+   * - box
+     - the box that holds both edges, which leaves no diagonal neck under
+       M1.a where the edges barely face
+
+A fill must keep M1.b from every other net and half of M1.b from the side
+edges, leave its net fewer spaces and notches and no new one, add no width
+fault under M1.a (measured as the kit's deck measures it, so a step whose
+corners face each other closer than 0.16 counts), and take no access point
+from any pin. A gap that no fill closes, or a net still notched after eight
+fills, stops the build with the net and the place named.
+
+The same kind of gap lets the solver count points that the drawing does
+not hold. At a review, the recount stopped a NOR3 with nFETs of 0.40 to
+0.50 and pFETs of 0.70 to 0.92 on two points of an input pin. That netlist
+was not kept, and the current generator builds every NOR3 of those widths
+that was tried, so the stop was not reproduced. Reading the model against
+the recount gives two ways to it. A pin that already holds a notch of its
+own fails the recount at every point within M1.b of the notch. And the
+model keeps a point's Via1 enclosure from a drawn shape of its own net on
+the same track once the two are joined by wire along the track, but the
+wire is 0.16 tall and a gate pad whose contact sits 0.06 off its track is
+0.22 tall, so the enclosure (0.21 or 0.29 tall) and the pad can still face
+each other above or below the wire closer than M1.b. The first is closed by
+the fills above. For the second, each counted point that has no clean
+enclosure on the drawing once the notches are filled gets the fills, under
+the same conditions, after which one of its enclosures lands without a
+notch. The enclosure itself is
+not drawn. A point that cannot be made good still stops the build in the
+recount. Neither step changed any library cell, whose drawings hold no such
+gap. tests/test_notch.py holds a gap just under and just at M1.b, gaps on
+both sides of a wire, pieces that barely face, a fill near another net and
+one that would take another pin's point, the point beside a raised pad,
+and a recount that lacks one counted point.
 
 
 3 Budget
@@ -205,7 +277,38 @@ with a limit 0.001 above and below what it needs and span_proof.spice at the
 limit.
 
 
-3.2 Weakest pin and the drawn routing
+3.2 Width limit
+---------------
+
+Cells carry no ties, so a cell between two hv_tap cells must keep every
+diffusion within LU.a and LU.b (both 20.00) of the ties on either side. The
+tie of hv_tap stands 0.185 inside the tap's edge (3.3 V Cell Template,
+section 9.2), so the middle of a cell w wide lies w / 2 + 0.185 from either
+tie, and w may be at most 2 x (20.00 - 0.185) = 39.63. On the site grid the
+widest cell is 82 sites, 39.36 (widest_cell in cellgen/template.py, from the
+rule table). A block's boundary rows hold a tap every 39.36, which leaves
+38.40 between two taps, so a cell wider than that fits only its interior
+rows.
+
+The generator refuses a netlist past the limit before any routing is
+solved. The placer gives each row one column a finger of the fuller row,
+each at least a gate pitch (0.70) from the next, and the end columns 0.67
+from the sides, so a netlist of n columns is at least 1.34 + 0.70 (n - 1)
+wide, up to the site (least_width in cellgen/place.py). A netlist of more
+than 16 fingers is at least the sum of that figure over its clusters. A
+netlist whose least width is past the limit stops before any solve, a
+placement past it stops before it is routed, and a row of routed clusters
+past it stops before it is joined. A cell of 16 fingers or fewer is at most
+about 24 wide, so in practice the limit binds only a clustered cell: a
+chain of 28 inverters (28 clusters of 1.44, 40.32) is refused before any
+solve, and a chain of 27 (38.88) goes on to routing. hv_dfrbp_1, at 18.24,
+is the widest library cell. tests/test_width.py holds both chains, the
+least width of four library cells, the limit just at and just past the
+least placement of hv_nand2_1, and a placement of hv_xor2_1 (5.28) past a
+limit set at its least width (4.32).
+
+
+3.3 Weakest pin and the drawn routing
 -------------------------------------
 
 The first stage of each routing model maximises the access points of the
@@ -282,8 +385,10 @@ cases with hv_inv_1 and hv_tap, and ``make test`` runs ``signoff run
 signoff/cases.toml --only drc,lvs,abutment`` after the library's run. The
 cases are given below, widths beside the nearest sg13g2_stdcell cell. The
 figures of nest4 and oai21_narrow come from ``make cells cases lib JOBS=6``
-on this machine with the placement limit of section 3.1, the others from
-that CI run.
+on this machine with the placement limit of section 3.1, those of nor2_np,
+nor3_narrow, stack3_mixed and tinv from ``make cells cases JOBS=5`` on this
+machine with the steps stage of section 1, and the others from that CI
+run.
 
 .. list-table::
    :header-rows: 1
@@ -348,10 +453,31 @@ that CI run.
    * - nor2_np
      - a NOR2 whose series pFETs are 0.30 and 0.92, which may not share
        diffusion
-     - 3.36
+     - 2.88
      - none
      - built
-     - 4.6
+     - 1.3
+   * - nor3_narrow
+     - a NOR3 with nFETs of 0.40, 0.45 and 0.50 and series pFETs of 0.70,
+       0.80 and 0.92, drawn widths under the row widths
+     - 4.32
+     - sg13g2_nor3_1, 2.40
+     - built
+     - 2.6
+   * - stack3_mixed
+     - the core of a three-input C-element, a stack of three in each row
+       with each device at its own width
+     - 4.32
+     - none
+     - built
+     - 22.6
+   * - tinv
+     - a three-state inverter whose enable pins EN and EN_B each reach one
+       gate contact
+     - 2.40
+     - sg13g2_einvn_2, 4.32, which holds its own enable inverter
+     - built
+     - 1.3
    * - nest4
      - Y = !(A & ((C & D) | B)) at the row widths, a parallel pair
        nested in a series stack

@@ -34,10 +34,12 @@ def cases():
 
 def test_enough_cases():
     # stacks of three, transmission gates, supplies at the opposite row and
-    # on gates, a pFET under 0.34 um alone and in a stack with a wider one
+    # on gates, a pFET under 0.34 um alone and in a stack with a wider one,
+    # pins on one gate contact, and stacks whose devices differ in width
     names = cases()
     assert {"nand3", "nor3", "mux2i", "schmitt6", "supply_gate", "ties2", "narrow_pfet",
-            "nor2_np", "nest4", "oai21_narrow"} <= set(names)
+            "nor2_np", "nest4", "oai21_narrow", "tinv", "stack3_mixed",
+            "nor3_narrow"} <= set(names)
     for name in names:
         devices = read_netlist(ROUTE / f"{name}.spice").devices
         assert 1 <= len(devices) <= 16, name

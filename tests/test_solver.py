@@ -178,6 +178,28 @@ def test_fingers_of_different_spans_share_no_diffusion(template):
     assert placement.joints["n", 0] != "break"
 
 
+def test_breaks_at_width_steps_face_one_net(template):
+    # each stack holds three widths, so both rows break at both joints; the
+    # steps stage puts the stack's inner nets on both sides of each break,
+    # where flipped fingers would make them cross a gate column
+    netlist = read_netlist(CASES / "route" / "stack3_mixed.spice")
+    placement = place(netlist.name, fold(netlist, template), netlist.ports, template)
+    labels = [stage[0] for stage in placement.report.stages]
+    assert labels == ["width", "split", "steps", "span", "access", "order"]
+    assert placement.report.value("steps") == 4
+    for row in ("n", "p"):
+        slots = placement.rows[row]
+        assert [placement.joints[row, c] for c in range(2)] == ["break", "break"]
+        assert [slots[c].right == slots[c + 1].left for c in range(2)] == [True, True]
+
+
+def test_rows_of_one_span_have_no_steps_stage(template):
+    netlist = read_netlist(ROOT / "cells" / "hv_xor2_1.spice")
+    placement = place(netlist.name, fold(netlist, template), netlist.ports, template)
+    assert [stage[0] for stage in placement.report.stages] == [
+        "width", "split", "span", "access", "order"]
+
+
 # ---------------------------------------------------------------- weakest stage at the limit
 # hv_nand2_1's first placement, routed under deterministic-time caps at which
 # the weakest stage stops with a solution short of its bound
