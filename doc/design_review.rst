@@ -1079,8 +1079,9 @@ and R72 and R73 from the review of section 12.
      - The draw stage fills every space or notch under M1.b within one
        net's Metal1 and stops the build where no clean fill exists (Cell
        Generator, section 2.2). The Schmitt trigger with 0.30 and 0.50
-       feedback devices then leaves only LU.a, which a cell without a tap
-       always fails, in the kit's deck. Activ and GatPoly cannot step at a
+       feedback devices then takes one fill of 0.025 by 0.175 on Y and
+       passes drc, lvs and abutment in the reviewer's ``signoff run``
+       (section 12). Activ and GatPoly cannot step at a
        width step, because fingers of different spans never share
        diffusion and every gate piece and pad is as wide as the gate.
      - tests/test_notch.py (a notch just under and just at 0.18, both
