@@ -106,10 +106,8 @@ determinism: cells cases
 	@$(call timed,determinism,$(PYTHON) -m pytest -q -p no:cacheprovider \
 	    tests/test_determinism.py)
 
-# caught.py stands in where signoff renames a failing drc item
 signoff: cells lib block routed-cells
 	@$(call timed,signoff-run,signoff run signoff/hvcells.toml)
-	$(PYTHON) signoff/caught.py $(BUILD)/signoff/hvcells fixed_shape_clause_dropped drc:hv_inv_1
 
 # a comma in the arguments of call would split them, so the list is a variable
 CASE_CHECKS := drc,lvs,abutment

@@ -38,25 +38,38 @@ def all_points(drawing, pins, template):
     return found
 
 
-def fits(drawing, net, added, template, pins, before):
-    """The added boxes keep M1.b from other nets and from the side edges,
-    make no notch in their own net and take no access point away."""
+def in_room(drawing, net, box, template):
+    """The box keeps half of M1.b from the side edges, stays within the
+    cell's height and keeps M1.b from every other net."""
     t = template
-    others = [b for other, boxes in drawing.metal.items() if other != net for b in boxes]
+    if box.x0 < t.side_metal or box.x1 > drawing.width - t.side_metal:
+        return False
+    if box.y0 < 0 or box.y1 > t.height:
+        return False
+    return all(box.distance(o) >= t.m1_space
+               for other, boxes in drawing.metal.items() if other != net for o in boxes)
+
+
+def keeps_points(drawing, net, added, template, pins, before):
+    """No pin loses an access point when the boxes are added to the net."""
     own = drawing.metal[net]
-    for box in added:
-        if box.x0 < t.side_metal or box.x1 > drawing.width - t.side_metal:
-            return False
-        if box.y0 < 0 or box.y1 > t.height:
-            return False
-        if any(box.distance(o) < t.m1_space for o in others):
-            return False
-        if notched(own + [b for b in added if b is not box], box, t.m1_space):
-            return False
     drawing.metal[net] = own + added
     after = all_points(drawing, pins, template)
     drawing.metal[net] = own
     return all(before[pin] <= after[pin] for pin in pins)
+
+
+def fits(drawing, net, added, template, pins, before):
+    """The added boxes keep M1.b from other nets and from the side edges,
+    make no notch in their own net and take no access point away."""
+    t = template
+    own = drawing.metal[net]
+    for box in added:
+        if not in_room(drawing, net, box, t):
+            return False
+        if notched(own + [b for b in added if b is not box], box, t.m1_space):
+            return False
+    return keeps_points(drawing, net, added, t, pins, before)
 
 
 def meet_metal1_area(drawing, pins, template):

@@ -4,7 +4,7 @@
 
 import klayout.db as kdb
 
-from cellgen.area import all_points
+from cellgen.area import all_points, in_room, keeps_points
 from cellgen.points import enclosures_at, via_enclosures, via_in_cell
 from cellgen.shapes import Box, GeometryError
 
@@ -18,8 +18,11 @@ def merged(boxes):
 
 def faults(region, space):
     """Edge pairs of one net's Metal1 closer than M1.b, as the kit's deck
-    measures M1.b, in a fixed order."""
-    pairs = region.space_check(space, False, kdb.Metrics.Euclidian)
+    measures M1.b."""
+    return region.space_check(space, False, kdb.Metrics.Euclidian)
+
+
+def ordered(pairs):
     return sorted(pairs.each(), key=lambda p: (p.bbox().left, p.bbox().bottom,
                                                p.bbox().right, p.bbox().top))
 
@@ -29,6 +32,8 @@ def candidates(pair, wire):
     edges face each other, that strip widened to a wire, and the box that
     holds both edges, which leaves no narrow neck where the edges barely
     overlap."""
+    edge = pair.bbox()
+    whole = Box(edge.left, edge.bottom, edge.right, edge.top)
     a, b = pair.first, pair.second
     if a.dy() == 0 and b.dy() == 0:
         low, high = max(min(a.x1, a.x2), min(b.x1, b.x2)), min(max(a.x1, a.x2), max(b.x1, b.x2))
@@ -39,10 +44,9 @@ def candidates(pair, wire):
         across = (min(a.x1, b.x1), max(a.x1, b.x1))
         horizontal = False
     else:
-        low = high = None
-    if low is None or high <= low:
-        edge = pair.bbox()
-        return [Box(edge.left, edge.bottom, edge.right, edge.top)]
+        return [whole]
+    if high <= low:
+        return [whole]
 
     def strip(lo, hi):
         if horizontal:
@@ -53,47 +57,37 @@ def candidates(pair, wire):
     if high - low < wire:
         grow = wire - (high - low)
         found.append(strip(low - grow // 2, high + grow - grow // 2))
-    edge = pair.bbox()
-    whole = Box(edge.left, edge.bottom, edge.right, edge.top)
     return found + [whole] if whole not in found else found
-
-
-def space_faults(region, template):
-    return region.space_check(template.m1_space, False, kdb.Metrics.Euclidian).polygons()
 
 
 def width_faults(region, template):
     return region.width_check(template.wire, False, kdb.Metrics.Euclidian).polygons()
 
 
-def clean(drawing, net, fill, template, pins, before):
+def clean(drawing, net, fill, template, pins, before, fewer=False):
     """The fill keeps M1.b from other nets and half of M1.b from the side
     edges, adds no space, notch or width fault to its net, and takes no
-    access point from any pin."""
+    access point from any pin. With fewer set, it must also leave its net
+    fewer spaces and notches."""
     t = template
-    if fill.x0 < t.side_metal or fill.x1 > drawing.width - t.side_metal:
-        return False
-    others = [b for other, boxes in drawing.metal.items() if other != net for b in boxes]
-    if any(fill.distance(o) < t.m1_space for o in others):
+    if not in_room(drawing, net, fill, t):
         return False
     own = drawing.metal[net]
     old, new = merged(own), merged(own + [fill])
-    if not (space_faults(new, t) - space_faults(old, t)).is_empty():
+    old_spaces = faults(old, t.m1_space).polygons()
+    new_spaces = faults(new, t.m1_space).polygons()
+    if not (new_spaces - old_spaces).is_empty():
+        return False
+    if fewer and new_spaces.count() >= old_spaces.count():
         return False
     if not (width_faults(new, t) - width_faults(old, t)).is_empty():
         return False
-    drawing.metal[net] = own + [fill]
-    after = all_points(drawing, pins, t)
-    drawing.metal[net] = own
-    return all(before[pin] <= after[pin] for pin in pins)
+    return keeps_points(drawing, net, [fill], t, pins, before)
 
 
 def closes(drawing, net, fill, template, pins, before):
     """A clean fill that leaves its net fewer spaces and notches."""
-    own = drawing.metal[net]
-    fewer = space_faults(merged(own + [fill]), template).count() \
-        < space_faults(merged(own), template).count()
-    return fewer and clean(drawing, net, fill, template, pins, before)
+    return clean(drawing, net, fill, template, pins, before, fewer=True)
 
 
 def fill_notches(drawing, pins, template):
@@ -108,7 +102,7 @@ def fill_notches(drawing, pins, template):
     t = template
     for net in sorted(drawing.metal):
         for count in range(FILLS + 1):
-            found = faults(merged(drawing.metal[net]), t.m1_space)
+            found = ordered(faults(merged(drawing.metal[net]), t.m1_space))
             if not found:
                 break
             if count == FILLS:
@@ -131,7 +125,7 @@ def fill_notches(drawing, pins, template):
 def open_gaps(region, box, space):
     """Faults of a region under M1.b that lie within M1.b of the box."""
     near = kdb.Region(kdb.Box(box.x0, box.y0, box.x1, box.y1).enlarged(space, space))
-    return [pair for pair in faults(region, space)
+    return [pair for pair in ordered(faults(region, space))
             if not kdb.Region(pair.polygon(0)).interacting(near).is_empty()]
 
 

@@ -119,9 +119,10 @@ coverage at this state are listed below.
        instead of weakening the design. The fault runs are in the CI budget.
      - The faults check in ``signoff run``. Three patches take a solver
        clause out of cellgen/route.py and rebuild in the copy:
-       fixed_shape_clause_dropped makes hv_inv_1 fail M1.a, which
-       signoff/caught.py confirms because signoff renames the failing drc
-       item, terminal_demand_dropped is caught by lvs, and
+       fixed_shape_clause_dropped makes hv_inv_1 fail M1.a, which signoff
+       1.6c reports as caught by drc:hv_inv_1/M1.a (the own stand-in
+       signoff/caught.py went once signoff made that check), and
+       terminal_demand_dropped is caught by its command, and
        no_spacing_clause is a listed miss. schmitt_input_moved patches
        cells/hv_schmitt_inv_1.spice, rebuilds that cell and names
        spec:schmitt_hysteresis. It was tried once written: the patched
