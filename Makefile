@@ -36,10 +36,19 @@ cells: $(VENV)
 	@$(call timed,generate-cells,$(PYTHON) -m cellgen.build -j $(JOBS) --out $(BUILD) $(CELLS))
 
 # the generator's own cases: one that fails is recorded in its outcome file
-# and does not stop the build
+# and does not stop the build. The patched schematic of the Schmitt fault,
+# which the sign-off rebuilds in a copy, is built here as well, for the
+# budget margin of its drawing.
+FAULT_BUILD := $(BUILD)/faults/schmitt_input_moved
+
 cases: cells
 	@$(call timed,generate-cases,$(PYTHON) -m cellgen.build --cases -j $(JOBS) \
 	    --out $(BUILD)/cases $(CASES))
+	rm -rf $(FAULT_BUILD) && mkdir -p $(FAULT_BUILD)/cells
+	cp cells/hv_schmitt_inv_1.spice $(FAULT_BUILD)/cells/
+	patch -s -p1 -d $(FAULT_BUILD) < tests/faults/schmitt_input_moved.patch
+	@$(call timed,generate-fault-cell,$(PYTHON) -m cellgen.build --cases -j 1 \
+	    --out $(FAULT_BUILD) $(FAULT_BUILD)/cells/hv_schmitt_inv_1.spice)
 
 access: cells
 	@$(call timed,pin-access,$(PYTHON) -m cellgen.access --build $(BUILD))
@@ -85,6 +94,7 @@ views: cells access lib
 	cp $(BUILD)/verilog/*.v cells/
 	cp $(BUILD)/access/pin_access.csv reports/
 	$(PYTHON) -m cellgen.solve --build $(BUILD) --out reports/solver.csv $(CELLS)
+	$(PYTHON) -m cellgen.margin --build $(BUILD) --out reports/margin.csv $(CELLS)
 
 # ---------------------------------------------------------------- checks
 # The arrangement test runs the kit's DRC deck on build/gds for about two

@@ -29,8 +29,8 @@ from cellgen.shapes import derive, GeometryError
 from cellgen.solve import Budget, ReportError, SolveError, report_csv
 from cellgen.template import make_template
 
-# a pin short of access points, or no placement left to route, widens the
-# cell by a site, this many times
+# a width with no placement left to route widens the cell by a site, this
+# many times
 WIDENINGS = 5
 VIEWS    = (("gds", "gds"), ("lef", "lef"), ("access", "csv"), ("solver", "csv"))
 
@@ -63,10 +63,10 @@ def generate(netlist, template, budget=Budget(), metal2=True, models=None):
     """Return the drawing, pin directions, solver reports as (model, report)
     pairs and access points of one cell.
 
-    A placement that cannot be routed, on Metal1 alone and then with Metal2,
-    is refused and the placer asked again until the budget is spent. A
-    placement with a pin short of access points, or a width with no
-    placement left to route, is widened by a site. models, where given,
+    A placement that cannot be routed with two access points on every pin,
+    on Metal1 alone and then with Metal2, is refused and the placer asked
+    again until the budget is spent. A width with no placement left to
+    route is widened by a site. models, where given,
     gathers the reports as they come, so that a caller keeps them on
     failure.
     """
@@ -107,16 +107,9 @@ def generate(netlist, template, budget=Budget(), metal2=True, models=None):
         if routing is None:
             refused.append(placement.assignment)
         else:
-            pin, count = read_back(netlist.name, routing, netlist.signals)
-            if count >= MIN_POINTS:
-                routing.report.drawn = True
-                break
-            failures.append(f"{netlist.name}: pin {pin} has {count} access points "
-                            f"at {placement.width} nm")
-            widened += 1
-            if widened > WIDENINGS:
-                raise BuildError(failures)
-            sites = placement.width // template.site + 1
+            read_back(netlist.name, routing, netlist.signals)
+            routing.report.drawn = True
+            break
         if remaining(budget, models).spent:
             failures.append(f"{netlist.name}: the budget of {budget} is spent")
             raise BuildError(failures)
@@ -224,12 +217,14 @@ LAYERS = (("metal1", False, False), ("metal2", True, False), ("across", True, Tr
 def route_layers(netlist, shapes, template, budget, label, where, models, failures,
                  metal2=True):
     """Route on Metal1 alone, then with Metal2, within what is left of the
-    budget. Each solve goes into models and each failure into failures."""
+    budget, until a routing gives every pin two access points. Each solve
+    goes into models and each failure into failures."""
     for layers, with_metal2, across in LAYERS if metal2 else LAYERS[:1]:
         left = remaining(budget, models)
         if left.spent:
             break
         model = f"{label} {layers}"
+        suffix = {"metal1": "", "metal2": " with Metal2", "across": " with Metal2 across"}[layers]
         try:
             routing = route(netlist.name, shapes, netlist.ports, template,
                             budget=left, metal2=with_metal2, across=across)
@@ -237,10 +232,13 @@ def route_layers(netlist, shapes, template, budget, label, where, models, failur
             report = getattr(error, "report", None)
             if report is not None:
                 models.append((model, report))
-            failures.append(f"{error}{where}" + {"metal1": "", "metal2": " with Metal2",
-                                                 "across": " with Metal2 across"}[layers])
+            failures.append(f"{error}{where}{suffix}")
             continue
         models.append((model, routing.report))
+        if routing.report.status == "REFUSED":
+            pin, count = read_back(netlist.name, routing, netlist.signals)
+            failures.append(f"{netlist.name}: pin {pin} has {count} access points{where}{suffix}")
+            continue
         return routing
     return None
 

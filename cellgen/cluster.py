@@ -121,9 +121,6 @@ def order_parts(name, built, template, budget=Budget(), exclude=()):
     for i in range(count):
         model.AddExactlyOne(at[k, i] for k in range(count))
 
-    def oriented(k, o):
-        return mirror[k] if o else mirror[k].Not()
-
     # a row read from the right is the same row, so only one reading is
     # offered, and a refused sequence goes with every flip of its clusters
     model.Add(sum(k * at[k, 0] for k in range(count))
@@ -134,10 +131,20 @@ def order_parts(name, built, template, budget=Budget(), exclude=()):
                              for k, (i, _) in refused.items()])
 
     # ------------------------------------------------------------ starts
-    start = [model.NewIntVar(0, total, f"start_{i}") for i in range(count)]
-    model.Add(start[0] == 0)
-    for i in range(count - 1):
-        model.Add(start[i + 1] == start[i] + sum(widths[k] * at[k, i] for k in range(count)))
+    # A cluster starts after the widths of the clusters before it, so each
+    # pin's place is linear in the order and the flips, which keeps the LP
+    # relaxation of the net span tight.
+    position = [sum(i * at[k, i] for i in range(count)) for k in range(count)]
+    before = {}
+    for j in range(count):
+        for k in range(j + 1, count):
+            before[j, k] = model.NewBoolVar(f"before_{j}_{k}")
+            before[k, j] = before[j, k].Not()
+            model.Add(position[j] < position[k]).OnlyEnforceIf(before[j, k])
+            model.Add(position[j] > position[k]).OnlyEnforceIf(before[k, j])
+    start = [model.NewIntVar(0, total, f"start_{k}") for k in range(count)]
+    for k in range(count):
+        model.Add(start[k] == sum(widths[j] * before[j, k] for j in range(count) if j != k))
 
     # ------------------------------------------------------------ net span
     shared = sorted({n for b in built for n in b.netlist.ports if n not in SUPPLIES})
@@ -149,12 +156,10 @@ def order_parts(name, built, template, budget=Budget(), exclude=()):
         for n in b.netlist.ports:
             if n in SUPPLIES:
                 continue
-            for o in (0, 1):
-                x = pin_centre(b.drawing, n, o)
-                for i in range(count):
-                    where = [at[k, i], oriented(k, o)]
-                    model.Add(low[n] <= start[i] + x).OnlyEnforceIf(where)
-                    model.Add(high[n] >= start[i] + x).OnlyEnforceIf(where)
+            plain, flipped = pin_centre(b.drawing, n, 0), pin_centre(b.drawing, n, 1)
+            x = start[k] + plain + (flipped - plain) * mirror[k]
+            model.Add(low[n] <= x)
+            model.Add(high[n] >= x)
     spans = sum(high[n] - low[n] for n in shared)
 
     order = sum((k + 1) * (i + 1) * at[k, i] for k in range(count) for i in range(count))
@@ -164,7 +169,7 @@ def order_parts(name, built, template, budget=Budget(), exclude=()):
         ("order", order, "min"),
     ], name=f"{name} cluster order", budget=budget)
     sequence = sorted((i, k) for k in range(count) for i in range(count) if engine.Value(at[k, i]))
-    return [(k, engine.Value(mirror[k]), engine.Value(start[i])) for i, k in sequence], report
+    return [(k, engine.Value(mirror[k]), engine.Value(start[k])) for _, k in sequence], report
 
 
 # ---------------------------------------------------------------- row

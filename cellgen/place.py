@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from ortools.sat.python import cp_model
 
 from cellgen.netlist import SUPPLIES
-from cellgen.solve import PLACE_LIMIT, Budget, either, solve_lexicographic
+from cellgen.solve import PLACE_LIMIT, PLACE_SETTINGS, Budget, either, solve_lexicographic
 from cellgen.template import row_span, snap_up
 
 ROWS = ("n", "p")
@@ -235,7 +235,7 @@ def place(name, fingers, ports, template, min_sites=1, budget=Budget(), exclude=
         ("span", sum(spans), "min"),
         ("access", sum(on_track), "max"),
         ("order", order + sum(x), "min"),
-    ], name=f"{name} placement", budget=budget, later=limit)
+    ], name=f"{name} placement", budget=budget, later=limit, settings=PLACE_SETTINGS)
 
     # ------------------------------------------------------------ result
     columns = tuple(engine.Value(v) for v in x)

@@ -13,7 +13,7 @@ from cellgen.nets import RouteError, connect, net_variables
 from cellgen.netlist import SUPPLIES
 from cellgen.points import MIN_POINTS, via_enclosures, via_in_cell, via_metal2
 from cellgen.shapes import Box
-from cellgen.solve import Budget, solve_lexicographic
+from cellgen.solve import ROUTE_SETTINGS, Budget, solve_lexicographic
 
 __all__ = ["Routing", "RouteError", "route"]
 
@@ -128,7 +128,8 @@ def route(name, shapes, ports, template, budget=Budget(), metal2=False, across=F
             model.Add(weakest <= counts[net])
         stages.insert(0, ("weakest", weakest, "max", [counts[net] for net in pins]))
     engine, report = solve_lexicographic(model, stages, name=f"{name} routing", budget=budget,
-                                         least=MIN_POINTS if pins else None)
+                                         least=MIN_POINTS if pins else None,
+                                         settings=ROUTE_SETTINGS)
     return result(name, grid, nets, points, pins, engine, report, t)
 
 

@@ -31,7 +31,7 @@ REPORT_TITLE  = "# solver.csv  gathered from build/solver by cellgen/solve.py, r
 MODEL_NAME    = re.compile(r"[A-Za-z0-9_]+( [A-Za-z0-9_]+)*")
 COUNT         = re.compile(r"[0-9]+")
 DTIME         = re.compile(r"[0-9]+\.[0-9]{3}")
-STAGE         = re.compile(r"[a-z0-9_]+=(-?[0-9]+|-)/(-?[0-9]+|-)/([0-9]+\.[0-9]{3}|-)")
+STAGE         = re.compile(r"[a-z0-9_]+=(-?[0-9]+|-)/(-?[0-9]+|-)/([0-9]+\.[0-9]{3}|-)/([0-9]+|-)")
 DRAWN         = ("yes", "no")
 SECONDS       = re.compile(r"[0-9]+\.[0-9]{2}")
 
@@ -69,6 +69,22 @@ class Budget:
 
 PLACE_LIMIT = Budget(PLACE_CONFLICTS, PLACE_DTIME)
 
+# Probing in presolve took most of the work of a routing model and fixed
+# little there, so routing runs without it. A placement's later stages prove
+# their net span with the fullest LP relaxation in a tenth of the conflicts
+# that the default search needs.
+ROUTE_SETTINGS = {"cp_model_probing_level": 0}
+PLACE_SETTINGS = {"cp_model_probing_level": 0, "linearization_level": 2}
+
+
+@dataclass(frozen=True)
+class Stage:
+    label:     str
+    value:     int
+    bound:     int
+    dtime:     float
+    conflicts: int
+
 
 @dataclass
 class SolveReport:
@@ -90,16 +106,19 @@ class SolveReport:
         return None
 
 
-def solver(budget=Budget()):
+def solver(budget=Budget(), settings=None):
     engine = cp_model.CpSolver()
     engine.parameters.random_seed = SEED
     engine.parameters.num_workers = 1
     engine.parameters.max_number_of_conflicts = max(budget.conflicts, 0)
     engine.parameters.max_deterministic_time  = max(budget.dtime, 0.0)
+    for name, value in (settings or {}).items():
+        setattr(engine.parameters, name, value)
     return engine
 
 
-def solve_lexicographic(model, objectives, name, budget=Budget(), least=None, later=None):
+def solve_lexicographic(model, objectives, name, budget=Budget(), least=None, later=None,
+                        settings=None):
     """Solve each (label, expression, sense) in turn, holding earlier optima.
 
     An objective may carry a fourth item, a list of expressions whose least
@@ -108,7 +127,8 @@ def solve_lexicographic(model, objectives, name, budget=Budget(), least=None, la
     given, caps the stages after the first. A later stage that finds nothing
     within what is left keeps the solution of the stage before. Where the
     first stage's value ends below least, the later stages are not run and
-    the model is REFUSED. Each stage is (label, status, value, bound, dtime).
+    the model is REFUSED. settings, where given, are CP-SAT parameters.
+    Each stage is (label, status, value, bound, dtime, conflicts).
     """
     report = SolveReport(name=name)
     proto  = model.Proto()
@@ -122,13 +142,13 @@ def solve_lexicographic(model, objectives, name, budget=Budget(), least=None, la
                           later.dtime - (report.dtime - first.dtime))
             left = Budget(min(left.conflicts, rest.conflicts), min(left.dtime, rest.dtime))
         if (left.spent or stop) and best is not None:
-            report.stages.append((label, "NOT_RUN", None, None, None))
+            report.stages.append((label, "NOT_RUN", None, None, None, None))
             continue
         if sense == "max":
             model.Maximize(expression)
         else:
             model.Minimize(expression)
-        engine = solver(left)
+        engine = solver(left, settings)
         status = engine.Solve(model)
         report.conflicts += engine.NumConflicts()
         report.dtime     += engine.deterministic_time
@@ -137,10 +157,10 @@ def solve_lexicographic(model, objectives, name, budget=Budget(), least=None, la
             first = Budget(report.conflicts, report.dtime)
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             report.stages.append((label, engine.StatusName(status), None, None,
-                                  engine.deterministic_time))
+                                  engine.deterministic_time, engine.NumConflicts()))
             if best is None:
                 report.status = engine.StatusName(status)
-                report.stages += [(other[0], "NOT_RUN", None, None, None)
+                report.stages += [(other[0], "NOT_RUN", None, None, None, None)
                                   for other in objectives[1:]]
                 raise SolveError(f"{name}: {label} stage ended {engine.StatusName(status)} "
                                  f"after {report.conflicts} conflicts and "
@@ -150,7 +170,7 @@ def solve_lexicographic(model, objectives, name, budget=Budget(), least=None, la
         value   = min(engine.Value(term) for term in least_of[0]) if least_of else reached
         bound   = round(engine.BestObjectiveBound())
         report.stages.append((label, engine.StatusName(status), value, bound,
-                              engine.deterministic_time))
+                              engine.deterministic_time, engine.NumConflicts()))
         if sense == "max":
             model.Add(expression >= reached)
         else:
@@ -201,11 +221,13 @@ def figure(number, places=0):
 
 
 def stage_text(stages):
-    """Each stage as label=value/bound/dtime, with - where a stage has none."""
+    """Each stage as label=value/bound/dtime/conflicts, with - where a stage
+    has none."""
     if not stages:
         return "-"
-    return " ".join(f"{label}={figure(value)}/{figure(bound)}/{figure(dtime, 3)}"
-                    for label, _, value, bound, dtime in stages)
+    return " ".join(f"{label}={figure(value)}/{figure(bound)}/{figure(dtime, 3)}/"
+                    f"{figure(conflicts)}"
+                    for label, _, value, bound, dtime, conflicts in stages)
 
 
 def report_row(model, report):
@@ -225,8 +247,9 @@ def report_row(model, report):
         raise ReportError(f"{model}: {report.dtime!r} is not a deterministic time")
     if not isinstance(report.seconds, Real) or report.seconds < 0:
         raise ReportError(f"{model}: {report.seconds!r} is not a time in seconds")
-    if not all(len(stage) == 5 for stage in report.stages):
-        raise ReportError(f"{model}: a stage is not (label, status, value, bound, dtime)")
+    if not all(len(stage) == 6 for stage in report.stages):
+        raise ReportError(f"{model}: a stage is not (label, status, value, bound, dtime, "
+                          f"conflicts)")
     if report.drawn and report.status not in ("OPTIMAL", "FEASIBLE"):
         raise ReportError(f"{model}: a model that ended {report.status} cannot be drawn")
 
@@ -259,18 +282,44 @@ def parse_row(line, where):
         raise ReportError(f"{where}: drawn is {drawn!r}, not yes or no")
     if drawn == "yes" and status not in ("OPTIMAL", "FEASIBLE"):
         raise ReportError(f"{where}: a model that ended {status} cannot be drawn")
-    parsed = [] if stages == "-" else [STAGE.fullmatch(b) for b in stages.split(" ")]
-    if not all(parsed):
-        raise ReportError(f"{where}: unparsed stages {stages!r}")
+    parsed = stage_work(stages, where)
 
     # each stage is rounded to 0.001 on its own
-    times = [float(m[3]) for m in parsed if m[3] != "-"]
+    times = [stage.dtime for stage in parsed if stage.dtime is not None]
     if abs(sum(times) - float(dtime)) > 0.0005 * (len(times) + 1):
         raise ReportError(f"{where}: the stages spent {sum(times):.3f} of deterministic time, "
                           f"not {dtime}")
+    counts = [stage.conflicts for stage in parsed if stage.conflicts is not None]
+    if sum(counts) != int(conflicts):
+        raise ReportError(f"{where}: the stages spent {sum(counts)} conflicts, not {conflicts}")
+    for stage in parsed:
+        if (stage.dtime is None) != (stage.conflicts is None):
+            raise ReportError(f"{where}: stage {stage.label} gives one of its time and its "
+                              f"conflicts")
+        if stage.value is not None and stage.dtime is None:
+            raise ReportError(f"{where}: stage {stage.label} holds a value but spent nothing")
     if not SECONDS.fullmatch(seconds):
         raise ReportError(f"{where}: unparsed seconds {seconds!r}")
     return fields
+
+
+def stage_work(text, where):
+    """The stages of a report row as Stage, with None for each -."""
+    if text == "-":
+        return []
+    stages = []
+    for item in text.split(" "):
+        match = STAGE.fullmatch(item)
+        if not match:
+            raise ReportError(f"{where}: unparsed stage {item!r}")
+        value, bound, dtime, conflicts = (None if m == "-" else m for m in match.groups())
+        stages.append(Stage(
+            label=item.split("=")[0],
+            value=None if value is None else int(value),
+            bound=None if bound is None else int(bound),
+            dtime=None if dtime is None else float(dtime),
+            conflicts=None if conflicts is None else int(conflicts)))
+    return stages
 
 
 def read_report(text, cell):

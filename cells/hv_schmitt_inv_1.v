@@ -8,6 +8,6 @@ module hv_schmitt_inv_1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.602, 0.419);
+    (A => Y) = (0.557, 0.384);
   endspecify
 endmodule

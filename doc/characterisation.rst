@@ -1610,8 +1610,10 @@ hv_schmitt_inv_1 is the six-transistor inverting Schmitt trigger. Two
 series nFETs and two series pFETs switch Y, and a feedback nFET from the
 middle of the nFET stack to VDD and a feedback pFET from the middle of the
 pFET stack to VSS, both gated by Y, move the switching point up on a
-rising input and down on a falling one. Every nFET is 0.50 and every pFET
-0.92 wide, the widths of hv_inv_1.
+rising input and down on a falling one. The stack devices have the widths
+of hv_inv_1 (nFETs 0.50, pFETs 0.92). The feedback devices are narrower,
+0.30 (nFET) and 0.50 (pFET), which brings both switching points nearer VDD
+/ 2 than feedback devices at the stack widths did.
 
 benches/schmitt.sp sweeps the input from 0 to VDD and back in DC steps of
 0.0005 of VDD. Each step starts from the solution of the one before, so the
@@ -1626,7 +1628,8 @@ VDD, falling threshold at least 0.30 of VDD).
 The figures of the extracted netlist from ``signoff run`` of 2026-12-21 on
 this machine are given below, beside a transient run of
 benches/schmitt_ramp.sp on the schematic. That deck ramps the input up and
-down in 10 us each and reads the input where Y crosses VDD / 2.
+down in 10 us each and reads the input where Y crosses VDD / 2. The margin
+is the distance from each figure to its limit.
 
 .. list-table::
    :header-rows: 1
@@ -1638,37 +1641,53 @@ down in 10 us each and reads the input where Y crosses VDD / 2.
      - slow, sweep
      - slow, ramp
    * - vt_rise_frac (of VDD)
-     - 0.6212
-     - 0.6215
-     - 0.6327
-     - 0.6333
+     - 0.5722
+     - 0.5726
+     - 0.5907
+     - 0.5915
    * - vt_fall_frac (of VDD)
-     - 0.3403
-     - 0.3397
-     - 0.3503
-     - 0.3496
+     - 0.3773
+     - 0.3767
+     - 0.3913
+     - 0.3907
    * - hysteresis_v (V)
-     - 0.927
-     - 0.930
-     - 0.847
-     - 0.851
+     - 0.643
+     - 0.646
+     - 0.598
+     - 0.602
+   * - margin of vt_rise_frac to 0.70
+     - 0.128
+     -
+     - 0.109
+     -
+   * - margin of vt_fall_frac to 0.30
+     - 0.077
+     -
+     - 0.091
+     -
+   * - margin of hysteresis_v to 0.30 V
+     - 0.343
+     -
+     - 0.298
+     -
 
-The narrowest margin is that of the falling threshold at the slow corner,
-0.050 of VDD above its limit, and the rising threshold keeps 0.067 of VDD
-below its limit there. A schematic with feedback devices of 0.30 (nFET) and
-0.50 (pFET) centres the thresholds better (0.591 and 0.391 of VDD at the
-slow corner, 0.60 V of hysteresis) and was built by the generator at the
-same width of 3.84, but the step from 0.50 to 0.30 within the nFET row
-drew a Metal1 notch under M1.b (0.18) that the kit's DRC refuses, although
-the generator called the cell built. The library therefore keeps one width
-a row until the generator draws width steps without a notch.
+The narrowest margin of a threshold is that of the falling threshold at the
+typical corner, 0.077 of VDD above its limit, and at the slow corner both
+thresholds keep 0.09 to 0.11 of VDD. With feedback devices at the
+stack widths, the library's earlier cell kept 0.050 of VDD on the falling
+threshold and 0.067 on the rising threshold at the slow corner, with 0.847
+V of hysteresis. The narrower feedback devices trade hysteresis, which
+keeps about twice its limit, for room on both thresholds. A width step in
+a row used to draw a Metal1 notch under M1.b, which is why the cell kept one
+width a row until the generator filled same-net notches (Cell Generator,
+section 2.2).
 
 tests/test_benches.py holds the bench to a second simulation. It runs the
 bench through ``signoff sim`` on the schematic and benches/schmitt_ramp.sp
 with ngspice at both corners, and requires the thresholds to agree within
-0.005 of VDD and the hysteresis within 0.02 V. The two thresholds lie 0.28
-of VDD apart, so a swap of rise and fall, or a hysteresis off by a factor
-of two, fails the test. Stand-in cells in tests/cases/bench, a switch with a
+0.005 of VDD and the hysteresis within 0.02 V. The two thresholds lie about
+0.2 of VDD apart, so a swap of rise and fall, or a hysteresis off by a
+factor of two, fails the test. Stand-in cells in tests/cases/bench, a switch with a
 pull-up whose thresholds are set fractions of VDD, put the hysteresis
 just inside its limit (0.3015 V at the slow corner) and each row just past
 it (0.2985 V, 0.70125 and 0.29875 of VDD), and a stand-in whose output
@@ -1676,9 +1695,14 @@ never switches leaves every row unmeasured, which fails.
 
 The planted fault schmitt_input_moved (tests/faults) moves the input A from
 the upper nFET of the stack to the nFET feedback device, whose gate Y takes
-its place. In a schematic simulation the two thresholds then meet at 0.42
-of VDD (typical), and Y only falls to 0.27 of VDD. The patched schematic
-does not build, because no routing found within the budget leaves pin Y
-two access points, so the faults check of ``signoff run`` counts no catch,
-and the fault is listed in signoff/pending as a miss.
+its place. The bench was run on the patched schematic with ``signoff sim
+signoff/hvcells.toml schmitt --schematic`` at both corners before the
+generator was changed to build it. The two thresholds meet at 0.4194 of
+VDD at the typical corner and 0.4504 at the slow corner, so the hysteresis
+is 0.0000017 V and -0.0000012 V, and the hysteresis row fails at both.
+Y only falls to 0.195 of VDD with A at VDD (an operating point of ngspice at
+the typical corner). The generator builds
+the patched schematic at 4.32 (Cell Generator, section 1), and the faults
+check of ``signoff run`` reports the fault caught by
+spec:schmitt_hysteresis.
 

@@ -1186,3 +1186,155 @@ calculation, not by a run near 39.36.
        which refuses it.
      - tests/test_netlist.py (tests/cases/floating_island.spice and
        shorted_gate.spice stop the reader and the build with exit 1).
+
+
+13 Findings of the Schmitt fault and the budget margin
+======================================================
+
+The plan's findings R62, R63 and R65 are met here, with the planted fault
+that the third review left uncaught and the project's own R57 and R61. R74
+to R79 were found while doing so. The figures come from ``make`` and ``make
+cells cases`` with six jobs on this machine on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - fault
+     - high
+     - schmitt_input_moved was not caught: its patched schematic, whose
+       upper stack nFET has its gate on its own drain Y, did not build, and
+       the faults check of ``signoff run`` counts a failed build as no
+       catch.
+     - The routing models of the patched schematic were not decided within
+       the budget (R74). With the solver settings of Cell Generator,
+       section 3.4, its ten placements at 3.84 are proved unroutable with
+       two points on every pin, and it builds at 4.32 with three on-grid
+       points on Y. The patch was rebased on the new feedback widths of
+       R57 and makes the same move.
+     - The faults check of ``signoff run`` in CI (caught by
+       spec:schmitt_hysteresis), tests/test_margin.py (the patched build
+       within the margin), and the cases diode_n, diode_p and
+       schmitt_pgate.
+   * - R57
+     - medium
+     - hv_schmitt_inv_1 kept one width a row, with 0.050 of VDD to spare on
+       its falling threshold at the slow corner.
+     - Width steps are drawn without a notch since R68. The feedback
+       devices are 0.30 (nFET) and 0.50 (pFET), and the thresholds keep
+       0.077 to 0.128 of VDD from their limits at both corners, with 0.598
+       V of hysteresis at the slow corner (Characterisation of the 3.3 V
+       Cells, section 11).
+     - The drc, lvs and spec items of hv_schmitt_inv_1 in ``signoff run``,
+       and tests/test_benches.py (the sweep against a transient ramp).
+   * - R61
+     - medium
+     - hv_dfrbp_1 spent 24.8 of the 27.0 budget and 76,527 of the 100,000
+       conflicts, 62,817 of them in its two cluster order models.
+     - The order model places each pin linearly in the cluster's start and
+       flip (Cell Generator, section 3.4). The two order models spend 544
+       and 603 conflicts, the flip-flop 12,029 conflicts and 7.6 of
+       deterministic time, with the same layout.
+     - tests/test_margin.py (hv_dfrbp_1 at 6.969 and 11,798 conflicts),
+       and ``make cells`` in CI.
+   * - R62
+     - high
+     - A routing drawn FEASIBLE ran its later stages to the limit, so a
+       margin on the whole spend failed whatever the cell's real margin.
+     - The figure is the work of the budget at the end of the drawn
+       routing's weakest stage, and later stages may run on (Cell
+       Generator, section 3.5). Each library cell's figure is in that
+       section and in reports/margin.csv.
+     - tests/test_margin.py (16.200 passes and 16.201 fails, later stages
+       left out, a cut budget against the figure, and every library cell
+       from the make build).
+   * - R63
+     - medium
+     - Whether the fault is caught would turn on where the limit cuts the
+       search, and the fault needs a device whose gate is on its own drain.
+     - The project's bench was run on the patched schematic first. It
+       gives a hysteresis of 0.0000017 V at the typical corner and
+       -0.0000012 V at the slow corner, against 0.643 and 0.598 V for the
+       cell, so the fault breaks the hysteresis row. The generator draws a
+       gate on its own drain as an ordinary net (Cell Generator, section
+       1), in either row and on a pin.
+     - ``signoff sim signoff/hvcells.toml schmitt --schematic`` on a
+       patched copy at both corners; the cases diode_n and diode_p (one a
+       row, the gate net the output pin, built with seven points on Y) and
+       schmitt_pgate; the faults check in CI.
+   * - R65
+     - low
+     - The margin watched only deterministic time.
+     - It also holds conflicts to 60,000 and each placement before the
+       drawn routing to 60 % of the placement's own limit.
+     - tests/test_margin.py (60,000 and 60,001 conflicts, placements at
+       0.600, 0.601, 6,000 and 6,001).
+   * - R74
+     - high
+     - CP-SAT's probing took most of a routing model's work. The across
+       routing of hv_schmitt_inv_1 spent 19.3 in its weakest stage, and
+       the across routings of the patched schematic at 3.84 ended
+       undecided after 12.0.
+     - Routing models run with cp_model_probing_level = 0. The cell's
+       weakest stage ends at 0.8, and those routings are proved
+       infeasible after 0.4. hv_inv_1, hv_inv_4 and hv_nor2_1 moved some
+       Metal1 with equal stage values and access counts (R60).
+     - tests/test_margin.py and tests/test_solver.py (the budget cuts of
+       the weakest stage, set again for the faster search), and the
+       signoff run of every rebuilt cell.
+   * - R75
+     - medium
+     - hv_xor2_1's placement spent 6,769 conflicts after its width, past
+       60 % of the placement's own limit.
+     - Placement models run with the fullest LP relaxation and without
+       probing. hv_xor2_1 spends 719 conflicts and 0.313 of deterministic
+       time, and every library cell and case has the placement it had,
+       except mux2i, whose placements used to stop at the limit.
+     - tests/test_margin.py, and tests/test_solver.py (span_proof.spice at
+       a conflict limit of 150).
+   * - R76
+     - medium
+     - A routing refused for its weakest pin widened the cell at once,
+       with neither Metal2 nor another placement of the same width tried.
+       nest4 failed once its second placement changed with R75.
+     - A refused routing goes on to the next routing model, and a
+       placement that none of them routes is refused like an infeasible
+       one (Cell Generator, section 3). nest4 builds at 4.80.
+     - tests/test_solver.py (a pin short on every model refuses the
+       placement before the cell widens), and nest4 in ``make cases``.
+   * - R77
+     - low
+     - Two faults of the random draws at review kept every item of
+       ``signoff run`` passing: the tap's pSD box ending pSD_c1 below the
+       top of the substrate tie, and the clause that keeps Metal1 nodes
+       near a drawn pad for its net dropped.
+     - The tap's fault is caught by the project's own test of the pSD
+       enclosure (tests/test_ties.py), which was already there. The clause
+       had no test of its own, because every other shape near a pad is
+       held apart by another clause. tests/test_clauses.py forces another
+       net on a node near a gate contact. Both are [[fault]] entries in
+       signoff/hvcells.toml.
+     - The faults check of ``signoff run`` (tap_psd_short and
+       pad_node_clause_dropped), and the two tests.
+   * - R78
+     - low
+     - The point where a stage found its kept solution cannot be read in
+       deterministic time: the solution callback reported 0.004 for a
+       solution found after 485 of 1,772 conflicts in a stage of 0.628.
+     - The margin is read at the end of the stage, which is never earlier
+       (Cell Generator, section 3.5).
+     - tests/test_margin.py (a cut budget against the figure).
+   * - R79
+     - low
+     - A failing case costs more seconds than before for the same budget.
+       mux2i spends its 27.0 in 164 to 190 s of one core, against 86 s,
+       because many of its models are proved infeasible in the presolve
+       with almost no deterministic time.
+     - None. The budget is counted in deterministic time and conflicts,
+       never in seconds, and the case stops within about three minutes.
+     - The cases line of the CI stage times.

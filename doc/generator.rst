@@ -70,6 +70,17 @@ was infeasible in every placement (the cases stack3_mixed and nor3_narrow
 of section 5). A model whose rows hold one span each has no steps stage and
 is the same model as before, so no library cell moved.
 
+A device whose gate is on the net of its own drain or source, such as a
+diode-connected load or the stack device of the planted fault
+schmitt_input_moved, needs nothing of its own. The gate piece and the
+contact strip are two terminals of one net, which the routing joins like
+any other pair, and the net may be a pin. The cases diode_n and diode_p
+hold such a device in each row with its gate net as the output pin, and
+schmitt_pgate moves the Schmitt trigger's input on the pFET side (section
+5). The patched schematic of the fault used to fail because its routing
+models were not decided within the budget (section 3.4), not for want of a
+way to draw it.
+
 A schematic must name its subcircuit as its file, because the views are
 named after the subcircuit and the outcome file after the file.
 
@@ -202,9 +213,9 @@ CP-SAT's deterministic time, never in seconds. Deterministic time bounds the
 work that CP-SAT spends outside its search (loading, presolve, probing),
 which the count of conflicts does not see. Each model gets what is left of
 the budget, and a model that reaches the limit with a solution keeps it and
-reports FEASIBLE with the value and bound of each stage. The budget and the
-placement limit of section 3.1 are given below beside what the largest
-library cells spend.
+reports FEASIBLE with the value, bound, deterministic time and conflicts of
+each stage. The budget and the placement limit of section 3.1 are given
+below beside what the largest library cells spend.
 
 .. list-table::
    :header-rows: 1
@@ -217,38 +228,41 @@ library cells spend.
    * - budget of one cell (CONFLICT_CAP, DTIME_CAP in cellgen/solve.py)
      - 100,000
      - 27.0
-     - 91 for mux2i, which spends it all
+     - 164 to 190 for mux2i, which spends it all
    * - placement stages after the width (PLACE_CONFLICTS, PLACE_DTIME)
      - 10,000
      - 1.0
      -
-   * - hv_dfrbp_1, every model together
-     - 76,527
-     - 24.8
-     - 108
-   * - hv_xor2_1
-     - 8,048
-     - 19.0
-     - 84
+   * - hv_schmitt_inv_1, every model together
+     - 15,420
+     - 13.5
+     - 51
+   * - hv_dfrbp_1
+     - 12,029
+     - 7.6
+     - 25
 
-The figures come from the outcome files of ``make cells cases JOBS=4`` on
-this machine, with other runs on the other cores, so the seconds are only a
-guide. The deterministic time is the same on every machine with the pinned
-ortools. The budget stays above hv_dfrbp_1's spend with a margin of about a
-tenth, and a failing cell of up to 16 fingers stops within about one and a
-half minutes of one core.
+The figures come from the outcome files of ``make cells cases JOBS=6`` on
+this machine on 2026-12-21, with other runs on the other cores, so the
+seconds are only a guide. The deterministic time is the same on every
+machine with the pinned ortools. A failing cell of up to 16 fingers stops
+within about three minutes of one core. Most of that goes into models that
+CP-SAT proves infeasible in its presolve, which costs seconds but almost no
+deterministic time.
 
-A placement that routing refuses is cut from the placement model, and the
-placer is asked again until the budget is spent. When no placement is left
-at a width, every placement is tried again a site wider, and a placement
-whose pins have access is widened by a site for a pin with fewer than two
-access points, at most five widenings in all. A cell that cannot be built
-stops with its name and every cause once the budget is spent, and no GDS or
-LEF of it is written. CP-SAT checks its limit between steps, so the last
-model of a failing cell may end a small step past the budget. The unit tests
-allow 0.25 of deterministic time for that step. The largest step seen was
-0.14, in the unit test's build of mux2i with a budget of 1.5, and 0.05 for
-oai22 in the build above.
+A routing is tried on Metal1 alone, then with Metal2, then with Metal2
+across, and the next is tried where one is infeasible or is refused for a
+pin with fewer than two access points (section 3.3). A placement that none
+of them routes is cut from the placement model, and the placer is asked
+again until the budget is spent. When no placement is left at a width,
+every placement is tried again a site wider, at most five widenings in all.
+A cell that cannot be built stops with its name and every cause once the
+budget is spent, and no GDS or LEF of it is written. CP-SAT checks its limit
+between steps, so the last model of a failing cell may end a small step
+past the budget. The unit tests allow 0.25 of deterministic time for that
+step. The largest step seen was 0.14, in a unit test's build of mux2i with
+a budget of 1.5 before the solver settings of section 3.4. No cell or case
+of the build above ended past 27.000.
 
 
 3.1 Placement limit
@@ -256,25 +270,25 @@ oai22 in the build above.
 
 The width stage of a placement runs within what is left of the budget,
 because a cell must never come out wider for want of a proof. The stages
-after it (split columns, span, access estimate and order) only choose among
-placements of that width, and they stop at a limit of their own, 10,000
-conflicts and 1.0 of deterministic time, taken within the budget. Without
-it, the span stage of an eight-finger gate could take most of the budget to
-prove its optimum: tests/cases/solver/span_proof.spice spends about 33,000
-conflicts on its first placement, and the second placement of the case
-nest4 spent 50,023, after which the routing of its third placement had
-nothing left and the case failed. With the limit, the stages after the width
-spend at most a tenth of the conflicts and 1/27 of the deterministic time,
-so the routing of the first placement always has most of the budget. A
-stage stopped by the limit keeps its solution, the stages after it are
-NOT_RUN, and the placement reports FEASIBLE. CP-SAT checks the conflict count
-between steps, so the stages may end a few hundred conflicts past it. The
-placements of mux2i and nest4 that reached the limit spent 10,066 to 10,661
-conflicts, their width stage included. The largest library spend
-after the width is hv_xor2_1's 6,769 conflicts and 0.221 of deterministic
-time, so no library placement changed. tests/test_solver.py places hv_xor2_1
-with a limit 0.001 above and below what it needs and span_proof.spice at the
-limit.
+after it (split columns, steps, span, access estimate and order) only
+choose among placements of that width, and they stop at a limit of their
+own, 10,000 conflicts and 1.0 of deterministic time, taken within the
+budget, so that the routing of the first placement always has most of the
+budget. Before the limit, the span stage of an eight-finger gate could take
+most of the budget to prove its optimum: the second placement of the case
+nest4 once spent 50,023 conflicts, after which the routing of its third
+placement had nothing left. A stage stopped by the limit keeps its
+solution, the stages after it are NOT_RUN, and the placement reports
+FEASIBLE. CP-SAT checks the conflict count between steps, so the stages may
+end a few hundred conflicts past it.
+
+With the solver settings of section 3.4 the span proofs are short. The
+largest library spend after the width is hv_xor2_1's 719 conflicts and
+0.313 of deterministic time, tests/cases/solver/span_proof.spice needs about
+450 conflicts (about 33,000 with CP-SAT's default settings), and no case
+reached the limit in the build of section 3. tests/test_solver.py places
+hv_xor2_1 with a limit 0.001 above and below what it needs, and
+span_proof.spice with a conflict limit of 150.
 
 
 3.2 Width limit
@@ -319,20 +333,204 @@ is the count that the build reads back from the same solution. The build
 compares the two and stops on a difference, as a fault of the generator.
 
 A routing whose weakest stage ends below two points is REFUSED at once,
-before its later stages are solved, and the joining route of a clustered
-cell is refused in the same way. A routing whose weakest stage reached two
-points is drawn even when the budget ends in that stage or a later one. The
-stages not run are NOT_RUN, the status is FEASIBLE, and the row of the
-routing that is drawn is marked ``yes`` in the drawn column of the solver
-report (README, section 1).
+before its later stages are solved, and the build goes on to the next
+routing model of the same placement (section 3). The joining route of a
+clustered cell is refused in the same way. A routing whose weakest stage
+reached two points is drawn even when the budget ends in that stage or a
+later one. The stages not run are NOT_RUN, the status is FEASIBLE, and the
+row of the routing that is drawn is marked ``yes`` in the drawn column of
+the solver report (README, section 1).
+
+Until this change a routing refused for its weakest pin widened the cell
+by a site at once, so neither Metal2 nor another placement of the same
+width was tried. The case nest4 had built only because its placement limit
+cut the span stage of its second placement where that placement happened
+to route. Once the span proof ended (section 3.4), its second placement
+changed, its routing on Metal1 was refused with 0 points on pin A, and five
+widenings later the case failed. It now builds at 4.80 again.
 
 The solver report used to give each stage's bound alone. A routing of
 Y = !((A1 & A2) | B1) that stopped at the limit of the across model with one
 point on pin Y against a bound of 7 read ``weakest=7`` and was then refused
-for one point on pin Y. Its row now reads ``weakest=1/7/24.702`` and REFUSED.
+for one point on pin Y. Its row then read ``weakest=1/7/24.702`` and REFUSED.
 In 11 probe solves of hv_nand2_1 and that netlist stopped at the limit in the
 weakest stage, the solver's own value equalled the least count every time,
 so the bound in the report was the whole of the difference.
+
+
+3.4 Solver settings
+-------------------
+
+Every model runs with one worker and seed 1. Two models run with settings
+of their own (cellgen/solve.py), which change how fast CP-SAT proves a stage
+but not what a stage holds, so an optimum that is unique stays the same.
+They are given below with the reason for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - models
+     - CP-SAT parameters
+     - reason
+   * - routing
+     - cp_model_probing_level = 0
+     - Probing in the presolve took most of the work of a routing model and
+       fixed little. The across routing of hv_schmitt_inv_1 spent 19.3 of
+       deterministic time in its weakest stage with probing and 0.8 without
+       it, and the across routings of the patched Schmitt schematic at 3.84
+       ended undecided after 12.0 with probing and were proved infeasible
+       after 0.4 without it.
+   * - placement
+     - cp_model_probing_level = 0, linearization_level = 2
+     - The fullest LP relaxation proves the span of a placement in about a
+       tenth of the conflicts. hv_xor2_1 needed 6,769 conflicts after its
+       width with the default settings and needs 719.
+
+The cluster order model of a clustered cell keeps CP-SAT's default settings
+but places each pin linearly. A cluster starts after the widths of the
+clusters before it, which is a sum over ordering literals, and a pin's place
+is the cluster's start plus its offset, plus the change in offset where the
+cluster is mirrored. The model used to bound each net's span with one
+implication for each position and flip of each pin, and its LP relaxation
+was loose. hv_dfrbp_1's two order models spent 33,949 and 28,868 conflicts
+that way and spend 544 and 603 now, with the same span and order values and
+the same layout.
+
+The settings moved three library cells. The routing optimum of a cell is
+not unique (design review R60), and hv_inv_1, hv_inv_4 and hv_nor2_1 came
+out with every stage value equal and some Metal1 elsewhere, and the same
+access counts. hv_schmitt_inv_1 changed with its feedback widths
+(Characterisation of the 3.3 V Cells, section 11) and gained an on-grid point
+on pin Y. Every other library cell is byte-equal to the build before the
+change.
+
+
+3.5 Budget margin
+-----------------
+
+A cell whose drawing is found only near the end of its budget is lost to
+the first change that makes any of its models a little harder, so every
+library cell, and the patched schematic of the planted fault
+schmitt_input_moved, must settle its drawing within 60 % of each limit. The
+figure of a drawn routing (and of the join of a clustered cell) is the work
+of the cell's budget at the end of its weakest-pin stage: what every model
+before it spent, plus that stage. Each placement that found a placement
+before it is held to 60 % of the placement's own limit with the work of its
+stages after the width. The later stages of the drawn routing may still run
+to the limit. cellgen/margin.py reads the figures from the solver report
+and writes reports/margin.csv in ``make views``. The limits are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - deterministic time
+     - conflicts
+   * - weakest stage of a drawn routing or join, from the start of the budget
+     - 16.2 (60 % of 27.0)
+     - 60,000
+   * - stages after the width of a placement before it
+     - 0.6 (60 % of 1.0)
+     - 6,000
+
+The end of the stage is used because that is where its value is settled.
+A solution callback could give the point where the kept solution was found,
+but CP-SAT's deterministic time does not advance in the callback during the
+search: the weakest stage of a trial build reported its solution at 0.004
+of deterministic time after 485 of its 1,772 conflicts, in a stage of 0.628.
+The end of the stage is never earlier than the point where the value was
+found, so the figure errs on the safe side.
+
+Each library cell's figure from ``make cells cases JOBS=6`` on this machine
+on 2026-12-21 is given below, the drawn routing beside the placement
+nearest its limit. Every cell is inside the margin, and so is the patched
+Schmitt schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 16 14 10 10
+
+   * - cell
+     - drawn routing
+     - dtime
+     - conflicts
+     - placement dtime
+     - placement conflicts
+   * - hv_inv_1
+     - routing 1 metal1
+     - 0.002
+     - 15
+     - 0.000
+     - 2
+   * - hv_inv_4
+     - routing 1 metal1
+     - 0.128
+     - 239
+     - 0.010
+     - 11
+   * - hv_nand2_1
+     - routing 1 metal1
+     - 0.032
+     - 180
+     - 0.000
+     - 9
+   * - hv_nor2_1
+     - routing 1 metal1
+     - 0.037
+     - 172
+     - 0.000
+     - 3
+   * - hv_buf_2
+     - routing 1 metal1
+     - 0.019
+     - 144
+     - 0.009
+     - 62
+   * - hv_xor2_1
+     - routing 1 metal1
+     - 0.424
+     - 873
+     - 0.313
+     - 719
+   * - hv_schmitt_inv_1
+     - routing 1 across
+     - 0.800
+     - 2,016
+     - 0.021
+     - 95
+   * - hv_dfrbp_1
+     - joining 2
+     - 6.969
+     - 11,798
+     - 0.010
+     - 31
+   * - hv_tiehi
+     - routing 1 metal1
+     - 0.002
+     - 17
+     - 0.000
+     - 2
+   * - hv_tielo
+     - routing 1 metal1
+     - 0.002
+     - 20
+     - 0.000
+     - 2
+   * - patched hv_schmitt_inv_1
+     - routing 5 across
+     - 2.953
+     - 4,711
+     - 0.036
+     - 120
+
+tests/test_margin.py holds every library cell and the patched schematic to
+the margin, with a weakest stage settled at 16.200 and at 16.201, at
+60,000 and 60,001 conflicts, and placements at 0.600 and 0.601 and at 6,000
+and 6,001 conflicts. It rebuilds hv_nand2_1 with its budget cut just past
+its figure, which draws the same weakest pin, and with half of it, which
+draws nothing.
 
 
 4 Outcome file
@@ -378,17 +576,12 @@ The cases in tests/cases/route are netlists of the kinds that a growing
 library needs. ``make cases`` builds them into build/cases after the
 library, with ``cellgen.build --cases``, which records a failing case in its
 outcome file without failing the run. A crash still fails it, and a library
-cell that fails still fails ``make cells``. In the CI run of commit a7a7e65
-on a fresh clone with two cores, ``make cases`` took 4.6 minutes, and the
-second build of every cell and case in the determinism test 6.8. signoff/cases.toml lists the
+cell that fails still fails ``make cells``. signoff/cases.toml lists the
 cases with hv_inv_1 and hv_tap, and ``make test`` runs ``signoff run
 signoff/cases.toml --only drc,lvs,abutment`` after the library's run. The
-cases are given below, widths beside the nearest sg13g2_stdcell cell. The
-figures of nest4 and oai21_narrow come from ``make cells cases lib JOBS=6``
-on this machine with the placement limit of section 3.1, those of nor2_np,
-nor3_narrow, stack3_mixed and tinv from ``make cells cases JOBS=5`` on this
-machine with the steps stage of section 1, and the others from that CI
-run.
+cases are given below, widths beside the nearest sg13g2_stdcell cell, with
+the deterministic time that each spent in ``make cells cases JOBS=6`` on
+this machine on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -405,92 +598,113 @@ run.
      - 3.36
      - sg13g2_a21oi_1, 2.40
      - built
-     - 6.4
+     - 0.9
    * - nand3
      - a stack of three nFETs
      - 3.36
      - sg13g2_nand3_1, 2.40
      - built
-     - 18.3
+     - 3.3
    * - nor3
      - a stack of three pFETs
      - 3.36
      - sg13g2_nor3_1, 2.40
      - built
-     - 24.5
+     - 2.6
    * - oai22
      - two stacks of parallel pairs, routed with Metal2
      - 3.84
      - sg13g2_a22oi_1, 2.88
      - built
-     - 27.0
+     - 3.6
    * - schmitt6
      - six-transistor Schmitt trigger, a supply at each row's feedback
        device, routed with Metal2 across
      - 3.84
      - none
      - built
-     - 27.0
+     - 5.2
    * - supply_gate
      - an nFET with its gate on VDD
      - 1.44
      - none
      - built
-     - 0.1
+     - 0.02
    * - ties2
      - a pFET with its gate on VSS and an nFET with its gate on VDD, which
        route only a site wider than the least width
      - 2.40
      - none
      - built
-     - 0.7
+     - 0.07
    * - narrow_pfet
      - an inverter with a 0.30 pFET
      - 1.44
      - sg13g2_inv_1, 1.44
      - built
-     - 0.1
+     - 0.01
    * - nor2_np
      - a NOR2 whose series pFETs are 0.30 and 0.92, which may not share
        diffusion
      - 2.88
      - none
      - built
-     - 1.3
+     - 0.2
    * - nor3_narrow
      - a NOR3 with nFETs of 0.40, 0.45 and 0.50 and series pFETs of 0.70,
        0.80 and 0.92, drawn widths under the row widths
      - 4.32
      - sg13g2_nor3_1, 2.40
      - built
-     - 2.6
+     - 0.5
    * - stack3_mixed
      - the core of a three-input C-element, a stack of three in each row
        with each device at its own width
      - 4.32
      - none
      - built
-     - 22.6
+     - 20.2
    * - tinv
      - a three-state inverter whose enable pins EN and EN_B each reach one
        gate contact
      - 2.40
      - sg13g2_einvn_2, 4.32, which holds its own enable inverter
      - built
-     - 1.3
+     - 0.2
    * - nest4
      - Y = !(A & ((C & D) | B)) at the row widths, a parallel pair
        nested in a series stack
      - 4.80
      - sg13g2_a22oi_1, 2.88
      - built
-     - 15.3
+     - 27.0
    * - oai21_narrow
      - Y = !((B | C) & A) with nFETs of 0.40 and pFETs of 0.70
      - 3.36
      - sg13g2_o21ai_1, 2.40
      - built
-     - 12.9
+     - 3.1
+   * - diode_n
+     - an nFET with its gate on its own drain, the output pin, pulled up by
+       a pFET on A
+     - 1.92
+     - none
+     - built
+     - 0.01
+   * - diode_p
+     - a pFET with its gate on its own drain, the output pin, pulled down
+       by an nFET on A
+     - 1.92
+     - none
+     - built
+     - 0.01
+   * - schmitt_pgate
+     - hv_schmitt_inv_1 with its input moved on the pFET side, the upper
+       stack pFET gated by its own drain Y
+     - 4.32
+     - none
+     - built
+     - 17.0
    * - mux2i
      - two transmission gates and an inverter (split columns)
      - none

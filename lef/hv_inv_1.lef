@@ -15,12 +15,12 @@ MACRO hv_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.88 1.18 1.005 1.34 ;
-        RECT 0.88 2.02 1.005 2.6 ;
+        RECT 0.88 1.18 1.005 1.76 ;
+        RECT 0.88 2.44 1.005 2.6 ;
         RECT 0.88 2.86 1.005 3.02 ;
-        RECT 1.005 0.89 1.04 2.44 ;
-        RECT 1.005 2.44 1.165 3.26 ;
-        RECT 1.04 0.89 1.165 2.18 ;
+        RECT 1.005 0.89 1.04 1.6 ;
+        RECT 1.005 1.6 1.165 3.26 ;
+        RECT 1.04 0.89 1.165 1.34 ;
     END
   END Y
   PIN A
@@ -28,8 +28,8 @@ MACRO hv_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.4 1.6 0.8 1.76 ;
-        RECT 0.4 1.76 0.56 2.18 ;
+        RECT 0.4 1.6 0.56 2.02 ;
+        RECT 0.4 2.02 0.8 2.18 ;
     END
   END A
   PIN VDD

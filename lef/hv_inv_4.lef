@@ -25,9 +25,11 @@ MACRO hv_inv_4
         RECT 1.835 2.6 1.995 3.26 ;
         RECT 1.995 2.86 2 3.02 ;
         RECT 2.25 1.18 2.41 1.6 ;
-        RECT 2.25 1.6 3.495 1.76 ;
-        RECT 3.28 2.02 3.495 2.18 ;
-        RECT 3.495 0.89 3.655 3.26 ;
+        RECT 2.25 1.6 3.655 1.76 ;
+        RECT 3.28 1.76 3.44 2.02 ;
+        RECT 3.28 2.02 3.655 2.18 ;
+        RECT 3.495 0.89 3.655 1.6 ;
+        RECT 3.495 2.18 3.655 3.26 ;
     END
   END Y
   PIN A

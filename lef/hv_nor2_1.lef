@@ -16,13 +16,12 @@ MACRO hv_nor2_1
     PORT
       LAYER Metal1 ;
         RECT 0.175 0.89 0.335 1.6 ;
-        RECT 0.175 1.6 1.835 1.76 ;
-        RECT 1.835 0.89 1.84 1.76 ;
+        RECT 0.175 1.6 1.84 1.76 ;
+        RECT 1.835 0.89 1.995 1.18 ;
+        RECT 1.835 1.18 2 1.34 ;
         RECT 1.835 2.44 2 2.6 ;
         RECT 1.835 2.6 1.995 3.26 ;
-        RECT 1.84 0.89 1.995 1.6 ;
-        RECT 1.84 1.6 2 2.44 ;
-        RECT 1.995 1.18 2 1.34 ;
+        RECT 1.84 1.34 2 2.44 ;
         RECT 1.995 2.86 2 3.02 ;
     END
   END Y

@@ -99,8 +99,8 @@ def test_flip_flop_joins_in_the_second_order():
     record = fresh_outcome(ROOT / "build", FLOP, sorted((ROOT / "cellgen").glob("*.py")))
     assert record.status == "built"
     rows = {row[0]: row for row in record.rows}
-    assert rows["joining 1"][5:8] == ("REFUSED", "no", "weakest=0/0/0.691 points=-/-/- "
-                                      "metal2=-/-/- order=-/-/-")
+    assert rows["joining 1"][5:8] == ("REFUSED", "no", "weakest=0/0/0.691/193 points=-/-/-/- "
+                                      "metal2=-/-/-/- order=-/-/-/-")
     assert rows["joining 2"][5:7] == ("OPTIMAL", "yes")
     assert rows["joining 2"][7].startswith("weakest=2/2/")
     assert "joining 3" not in rows

@@ -11,16 +11,16 @@ from conftest import CASES, ROOT
 
 PLACEMENT = SolveReport(name="p", variables=121, constraints=135, conflicts=1, dtime=0.001,
                         seconds=0.03, status="OPTIMAL",
-                        stages=[("width", "OPTIMAL", 5, 5, 0.0004),
-                                ("order", "OPTIMAL", 2187, 2187, 0.0006)])
+                        stages=[("width", "OPTIMAL", 5, 5, 0.0004, 1),
+                                ("order", "OPTIMAL", 2187, 2187, 0.0006, 0)])
 ROUTING   = SolveReport(name="r", variables=1442, constraints=5883, conflicts=950, dtime=0.512,
                         seconds=2.17, status="INFEASIBLE",
-                        stages=[("weakest", "INFEASIBLE", None, None, 0.512),
-                                ("points", "NOT_RUN", None, None, None)])
+                        stages=[("weakest", "INFEASIBLE", None, None, 0.512, 950),
+                                ("points", "NOT_RUN", None, None, None, None)])
 DRAWN     = SolveReport(name="r", variables=1442, constraints=5883, conflicts=950, dtime=0.512,
                         seconds=2.17, status="OPTIMAL", drawn=True,
-                        stages=[("weakest", "OPTIMAL", 4, 4, 0.412),
-                                ("points", "OPTIMAL", 15, 15, 0.100)])
+                        stages=[("weakest", "OPTIMAL", 4, 4, 0.412, 900),
+                                ("points", "OPTIMAL", 15, 15, 0.100, 50)])
 CAUSES    = ("hv_one routing: weakest stage ended INFEASIBLE after 950 conflicts",
              "hv_one: the budget of 1000 conflicts and 1.0 of deterministic time is spent")
 

@@ -35,11 +35,12 @@ def cases():
 def test_enough_cases():
     # stacks of three, transmission gates, supplies at the opposite row and
     # on gates, a pFET under 0.34 um alone and in a stack with a wider one,
-    # pins on one gate contact, and stacks whose devices differ in width
+    # pins on one gate contact, stacks whose devices differ in width, and
+    # gates on their own drain
     names = cases()
     assert {"nand3", "nor3", "mux2i", "schmitt6", "supply_gate", "ties2", "narrow_pfet",
             "nor2_np", "nest4", "oai21_narrow", "tinv", "stack3_mixed",
-            "nor3_narrow"} <= set(names)
+            "nor3_narrow", "diode_n", "diode_p", "schmitt_pgate"} <= set(names)
     for name in names:
         devices = read_netlist(ROUTE / f"{name}.spice").devices
         assert 1 <= len(devices) <= 16, name
@@ -76,6 +77,35 @@ def test_drawn_routing_reports_its_weakest_pin(name):
     drawn, least = drawn_rows(BUILD, ROUTE / f"{name}.spice")
     assert len(drawn) == 1 and drawn[0][0].startswith("routing ")
     assert drawn[0][7].startswith(f"weakest={least}/")
+
+
+# ---------------------------------------------------------------- a gate on its own drain
+def diodes(netlist):
+    return [d for d in netlist.devices if d.gate == "Y" and "Y" in (d.drain, d.source)]
+
+
+@pytest.mark.parametrize("name, kind", [("diode_n", "n"), ("diode_p", "p")])
+def test_gate_on_its_own_drain_in_each_row(template, name, kind):
+    netlist = read_netlist(ROUTE / f"{name}.spice")
+    assert [d.kind for d in diodes(netlist)] == [kind]
+    _, _, models, points = generate(netlist, template)
+    drawn = [report for _, report in models if report.drawn]
+    assert len(drawn) == 1 and drawn[0].value("weakest") >= 2
+    assert len({x for x, _ in points["Y"]}) >= 2
+
+
+def test_schmitt_with_its_input_moved_on_the_pfet_side():
+    netlist = read_netlist(ROUTE / "schmitt_pgate.spice")
+    assert [d.kind for d in diodes(netlist)] == ["p"]
+    drawn, least = drawn_rows(BUILD, ROUTE / "schmitt_pgate.spice")
+    assert len(drawn) == 1 and least >= 2
+
+
+def test_patched_schmitt_schematic_has_a_gate_on_its_own_drain():
+    path = ROOT / "build" / "faults" / "schmitt_input_moved" / "cells" / "hv_schmitt_inv_1.spice"
+    assert [d.kind for d in diodes(read_netlist(path))] == ["n"]
+    record = fresh_outcome(path.parents[1], path, SOURCES)
+    assert record.status == "built", "; ".join(record.causes)
 
 
 def copy_build(tmp_path, name):

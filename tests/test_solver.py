@@ -40,8 +40,9 @@ def test_reports_carry_status_and_bound(template):
     report = placement.report
     assert report.status in ("OPTIMAL", "FEASIBLE")
     assert [s[0] for s in report.stages] == ["width", "split", "span", "access", "order"]
-    assert all(len(s) == 5 for s in report.stages)
+    assert all(len(s) == 6 for s in report.stages)
     assert abs(sum(s[4] for s in report.stages) - report.dtime) < 1e-9
+    assert sum(s[5] for s in report.stages) == report.conflicts
     assert placement.width == 1440
 
 
@@ -49,10 +50,13 @@ class FakeRouting:
     def __init__(self, points):
         self.points = points
         least = min(len(found) for found in points.values())
-        self.report = SolveReport(name="fake", stages=[("weakest", "OPTIMAL", least, least, 0.0)])
+        self.report = SolveReport(name="fake", status="REFUSED" if least < 2 else "OPTIMAL",
+                                  stages=[("weakest", "OPTIMAL", least, least, 0.0, 0)])
 
 
-def test_pin_below_two_points_widens_then_fails(template, monkeypatch):
+def test_pin_below_two_points_refuses_the_placement_then_widens(template, monkeypatch):
+    # each width of the inverter holds one placement, and each is routed on
+    # Metal1, with Metal2 and with Metal2 across before it is refused
     import cellgen.build as build
     widths = []
 
@@ -62,9 +66,10 @@ def test_pin_below_two_points_widens_then_fails(template, monkeypatch):
 
     monkeypatch.setattr(build, "route", one_point)
     netlist = read_netlist(ROOT / "cells" / "hv_inv_1.spice")
-    with pytest.raises(build.BuildError, match="pin A has 1 access points"):
+    with pytest.raises(build.BuildError, match="pin A has 1 access points at 1440 nm") as failure:
         build.generate(netlist, template)
-    assert widths == [1440 + 480 * k for k in range(build.WIDENINGS + 1)]
+    assert widths == [1440 + 480 * k for k in range(build.WIDENINGS + 1) for _ in range(3)]
+    assert "no placement left to route at 1440 nm" in str(failure.value)
 
 
 def test_refused_placement_is_not_tried_again(template, monkeypatch):
@@ -211,15 +216,15 @@ def nand2(template):
 
 
 @pytest.mark.parametrize("metal2, across, cap, status", [
-    (False, False, 0.2, "FEASIBLE"), (True, False, 0.4, "FEASIBLE"), (True, True, 0.4, "FEASIBLE"),
-    (False, False, 0.1, "REFUSED"), (True, False, 0.2, "REFUSED"), (True, True, 0.2, "REFUSED")])
+    (False, False, 0.025, "FEASIBLE"), (True, False, 0.08, "FEASIBLE"), (True, True, 0.1, "FEASIBLE"),
+    (False, False, 0.01, "REFUSED"), (True, False, 0.02, "REFUSED"), (True, True, 0.02, "REFUSED")])
 def test_weakest_stage_at_the_limit_reads_back_its_value(nand2, template, metal2, across, cap,
                                                          status):
     from cellgen.build import weakest_pin
     netlist, shapes = nand2
     routing = route(netlist.name, shapes, netlist.ports, template,
                     budget=Budget(CONFLICT_CAP, cap), metal2=metal2, across=across)
-    label, stage, value, bound, _ = routing.report.stages[0]
+    label, stage, value, bound, _, _ = routing.report.stages[0]
     assert (label, stage) == ("weakest", "FEASIBLE") and value < bound
     assert [s[1] for s in routing.report.stages[1:]] == ["NOT_RUN"] * 4
     assert weakest_pin(routing.points, netlist.signals)[1] == value
@@ -229,7 +234,7 @@ def test_weakest_stage_at_the_limit_reads_back_its_value(nand2, template, metal2
 def test_budget_that_ends_in_a_later_stage_keeps_the_weakest_value(nand2, template):
     from cellgen.build import weakest_pin
     netlist, shapes = nand2
-    routing = route(netlist.name, shapes, netlist.ports, template, budget=Budget(CONFLICT_CAP, 0.4))
+    routing = route(netlist.name, shapes, netlist.ports, template, budget=Budget(CONFLICT_CAP, 0.05))
     assert routing.report.stages[0][1:3] == ("OPTIMAL", 4)
     assert routing.report.stages[1][1] == "FEASIBLE"
     assert weakest_pin(routing.points, netlist.signals)[1] == 4
@@ -237,7 +242,7 @@ def test_budget_that_ends_in_a_later_stage_keeps_the_weakest_value(nand2, templa
 
 def test_routing_found_within_the_budget_is_drawn(template):
     netlist = read_netlist(ROOT / "cells" / "hv_nand2_1.spice")
-    _, _, models, points = generate(netlist, template, budget=Budget(CONFLICT_CAP, 0.2))
+    _, _, models, points = generate(netlist, template, budget=Budget(CONFLICT_CAP, 0.021))
     (_, placement), (model, routing) = models
     assert model == "routing 1 metal1" and routing.drawn and not placement.drawn
     assert routing.status == "FEASIBLE" and routing.stages[0][2] == 2
@@ -249,7 +254,7 @@ def test_budget_that_ends_inside_the_weakest_stage_fails_with_its_cause(template
     netlist = read_netlist(ROOT / "cells" / "hv_nand2_1.spice")
     models = []
     with pytest.raises(BuildError) as failure:
-        generate(netlist, template, budget=Budget(CONFLICT_CAP, 0.03), models=models)
+        generate(netlist, template, budget=Budget(CONFLICT_CAP, 0.001), models=models)
     assert failure.value.causes[0].startswith("hv_nand2_1 routing: weakest stage ended UNKNOWN")
     assert "is spent" in failure.value.causes[-1]
     assert models[-1][1].status == "UNKNOWN" and not any(r.drawn for _, r in models)
@@ -257,7 +262,7 @@ def test_budget_that_ends_inside_the_weakest_stage_fails_with_its_cause(template
 
 def test_read_back_that_differs_from_the_stage_fails():
     routing = FakeRouting({"Y": [(480, 840), (960, 840)], "A": [(480, 1680), (960, 1680)]})
-    routing.report.stages = [("weakest", "FEASIBLE", 3, 7, 0.5)]
+    routing.report.stages = [("weakest", "FEASIBLE", 3, 7, 0.5, 10)]
     with pytest.raises(BuildError, match="reported 3 access points, but pin Y has 2"):
         read_back("hv_inv_1", routing, ["Y", "A"])
 
@@ -279,15 +284,18 @@ def test_placement_limit_just_past_its_figure(template):
 
 
 def test_placement_stops_at_its_conflict_limit(template):
-    # CP-SAT checks the conflict count between steps, so a stage may end a
-    # few hundred conflicts past it
+    # span_proof.spice needs about 450 conflicts after its width; CP-SAT
+    # checks the conflict count between steps, so a stage may end a few
+    # hundred conflicts past the limit
     netlist = read_netlist(CASES / "solver" / "span_proof.spice")
     fingers = fold(netlist, template)
     width = place(netlist.name, fingers, netlist.ports, template, limit=Budget(0, 0.0)).report
-    report = place(netlist.name, fingers, netlist.ports, template).report
-    assert PLACE_CONFLICTS <= report.conflicts - width.conflicts < PLACE_CONFLICTS + 1000
-    assert report.dtime - width.dtime <= PLACE_DTIME
+    free = place(netlist.name, fingers, netlist.ports, template).report
+    assert free.status == "OPTIMAL" and free.conflicts - width.conflicts > 300
+    report = place(netlist.name, fingers, netlist.ports, template, limit=Budget(150, 100.0)).report
+    assert 150 <= report.conflicts - width.conflicts < 150 + 300
     assert report.status == "FEASIBLE" and report.stages[0][1] == "OPTIMAL"
+    assert PLACE_CONFLICTS == 10000 and PLACE_DTIME == 1.0
 
 
 # ---------------------------------------------------------------- the make build

@@ -12,7 +12,8 @@ from cellgen.solve import REPORT_HEADER, REPORT_TITLE, ReportError, SolveReport,
 from conftest import CASES, ROOT
 
 SOLVER = CASES / "solver"
-STAGES = [("width", "OPTIMAL", 3, 3, 0.0123), ("order", "NOT_RUN", None, None, None)]
+STAGES = [("width", "OPTIMAL", 3, 3, 0.0123, 2),
+          ("order", "NOT_RUN", None, None, None, None)]
 
 
 def report(**values):
@@ -29,20 +30,23 @@ class NoStatus:
 # ---------------------------------------------------------------- writer
 def test_row_written():
     assert report_row("placement 1", report()) == \
-        "placement 1,37,39,2,0.012,OPTIMAL,no,width=3/3/0.012 order=-/-/-,0.01"
+        "placement 1,37,39,2,0.012,OPTIMAL,no,width=3/3/0.012/2 order=-/-/-/-,0.01"
 
 
 def test_failed_model_has_no_value_or_bound():
-    stages = [("weakest", "INFEASIBLE", None, None, 0.0123), ("order", "NOT_RUN", None, None, None)]
+    stages = [("weakest", "INFEASIBLE", None, None, 0.0123, 0),
+              ("order", "NOT_RUN", None, None, None, None)]
     row = report_row("routing 1 metal1", report(status="INFEASIBLE", stages=stages, conflicts=0))
-    assert row == "routing 1 metal1,37,39,0,0.012,INFEASIBLE,no,weakest=-/-/0.012 order=-/-/-,0.01"
+    assert row == ("routing 1 metal1,37,39,0,0.012,INFEASIBLE,no,"
+                   "weakest=-/-/0.012/0 order=-/-/-/-,0.01")
 
 
 def test_value_and_bound_in_their_places():
     # a routing stopped at the limit found 1 point against a bound of 7
-    stages = [("weakest", "FEASIBLE", 1, 7, 0.0123), ("points", "NOT_RUN", None, None, None)]
+    stages = [("weakest", "FEASIBLE", 1, 7, 0.0123, 2),
+              ("points", "NOT_RUN", None, None, None, None)]
     row = report_row("routing 1 across", report(status="REFUSED", stages=stages))
-    assert ",REFUSED,no,weakest=1/7/0.012 points=-/-/-," in row
+    assert ",REFUSED,no,weakest=1/7/0.012/2 points=-/-/-/-," in row
 
 
 def test_drawn_row_is_marked():
@@ -76,21 +80,29 @@ def test_unknown_status_fails(status):
 
 
 def test_negative_count_fails():
-    assert report_row("placement 1", report(conflicts=0))
+    assert report_row("placement 1", report(conflicts=0, stages=[
+        ("width", "OPTIMAL", 3, 3, 0.0123, 0)]))
     with pytest.raises(ReportError, match="not whole numbers"):
         report_row("placement 1", report(conflicts=-1))
 
 
 def test_negative_deterministic_time_fails():
-    assert report_row("placement 1", report(dtime=0.0, stages=[("width", "OPTIMAL", 3, 3, 0.0)]))
+    assert report_row("placement 1", report(dtime=0.0, stages=[
+        ("width", "OPTIMAL", 3, 3, 0.0, 2)]))
     with pytest.raises(ReportError, match="not a deterministic time"):
         report_row("placement 1", report(dtime=-0.001))
 
 
-@pytest.mark.parametrize("model, stages", [("placement,1", STAGES),
-                                           ("placement 1", [("Width", "OPTIMAL", 3, 3, 0.0123)]),
-                                           ("placement 1", [("width", "OPTIMAL", 3, 3)]),
-                                           ("placement 1", [("width", "OPTIMAL", 3, 3, 0.5)])])
+@pytest.mark.parametrize("model, stages", [
+    ("placement,1", STAGES),
+    ("placement 1", [("Width", "OPTIMAL", 3, 3, 0.0123, 2)]),
+    ("placement 1", [("width", "OPTIMAL", 3, 3, 0.0123)]),
+    ("placement 1", [("width", "OPTIMAL", 3, 3, 0.5, 2)]),
+    # conflicts of the stages that do not add up to the model's, one way
+    # and the other, and a stage with a time but no conflicts
+    ("placement 1", [("width", "OPTIMAL", 3, 3, 0.0123, 3)]),
+    ("placement 1", [("width", "OPTIMAL", 3, 3, 0.0123, 1)]),
+    ("placement 1", [("width", "OPTIMAL", 3, 3, 0.0123, None)])])
 def test_row_that_reads_back_garbled_fails(model, stages):
     with pytest.raises(ReportError):
         report_row(model, report(stages=stages))
@@ -112,7 +124,8 @@ def test_gathered_in_cell_order(tmp_path):
     assert [line.split(",")[:2] for line in lines[2:]] == [
         ["hv_one", "placement 1"], ["hv_one", "routing 1 metal1"], ["hv_one", "routing 1 metal2"]]
     assert lines[3] == ("hv_one,routing 1 metal1,1442,5883,950,0.512,INFEASIBLE,no,"
-                        "weakest=-/-/0.512 points=-/-/- metal2=-/-/- length=-/-/- order=-/-/-,2.17")
+                        "weakest=-/-/0.512/950 points=-/-/-/- metal2=-/-/-/- length=-/-/-/- "
+                        "order=-/-/-/-,2.17")
 
 
 def test_missing_report_fails(tmp_path):

@@ -53,8 +53,8 @@ The library is built and checked with two commands.
 |---|---|
 | `make` | makes the virtual environment `.venv` from requirements.txt if it is missing or older, generates every cell of cells/ into build/gds, build/lef, build/access, build/solver and build/outcome, builds the generator's own cases of tests/cases/route into build/cases, writes OpenROAD's pin access report build/access/pin_access.csv, extracts every cell into build/extracted and characterises it into build/lib/hv_cells_CORNER.lib and build/verilog/NAME.v, then places and routes the lock detector into build/flow and writes the worst setup and hold slack of each clock at both corners to build/flow/timing.csv (flow/block_timing.py) |
 | `make test` | does the same set-up, builds and characterises the cells and builds the cases, runs the unit tests (among them the kit's DRC deck on staggered rows of the built cells, cellgen/arrange.py, beside the others), builds the cells and the cases that built a second time and compares the two builds, writes the pin access report, places and routes the lock detector and writes its worst slacks, runs its testbench on the RTL and on the routed netlist, checks that the routed block uses every row cell (flow/routed_cells.py), then runs `signoff run signoff/hvcells.toml` and `signoff run signoff/cases.toml --only drc,lvs,abutment` |
-| `make cases` | builds the generator's cases into build/cases; a case that fails is recorded in build/cases/outcome/NAME.txt and does not fail the target |
-| `make views` | copies the built LEF views over the committed ones in lef/, the Liberty files to lib/, the Verilog models to cells/, the pin access report to reports/, and gathers the solver report of every cell into reports/solver.csv |
+| `make cases` | builds the generator's cases into build/cases; a case that fails is recorded in build/cases/outcome/NAME.txt and does not fail the target. It also builds the patched schematic of the planted fault schmitt_input_moved into build/faults/schmitt_input_moved |
+| `make views` | copies the built LEF views over the committed ones in lef/, the Liberty files to lib/, the Verilog models to cells/, the pin access report to reports/, gathers the solver report of every cell into reports/solver.csv, and writes where in the budget each cell's drawing was settled to reports/margin.csv (cellgen/margin.py) |
 
 Cells are generated in a pool of `JOBS` processes (`nproc` unless set, as in
 `make JOBS=2`), each running CP-SAT with one worker, and the largest netlists
@@ -67,7 +67,8 @@ run has one thread and a folder of its own under build/char/CORNER/CELL/,
 which keeps its deck and output.
 
 The solver report build/solver/NAME.csv has one row for each placement and
-routing model that was solved, with the columns below. reports/solver.csv
+routing model that was solved, with the columns below. The budget margin of
+doc/generator.rst (section 3.4) is read from it. reports/solver.csv
 holds the same rows with the cell name in front. The outcome file
 build/outcome/NAME.txt holds the same rows with the status and causes of
 the build, for a cell that fails as well.
@@ -80,7 +81,7 @@ the build, for a cell that fails as well.
 | dtime | CP-SAT's deterministic time spent on the model over every stage |
 | status | `OPTIMAL` when every stage is optimal, `FEASIBLE` when a solution was found but not every stage is optimal, `REFUSED` for a routing or join whose weakest pin has fewer than two access points, otherwise the CP-SAT status of the first stage (`INFEASIBLE`, `UNKNOWN`, `MODEL_INVALID`) |
 | drawn | `yes` for the routing or join that the layout is drawn from, else `no` |
-| stages | each stage as `label=value/bound/dtime`, with `-` where a stage has no value or bound, or was not run |
+| stages | each stage as `label=value/bound/dtime/conflicts`, with `-` where a stage has no value or bound, or was not run |
 | seconds | solver wall time, which varies from run to run and is left out of the determinism test |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the library is
@@ -103,7 +104,7 @@ from requirements.txt with `python3` (set `BASE_PYTHON` to choose another).
 | ngspice with the kit's OSDI models | characterisation (char/), one thread a run |
 | OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow), with Yosys and KLayout | the lock detector block (flow/), `NUM_CORES` set to `JOBS` |
 | Icarus Verilog | the lock detector testbench (tb/run.sh) |
-| GNU make, bc | build and CI stage times |
+| GNU make, bc, patch | build, CI stage times, and the patched schematic of a planted fault |
 
 Every package that the specification names is served under its own name.
 
