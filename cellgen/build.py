@@ -108,19 +108,32 @@ def generate(netlist, template, budget=Budget(), metal2=True, models=None):
             refused.append(placement.assignment)
         else:
             read_back(netlist.name, routing, netlist.signals)
-            routing.report.drawn = True
-            break
+            drawing = logic_cell(netlist.name, shapes, routing, template)
+            try:
+                finish_metal1(drawing, routing.points, netlist.signals, template)
+            except GeometryError as error:
+                # Metal1 that no fill or lengthening makes legal, such as a pad
+                # joined to its net by Metal2 alone, refuses the placement
+                failures.append(f"{error} at {placement.width} nm")
+                refused.append(placement.assignment)
+            else:
+                routing.report.drawn = True
+                break
         if remaining(budget, models).spent:
             failures.append(f"{netlist.name}: the budget of {budget} is spent")
             raise BuildError(failures)
     ends = {n for f in fingers for n in (f.left, f.right)}
     directions = {p: ("OUTPUT" if p in ends else "INPUT") for p in netlist.signals}
-    drawing = logic_cell(netlist.name, shapes, routing, template)
-    fill_notches(drawing, netlist.signals, template)
-    keep_points(drawing, routing.points, netlist.signals, template)
-    meet_metal1_area(drawing, netlist.signals, template)
     recount(drawing, routing.points, netlist.signals, template)
     return drawing, directions, models, routing.points
+
+
+def finish_metal1(drawing, points, pins, template):
+    """Notches filled, counted points kept clear and every piece of Metal1
+    lengthened to M1.d, in that order."""
+    fill_notches(drawing, pins, template)
+    keep_points(drawing, points, pins, template)
+    meet_metal1_area(drawing, pins, template)
 
 
 def generate_clustered(netlist, template, fingers, budget=Budget(), models=None):
@@ -130,6 +143,12 @@ def generate_clustered(netlist, template, fingers, budget=Budget(), models=None)
     models = [] if models is None else models
     built, failures, routed = [], [], {}
     parts = sub_netlists(netlist)
+    for part in parts:
+        count = len(fold(part, template))
+        if count > CLUSTER_FINGERS:
+            raise BuildError(f"{netlist.name}: the static gate of {', '.join(d.name for d in part.devices)} "
+                             f"folds into {count} fingers, more than the {CLUSTER_FINGERS} "
+                             f"that one routing model takes")
     least = sum(least_width(fold(part, template), template) for part in parts)
     within_width(netlist.name, least, template, "the row of its clusters at their least placements")
     for part in parts:
@@ -199,9 +218,7 @@ def generate_clustered(netlist, template, fingers, budget=Budget(), models=None)
         drawing.metal2.setdefault(net, []).append(box)
     for _, box in joined.vias:
         drawing.layers.setdefault("Via1", []).append(box)
-    fill_notches(drawing, netlist.signals, template)
-    keep_points(drawing, joined.points, netlist.signals, template)
-    meet_metal1_area(drawing, netlist.signals, template)
+    finish_metal1(drawing, joined.points, netlist.signals, template)
     recount(drawing, joined.points, netlist.signals, template)
 
     ends = {n for f in fingers for n in (f.left, f.right)}

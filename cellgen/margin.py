@@ -50,7 +50,8 @@ def cell_figures(rows, budget=Budget(), limit=PLACE_LIMIT, share=SHARE):
     gives the work of the cell's budget at the end of its weakest stage,
     where its value was settled, and each placement that found a placement
     before it the work of its later stages against the placement's own
-    limit."""
+    limit. A routing of a cell with no signal pin is read at the end of
+    its first stage."""
     figures, placements, drawn = [], [], False
     spent_dtime, spent_conflicts = 0.0, 0
     for row in rows:
@@ -60,8 +61,11 @@ def cell_figures(rows, budget=Budget(), limit=PLACE_LIMIT, share=SHARE):
         if "placement" in words and stages and stages[0].value is not None:
             placements.append(placement_figure(model, stages, limit, share))
         if shown == "yes" and ("routing" in words or "joining" in words):
+            # a cell with no signal pin has no weakest stage, and its first
+            # stage, the points of no pin, settles the routing
             first = stages[0] if stages else None
-            if first is None or first.label != "weakest" or first.value is None:
+            pinless = first is not None and first.label == "points" and first.value == 0
+            if first is None or first.value is None or (first.label != "weakest" and not pinless):
                 raise ReportError(f"{model}: the drawn routing has no weakest stage")
             figures += placements
             placements = []

@@ -1338,3 +1338,104 @@ cells cases`` with six jobs on this machine on 2026-12-21.
      - None. The budget is counted in deterministic time and conflicts,
        never in seconds, and the case stops within about three minutes.
      - The cases line of the CI stage times.
+
+
+14 Review of the Schmitt fault and the budget margin
+====================================================
+
+The changes of section 13 (the solver settings, the linear order model,
+the refused routing handed to the next routing model, the budget margin
+and a gate on its own drain) went to one reviewer who had only the
+requirements and the changed plan. The reviewer built its own netlists on
+this machine and ran ``signoff run`` on them. Fifteen netlists with a gate
+on its own drain or source in either row, on a pin or on an inner net, and
+three Schmitt variants built, passed drc and lvs with hv_tap, and held the
+margin. The figures of Cell Generator, section 3.5, for hv_schmitt_inv_1,
+hv_dfrbp_1 and hv_xor2_1 were repeated exactly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R80
+     - medium
+     - A differential pair with a pFET mirror load (the load's diode on
+       net d1, a netlist of the review) was drawn from an OPTIMAL routing and
+       then stopped in the draw stage: a gate contact pad and a Via1
+       enclosure of d1 formed a Metal1 piece of 0.0689 um2, joined to the
+       rest of d1 by Metal2 alone, which no lengthening could bring to
+       M1.d. 20.7 of the budget was left.
+     - A draw stage that cannot make the Metal1 legal refuses the
+       placement, and the placer is asked again (Cell Generator, section 3).
+       The recount of access points still stops the build, as a fault of
+       the generator. ota5 itself still fails: pieces of the same kind come
+       back at 4.80 and 5.28 until the budget is spent. A clause that
+       holds a Via1 landing and its pad to M1.d in the routing model is
+       what it needs, and is left to a later change. As Architecture,
+       section 11, asks, ota5 is named in the closing note of this change
+       and not added as a case.
+     - tests/test_solver.py (a draw stage that stops once refuses the
+       first placement, and the second is drawn).
+   * - R81
+     - medium
+     - A netlist of one static gate that folds into more than 16 fingers
+       (an inverter of nine fingers a row) crashed with RecursionError,
+       because the cluster build got the whole netlist back as its one
+       cluster.
+     - The cluster build stops with the cell, the devices of the gate and
+       its finger count.
+     - tests/test_cluster.py (tests/cases/inv_big.spice fails with that
+       cause and no crash).
+   * - R82
+     - medium
+     - A cell with devices but no signal pin (a decoupling cell with its
+       gates on the supplies) built and passed drc and lvs, but the margin
+       stopped on it, because its routing has no weakest stage.
+     - A routing of a cell with no signal pin is read at the end of its
+       first stage, which holds no points.
+     - tests/test_margin.py (a routing whose first stage holds no points).
+   * - R83
+     - low
+     - The tie-break of the cluster order model does not make its optimum
+       unique. In 90 random rows, one refused order later gave two
+       different sequences of equal span and order in the old and the new
+       model.
+     - None. hv_dfrbp_1 is byte-equal with both models. A tie-break that
+       singles out one sequence would move the flip-flop's layout and is
+       left to a change that rebuilds it anyway, as R60 leaves the routing
+       tie-break.
+     - The comparison of every rebuilt library cell with the committed
+       views in each generator change.
+   * - R84
+     - low
+     - The margin table of Cell Generator, section 3.5, held placeholders
+       for the patched Schmitt schematic, and section 3.4 said that its
+       routings at 3.84 were proved infeasible, which held only for a trial
+       model with a floor of two points.
+     - The figures of the make build are filled in (routing 5 across at
+       2.953 and 4,711 conflicts), and section 3.4 gives what each run
+       showed.
+     - The make build of build/faults/schmitt_input_moved.
+   * - R85
+     - low
+     - The table of cases had no rows for diode_n, diode_p and
+       schmitt_pgate, and gave nest4 the spend of the build before.
+     - The table gives the figures of ``make cells cases JOBS=6`` of
+       2026-12-21 for every case.
+     - ``make cases`` in CI.
+   * - R86
+     - low
+     - Architecture, section 4.1, asks that a pin on a gate tied to its own
+       drain still reach two Metal2 tracks. The weakest stage counts access
+       points, and pin Y of the patched schematic has three points on one
+       Metal2 track, as pin A of hv_inv_1 has two.
+     - None. The generator holds every pin to two access points, the count
+       that the plan's section 4 defines, and the wording of section 4.1
+       is left to the plan's next review.
+     - tests/test_route.py (each diode case with Y on two Metal2 tracks),
+       and the access report of every built cell.

@@ -253,7 +253,9 @@ deterministic time.
 A routing is tried on Metal1 alone, then with Metal2, then with Metal2
 across, and the next is tried where one is infeasible or is refused for a
 pin with fewer than two access points (section 3.3). A placement that none
-of them routes is cut from the placement model, and the placer is asked
+of them routes, or whose routing leaves Metal1 that the draw stage cannot
+make legal (a piece under M1.d that no lengthening reaches, or a notch that
+no fill closes), is cut from the placement model, and the placer is asked
 again until the budget is spent. When no placement is left at a width,
 every placement is tried again a site wider, at most five widenings in all.
 A cell that cannot be built stops with its name and every cause once the
@@ -378,24 +380,30 @@ They are given below with the reason for each.
      - Probing in the presolve took most of the work of a routing model and
        fixed little. The across routing of hv_schmitt_inv_1 spent 19.3 of
        deterministic time in its weakest stage with probing and 0.8 without
-       it, and the across routings of the patched Schmitt schematic at 3.84
-       ended undecided after 12.0 with probing and were proved infeasible
-       after 0.4 without it.
+       it. The across routing of the first placement of the patched Schmitt
+       schematic at 3.84 (with feedback devices at the stack widths) found
+       0 points against a bound of 7 after 12.0 with probing, and proved 0
+       points after 0.3 without it. With the cell's present widths its two
+       placements at 3.84 prove 1 point after 0.5 each.
    * - placement
      - cp_model_probing_level = 0, linearization_level = 2
      - The fullest LP relaxation proves the span of a placement in about a
        tenth of the conflicts. hv_xor2_1 needed 6,769 conflicts after its
        width with the default settings and needs 719.
 
-The cluster order model of a clustered cell keeps CP-SAT's default settings
-but places each pin linearly. A cluster starts after the widths of the
+The joining model of a clustered cell keeps CP-SAT's default settings, and
+hv_dfrbp_1's joins take under 1.4 of deterministic time. The cluster order
+model keeps them too but places each pin linearly. A cluster starts after the widths of the
 clusters before it, which is a sum over ordering literals, and a pin's place
 is the cluster's start plus its offset, plus the change in offset where the
 cluster is mirrored. The model used to bound each net's span with one
 implication for each position and flip of each pin, and its LP relaxation
 was loose. hv_dfrbp_1's two order models spent 33,949 and 28,868 conflicts
 that way and spend 544 and 603 now, with the same span and order values and
-the same layout.
+the same layout. The same layout is not certain in general: the order
+value does not single out one sequence, and in one of 90 random rows that
+the review of this change tried, the two models gave different sequences
+of equal span and order (design review R83).
 
 The settings moved three library cells. The routing optimum of a cell is
 not unique (design review R60), and hv_inv_1, hv_inv_4 and hv_nor2_1 came
@@ -673,7 +681,7 @@ this machine on 2026-12-21.
      - 0.2
    * - nest4
      - Y = !(A & ((C & D) | B)) at the row widths, a parallel pair
-       nested in a series stack
+       nested in a series stack, routed with Metal2 across
      - 4.80
      - sg13g2_a22oi_1, 2.88
      - built

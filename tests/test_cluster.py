@@ -109,3 +109,16 @@ def test_flip_flop_joins_in_the_second_order():
     assert access[0] == "pin,metal1_tracks,metal2_tracks,points"
     assert sorted(line.split(",")[0] for line in access[1:]) == sorted(read_netlist(FLOP).signals)
     assert all(int(line.split(",")[3]) >= 2 for line in access[1:])
+
+
+# ---------------------------------------------------------------- one gate past the cluster size
+def test_gate_of_more_fingers_than_a_cluster_stops(template, tmp_path):
+    # the cluster build used to get the whole netlist back as its one
+    # cluster and call itself until Python's recursion limit
+    from cellgen.build import BuildError, generate, main
+    netlist = read_netlist(ROOT / "tests" / "cases" / "inv_big.spice")
+    with pytest.raises(BuildError, match="XMN0, XMP0 folds into 18 fingers, more than the 16"):
+        generate(netlist, template)
+    assert main([str(ROOT / "tests" / "cases" / "inv_big.spice"), "--out", str(tmp_path)]) == 1
+    outcome = (tmp_path / "outcome" / "inv_big.txt").read_text()
+    assert "status   failed" in outcome and "RecursionError" not in outcome

@@ -146,6 +146,14 @@ def test_report_with_no_drawn_routing_fails():
         figures(placement(), routing("routing 1 metal1", (1.0, 100), drawn="no"))
 
 
+def test_routing_of_a_cell_without_pins_is_read_at_its_first_stage():
+    # a decoupling cell: gates on the supplies, no signal pin, no weakest stage
+    pinless = row("routing 1 metal1", [("points", 0, 0.300, 40), ("order", 9, 5.0, 900)],
+                  drawn="yes")
+    found = figures(placement(), pinless)
+    assert (drawn(found).dtime, drawn(found).conflicts) == (0.33, 80)
+
+
 def test_drawn_routing_without_its_weakest_stage_fails():
     points = row("routing 1 metal1", [("points", 9, 2.0, 200)], drawn="yes")
     with pytest.raises(ReportError, match="no weakest stage"):

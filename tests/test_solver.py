@@ -72,6 +72,29 @@ def test_pin_below_two_points_refuses_the_placement_then_widens(template, monkey
     assert "no placement left to route at 1440 nm" in str(failure.value)
 
 
+def test_draw_stage_that_stops_refuses_the_placement(template, monkeypatch):
+    # the first drawing of hv_nand2_1 is given Metal1 that no lengthening
+    # makes legal; its placement is cut, and a later one is drawn
+    import cellgen.build as build
+    from cellgen.shapes import GeometryError
+    calls = []
+
+    def stop_once(drawing, points, pins, template):
+        calls.append(drawing.width)
+        if len(calls) == 1:
+            raise GeometryError(f"{drawing.name}: a Metal1 piece of net A is under M1.d")
+        finish(drawing, points, pins, template)
+
+    finish = build.finish_metal1
+    monkeypatch.setattr(build, "finish_metal1", stop_once)
+    netlist = read_netlist(ROOT / "cells" / "hv_nand2_1.spice")
+    _, _, models, points = build.generate(netlist, template)
+    drawn = [m for m, r in models if r.drawn]
+    assert calls[0] == 2400 and len(calls) == 2
+    assert len(drawn) == 1 and drawn[0] != "routing 1 metal1"
+    assert min(len(p) for p in points.values()) >= 2
+
+
 def test_refused_placement_is_not_tried_again(template, monkeypatch):
     import cellgen.build as build
     tried = []
