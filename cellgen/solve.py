@@ -72,9 +72,11 @@ PLACE_LIMIT = Budget(PLACE_CONFLICTS, PLACE_DTIME)
 # Probing in presolve took most of the work of a routing model and fixed
 # little there, so routing runs without it. A placement's later stages prove
 # their net span with the fullest LP relaxation in a tenth of the conflicts
-# that the default search needs.
+# that the default search needs; its Chvatal-Gomory cuts cost more time than
+# they save there. Placements keep probing, because with the fullest LP and
+# no probing one placement of oai22 ended two ways in eight runs.
 ROUTE_SETTINGS = {"cp_model_probing_level": 0}
-PLACE_SETTINGS = {"cp_model_probing_level": 0, "linearization_level": 2}
+PLACE_SETTINGS = {"linearization_level": 2, "add_cg_cuts": False}
 
 
 @dataclass(frozen=True)

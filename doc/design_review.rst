@@ -1213,10 +1213,10 @@ cells cases`` with six jobs on this machine on 2026-12-21.
        catch.
      - The routing models of the patched schematic were not decided within
        the budget (R74). With the solver settings of Cell Generator,
-       section 3.4, its ten placements at 3.84 are proved unroutable with
-       two points on every pin, and it builds at 4.32 with three on-grid
-       points on Y. The patch was rebased on the new feedback widths of
-       R57 and makes the same move.
+       section 3.4, its two placements at 3.84 are proved to leave pin Y
+       one point, after about 0.5 each, and it builds at 4.32 with three
+       on-grid points on Y, settled at 3.354 of the budget. The patch was
+       rebased on the new feedback widths of R57 and makes the same move.
      - The faults check of ``signoff run`` in CI (caught by
        spec:schmitt_hysteresis), tests/test_margin.py (the patched build
        within the margin), and the cases diode_n, diode_p and
@@ -1238,9 +1238,9 @@ cells cases`` with six jobs on this machine on 2026-12-21.
        conflicts, 62,817 of them in its two cluster order models.
      - The order model places each pin linearly in the cluster's start and
        flip (Cell Generator, section 3.4). The two order models spend 544
-       and 603 conflicts, the flip-flop 12,029 conflicts and 7.6 of
+       and 603 conflicts, the flip-flop 12,014 conflicts and 7.6 of
        deterministic time, with the same layout.
-     - tests/test_margin.py (hv_dfrbp_1 at 6.969 and 11,798 conflicts),
+     - tests/test_margin.py (hv_dfrbp_1 at 6.965 and 11,783 conflicts),
        and ``make cells`` in CI.
    * - R62
      - high
@@ -1292,9 +1292,10 @@ cells cases`` with six jobs on this machine on 2026-12-21.
      - hv_xor2_1's placement spent 6,769 conflicts after its width, past
        60 % of the placement's own limit.
      - Placement models run with the fullest LP relaxation and without
-       probing. hv_xor2_1 spends 719 conflicts and 0.313 of deterministic
-       time, and every library cell and case has the placement it had,
-       except mux2i, whose placements used to stop at the limit.
+       Chvatal-Gomory cuts. hv_xor2_1 spends 686 conflicts and 0.312 of
+       deterministic time, and every library cell and case has the
+       placement it had, except mux2i, whose placements used to stop at
+       the limit.
      - tests/test_margin.py, and tests/test_solver.py (span_proof.spice at
        a conflict limit of 150).
    * - R76
@@ -1351,7 +1352,9 @@ this machine and ran ``signoff run`` on them. Fifteen netlists with a gate
 on its own drain or source in either row, on a pin or on an inner net, and
 three Schmitt variants built, passed drc and lvs with hv_tap, and held the
 margin. The figures of Cell Generator, section 3.5, for hv_schmitt_inv_1,
-hv_dfrbp_1 and hv_xor2_1 were repeated exactly.
+hv_dfrbp_1 and hv_xor2_1 were repeated exactly, before the fix of R87
+moved them by a few conflicts. R87 was found by the first CI run of the
+change, after the review.
 
 .. list-table::
    :header-rows: 1
@@ -1417,9 +1420,9 @@ hv_dfrbp_1 and hv_xor2_1 were repeated exactly.
        for the patched Schmitt schematic, and section 3.4 said that its
        routings at 3.84 were proved infeasible, which held only for a trial
        model with a floor of two points.
-     - The figures of the make build are filled in (routing 5 across at
-       2.953 and 4,711 conflicts), and section 3.4 gives what each run
-       showed.
+     - The figures of the make build are filled in (routing 6 across at
+       3.354 and 4,930 conflicts since R87), and section 3.4 gives what
+       each run showed.
      - The make build of build/faults/schmitt_input_moved.
    * - R85
      - low
@@ -1439,3 +1442,15 @@ hv_dfrbp_1 and hv_xor2_1 were repeated exactly.
        is left to the plan's next review.
      - tests/test_route.py (each diode case with Y on two Metal2 tracks),
        and the access report of every built cell.
+   * - R87
+     - high
+     - The first CI run of this change, on 152f3c6, failed its determinism
+       test: the placement of oai22 spent 192 conflicts in one build and
+       193 in the other, with equal stage values. Placements then ran with
+       the fullest LP and without probing, and that pair of settings gave
+       two different searches in two of eight runs of the same model.
+     - Placements keep CP-SAT's probing and run without Chvatal-Gomory
+       cuts. Eight runs each of oai22, hv_xor2_1, nest4 and schmitt_pgate,
+       and four whole builds each of hv_schmitt_inv_1, hv_xor2_1 and oai22,
+       gave one result each.
+     - tests/test_determinism.py in CI.

@@ -228,19 +228,19 @@ below beside what the largest library cells spend.
    * - budget of one cell (CONFLICT_CAP, DTIME_CAP in cellgen/solve.py)
      - 100,000
      - 27.0
-     - 164 to 190 for mux2i, which spends it all
+     - 164 to 227 for mux2i, which spends it all
    * - placement stages after the width (PLACE_CONFLICTS, PLACE_DTIME)
      - 10,000
      - 1.0
      -
    * - hv_schmitt_inv_1, every model together
-     - 15,420
+     - 15,388
      - 13.5
-     - 51
+     - 72
    * - hv_dfrbp_1
-     - 12,029
+     - 12,014
      - 7.6
-     - 25
+     - 39
 
 The figures come from the outcome files of ``make cells cases JOBS=6`` on
 this machine on 2026-12-21, with other runs on the other cores, so the
@@ -285,12 +285,12 @@ FEASIBLE. CP-SAT checks the conflict count between steps, so the stages may
 end a few hundred conflicts past it.
 
 With the solver settings of section 3.4 the span proofs are short. The
-largest library spend after the width is hv_xor2_1's 719 conflicts and
+largest library spend after the width is hv_xor2_1's 686 conflicts and
 0.313 of deterministic time, tests/cases/solver/span_proof.spice needs about
-450 conflicts (about 33,000 with CP-SAT's default settings), and no case
+190 conflicts (about 33,000 with CP-SAT's default settings), and no case
 reached the limit in the build of section 3. tests/test_solver.py places
 hv_xor2_1 with a limit 0.001 above and below what it needs, and
-span_proof.spice with a conflict limit of 150.
+span_proof.spice with a conflict limit of 60.
 
 
 3.2 Width limit
@@ -386,10 +386,14 @@ They are given below with the reason for each.
        points after 0.3 without it. With the cell's present widths its two
        placements at 3.84 prove 1 point after 0.5 each.
    * - placement
-     - cp_model_probing_level = 0, linearization_level = 2
+     - linearization_level = 2, add_cg_cuts = false
      - The fullest LP relaxation proves the span of a placement in about a
        tenth of the conflicts. hv_xor2_1 needed 6,769 conflicts after its
-       width with the default settings and needs 719.
+       width with the default settings and needs 686, in 0.313 of
+       deterministic time, where the Chvatal-Gomory cuts would add 0.3.
+       Probing stays on: with the fullest LP and no probing, the
+       placement of oai22 ended two ways in eight runs of one model, and
+       the determinism test of CI failed on it.
 
 The joining model of a clustered cell keeps CP-SAT's default settings, and
 hv_dfrbp_1's joins take under 1.4 of deterministic time. The cluster order
@@ -474,46 +478,46 @@ Schmitt schematic.
      - 2
    * - hv_inv_4
      - routing 1 metal1
-     - 0.128
-     - 239
-     - 0.010
-     - 11
+     - 0.137
+     - 231
+     - 0.017
+     - 2
    * - hv_nand2_1
      - routing 1 metal1
      - 0.032
-     - 180
+     - 171
      - 0.000
-     - 9
+     - 0
    * - hv_nor2_1
      - routing 1 metal1
      - 0.037
-     - 172
+     - 170
      - 0.000
-     - 3
+     - 1
    * - hv_buf_2
      - routing 1 metal1
-     - 0.019
-     - 144
-     - 0.009
-     - 62
+     - 0.018
+     - 88
+     - 0.007
+     - 11
    * - hv_xor2_1
      - routing 1 metal1
-     - 0.424
-     - 873
+     - 0.415
+     - 879
      - 0.313
-     - 719
+     - 686
    * - hv_schmitt_inv_1
      - routing 1 across
-     - 0.800
-     - 2,016
-     - 0.021
-     - 95
+     - 0.803
+     - 1,984
+     - 0.023
+     - 54
    * - hv_dfrbp_1
      - joining 2
-     - 6.969
-     - 11,798
-     - 0.010
-     - 31
+     - 6.965
+     - 11,783
+     - 0.004
+     - 23
    * - hv_tiehi
      - routing 1 metal1
      - 0.002
@@ -527,9 +531,9 @@ Schmitt schematic.
      - 0.000
      - 2
    * - patched hv_schmitt_inv_1
-     - routing 5 across
-     - 2.953
-     - 4,711
+     - routing 6 across
+     - 3.354
+     - 4,930
      - 0.036
      - 120
 
@@ -606,79 +610,79 @@ this machine on 2026-12-21.
      - 3.36
      - sg13g2_a21oi_1, 2.40
      - built
-     - 0.9
+     - 27.0
    * - nand3
      - a stack of three nFETs
      - 3.36
      - sg13g2_nand3_1, 2.40
      - built
-     - 3.3
+     - 27.0
    * - nor3
      - a stack of three pFETs
      - 3.36
      - sg13g2_nor3_1, 2.40
      - built
-     - 2.6
+     - 27.0
    * - oai22
      - two stacks of parallel pairs, routed with Metal2
      - 3.84
      - sg13g2_a22oi_1, 2.88
      - built
-     - 3.6
+     - 27.0
    * - schmitt6
      - six-transistor Schmitt trigger, a supply at each row's feedback
        device, routed with Metal2 across
      - 3.84
      - none
      - built
-     - 5.2
+     - 27.0
    * - supply_gate
      - an nFET with its gate on VDD
      - 1.44
      - none
      - built
-     - 0.02
+     - 27.0
    * - ties2
      - a pFET with its gate on VSS and an nFET with its gate on VDD, which
        route only a site wider than the least width
      - 2.40
      - none
      - built
-     - 0.07
+     - 27.0
    * - narrow_pfet
      - an inverter with a 0.30 pFET
      - 1.44
      - sg13g2_inv_1, 1.44
      - built
-     - 0.01
+     - 27.0
    * - nor2_np
      - a NOR2 whose series pFETs are 0.30 and 0.92, which may not share
        diffusion
      - 2.88
      - none
      - built
-     - 0.2
+     - 27.0
    * - nor3_narrow
      - a NOR3 with nFETs of 0.40, 0.45 and 0.50 and series pFETs of 0.70,
        0.80 and 0.92, drawn widths under the row widths
      - 4.32
      - sg13g2_nor3_1, 2.40
      - built
-     - 0.5
+     - 27.0
    * - stack3_mixed
      - the core of a three-input C-element, a stack of three in each row
        with each device at its own width
      - 4.32
      - none
      - built
-     - 20.2
+     - 27.0
    * - tinv
      - a three-state inverter whose enable pins EN and EN_B each reach one
        gate contact
      - 2.40
      - sg13g2_einvn_2, 4.32, which holds its own enable inverter
      - built
-     - 0.2
+     - 27.0
    * - nest4
      - Y = !(A & ((C & D) | B)) at the row widths, a parallel pair
        nested in a series stack, routed with Metal2 across
@@ -691,28 +695,28 @@ this machine on 2026-12-21.
      - 3.36
      - sg13g2_o21ai_1, 2.40
      - built
-     - 3.1
+     - 27.0
    * - diode_n
      - an nFET with its gate on its own drain, the output pin, pulled up by
        a pFET on A
      - 1.92
      - none
      - built
-     - 0.01
+     - 27.0
    * - diode_p
      - a pFET with its gate on its own drain, the output pin, pulled down
        by an nFET on A
      - 1.92
      - none
      - built
-     - 0.01
+     - 27.0
    * - schmitt_pgate
      - hv_schmitt_inv_1 with its input moved on the pFET side, the upper
        stack pFET gated by its own drain Y
      - 4.32
      - none
      - built
-     - 17.0
+     - 27.0
    * - mux2i
      - two transmission gates and an inverter (split columns)
      - none

@@ -277,7 +277,7 @@ def test_budget_that_ends_inside_the_weakest_stage_fails_with_its_cause(template
     netlist = read_netlist(ROOT / "cells" / "hv_nand2_1.spice")
     models = []
     with pytest.raises(BuildError) as failure:
-        generate(netlist, template, budget=Budget(CONFLICT_CAP, 0.001), models=models)
+        generate(netlist, template, budget=Budget(CONFLICT_CAP, 0.0015), models=models)
     assert failure.value.causes[0].startswith("hv_nand2_1 routing: weakest stage ended UNKNOWN")
     assert "is spent" in failure.value.causes[-1]
     assert models[-1][1].status == "UNKNOWN" and not any(r.drawn for _, r in models)
@@ -307,16 +307,16 @@ def test_placement_limit_just_past_its_figure(template):
 
 
 def test_placement_stops_at_its_conflict_limit(template):
-    # span_proof.spice needs about 450 conflicts after its width; CP-SAT
-    # checks the conflict count between steps, so a stage may end a few
-    # hundred conflicts past the limit
+    # span_proof.spice needs about 190 conflicts after its width; CP-SAT
+    # checks the conflict count between steps, so a stage may end some way
+    # past the limit
     netlist = read_netlist(CASES / "solver" / "span_proof.spice")
     fingers = fold(netlist, template)
     width = place(netlist.name, fingers, netlist.ports, template, limit=Budget(0, 0.0)).report
     free = place(netlist.name, fingers, netlist.ports, template).report
-    assert free.status == "OPTIMAL" and free.conflicts - width.conflicts > 300
-    report = place(netlist.name, fingers, netlist.ports, template, limit=Budget(150, 100.0)).report
-    assert 150 <= report.conflicts - width.conflicts < 150 + 300
+    assert free.status == "OPTIMAL" and free.conflicts - width.conflicts > 150
+    report = place(netlist.name, fingers, netlist.ports, template, limit=Budget(60, 100.0)).report
+    assert 60 <= report.conflicts - width.conflicts < free.conflicts - width.conflicts
     assert report.status == "FEASIBLE" and report.stages[0][1] == "OPTIMAL"
     assert PLACE_CONFLICTS == 10000 and PLACE_DTIME == 1.0
 

@@ -1,4 +1,4 @@
-* span_proof  Y = !(B & ((C | D) & A)) at the row widths; the stages after the width of its first placement need about 450 conflicts
+* span_proof  Y = !(B & ((C | D) & A)) at the row widths; the stages after the width of its first placement need about 190 conflicts
 .subckt span_proof Y A B C D VDD VSS
 XMN0 Y B n1 VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
 XMN1 n1 C n2 VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
