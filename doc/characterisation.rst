@@ -676,9 +676,13 @@ hv_schmitt_inv_1 with sg13g2_inv_1, and the tie and fill cells with the
 kit's tie and fill cells by area and leakage, against
 sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 The figures come from ``python -m char.compare --build build`` on the
-Liberty of the characterisation run of 2026-12-21 on this machine with 8
-workers, all fourteen cells (163 s). The tables of sections 9.1 to 9.5 are
-the same as those of the run of 2026-12-20 with eleven cells.
+Liberty of ``make JOBS=6`` of 2026-12-21 on this machine (characterisation
+of all fourteen cells in 270 s with 6 workers), after hv_schmitt_inv_1 took
+its narrower feedback devices and the generator its solver settings (Cell
+Generator, section 3.4). Against the characterisation run before it, the
+tables of hv_schmitt_inv_1 changed and one figure of hv_inv_4 (28.27 to
+28.26), and the tables of sections 9.1 to 9.5 are the same as those of the
+run of 2026-12-20 with eleven cells.
 
 Delay, slew and internal energy are read at an input slew of 0.1 ns and a
 load of 0.01 pF, which lie inside the indices of both libraries. The arcs
@@ -1379,7 +1383,7 @@ The slow corners are compared below.
      - 2.84
    * - internal energy a transition
      - fJ
-     - 28.27
+     - 28.26
      - 3.94
      - 15.69
      - 2.47
@@ -1422,35 +1426,35 @@ below.
      - 5.44
    * - delay, Y rising
      - ns
-     - 0.352
+     - 0.324
      - 0.076
    * - delay, Y falling
      - ns
-     - 0.245
+     - 0.223
      - 0.072
    * - slew, Y rising
      - ns
-     - 0.317
+     - 0.302
      - 0.062
    * - slew, Y falling
      - ns
-     - 0.186
+     - 0.178
      - 0.051
    * - FO4 delay, mean of rise and fall
      - ns
-     - 0.765
+     - 0.693
      - 0.061
    * - input capacitance of A
      - fF
-     - 6.21
+     - 6.19
      - 2.87
    * - internal energy a transition
      - fJ
-     - 76.70
+     - 58.50
      - 1.58
    * - leakage, cell_leakage_power
      - pW
-     - 0.561
+     - 0.478
      - 63.0
 
 The slow corners are compared below.
@@ -1471,46 +1475,46 @@ The slow corners are compared below.
      - 5.44
    * - delay, Y rising
      - ns
-     - 0.537
+     - 0.492
      - 0.104
    * - delay, Y falling
      - ns
-     - 0.345
+     - 0.317
      - 0.099
    * - slew, Y rising
      - ns
-     - 0.507
+     - 0.485
      - 0.086
    * - slew, Y falling
      - ns
-     - 0.287
+     - 0.275
      - 0.072
    * - FO4 delay, mean of rise and fall
      - ns
-     - 1.170
+     - 1.066
      - 0.097
    * - input capacitance of A
      - fF
-     - 5.97
+     - 5.95
      - 2.70
    * - internal energy a transition
      - fJ
-     - 58.56
+     - 44.66
      - 1.30
    * - leakage, cell_leakage_power
      - pW
-     - 93.2
+     - 76.0
      - 307
 
 The Liberty of hv_schmitt_inv_1 times it as an inverter from the 50 % point
 of the input, as the arcs check drives it. The output switches only once
 the input has passed the rising or falling threshold, so the delays grow
 with the input slew faster than an inverter's. At the typical corner with
-no load, the rising output takes 0.15 ns at an input slew of 0.02 ns and
-1.26 ns at 3 ns, against 0.03 and 0.42 ns for hv_inv_1. A transition also
-takes more energy (rise_power 3.3 times that of hv_inv_1 at the sharpest
-edge), mostly because each feedback device conducts against its stack until
-the output flips. The cell is meant for the slow beat inputs of the block,
+the least load (0.001 pF), the rising output takes 0.13 ns at an input
+slew of 0.02 ns and 1.03 ns at 3 ns, against 0.03 and 0.42 ns for
+hv_inv_1. A transition also takes more energy (rise_power 2.9 times that
+of hv_inv_1 at the sharpest edge), mostly because each feedback device
+conducts against its stack until the output flips. The cell is meant for the slow beat inputs of the block,
 not for a path where delay counts.
 
 

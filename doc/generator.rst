@@ -397,10 +397,10 @@ They are given below with the reason for each.
 
 The joining model of a clustered cell keeps CP-SAT's default settings, and
 hv_dfrbp_1's joins take under 1.4 of deterministic time. The cluster order
-model keeps them too but places each pin linearly. A cluster starts after the widths of the
-clusters before it, which is a sum over ordering literals, and a pin's place
-is the cluster's start plus its offset, plus the change in offset where the
-cluster is mirrored. The model used to bound each net's span with one
+model keeps them too but places each pin linearly. A cluster starts after
+the widths of the clusters before it, which is a sum over ordering
+literals, and a pin's place is the cluster's start plus its offset, plus
+the change in offset where the cluster is mirrored. The model used to bound each net's span with one
 implication for each position and flip of each pin, and its LP relaxation
 was loose. hv_dfrbp_1's two order models spent 33,949 and 28,868 conflicts
 that way and spend 544 and 603 now, with the same span and order values and

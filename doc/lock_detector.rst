@@ -316,7 +316,8 @@ build/flow/timing.csv and fails when a clock, corner or check has no path,
 when a line of OpenSTA cannot be read, or when a slack is negative.
 
 The worst slacks at 20 ns on both clocks are given below, from ``make
-timing`` on the routed top level of 2026-12-21 on this machine.
+JOBS=6`` of 2026-12-21 on this machine, after hv_schmitt_inv_1 took its
+narrower feedback devices.
 
 .. list-table::
    :header-rows: 1
@@ -330,47 +331,47 @@ timing`` on the routed top level of 2026-12-21 on this machine.
    * - BEATF
      - typical
      - setup
-     - 14.347
+     - 14.359
      - MP_N
    * - BEATF
      - typical
      - hold
-     - 0.395
+     - 0.396
      - core.beat_reset[1] D
    * - BEATF
      - slow
      - setup
-     - 13.437
+     - 13.457
      - MP_N
    * - BEATF
      - slow
      - hold
-     - 0.629
+     - 0.631
      - core.beat_reset[1] D
    * - REFCLK
      - typical
      - setup
-     - 15.088
+     - 15.069
      - OL
    * - REFCLK
      - typical
      - hold
-     - 0.381
-     - core.ref_reset[1] D
+     - 0.382
+     - core.beat_sync[1] D
    * - REFCLK
      - slow
      - setup
-     - 14.586
+     - 14.558
      - OL
    * - REFCLK
      - slow
      - hold
-     - 0.607
-     - core.ref_reset[1] D
+     - 0.608
+     - core.beat_sync[1] D
 
 The worst setup paths end at the output ports, whose output delay takes
 4 ns of the period. The worst path of BEATF ends at MP_N, which passes
-hv_inv_4 after the register, and the slow corner takes 0.91 ns more of its
+hv_inv_4 after the register, and the slow corner takes 0.90 ns more of its
 slack than the typical one. The worst hold paths are the synchroniser
 stages, where Q of one flip-flop drives D of the next with no gate between.
 
@@ -384,8 +385,7 @@ interpolated in the fall_constraint table of hold_rising between the grid
 points 0.082, 0.141, -0.035 and 0.004 ns, is 0.771 x 0.375 x 0.082 + 0.229
 x 0.375 x (-0.035) + 0.771 x 0.625 x 0.141 + 0.229 x 0.625 x 0.004 = 0.089
 ns. The slack is 0.47 - 0.089 = 0.38 ns, as OpenSTA reported. The top level
-gives the same least hold slack of REFCLK (0.381 ns) on the same kind of
-path, between the stages of ref_reset.
+now gives 0.382 ns on the same path, between the stages of beat_sync.
 
 In ``signoff run signoff/hvcells.toml`` of 2026-12-21 on this machine, the
 routed check passes on the top level. The kit's DRC of the routed GDS has

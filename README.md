@@ -26,10 +26,12 @@ which are routed alone on Metal1, placed side by side by an order model
 (cellgen/join.py). hv_dfrbp_1 is built this way.
 
 The generator also routes a supply at a device of the other row or on a
-gate, sets down a pFET narrower than 0.34 um, places stacks whose devices
-differ in width with one net facing across each width step, and spends one
-bounded budget on all the models of a cell, within which the stages of a
-placement after its width have a limit of their own. Its draw stage fills
+gate and a device whose gate is on its own drain, sets down a pFET narrower
+than 0.34 um, places stacks whose devices differ in width with one net
+facing across each width step, and spends one bounded budget on all the
+models of a cell, within which the stages of a placement after its width
+have a limit of their own. Every library cell settles its drawn routing
+within 60 % of that budget (reports/margin.csv). Its draw stage fills
 notches under M1.b within one net and lengthens Metal1 pieces under M1.d,
 and it refuses a cell wider than LU.a allows between two hv_tap cells and a
 schematic with a device name used twice or an internal net that nothing
