@@ -143,13 +143,14 @@ def generate_clustered(netlist, template, fingers, budget=Budget(), models=None)
     models = [] if models is None else models
     built, failures, routed = [], [], {}
     parts = sub_netlists(netlist)
-    for part in parts:
-        count = len(fold(part, template))
-        if count > CLUSTER_FINGERS:
-            raise BuildError(f"{netlist.name}: the static gate of {', '.join(d.name for d in part.devices)} "
-                             f"folds into {count} fingers, more than the {CLUSTER_FINGERS} "
+    folded = [fold(part, template) for part in parts]
+    for part, part_fingers in zip(parts, folded):
+        if len(part_fingers) > CLUSTER_FINGERS:
+            names = ", ".join(d.name for d in part.devices)
+            raise BuildError(f"{netlist.name}: the static gate of {names} folds into "
+                             f"{len(part_fingers)} fingers, more than the {CLUSTER_FINGERS} "
                              f"that one routing model takes")
-    least = sum(least_width(fold(part, template), template) for part in parts)
+    least = sum(least_width(part_fingers, template) for part_fingers in folded)
     within_width(netlist.name, least, template, "the row of its clusters at their least placements")
     for part in parts:
         shape, names = canonical(part)

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from cellgen.solve import PLACE_LIMIT, Budget, ReportError, read_report, stage_work
+from cellgen.solve import PLACE_LIMIT, Budget, ReportError, read_cell_report, stage_work
 
 # The weakest stage of a drawn routing must be settled within this share of
 # every limit that could have ended it.
@@ -88,13 +88,9 @@ def worst(figures):
 
 
 def read_cell(folder, cell):
-    path = Path(folder) / f"{cell}.csv"
+    rows = read_cell_report(folder, cell)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise ReportError(f"{cell}: cannot read {path}: {error.strerror}") from None
-    try:
-        return cell_figures(read_report(text, cell))
+        return cell_figures(rows)
     except ReportError as error:
         raise ReportError(f"{cell}: {error}") from None
 

@@ -339,16 +339,21 @@ def read_report(text, cell):
 
 
 # ---------------------------------------------------------------- gathering
+def read_cell_report(folder, cell):
+    """The rows of build/solver/NAME.csv, read back."""
+    path = Path(folder) / f"{cell}.csv"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ReportError(f"{cell}: cannot read {path}: {error.strerror}") from None
+    return read_report(text, cell)
+
+
 def gather(folder, cells):
     """One table of the solver reports of every cell, in cell order."""
     lines = [REPORT_TITLE, "cell," + REPORT_HEADER]
     for cell in cells:
-        path = Path(folder) / f"{cell}.csv"
-        try:
-            text = path.read_text()
-        except OSError as error:
-            raise ReportError(f"{cell}: cannot read {path}: {error.strerror}") from None
-        lines += [",".join([cell] + row) for row in read_report(text, cell)]
+        lines += [",".join([cell] + row) for row in read_cell_report(folder, cell)]
     return "\n".join(lines) + "\n"
 
 

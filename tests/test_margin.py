@@ -108,20 +108,19 @@ def test_cluster_routings_and_the_join_each_count():
 
 
 # ---------------------------------------------------------------- worst of a cell
+NEAR_TIME      = Figure("routing 2 metal1", "routing", 12.0, 100, 16.2, 60000)
+FAR_PLACEMENT  = Figure("placement 1", "placement", 0.1, 100, 0.6, 6000)
+NEAR_CONFLICTS = Figure("routing 1 metal1", "routing", 1.0, 54000, 16.2, 60000)
+MID_TIME       = Figure("routing 1 metal2", "routing", 14.0, 100, 16.2, 60000)
+
+
+# the nearer of two figures, by time against a placement and by conflicts
+# against time, in both orders
+@pytest.mark.parametrize("near, far", [(NEAR_TIME, FAR_PLACEMENT), (NEAR_CONFLICTS, MID_TIME)])
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_worst_is_the_figure_nearest_its_limit(order):
-    near = Figure("routing 2 metal1", "routing", 12.0, 100, 16.2, 60000)
-    far  = Figure("placement 1", "placement", 0.1, 100, 0.6, 6000)
+def test_worst_is_the_figure_nearest_its_limit(near, far, order):
     pair = [(near, far)[k] for k in order]
     assert worst(pair) is near
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_worst_weighs_conflicts_and_time_alike(order):
-    conflicts = Figure("routing 1 metal1", "routing", 1.0, 54000, 16.2, 60000)
-    dtime     = Figure("routing 1 metal2", "routing", 14.0, 100, 16.2, 60000)
-    pair = [(conflicts, dtime)[k] for k in order]
-    assert worst(pair) is conflicts
 
 
 # ---------------------------------------------------------------- bad reports
