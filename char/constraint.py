@@ -160,8 +160,8 @@ def plan(point, offset_ns, flop):
     return Plan(State(tuple(sorted(state.items())), 1), events, (clear, False), 0, edge)
 
 
-def trial_job(cell, corner, netlist, function, point, offset_ns, voltages):
-    """One copy of the flop, unloaded but for 1 fF on each output, at one offset."""
+def trial_job(cell, corner, netlist, function, point, offset_ns, voltages, loads=None):
+    """One copy of the flop at one offset, with 1 fF on each output or the loads given in F."""
     vdd, flop = corner.vdd, function.flop
     ports, _ = subckt(netlist, cell)
     found = plan(point, offset_ns, flop)
@@ -173,9 +173,10 @@ def trial_job(cell, corner, netlist, function, point, offset_ns, voltages):
         nets[pin] = pin.lower()
         deck.append(f"v{pin.lower()} {pin.lower()} 0 " + pwl(events, vdd, 0.0))
     outputs = sorted(function.outputs)
+    loads = loads or {output: 1e-15 for output in outputs}
     for output in outputs:
         nets[output] = output.lower()
-        deck.append(f"c{output.lower()} {output.lower()} 0 1f")
+        deck.append(f"c{output.lower()} {output.lower()} 0 {loads[output]:.6g}")
     deck.append(f"x0 " + " ".join(nets[port] for port in ports) + f" {cell}")
     deck += nodesets(0, function, found.state, voltages, nets)
     pin, rising = found.trigger

@@ -26,10 +26,13 @@ class SpiceError(Exception):
 
 @dataclass(frozen=True)
 class Corner:
+    """A corner; models names a header of device models that a deck includes
+    in place of the kit's MOS library of the process, as signoff writes one."""
     name:    str
     process: str
     vdd:     float
     temp:    float
+    models:  str = None
 
 
 def corners(path=LIMITS):
@@ -53,9 +56,11 @@ def pdk_root():
 
 
 def header(title, corner, netlists):
-    models = pdk_root() / MODELS / "models" / "cornerMOShv.lib"
-    lines = [title,
-             f".lib {models} mos_{corner.process}"]
+    if corner.models:
+        lines = [title, f".include {Path(corner.models).resolve()}"]
+    else:
+        models = pdk_root() / MODELS / "models" / "cornerMOShv.lib"
+        lines = [title, f".lib {models} mos_{corner.process}"]
     lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
     lines += [f".temp {corner.temp:g}",
               f".option {OPTIONS}"]

@@ -568,6 +568,83 @@ section 9.4). The hold and removal limits lie 0.1 to 0.2 ns later than the
 kit's, which states negative holds. The rule by which the kit's limits were set is not stated in its
 Liberty, so the two columns need not share a definition.
 
+6.5 Outputs under load
+----------------------
+
+The CLK tables are measured with the other output of hv_dfrbp_1 unloaded,
+and the constraints and pulse widths with 1 fF on each output (section
+6.1), while the Liberty allows up to max_capacitance on either output
+(section 3). The sign-off bench dfrbp_loaded (char/loaded.py, run by
+``signoff run`` at each corner on the extracted netlist) holds the cell to
+its Liberty with those loads. Its three rows are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - row
+     - figure, at most 1
+   * - dfrbp_clk_delay_other_loaded
+     - the largest distance of CLK-to-Q and CLK-to-Q_N, rising and
+       falling, from the table at a CLK slew of 0.5 ns and 0.02 pF on the
+       timed output, with the other output at its max_capacitance, over
+       5 % of the table value or 2 ps, whichever is larger
+   * - dfrbp_clk_high_pulse_loaded
+     - the least CLK-high pulse with both outputs at max_capacitance, over
+       the Liberty's scalar, the larger of D low and D high
+   * - dfrbp_reset_low_pulse_loaded
+     - the least RESET_B-low pulse with both outputs at max_capacitance,
+       over the Liberty's scalar, the largest of the four levels of CLK
+       and D
+
+A delay trial is a setup trial of section 6.1 with D moved 6 ns before
+CLK. A pulse trial passes by the rule of section 6.1, with the delays of
+the 6 ns pulse as the settled ones. The Liberty's width is tried next:
+where it passes, the bisection closes between the narrowest pulse and it,
+so the figure is at most 1, and otherwise between it and 6 ns. The bench
+takes the device models from the header that signoff writes for the
+corner.
+
+The present cell does not meet the rows, and they stand in signoff/pending.
+Q and Q_N are the output latch itself (Q = NAND(s_n, Q_N), Q_N =
+NAND3(Q, r_n, RESET_B)). Q falls only once Q_N has risen, and Q_N falls only
+once Q has risen, so each falling delay carries the load of the other
+output. The latch holds only once the loaded output has crossed the
+threshold of the other gate, so a heavier load needs a longer pulse. The
+figures of ``signoff run signoff/hvcells.toml`` on the build of 2026-12-21
+are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - row
+     - typ_3p30V_25C
+     - slow_3p00V_125C
+   * - dfrbp_clk_delay_other_loaded
+     - 51.47
+     - 38.82
+   * - dfrbp_clk_high_pulse_loaded
+     - 9.805
+     - 6.982
+   * - dfrbp_reset_low_pulse_loaded
+     - 10.44
+     - 7.293
+
+At the typical corner the worst delay is CLK-to-Q_N falling, 3.06 ns with
+0.02 pF on Q_N and 0.2 pF on Q, against 0.856 ns in the table, and the
+least CLK-high pulse is 3.88 ns with D high, against 0.395 ns. The rising
+edges of Q and Q_N stay within 1 % of their tables at both corners.
+
+tests/test_char_loaded.py holds the bench's figures to their limits and
+checks it against second simulations: with 0.02 pF on the timed output and
+1 fF on the other, its four delays meet the tables within 5 % or 2 ps, and
+with 1 fF on each
+output its CLK-high pulse lands within 21 ps below the Liberty's scalar. A
+schematic of the present cell (tests/cases/char/dfrbp_latch_outputs.spice)
+needs more than twice the Liberty's CLK-high pulse with both outputs at
+max_capacitance.
+
 
 7 Verilog models
 ================

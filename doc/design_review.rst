@@ -1454,3 +1454,23 @@ change, after the review.
        and four whole builds each of hv_schmitt_inv_1, hv_xor2_1 and oai22,
        gave one result each.
      - tests/test_determinism.py in CI.
+
+
+15 Findings of the flip-flop under load
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R88
+     - high
+     - With max_capacitance on Q or Q_N, hv_dfrbp_1 misses its CLK tables
+       and pulse widths: its latch drives both outputs.
+     - Open: output stages need a Metal2 join the generator has not found.
+     - Bench dfrbp_loaded, pending.

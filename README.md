@@ -17,8 +17,11 @@ writes one Liberty file for each corner of signoff/hvcells.limits.toml
 each cell, with specify delays from the typical Liberty. The setup, hold,
 recovery, removal and pulse width of hv_dfrbp_1 are found by bisection
 (char/constraint.py), and its Verilog model carries the matching timing
-checks. The method, the index ranges and a comparison with the kit's cells
-are in doc/characterisation.rst.
+checks. The sign-off bench dfrbp_loaded (char/loaded.py) runs hv_dfrbp_1
+with the loads that its Liberty allows on Q and Q_N against that Liberty;
+its rows are not met yet and stand in signoff/pending. The method, the index
+ranges and a comparison with the kit's cells are in
+doc/characterisation.rst.
 
 A netlist of more than 16 fingers is built from clusters, one a static gate,
 which are routed alone on Metal1, placed side by side by an order model
@@ -118,7 +121,7 @@ The folders follow the flow from netlist to signed-off library.
 |---|---|
 | cells/ | schematic (`NAME.spice`) of each cell and its Verilog model (`NAME.v`), which char writes from the typical Liberty and `make views` refreshes |
 | cellgen/ | the generator, one module a stage |
-| char/ | characterisation, the Liberty and Verilog writers and the Liberty reader; char/cells.toml holds the function of each cell |
+| char/ | characterisation, the Liberty and Verilog writers, the Liberty reader and the bench of the flip-flop under load; char/cells.toml holds the function of each cell |
 | lef/ | committed LEF views, refreshed by `make views` |
 | lib/ | committed Liberty files, one for each corner, refreshed by `make views` |
 | reports/ | short committed reports, refreshed by `make views` |
