@@ -223,10 +223,12 @@ The groups that the Liberty of each cell holds are given below.
 -----------------------------------
 
 A table run holds seven copies of the cell at one input slew, one copy for
-each load, and one input source drives all seven. Each copy has a separate
-VDD source, so that its supply charge is measured alone. The other inputs are
-held at a side state of the arc (section 5). One output edge of an arc and
-side state takes seven runs, one for each slew.
+each load, and one input source drives all seven. The other output of
+hv_dfrbp_1 carries no load: only its own net, as extracted, with no
+capacitor added. Each copy has a separate VDD source, so that its supply
+charge is measured alone. The other inputs are held at a side state of the
+arc (section 5). One output edge of an arc and side state takes seven runs,
+one for each slew.
 
 The internal energy is the energy that the VDD source of the copy delivers
 from the start of the input edge to the end of the run, less the leakage
@@ -571,7 +573,7 @@ Liberty, so the two columns need not share a definition.
 6.5 Outputs under load
 ----------------------
 
-The CLK tables are measured with the other output of hv_dfrbp_1 unloaded,
+The CLK tables are measured with the other output unloaded (section 4.1)
 and the constraints and pulse widths with 1 fF on each output (section
 6.1), while the Liberty allows up to max_capacitance on either output
 (section 3). The sign-off bench dfrbp_loaded (char/loaded.py, run by
