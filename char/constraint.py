@@ -279,6 +279,16 @@ def search(kind, low, high, seed=None, resolution=RESOLUTION_NS, halvings=MAX_HA
                                   f"after {widenings} widenings")
     if (yield from trial(fail)):
         raise ConstraintError(f"{kind}: the cell passes at the other end of the range, {low:g} ns")
+    return (yield from close(kind, fail, good, trial, resolution, halvings))
+
+
+def close(kind, fail, good, trial, resolution=RESOLUTION_NS, halvings=MAX_HALVINGS):
+    """Halve a bracket from a failing to a passing offset; return the passing end.
+
+    trial(offset) is a generator that yields the offset and gives whether
+    it passed. A bracket not closed to the resolution within the halvings
+    fails.
+    """
     for _ in range(halvings):
         if good - fail <= resolution + 1e-12:
             return good

@@ -27,7 +27,7 @@ from pathlib import Path
 
 from char.constraint import (CONSTRAINT_SLEWS_NS, MAX_HALVINGS, PULSE_SLEW_NS, PUSH_OUT_NS,
                              PUSH_OUT_SHARE, RANGE_NS, RESOLUTION_NS, ConstraintError, Point,
-                             outcome, passes, search_range, trial_job)
+                             close, outcome, passes, search_range, trial_job)
 from char.libread import ReadError, read_liberty, scalar, table
 from char.logic import LogicError, function_of, read_functions
 from char.measure import LOADS_PF, state_job, state_result
@@ -164,38 +164,41 @@ def clock_delay(setting, kind, output, claims_found):
     return output, rises, delay
 
 
-def least_pulse(kind, low, high, claimed, attempt, resolution=RESOLUTION_NS,
-                halvings=MAX_HALVINGS):
-    """The least passing pulse in ns, searched so that it is no wider than claimed where claimed passes.
+def least_pulse(kind, low, high, claimed, resolution=RESOLUTION_NS, halvings=MAX_HALVINGS):
+    """Yield pulse widths in ns and receive an Outcome for each; return the
+    least passing width, searched so that it is no wider than claimed where
+    claimed passes.
 
-    attempt(width) gives the Outcome of one trial. The widest pulse gives the
-    settled delays. The claimed width is tried next: where it passes, the
-    search closes between the narrowest pulse and it, and otherwise between
-    it and the widest.
+    The widest pulse gives the settled delays. The claimed width is tried
+    next: where it passes, the search closes between the narrowest pulse and
+    it, and otherwise between it and the widest.
     """
     if not low < claimed < high:
         raise LoadedError(f"{kind}: the Liberty's {claimed:g} ns lies outside {low:g} to {high:g} ns")
-    reference = attempt(high)
+    reference = yield high
     if not passes(kind, reference, reference):
         raise LoadedError(f"{kind}: the flop fails with the widest pulse, {high:g} ns")
-    if passes(kind, attempt(claimed), reference):
+
+    def trial(width):
+        return passes(kind, (yield width), reference)
+
+    if (yield from trial(claimed)):
         fail, good = low, claimed
-        if passes(kind, attempt(low), reference):
+        if (yield from trial(low)):
             raise LoadedError(f"{kind}: the flop passes with the narrowest pulse, {low:g} ns")
     else:
         fail, good = claimed, high
-    for _ in range(halvings):
-        if good - fail <= resolution + 1e-12:
-            return good
-        middle = (fail + good) / 2
-        if passes(kind, attempt(middle), reference):
-            good = middle
-        else:
-            fail = middle
-    if good - fail <= resolution + 1e-12:
-        return good
-    raise LoadedError(f"{kind}: the bracket {fail:g} to {good:g} ns is still wider than "
-                      f"{resolution:g} ns after {halvings} halvings")
+    return (yield from close(kind, fail, good, trial, resolution, halvings))
+
+
+def drive(steps, attempt):
+    """Run a search generator, giving it attempt(width) for each width it yields."""
+    try:
+        width = next(steps)
+        while True:
+            width = steps.send(attempt(width))
+    except StopIteration as done:
+        return done.value
 
 
 def pulse(setting, point, claimed, loads_pf):
@@ -206,7 +209,7 @@ def pulse(setting, point, claimed, loads_pf):
         return trial(setting, point, width, loads_pf, "pulse")[1]
 
     try:
-        width = least_pulse(point.kind, low, high, claimed, attempt)
+        width = drive(least_pulse(point.kind, low, high, claimed), attempt)
     except ConstraintError as error:
         raise LoadedError(f"{point.label()}: {error}") from error
     return point.kind, point.label(), width, width / claimed

@@ -6,10 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from char.constraint import Outcome, Point, search_range
-from char.loaded import (CELL, CLOCK_SLEW_NS, LOAD_PF, LoadedError, Setting, claims,
-                         clock_delay, corner_from, delay_error, grid_value, least_pulse, main,
-                         pulse, worst)
+from char.constraint import ConstraintError, Outcome, Point, search_range
+from char.loaded import (CELL, LoadedError, Setting, claims, clock_delay, corner_from,
+                         delay_error, drive, grid_value, least_pulse, main, pulse, worst)
 from char.logic import function_of, read_functions
 from char.measure import state_job, state_result
 from char.spice import corners, run
@@ -58,42 +57,42 @@ def fake(least, delay=1.0):
 
 def test_claimed_width_that_passes_gives_a_ratio_of_at_most_one():
     attempt, tried = fake(0.30)
-    found = least_pulse("clock_high", 0.083, 6.0, 0.40, attempt)
+    found = drive(least_pulse("clock_high", 0.083, 6.0, 0.40), attempt)
     assert 0.30 <= found <= 0.32 and found <= 0.40
     assert tried[:2] == [6.0, 0.40]
 
 
 def test_claimed_width_just_short_of_the_least_fails_it():
     attempt, _ = fake(0.40)
-    assert least_pulse("clock_high", 0.083, 6.0, 0.40, attempt) == 0.40
+    assert drive(least_pulse("clock_high", 0.083, 6.0, 0.40), attempt) == 0.40
     attempt, _ = fake(0.401)
-    found = least_pulse("clock_high", 0.083, 6.0, 0.40, attempt)
+    found = drive(least_pulse("clock_high", 0.083, 6.0, 0.40), attempt)
     assert 0.40 < found <= 0.421
 
 
 def test_flop_that_fails_at_the_widest_pulse_fails():
     attempt, _ = fake(7.0)
     with pytest.raises(LoadedError, match="widest"):
-        least_pulse("clock_high", 0.083, 6.0, 0.40, attempt)
+        drive(least_pulse("clock_high", 0.083, 6.0, 0.40), attempt)
 
 
 def test_flop_that_passes_at_the_narrowest_pulse_fails():
     attempt, _ = fake(0.0)
     with pytest.raises(LoadedError, match="narrowest"):
-        least_pulse("clock_high", 0.083, 6.0, 0.40, attempt)
+        drive(least_pulse("clock_high", 0.083, 6.0, 0.40), attempt)
 
 
 @pytest.mark.parametrize("claimed", [0.083, 6.0, 7.0])
 def test_claimed_width_outside_the_range_fails(claimed):
     attempt, _ = fake(0.3)
     with pytest.raises(LoadedError, match="outside"):
-        least_pulse("clock_high", 0.083, 6.0, claimed, attempt)
+        drive(least_pulse("clock_high", 0.083, 6.0, claimed), attempt)
 
 
 def test_pulse_whose_delay_is_pushed_out_fails():
     def attempt(width):
         return Outcome(True, True, {"Q": 1.0 if width >= 0.5 else 1.2, "Q_N": 1.0})
-    assert least_pulse("clock_high", 0.083, 6.0, 0.40, attempt) > 0.40
+    assert drive(least_pulse("clock_high", 0.083, 6.0, 0.40), attempt) > 0.40
 
 
 # ---------------------------------------------------------------- Liberty
