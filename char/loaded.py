@@ -16,7 +16,7 @@
 #
 # A trial passes by the rule of the characterisation (char/constraint.py).
 # signoff runs it as the command of the bench dfrbp_loaded, once for each
-# corner; outside signoff the same variables can be set by hand.
+# corner, and reads the same variables when it is run outside signoff.
 
 import argparse
 import os
