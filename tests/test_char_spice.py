@@ -4,7 +4,7 @@
 
 import pytest
 
-from char.spice import SpiceError, parse, pwl, run
+from char.spice import Corner, SpiceError, header, parse, pwl, run
 
 EXPECTED = ("d_0", "s_0", "q_0", "l_0")
 MEASURES = """
@@ -85,3 +85,16 @@ def test_pwl_just_past_the_end_of_a_ramp():
     pwl([(0.0, 0, None), (2e-9, 1, None), (2.1e-9 + 1e-15, 0, None)], 3.3, 1e-10)
     with pytest.raises(SpiceError, match="out of order"):
         pwl([(0.0, 0, None), (2e-9, 1, None), (2.1e-9 - 1e-15, 0, None)], 3.3, 1e-10)
+
+
+def test_header_takes_the_kit_library_of_the_process():
+    lines = header("t", Corner("typ", "tt", 3.3, 25.0), [])
+    assert lines[1].startswith(".lib ") and lines[1].endswith("cornerMOShv.lib mos_tt")
+
+
+def test_header_includes_a_model_header_in_place_of_the_kit_library(tmp_path):
+    models = tmp_path / "header.spice"
+    models.write_text("* models\n")
+    lines = header("t", Corner("typ", "tt", 3.3, 25.0, str(models)), [])
+    assert lines[1] == f".include {models.resolve()}"
+    assert not any(line.startswith(".lib ") for line in lines)
