@@ -1,4 +1,4 @@
-hv_dfrbp_1 CLK-to-Q against the arrival of a rising D
+hv_dfrbp_1 CLK-to-Q and CLK-to-Q_N against the arrival of a rising D
 * ----------------------------------------------------------------------------
 * setup_sweep.sp  D rising swept against CLK rising at one slew pair
 * ----------------------------------------------------------------------------
@@ -33,8 +33,10 @@ foreach arrival 6 0.70 0.65 0.60 0.58 0.56 0.54 0.52 0.50 0.49 0.48 0.47 0.46 0.
   let half = v(vdd)[0] / 2
   meas tran clk_to_q trig v(clk) val=$&half rise=1 targ v(q) val=$&half rise=last
   meas tran q_end find v(q) at=34n
+  meas tran clk_to_qn trig v(clk) val=$&half rise=1 targ v(q_n) val=$&half fall=last
+  meas tran qn_end find v(q_n) at=34n
   echo "arrival_ns = $arrival"
-  print clk_to_q q_end
+  print clk_to_q q_end clk_to_qn qn_end
   destroy all
 end
 .endc

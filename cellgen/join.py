@@ -150,10 +150,11 @@ def join(name, placed_metal, width, pins, template, budget=Budget()):
 
     placed_metal holds {net: [Box]} of Metal1 for each placed cluster, pins
     the cell's signal pins. Each joined net is a comb: one Via1 on each of
-    its clusters, a horizontal trunk on one row from its first Via1 to its
-    last, and a vertical branch on the Metal2 track of each Via1 from the
-    trunk to it. Returns the added Metal1, Metal2 and Via1 and the access
-    points of each pin that the added metal leaves open.
+    its clusters, a horizontal trunk segment between each two neighbouring
+    Via1, each segment on a row of its own, and a vertical branch on the
+    Metal2 track of each Via1 from the segments beside it to it (Comb).
+    Returns the added Metal1, Metal2 and Via1 and the access points of each
+    pin that the added metal leaves open.
 
     Metal2 is used because no Metal1 track crosses a gate: the two tracks
     between the diffusion rows carry the gate contacts, and every output
@@ -282,8 +283,14 @@ def filler(template, edge, net, square, pad, comb, engine):
 
 
 class Comb:
-    """Literals of the combs: trunk track and Via1 of each net, and the
-    Metal2 nodes and wires that they cover."""
+    """Literals of the combs: the rows of the trunk segments and the Via1
+    of each net, and the Metal2 nodes and wires that they cover.
+
+    The holders of a net, in row order, are joined by one trunk segment
+    between each two neighbours. Each segment lies on a row of its own
+    choice, and the branch of a Via1 runs on its Metal2 track to the
+    segment on either side, so a trunk may step from row to row at a Via1.
+    """
 
     def __init__(self, model, xs, ys, nets, sites):
         self.nodes = [("M2", i, j) for i in range(len(xs)) for j in range(len(ys))]
@@ -294,39 +301,64 @@ class Comb:
             if j + 1 < len(ys):
                 self.edges.append((("M2", i, j), ("M2", i, j + 1)))
         self.land = [model.NewBoolVar(f"land_{k}") for k in range(len(sites))]
-        self.trunk = {(n, j): model.NewBoolVar(f"trunk_{n}_{j}") for n in nets for j in range(len(ys))}
-        for n in nets:
-            model.AddExactlyOne(self.trunk[n, j] for j in range(len(ys)))
 
-        # the trunk spans from the leftmost Via1 of its net to the rightmost
-        left, right = {}, {}
+        # holders of each net from left to right, by their sites' columns,
+        # which never overlap between clusters
+        holders = {}
         for n in nets:
-            mine = [(k, s) for k, s in enumerate(sites) if s.net == n]
-            for i in range(len(xs)):
-                left[n, i] = either(model, [self.land[k] for k, s in mine if s.node[0] <= i])
-                right[n, i] = either(model, [self.land[k] for k, s in mine if s.node[0] >= i])
+            first = {}
+            for s in sites:
+                if s.net == n:
+                    first[s.part] = min(first.get(s.part, s.node[0]), s.node[0])
+            holders[n] = sorted(first, key=lambda part: first[part])
+        self.segment = {}
+        for n in nets:
+            for g in range(len(holders[n]) - 1):
+                for j in range(len(ys)):
+                    self.segment[n, g, j] = model.NewBoolVar(f"segment_{n}_{g}_{j}")
+                model.AddExactlyOne(self.segment[n, g, j] for j in range(len(ys)))
+
+        # a holder's Via1 lies at or left of a column, or at or right of it
+        at_left, at_right = {}, {}
+        for n in nets:
+            for part in holders[n]:
+                mine = [(k, s) for k, s in enumerate(sites) if s.net == n and s.part == part]
+                for i in range(len(xs)):
+                    at_left[n, part, i] = either(model, [self.land[k] for k, s in mine
+                                                         if s.node[0] <= i])
+                    at_right[n, part, i] = either(model, [self.land[k] for k, s in mine
+                                                          if s.node[0] >= i])
 
         covers, wires = {}, {}
         for n in nets:
-            for j in range(len(ys)):
-                for i in range(len(xs)):
-                    inside = both(model, [self.trunk[n, j], left[n, i], right[n, i]])
-                    covers.setdefault((("M2", i, j), n), []).append(inside)
-                    if i + 1 < len(xs):
-                        span = both(model, [self.trunk[n, j], left[n, i], right[n, i + 1]])
-                        wires.setdefault(((("M2", i, j), ("M2", i + 1, j)), n), []).append(span)
-        # a branch runs on the Via1's Metal2 track from the trunk to the Via1
+            for g, (a, b) in enumerate(zip(holders[n], holders[n][1:])):
+                for j in range(len(ys)):
+                    for i in range(len(xs)):
+                        inside = both(model, [self.segment[n, g, j], at_left[n, a, i],
+                                              at_right[n, b, i]])
+                        covers.setdefault((("M2", i, j), n), []).append(inside)
+                        if i + 1 < len(xs):
+                            span = both(model, [self.segment[n, g, j], at_left[n, a, i],
+                                                at_right[n, b, i + 1]])
+                            wires.setdefault(((("M2", i, j), ("M2", i + 1, j)), n), []).append(span)
+        # a branch runs on the Via1's Metal2 track from each segment beside
+        # it to the Via1
         for k, s in enumerate(sites):
             i, r = s.node
-            for j in range(len(ys)):
-                if j == r:
+            order = holders[s.net]
+            place = order.index(s.part)
+            for g in (place - 1, place):
+                if not 0 <= g < len(order) - 1:
                     continue
-                reach = both(model, [self.land[k], self.trunk[s.net, j]])
-                low, high = min(j, r), max(j, r)
-                for m in range(low, high + 1):
-                    covers.setdefault((("M2", i, m), s.net), []).append(reach)
-                    if m < high:
-                        wires.setdefault(((("M2", i, m), ("M2", i, m + 1)), s.net), []).append(reach)
+                for j in range(len(ys)):
+                    if j == r:
+                        continue
+                    reach = both(model, [self.land[k], self.segment[s.net, g, j]])
+                    low, high = min(j, r), max(j, r)
+                    for m in range(low, high + 1):
+                        covers.setdefault((("M2", i, m), s.net), []).append(reach)
+                        if m < high:
+                            wires.setdefault(((("M2", i, m), ("M2", i, m + 1)), s.net), []).append(reach)
 
         self.occ, self.wire = {}, {}
         for v in self.nodes:

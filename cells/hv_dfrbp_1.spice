@@ -1,8 +1,11 @@
 * hv_dfrbp_1  3.3 V rising-edge D flip-flop with active-low reset
-* Six NAND gates in the edge-triggered three-latch form. While CLK is low,
-* s_n and r_n are high and the output latch (Q, Q_N) holds. When CLK rises,
-* one of s_n and r_n falls, as latched by the input pair t1 and t4, and sets
-* or clears the output. RESET_B low forces s_n, t4 and Q_N high, so Q = 0.
+* Six NAND gates in the edge-triggered three-latch form, and an inverter on
+* each output. While CLK is low, s_n and r_n are high and the output latch
+* (iq, iqn) holds. When CLK rises, one of s_n and r_n falls, as latched by
+* the input pair t1 and t4, and sets or clears the output latch. RESET_B low
+* forces s_n, t4 and iqn high, so iq = 0. Q is driven from iqn and Q_N from
+* iq, each by an inverter, so a load on either output does not slow the
+* latch or the other output.
 * Every gate is plain complementary CMOS, so no column needs a split gate,
 * and the generator takes each gate as a cluster of its own.
 .subckt hv_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
@@ -32,16 +35,21 @@ XMN10 b4 RESET_B VSS VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
 XMP8 t4 r_n VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
 XMP9 t4 D VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
 XMP10 t4 RESET_B VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
-* Q = !(s_n & Q_N)
-XMN11 Q s_n a5 VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
-XMN12 a5 Q_N VSS VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
-XMP11 Q s_n VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
-XMP12 Q Q_N VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
-* Q_N = !(Q & r_n & RESET_B)
-XMN13 Q_N Q a6 VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
+* iq = !(s_n & iqn)
+XMN11 iq s_n a5 VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
+XMN12 a5 iqn VSS VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
+XMP11 iq s_n VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
+XMP12 iq iqn VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
+* iqn = !(iq & r_n & RESET_B)
+XMN13 iqn iq a6 VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
 XMN14 a6 r_n b6 VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
 XMN15 b6 RESET_B VSS VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
-XMP13 Q_N Q VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
-XMP14 Q_N r_n VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
-XMP15 Q_N RESET_B VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
+XMP13 iqn iq VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
+XMP14 iqn r_n VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
+XMP15 iqn RESET_B VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
+* Q = !iqn and Q_N = !iq, the output stages
+XMN16 Q iqn VSS VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
+XMP16 Q iqn VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
+XMN17 Q_N iq VSS VSS sg13_hv_nmos w=0.50u l=0.45u ng=1
+XMP17 Q_N iq VDD VDD sg13_hv_pmos w=0.92u l=0.45u ng=1
 .ends

@@ -17,15 +17,15 @@ module hv_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
   assign Q_N = ~IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.629, 0.624);
-    (negedge RESET_B => (Q : 1'b0)) = (0.576);
-    (posedge CLK => (Q_N : D)) = (0.516, 0.805);
-    (negedge RESET_B => (Q_N : 1'b1)) = (0.317);
-    $width(posedge CLK, 0.395);
-    $width(negedge CLK, 0.488);
-    $setuphold(posedge CLK, posedge D, 0.380, 0.004);
-    $setuphold(posedge CLK, negedge D, 0.294, 0.057);
-    $recrem(posedge RESET_B, posedge CLK, 0.375, -0.047);
-    $width(negedge RESET_B, 0.257);
+    (posedge CLK => (Q : D)) = (0.951, 0.563);
+    (negedge RESET_B => (Q : 1'b0)) = (0.374);
+    (posedge CLK => (Q_N : D)) = (0.764, 0.658);
+    (negedge RESET_B => (Q_N : 1'b1)) = (0.651);
+    $width(posedge CLK, 0.476);
+    $width(negedge CLK, 0.453);
+    $setuphold(posedge CLK, posedge D, 0.341, -0.001);
+    $setuphold(posedge CLK, negedge D, 0.262, 0.074);
+    $recrem(posedge RESET_B, posedge CLK, 0.346, -0.047);
+    $width(negedge RESET_B, 0.280);
   endspecify
 endmodule

@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from char.measure import MAX_STEP, START, Job, State, nodesets, ramp_s, subckt
+from char.measure import LOADS_PF, MAX_STEP, START, Job, State, nodesets, ramp_s, subckt
 from char.spice import header, pwl
 
 # ---------------------------------------------------------------- search
@@ -67,17 +67,20 @@ class Point:
     """One search: a kind at one slew pair, and the levels that a pulse search holds.
 
     level is the data level of a pulse search, and clock_level the clock
-    level under a pulse of the clear pin.
+    level under a pulse of the clear pin. load is the index in LOADS_PF of
+    the load on each output: a table search holds the first (1 fF), and a
+    pulse search is made at each.
     """
     kind:        str
     clock_slew:  float
     data_slew:   float
     level:       int = 1
     clock_level: int = 0
+    load:        int = 0
 
     def label(self):
         if self.kind in PULSE_KINDS:
-            return f"{self.kind}_d{self.level}_c{self.clock_level}"
+            return f"{self.kind}_d{self.level}_c{self.clock_level}_l{self.load}"
         i, j = CONSTRAINT_SLEWS_NS.index(self.clock_slew), CONSTRAINT_SLEWS_NS.index(self.data_slew)
         return f"{self.kind}_c{i}_d{j}"
 
@@ -86,9 +89,11 @@ def points():
     """Every search of a flip-flop at one corner."""
     found = [Point(kind, clock, data) for kind in TABLE_KINDS
              for clock in CONSTRAINT_SLEWS_NS for data in CONSTRAINT_SLEWS_NS]
-    found += [Point(kind, PULSE_SLEW_NS, PULSE_SLEW_NS, level) for kind in PULSE_KINDS[:2] for level in (0, 1)]
-    found += [Point("reset_low", PULSE_SLEW_NS, PULSE_SLEW_NS, level, clock)
-              for clock in (0, 1) for level in (0, 1)]
+    for load in range(len(LOADS_PF)):
+        found += [Point(kind, PULSE_SLEW_NS, PULSE_SLEW_NS, level, 0, load)
+                  for kind in PULSE_KINDS[:2] for level in (0, 1)]
+        found += [Point("reset_low", PULSE_SLEW_NS, PULSE_SLEW_NS, level, clock, load)
+                  for clock in (0, 1) for level in (0, 1)]
     return found
 
 
@@ -161,7 +166,8 @@ def plan(point, offset_ns, flop):
 
 
 def trial_job(cell, corner, netlist, function, point, offset_ns, voltages, loads=None):
-    """One copy of the flop at one offset, with 1 fF on each output or the loads given in F."""
+    """One copy of the flop at one offset, with the point's load on each output
+    or the loads given in F."""
     vdd, flop = corner.vdd, function.flop
     ports, _ = subckt(netlist, cell)
     found = plan(point, offset_ns, flop)
@@ -173,7 +179,7 @@ def trial_job(cell, corner, netlist, function, point, offset_ns, voltages, loads
         nets[pin] = pin.lower()
         deck.append(f"v{pin.lower()} {pin.lower()} 0 " + pwl(events, vdd, 0.0))
     outputs = sorted(function.outputs)
-    loads = loads or {output: 1e-15 for output in outputs}
+    loads = loads or {output: LOADS_PF[point.load] * 1e-12 for output in outputs}
     for output in outputs:
         nets[output] = output.lower()
         deck.append(f"c{output.lower()} {output.lower()} 0 {loads[output]:.6g}")

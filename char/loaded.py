@@ -212,7 +212,8 @@ def pulse(setting, point, claimed, loads_pf):
         width = drive(least_pulse(point.kind, low, high, claimed), attempt)
     except ConstraintError as error:
         raise LoadedError(f"{point.label()}: {error}") from error
-    return point.kind, point.label(), width, width / claimed
+    label = f"{point.kind}_d{point.level}_c{point.clock_level}"
+    return point.kind, label, width, width / claimed
 
 
 # ---------------------------------------------------------------- one corner

@@ -121,7 +121,8 @@ load at which no rise_transition or fall_transition row of the pin passes
 3 ns, with the slew taken as linear in the load between grid points, or
 0.2 pF where no row passes. The outputs of hv_tiehi and hv_tielo have no
 timing arc and carry no max_capacitance. The limits of the run of section 9
-are given below.
+are given below, those of hv_dfrbp_1 from ``make signoff tb timing`` of
+2026-12-21 on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -153,8 +154,8 @@ are given below.
      - 0.2000
    * - hv_schmitt_inv_1
      - Y
-     - 0.1215
-     - 0.0748
+     - 0.1236
+     - 0.0760
    * - hv_xor2_1
      - X
      - 0.0875
@@ -162,11 +163,11 @@ are given below.
    * - hv_dfrbp_1
      - Q
      - 0.2000
-     - 0.1370
+     - 0.1532
    * - hv_dfrbp_1
      - Q_N
-     - 0.1544
-     - 0.0943
+     - 0.2000
+     - 0.1532
 
 
 4 Tables
@@ -398,9 +399,13 @@ bracket is still wider than 20 ps after twelve halvings, stops the
 characterisation with the cell, the point and the corner named.
 
 Passing on the delay as well as on the captured value moves each limit out.
-For D rising at slews of 0.5 ns at the typical corner, the flip-flop still
-captures D 0.2 ns before CLK, with a CLK-to-Q delay of 0.616 ns against the
-settled 0.473 ns, while the table gives 0.434 ns (section 6.3).
+In the search for D rising at slews of 0.5 ns at the typical corner in
+``make signoff tb timing`` of 2026-12-21, the trial with D 0.375 ns before
+CLK captures D and fails on the delay. Its CLK-to-Q_N delay is 0.585 ns
+against the settled 0.555 ns (5.4 %), while its CLK-to-Q delay of 0.826 ns
+is 3.7 % over the settled 0.796 ns. The table gives 0.395 ns. In the sweep
+of section 6.3 the flip-flop still captures D 0.2 ns before CLK, with a
+CLK-to-Q delay of 0.928 ns.
 
 6.2 Pulse width
 ---------------
@@ -432,11 +437,21 @@ are listed below.
      - RESET_B falls and rises again with 1 stored, and Q must end low
 
 A trial passes by the rule of section 6.1, with the delay taken from the
-rising CLK or the falling RESET_B. The CLK pulses are searched with D low and
-with D high, and the RESET_B pulse under each of the four levels of CLK and
-D. The Liberty holds the largest width of each pin and pulse. The level of
-CLK sets the RESET_B pulse: with CLK high it takes 0.257 ns at the typical
-corner, against 0.153 ns with CLK low.
+rising CLK or the falling RESET_B, but with one of the seven loads of
+section 3 on each output in place of 1 fF. The CLK pulses are searched with
+D low and with D high, and the RESET_B pulse under each of the four levels
+of CLK and D, each at every load. The Liberty holds the largest width of
+each pin and pulse over the levels and the loads, so that it holds with any
+load up to max_capacitance. The delay rule lets the width move with the
+load, and not in one sense. The pulse search of the bench of section 6.5,
+run at each load on the build of 2026-12-21 at the typical corner with D
+high, found the least CLK-high pulse at 0.476 ns with 0.05 pF and at
+0.452 ns with 0.001, 0.02 and 0.2 pF on each output (tests/test_char_loaded.py
+runs the first of these again). The level
+of CLK sets the RESET_B pulse. In the searches of
+``make signoff tb timing`` of 2026-12-21 at the typical corner, the
+Liberty's 0.280 ns comes from CLK high with 0.05 pF on each output, with D
+low and with D high alike. With CLK low the pulse is at most 0.234 ns.
 
 The search range of a pulse runs from the length of its own ramp (0.083 ns)
 to 6 ns, and the bisection is that of section 6.1.
@@ -447,54 +462,70 @@ to 6 ns, and the bisection is that of section 6.1.
 One value of the setup table is checked against a second simulation that
 shares no code with the search. benches/setup_sweep.sp clears the
 flip-flop with RESET_B, raises D at a swept time before CLK rises, both
-with slews of 0.5 ns, and prints the CLK-to-Q delay and the final level of Q
-for each arrival, in one ngspice run with alterparam. tests/test_char_sweep.py
-runs it at the typical corner on the extracted netlist, takes the least
-arrival from which every later one captures within 5 % of the delay at 6 ns,
-and compares it with rise_constraint of setup_rising at the same slews. The
-two must agree within 25 ps, and the fall_constraint of the same point must
-lie further than that from the sweep, so that a swapped edge would fail the
-test. A run of the bench on the build of this change (2026-12-20, this
-machine) gave the delays below.
+with slews of 0.5 ns, and prints the CLK-to-Q and CLK-to-Q_N delays and the
+final levels of Q and Q_N for each arrival, in one ngspice run with
+alterparam. tests/test_char_sweep.py runs it at the typical corner on the
+extracted netlist, takes the least arrival from which every later one
+captures, with each delay within 5 % of its value at 6 ns, as the search
+holds, and compares it with rise_constraint of setup_rising at the same
+slews. The two must agree within 25 ps, and the fall_constraint of the same
+point must lie further than that from the sweep, so that a swapped edge
+would fail the test. A run of the bench on the build of ``make signoff tb
+timing`` of 2026-12-21 on this machine gave the delays below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 33 33
+   :widths: 20 20 20 20 20
 
    * - D before CLK (ns)
      - CLK-to-Q (ns)
      - over the settled value
+     - CLK-to-Q_N (ns)
+     - over the settled value
    * - 6.00
-     - 0.4726
+     - 0.7961
+     - settled
+     - 0.5548
      - settled
    * - 0.50
-     - 0.4820
-     - 2.0 %
-   * - 0.45
-     - 0.4887
-     - 3.4 %
-   * - 0.43
-     - 0.4926
-     - 4.2 %
-   * - 0.42
-     - 0.4948
-     - 4.7 %
-   * - 0.41
-     - 0.4973
-     - 5.2 %
+     - 0.8033
+     - 0.9 %
+     - 0.5620
+     - 1.3 %
    * - 0.40
-     - 0.5000
-     - 5.8 %
+     - 0.8188
+     - 2.9 %
+     - 0.5775
+     - 4.1 %
+   * - 0.39
+     - 0.8215
+     - 3.2 %
+     - 0.5802
+     - 4.6 %
+   * - 0.38
+     - 0.8244
+     - 3.5 %
+     - 0.5831
+     - 5.1 %
+   * - 0.35
+     - 0.8348
+     - 4.9 %
+     - 0.5935
+     - 7.0 %
    * - 0.30
-     - 0.5425
-     - 14.8 %
+     - 0.8581
+     - 7.8 %
+     - 0.6168
+     - 11.2 %
    * - 0.20
-     - 0.6155
-     - 30.2 %
+     - 0.9278
+     - 16.5 %
+     - 0.6865
+     - 23.7 %
 
-The delay leaves 5 % of its settled value between 0.42 and 0.41 ns. The
-Liberty gives 0.434 ns for D rising and 0.375 ns for D falling at this
-point.
+The delay of Q_N leaves 5 % of its settled value first, between 0.39 and
+0.38 ns, and the sweep gives 0.39 ns. The Liberty gives 0.395 ns for D
+rising, 4.5 ps from the sweep, and 0.355 ns for D falling, 34.5 ps from it.
 
 6.4 Comparison with sg13g2_dfrbp_1
 ----------------------------------
@@ -505,7 +536,8 @@ and 125 C). Tables are read at slews of 0.5 ns on both pins, a grid point of
 this library that the kit interpolates. Pulse widths are the scalars of this
 library, measured at 0.05 ns, and the kit's tables over the edge read at
 0.05 ns. The table is written by ``python -m char.compare --build build``
-from the Liberty of the run of section 10, which equals the committed one.
+from the Liberty of ``make signoff tb timing`` of 2026-12-21 on this
+machine, which equals the one in lib.
 
 .. constraints at slews of 0.5 ns on both pins, pulse widths at an edge of 0.05 ns
 
@@ -519,29 +551,29 @@ from the Liberty of the run of section 10, which equals the committed one.
      - hv_dfrbp_1, slow_3p00V_125C
      - sg13g2_dfrbp_1, slow_3p00V_125C
    * - setup, D rising
-     - 0.434
+     - 0.395
      - 0.184
-     - 0.594
+     - 0.535
      - 0.282
    * - setup, D falling
-     - 0.375
+     - 0.355
      - 0.169
-     - 0.455
+     - 0.435
      - 0.235
    * - hold, D rising
      - 0.023
      - -0.135
-     - 0.023
+     - 0.003
      - -0.188
    * - hold, D falling
      - 0.004
      - -0.092
-     - 0.044
+     - 0.064
      - -0.100
    * - recovery, RESET_B
-     - 0.395
+     - 0.375
      - 0.189
-     - 0.575
+     - 0.535
      - 0.290
    * - removal, RESET_B
      - -0.035
@@ -549,24 +581,24 @@ from the Liberty of the run of section 10, which equals the committed one.
      - -0.055
      - -0.264
    * - pulse width, CLK high
-     - 0.395
+     - 0.476
      - 0.159
-     - 0.615
+     - 0.756
      - 0.219
    * - pulse width, CLK low
-     - 0.488
+     - 0.453
      - 0.177
-     - 0.768
+     - 0.713
      - 0.255
    * - pulse width, RESET_B low
-     - 0.257
+     - 0.280
      - 0.159
-     - 0.385
+     - 0.420
      - 0.213
 
-Setup, recovery and the pulse widths are 1.6 to 3.0 times those of the
-kit, about the ratio of the CLK-to-Q delays (2.0 typical and 2.1 slow,
-section 9.4). The hold and removal limits lie 0.1 to 0.2 ns later than the
+Setup, recovery and the pulse widths are 1.8 to 3.5 times those of the
+kit, within about the range of the ratios of the CLK-to-Q delays (2.0 to
+3.3 typical and 2.1 to 3.5 slow, section 9.4). The hold and removal limits lie 0.1 to 0.2 ns later than the
 kit's, which states negative holds. The rule by which the kit's limits were set is not stated in its
 Liberty, so the two columns need not share a definition.
 
@@ -574,11 +606,11 @@ Liberty, so the two columns need not share a definition.
 ----------------------
 
 The CLK tables are measured with the other output unloaded (section 4.1)
-and the constraints and pulse widths with 1 fF on each output (section
-6.1), while the Liberty allows up to max_capacitance on either output
-(section 3). The sign-off bench dfrbp_loaded (char/loaded.py, run by
-``signoff run`` at each corner on the extracted netlist) holds the cell to
-its Liberty with those loads. Its three rows are given below.
+and the constraints with 1 fF on each output (section 6.1), while the
+Liberty allows up to max_capacitance on either output (section 3). The
+sign-off bench dfrbp_loaded (char/loaded.py, run by ``signoff run`` at each
+corner on the extracted netlist) holds the cell to its Liberty with those
+loads. Its three rows are given below.
 
 .. list-table::
    :header-rows: 1
@@ -607,12 +639,8 @@ so the figure is at most 1, and otherwise between it and 6 ns. The bench
 takes the device models from the header that signoff writes for the
 corner.
 
-The present cell does not meet the rows, and they stand in signoff/pending.
-Q and Q_N are the output latch itself (Q = NAND(s_n, Q_N), Q_N =
-NAND3(Q, r_n, RESET_B)). Q falls only once Q_N has risen, and Q_N falls only
-once Q has risen, so each falling delay carries the load of the other
-output. The latch holds only once the loaded output has crossed the
-threshold of the other gate, so a heavier load needs a longer pulse. The
+Q and Q_N are driven by an inverter each from the inner latch (iq, iqn), so
+a load on either output slows neither the latch nor the other output. The
 figures of ``signoff run signoff/hvcells.toml`` on the build of 2026-12-21
 are given below.
 
@@ -624,26 +652,25 @@ are given below.
      - typ_3p30V_25C
      - slow_3p00V_125C
    * - dfrbp_clk_delay_other_loaded
-     - 51.47
-     - 38.82
+     - 0.127
+     - 0.123
    * - dfrbp_clk_high_pulse_loaded
-     - 9.805
-     - 6.982
+     - 0.948
+     - 0.958
    * - dfrbp_reset_low_pulse_loaded
-     - 10.44
-     - 7.293
+     - 0.912
+     - 0.950
 
-At the typical corner the worst delay is CLK-to-Q_N falling, 3.06 ns with
-0.02 pF on Q_N and 0.2 pF on Q, against 0.856 ns in the table, and the
-least CLK-high pulse is 3.88 ns with D high, against 0.395 ns. The rising
-edges of Q and Q_N stay within 1 % of their tables at both corners.
+The four delays lie within 0.7 % of their tables at both corners. With both
+outputs at max_capacitance the least CLK-high pulse is 0.452 ns typical and
+0.725 ns slow, with D high, against 0.476 and 0.756 ns in the Liberty.
 
 tests/test_char_loaded.py holds the bench's figures to their limits and
 checks it against second simulations: with 0.02 pF on the timed output and
 1 fF on the other, its four delays meet the tables within 5 % or 2 ps, and
-with 1 fF on each
-output its CLK-high pulse lands within 21 ps below the Liberty's scalar. A
-schematic of the present cell (tests/cases/char/dfrbp_latch_outputs.spice)
+with 1 fF on each output its CLK-high pulse lands within 21 ps below the
+Liberty's scalar. A schematic of the flip-flop without output stages, whose
+latch drives Q and Q_N itself (tests/cases/char/dfrbp_latch_outputs.spice),
 needs more than twice the Liberty's CLK-high pulse with both outputs at
 max_capacitance.
 
@@ -720,19 +747,21 @@ holds the deck (run.sp), the ngspice settings (.spiceinit) and the output
      - seven loads at slew index N, here Y rising as A falls with B high
        at 0.1 ns
      - one for each output edge, side state and slew
-   * - KIND_cI_dJ_OFFSET, as setup_rise_c1_d1_+0.4336
+   * - KIND_cI_dJ_OFFSET, as setup_rise_c1_d1_+0.3945
      - one trial of a constraint search at CLK slew index I and data slew
        index J of section 6.1, with the constrained edge at OFFSET ns
      - 11 for each of 54 searches at typical, 6 to 8 at slow
-   * - KIND_dD_cC_OFFSET, as clock_high_d1_c0_+0.3953
-     - one trial of a pulse search with D at D and CLK at C
-     - 11 for each of 8 searches at typical, 6 to 8 at slow
+   * - KIND_dD_cC_lL_OFFSET, as clock_high_d1_c0_l4_+0.4762
+     - one trial of a pulse search with D at D, CLK at C and load index L
+       of section 3 on each output
+     - 11 for each of 56 searches at typical, 6 to 8 at slow
 
 This gives 22 runs each for hv_inv_1, hv_inv_4, hv_buf_2 and
 hv_schmitt_inv_1, 36 each for hv_nand2_1 and hv_nor2_1, 64 for hv_xor2_1, 93
 for hv_dfrbp_1 and one for each of the six cells without inputs, 646 in all
-at both corners. The constraint searches of hv_dfrbp_1 add 682 trials at the
-typical corner and 383 at the slow corner in the run of section 10. Each
+at both corners. The constraint searches of hv_dfrbp_1 add 1210 trials at
+the typical corner and 687 at the slow corner in ``make signoff tb timing``
+of 2026-12-21 on this machine. Each
 search is a chain of trials, each started when the one before it ends, and
 the pool runs the trials of all searches beside the other runs.
 
@@ -1129,7 +1158,9 @@ The slow corners are compared below.
 9.4 Flip-flop
 -------------
 
-The input capacitance of D is given as a second row.
+The input capacitance of D is given as a second row. The figures of
+hv_dfrbp_1 come from the Liberty of ``make signoff tb timing`` of
+2026-12-21 on this machine.
 
 The typical corners are compared below.
 
@@ -1145,27 +1176,27 @@ The typical corners are compared below.
      - sg13g2_dfrbp_1
    * - area
      - um2
-     - 68.95
+     - 79.83
      - 52.62
    * - delay, Q rising
      - ns
-     - 0.514
+     - 0.842
      - 0.253
    * - delay, Q falling
      - ns
-     - 0.505
+     - 0.473
      - 0.232
    * - slew, Q rising
      - ns
-     - 0.247
+     - 0.167
      - 0.054
    * - slew, Q falling
      - ns
-     - 0.213
+     - 0.122
      - 0.041
    * - input capacitance of CLK
      - fF
-     - 7.67
+     - 8.93
      - 2.80
    * - input capacitance of D
      - fF
@@ -1173,11 +1204,11 @@ The typical corners are compared below.
      - 1.55
    * - internal energy a transition
      - fJ
-     - 146.71
+     - 213.67
      - 36.84
    * - leakage, cell_leakage_power
      - pW
-     - 2.62
+     - 3.20
      - 567
 
 The slow corners are compared below.
@@ -1194,27 +1225,27 @@ The slow corners are compared below.
      - sg13g2_dfrbp_1
    * - area
      - um2
-     - 68.95
+     - 79.83
      - 52.62
    * - delay, Q rising
      - ns
-     - 0.800
+     - 1.317
      - 0.376
    * - delay, Q falling
      - ns
-     - 0.783
+     - 0.731
      - 0.349
    * - slew, Q rising
      - ns
-     - 0.389
+     - 0.265
      - 0.083
    * - slew, Q falling
      - ns
-     - 0.333
+     - 0.184
      - 0.067
    * - input capacitance of CLK
      - fF
-     - 7.44
+     - 8.76
      - 2.61
    * - input capacitance of D
      - fF
@@ -1222,11 +1253,11 @@ The slow corners are compared below.
      - 1.46
    * - internal energy a transition
      - fJ
-     - 118.36
+     - 171.07
      - 29.37
    * - leakage, cell_leakage_power
      - pW
-     - 349
+     - 418
      - 2634
 
 9.5 Tie and fill cells
@@ -1603,12 +1634,13 @@ not for a path where delay counts.
 At 3.3 V the inverter and the NAND gate are 1.4 to 1.9 times slower than
 the thin-oxide cells at 1.2 V at this point and 2.3 to 2.5 times slower in
 FO4. The buffer is 1.4 to 1.6 times slower at this point and 2.2 to 2.3
-times slower in FO4, in 1.4 times the area of sg13g2_buf_2. The XOR gate and the flip-flop are 2.0 to 2.6 times slower, and the
-output slews of the flip-flop are 4.6 to 5.2 times longer. A transition of
-a gate takes six to seven times the energy, somewhat less than the ratio of
-VDD squared (7.6 typical, 7.7 slow). A clock edge that changes Q takes four
-times the energy of sg13g2_dfrbp_1. The leakage is 200 to 300 times lower at
-25 C and 7.5 to 10 times lower at 125 C.
+times slower in FO4, in 1.4 times the area of sg13g2_buf_2. The XOR gate is
+2.0 to 2.6 times slower and the flip-flop 2.0 to 3.5 times slower, and the
+output slews of the flip-flop are 2.7 to 3.2 times longer (section 9.4). A
+transition of a gate takes six to seven times the energy, somewhat less than
+the ratio of VDD squared (7.6 typical, 7.7 slow). A clock edge that changes
+Q takes 5.8 times the energy of sg13g2_dfrbp_1. The leakage is 180 to 300
+times lower at 25 C and 6.3 to 10 times lower at 125 C.
 
 
 10 Run time
@@ -1669,6 +1701,11 @@ The runs with the constraint search of hv_dfrbp_1 are given below.
      - 2
      - 595
      - 19.5
+   * - fourteen cells with the search and the pulse widths at seven loads,
+       ``make signoff tb timing`` on this machine, 2026-12-21
+     - 6
+     - 270
+     - 26.6
 
 The one-core figure of the CI run is the sum of the elapsed times that
 ngspice prints for its runs. Of its 19.5 minutes, the constraint search
@@ -1679,7 +1716,10 @@ built, was about 12 minutes on two cores. A trial takes about 0.44 s of one
 core, against the 1.6 s a run of that probe. Seeded from the typical
 result, a slow search takes 6 to 8 trials against 11 at the typical
 corner. The extraction and characterisation line of the CI run is 9.9
-minutes, against 24 planned.
+minutes, against 24 planned. In ``make signoff tb timing`` of 2026-12-21,
+the constraint search took 8.9 minutes of one core at the typical corner
+(1210 trials) and 5.2 at the slow corner (687 trials), about 0.45 s a
+trial.
 
 The run of section 9, with hv_inv_4, hv_nor2_1 and hv_schmitt_inv_1 added
 to the eleven cells and the constraint search included, took 163 s with 8

@@ -1240,8 +1240,9 @@ cells cases`` with six jobs on this machine on 2026-12-21.
        flip (Cell Generator, section 3.4). The two order models spend 544
        and 603 conflicts, the flip-flop 12,014 conflicts and 7.6 of
        deterministic time, with the same layout.
-     - tests/test_margin.py (hv_dfrbp_1 at 6.965 and 11,783 conflicts),
-       and ``make cells`` in CI.
+     - tests/test_margin.py (each library cell from the make build; the
+       flip-flop with its output stages settles at 12.299 and 27,541
+       conflicts), and ``make cells`` in CI.
    * - R62
      - high
      - A routing drawn FEASIBLE ran its later stages to the limit, so a
@@ -1459,6 +1460,10 @@ change, after the review.
 15 Findings of the flip-flop under load
 =======================================
 
+The finding comes from the sign-off bench dfrbp_loaded (Characterisation of
+the 3.3 V Cells, section 6.5), run in ``signoff run`` on 2026-12-21 before
+and after the repair.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 8 32 30 25
@@ -1470,7 +1475,65 @@ change, after the review.
      - covered by
    * - R88
      - high
-     - With max_capacitance on Q or Q_N, hv_dfrbp_1 misses its CLK tables
-       and pulse widths: its latch drives both outputs.
-     - Open: output stages need a Metal2 join the generator has not found.
-     - Bench dfrbp_loaded, pending.
+     - With max_capacitance on Q or Q_N, hv_dfrbp_1 missed its CLK tables
+       and pulse widths: its latch drove both outputs.
+     - An inverter drives each output; trunks step rows; pulses are
+       searched at every load.
+     - Bench dfrbp_loaded.
+
+
+16 Review of the stepped join
+=============================
+
+The trunk segments of the Metal2 join (Cell Generator, section 2.3) went to
+one reviewer who had only the requirements and the changed plan. The
+reviewer built the flip-flop with its output stages, forced to its 2nd to
+6th joinable orders, three other output-stage variants and the library
+cell before its output stages, and ran the kit's DRC, LVS and LEF checks
+and the abutment check on them; all passed. 960 random joins on hand-made
+stubs, checked with KLayout for Mn.b, notches, width, Mn.d, Via1 inside
+Metal2 and one Metal2 piece a net, found no fault, no join worse than the
+one-row comb, and 33 joins that only the new model makes. Two builds with
+one worker and one through a pool of two gave the same GDS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R89
+     - medium
+     - The change moves the layout of the six-gate flip-flop without output
+       stages (RESET_B 4 to 2 points, Q_N 3 to 5), so its committed LEF
+       would no longer be rebuilt, and tests/test_cluster.py pinned the
+       conflicts and deterministic time of its first join.
+     - The change lands with the flip-flop's output stages and every view
+       rebuilt. The test asserts the status of each join and the weakest
+       count of the drawn one, not the solver's work.
+     - The rebuilt item of ``signoff run`` and tests/test_cluster.py.
+   * - R90
+     - low
+     - A join of five clusters holding two nets, with no pin, spent 49,647
+       conflicts and 1.645 of deterministic time, against 108 and 0.048
+       with one-row trunks, nearly all in proving its Metal2 stage. Over
+       314 random joins the median rose from 64.5 to 168 conflicts.
+     - None. The extra work lies in the stages after the weakest, so it
+       neither refuses a join nor moves the figure of the budget margin.
+       The flip-flop's five joins spend 337 to 428 conflicts each.
+     - The budget margin of every library cell (tests/test_margin.py).
+   * - R91
+     - low
+     - The docstring of join and the text of Cell Generator still gave one
+       trunk on one row, and a net of two clusters has one segment, so it
+       gains nothing (R35 stays a listed miss).
+     - The docstring and Cell Generator, section 2.3, give the segments
+       and say that only a net of three or more clusters can step.
+       Architecture, section 4, still gives one trunk, and is left to the
+       plan's next review, since the plan is not the project's to edit.
+     - tests/test_join.py (a step that frees a pin, and the swap of R35 as
+       a listed miss).
+

@@ -205,6 +205,34 @@ one that would take another pin's point, the point beside a raised pad,
 and a recount that lacks one counted point.
 
 
+2.3 Metal2 join of a clustered cell
+-----------------------------------
+
+The joining model (cellgen/join.py) draws each net that more than one
+cluster holds as a comb on Metal2. The net has one Via1 on each cluster
+that holds it. Its holders, in row order, are joined by one trunk segment
+between each two neighbours, and each segment lies on a row of its own
+choice. The branch of a Via1 runs on its Metal2 track from the Via1 to the
+segment on either side, so a trunk may step from one row to another at a
+Via1. Metal2 of two nets cannot cross, so the join is planar, and a step
+lets a trunk leave the rows next to the two middle tracks where it passes
+over a gate-contact pin, whose points lie on those tracks alone.
+
+Each net used to have one trunk on one row from its first Via1 to its
+last. hv_dfrbp_1, with an inverter on each output (eight clusters), then
+did not build. The pins CLK, D and RESET_B were left with fewer than two
+points in each of the 16 orders that the budget reached. In a probe on this
+machine on 2026-12-21, which joined the orders outside the build in span
+order with the flips that the order model chooses, the first order that
+joins with one trunk a net is the 37th, and with segments it is the 5th. The build now draws its join of the 5th order (section
+3.5). With every segment of a net on one row, the comb
+is the one-row comb, so no join that held before is refused. A net that
+two clusters hold has one segment, which is the one-row trunk, so only a
+net of three or more clusters can step.
+tests/test_join.py holds a row of three clusters that joins only with a
+step.
+
+
 3 Budget
 ========
 
@@ -238,9 +266,9 @@ below beside what the largest library cells spend.
      - 13.5
      - 72
    * - hv_dfrbp_1
-     - 12,014
-     - 7.6
-     - 39
+     - 27,619
+     - 13.1
+     - 24
 
 The figures come from the outcome files of ``make cells cases JOBS=6`` on
 this machine on 2026-12-21, with other runs on the other cores, so the
@@ -317,7 +345,7 @@ placement past it stops before it is routed, and a row of routed clusters
 past it stops before it is joined. A cell of 16 fingers or fewer is at most
 about 24 wide, so in practice the limit binds only a clustered cell: a
 chain of 28 inverters (28 clusters of 1.44, 40.32) is refused before any
-solve, and a chain of 27 (38.88) goes on to routing. hv_dfrbp_1, at 18.24,
+solve, and a chain of 27 (38.88) goes on to routing. hv_dfrbp_1, at 21.12,
 is the widest library cell. tests/test_width.py holds both chains, the
 least width of four library cells, the limit just at and just past the
 least placement of hv_nand2_1, and a placement of hv_xor2_1 (5.28) past a
@@ -396,15 +424,17 @@ They are given below with the reason for each.
        the determinism test of CI failed on it.
 
 The joining model of a clustered cell keeps CP-SAT's default settings, and
-hv_dfrbp_1's joins take under 1.4 of deterministic time. The cluster order
+each of hv_dfrbp_1's five joins takes 0.60 to 1.47 of deterministic time. The cluster order
 model keeps them too but places each pin linearly. A cluster starts after
 the widths of the clusters before it, which is a sum over ordering
 literals, and a pin's place is the cluster's start plus its offset, plus
 the change in offset where the cluster is mirrored. The model used to bound each net's span with one
 implication for each position and flip of each pin, and its LP relaxation
-was loose. hv_dfrbp_1's two order models spent 33,949 and 28,868 conflicts
-that way and spend 544 and 603 now, with the same span and order values and
-the same layout. The same layout is not certain in general: the order
+was loose. The two order models of hv_dfrbp_1 as six NAND gates without
+output stages spent 33,949 and 28,868 conflicts that way and 544 and 603
+with the linear model, with the same span and order values and the same
+layout. The five order models of the present cell spend 2,602 to 3,613
+conflicts each. The same layout is not certain in general: the order
 value does not single out one sequence, and in one of 90 random rows that
 the review of this change tried, the two models gave different sequences
 of equal span and order (design review R83).
@@ -513,9 +543,9 @@ Schmitt schematic.
      - 0.023
      - 54
    * - hv_dfrbp_1
-     - joining 2
-     - 6.965
-     - 11,783
+     - joining 5
+     - 12.299
+     - 27,541
      - 0.004
      - 23
    * - hv_tiehi

@@ -245,9 +245,9 @@ port.
 5 Results
 =========
 
-The figures below come from the block flow of the commit that adds the top
-level, run on this machine on 2026-12-21. The cells of the routed block are
-given below, counted from the COMPONENTS of the routed DEF by
+The figures below come from the block flow of ``make signoff tb timing``
+of 2026-12-21 on this machine. The cells of the routed block are given
+below, counted from the COMPONENTS of the routed DEF by
 flow/routed_cells.py.
 
 .. list-table::
@@ -276,11 +276,11 @@ flow/routed_cells.py.
      - 2
      - the top level
    * - hv_inv_4
-     - 1
-     - the top level
+     - 3
+     - the top level (1) and the clock tree (2, as dummy loads)
    * - hv_buf_2
-     - 13
-     - the top level (2), the clock tree and the resizer
+     - 11
+     - the top level (2) and the clock tree (9)
    * - hv_tiehi
      - 3
      - the top level (1), synthesis and the tie repair
@@ -291,15 +291,15 @@ flow/routed_cells.py.
      - 26
      - tapcell
    * - hv_fill_1, hv_fill_2, hv_fill_4
-     - 35, 26, 108
+     - 19, 18, 90
      - filler placement
 
 With hv_nor2_1 in the Liberty, ABC maps part of the core's logic onto it,
 and the core needs 15 fewer NAND gates and 21 fewer inverters than in the
-run before the cell existed. The design area is 1961 um2, 68 % of the
+run before the cell existed. The design area is 2150 um2, 74 % of the
 core. The detailed router ends with 0 violations, and
-flow/route_violations.py fails the build otherwise. The flow took 60 s with
-four threads on this machine.
+flow/route_violations.py fails the build otherwise. The flow took 80 s with
+six threads on this machine.
 
 5.1 Timing with the constraints of the flip-flop
 ------------------------------------------------
@@ -316,8 +316,7 @@ build/flow/timing.csv and fails when a clock, corner or check has no path,
 when a line of OpenSTA cannot be read, or when a slack is negative.
 
 The worst slacks at 20 ns on both clocks are given below, from ``make
-JOBS=6`` of 2026-12-21 on this machine, after hv_schmitt_inv_1 took its
-narrower feedback devices.
+signoff tb timing`` of 2026-12-21 on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -331,47 +330,47 @@ narrower feedback devices.
    * - BEATF
      - typical
      - setup
-     - 14.359
-     - MP_N
+     - 13.980
+     - BAND[0]
    * - BEATF
      - typical
      - hold
-     - 0.396
+     - 0.368
      - core.beat_reset[1] D
    * - BEATF
      - slow
      - setup
-     - 13.457
-     - MP_N
+     - 12.848
+     - BAND[0]
    * - BEATF
      - slow
      - hold
-     - 0.631
+     - 0.589
      - core.beat_reset[1] D
    * - REFCLK
      - typical
      - setup
-     - 15.069
+     - 14.643
      - OL
    * - REFCLK
      - typical
      - hold
-     - 0.382
-     - core.beat_sync[1] D
+     - 0.341
+     - core.ref_reset[1] D
    * - REFCLK
      - slow
      - setup
-     - 14.558
+     - 13.888
      - OL
    * - REFCLK
      - slow
      - hold
-     - 0.608
-     - core.beat_sync[1] D
+     - 0.549
+     - core.ref_reset[1] D
 
 The worst setup paths end at the output ports, whose output delay takes
-4 ns of the period. The worst path of BEATF ends at MP_N, which passes
-hv_inv_4 after the register, and the slow corner takes 0.90 ns more of its
+4 ns of the period. The worst path of BEATF ends at BAND[0], which passes
+hv_buf_2 after the register, and the slow corner takes 1.13 ns more of its
 slack than the typical one. The worst hold paths are the synchroniser
 stages, where Q of one flip-flop drives D of the next with no gate between.
 
@@ -384,12 +383,14 @@ reaches D with a slew of 0.13 ns. The hold of D falling at those slews,
 interpolated in the fall_constraint table of hold_rising between the grid
 points 0.082, 0.141, -0.035 and 0.004 ns, is 0.771 x 0.375 x 0.082 + 0.229
 x 0.375 x (-0.035) + 0.771 x 0.625 x 0.141 + 0.229 x 0.625 x 0.004 = 0.089
-ns. The slack is 0.47 - 0.089 = 0.38 ns, as OpenSTA reported. The top level
-now gives 0.382 ns on the same path, between the stages of beat_sync.
+ns. The slack is 0.47 - 0.089 = 0.38 ns, as OpenSTA reported. On the
+routed block of ``make signoff tb timing`` of 2026-12-21, OpenSTA with the
+setup of ``make timing`` gives 0.344 ns on the same path, and the worst
+hold path of REFCLK, with 0.341 ns, runs between the stages of ref_reset.
 
 In ``signoff run signoff/hvcells.toml`` of 2026-12-21 on this machine, the
 routed check passes on the top level. The kit's DRC of the routed GDS has
-no violation (LU.a and LU.b included), LVS matches 833 devices, and every
+no violation (LU.a and LU.b included), LVS matches 884 devices, and every
 row cell of the library is used.
 
 flow/routed_cells.py reads the COMPONENTS of the routed DEF and fails
@@ -446,8 +447,9 @@ given below.
        65th, BAND and LD low throughout
 
 MP_N is checked against LD, and REV against 01, wherever LD is checked.
-Both runs of ``make tb`` of 2026-12-21 on the top level passed every case,
-with 29.94 us of simulated time. tests/test_tb.py runs the bench on the RTL and on three planted bugs
+Both runs of ``make tb`` in ``make signoff tb timing`` of 2026-12-21 on the
+top level passed every case, with 29.93 us of simulated time over the six
+cases. tests/test_tb.py runs the bench on the RTL and on three planted bugs
 under tests/faults, each applied to a copy: band and ld decided from a
 separate sample register, a five-bit counter, and OL one REFCLK cycle late.
 The bench fails on each.

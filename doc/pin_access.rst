@@ -227,8 +227,10 @@ hv_inv_4, hv_nor2_1 and hv_schmitt_inv_1, written by ``python -m
 cellgen.access --build build`` on this machine on 2026-12-21 and copied to
 reports/pin_access.csv. The library cells were hv_inv_1, hv_inv_4,
 hv_nand2_1, hv_nor2_1, hv_buf_2, hv_xor2_1, hv_dfrbp_1, hv_schmitt_inv_1,
-hv_tiehi, hv_tielo, hv_tap, hv_fill_1, hv_fill_2 and hv_fill_4. The tap
-and the fill cells have no signal pin. The flipped rows equal the unflipped
+hv_tiehi, hv_tielo, hv_tap, hv_fill_1, hv_fill_2 and hv_fill_4. The rows
+of hv_dfrbp_1 come from the report of the build with an inverter on each of
+its outputs, on the same day. The tap and the fill cells have no signal
+pin. The flipped rows equal the unflipped
 rows in every column, so each pin is given once in the table below.
 
 .. list-table::
@@ -267,16 +269,16 @@ rows in every column, so each pin is given once in the table below.
      - 2
    * - hv_dfrbp_1
      - Q
-     - 5
-     - 5
-     - 5
-     - 3
+     - 4
+     - 4
+     - 4
+     - 1
    * - hv_dfrbp_1
      - Q_N
      - 3
      - 3
      - 3
-     - 3
+     - 1
    * - hv_dfrbp_1
      - RESET_B
      - 4
@@ -575,8 +577,8 @@ the library's plan, as the kit holds no Schmitt trigger.
      - 1.7
      - 6.7
    * - hv_dfrbp_1
-     - 3.6
-     - 3.6
+     - 3.4
+     - 3.4
      - sg13g2_dfrbp_1
      - 2.8
      - 6.4

@@ -6,15 +6,17 @@ import pytest
 
 from char.constraint import (CONSTRAINT_SLEWS_NS, KINDS, PULSE_KINDS, RANGE_NS, RESOLUTION_NS,
                              ConstraintError, Outcome, Point, constraint_groups, grid, largest,
-                             outcome, passes, plan, points, search, search_range)
+                             outcome, passes, plan, points, search, search_range, trial_job)
 from char.liberty import LibertyError, constraint_lines
-from char.logic import read_functions
+from char.logic import function_of, read_functions
 from char.measure import Job
 from char.spice import Corner, SpiceError, parse
 from char.verilog import VerilogError, check_lines
+from conftest import CASES
 
 CORNER = Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
-FLOP   = read_functions()["hv_dfrbp_1"].flop
+FUNCTION = function_of("hv_dfrbp_1", read_functions())
+FLOP   = FUNCTION.flop
 SETTLED = {"Q": 0.50, "Q_N": 0.60}
 
 
@@ -214,12 +216,35 @@ def test_pulses_start_at_their_own_edge_length():
 
 def test_every_point_is_searched_once():
     found = points()
-    assert len(found) == len(set(found)) == 6 * 9 + 2 * 2 + 4
+    # each pulse is searched at each of the seven loads on both outputs
+    assert len(found) == len(set(found)) == 6 * 9 + 7 * (2 * 2 + 4)
+    assert {point.load for point in found if point.kind in PULSE_KINDS} == set(range(7))
+    assert {point.load for point in found if point.kind not in PULSE_KINDS} == {0}
+
+
+@pytest.mark.parametrize("index, load", [(0, "1e-15"), (4, "5e-14"), (6, "2e-13")])
+def test_pulse_trial_holds_its_load_on_each_output(index, load):
+    point = Point("clock_high", 0.05, 0.05, 1, 0, index)
+    state = plan(point, 0.5, FLOP).state
+    job = trial_job("hv_dfrbp_1", CORNER, CASES / "char" / "dfrbp_latch_outputs.spice",
+                    FUNCTION, point, 0.5, {state: {"Q": 0.0}})
+    assert sorted(line for line in job.deck if line.startswith("c")) == \
+        [f"cq q 0 {load}", f"cq_n q_n 0 {load}"]
+    assert job.label == f"clock_high_d1_c0_l{index}_+0.5000"
 
 
 # ---------------------------------------------------------------- Liberty and Verilog
 def every_value(value=0.1):
     return {point: value for point in points()}
+
+
+@pytest.mark.parametrize("first, second", [(0.30, 0.45), (0.45, 0.30)])
+def test_pulse_width_takes_the_larger_load_in_either_order(first, second):
+    found = every_value()
+    found[Point("clock_high", 0.05, 0.05, 1)] = first
+    found[Point("clock_high", 0.05, 0.05, 1, 0, 4)] = second
+    groups = {(pin, related, kind): tables for pin, related, kind, tables in constraint_groups(found, FLOP)}
+    assert groups[("CLK", "CLK", "min_pulse_width")]["rise_constraint"] == 0.45
 
 
 @pytest.mark.parametrize("first, second", [(0.30, 0.45), (0.45, 0.30)])

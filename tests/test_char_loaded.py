@@ -10,7 +10,7 @@ from char.constraint import ConstraintError, Outcome, Point, search_range
 from char.loaded import (CELL, LoadedError, Setting, claims, clock_delay, corner_from,
                          delay_error, drive, grid_value, least_pulse, main, pulse, worst)
 from char.logic import function_of, read_functions
-from char.measure import state_job, state_result
+from char.measure import LOADS_PF, state_job, state_result
 from char.spice import corners, run
 from conftest import CASES, ROOT
 
@@ -191,13 +191,15 @@ def test_delays_with_the_table_loads_meet_the_tables(tmp_path):
             assert delay_error(delay, found.delays[(name, rises)]) <= 1.0, (kind, output, delay)
 
 
-def test_clock_pulse_with_the_liberty_loads_meets_its_scalar(tmp_path):
-    """A second simulation of the CLK-high pulse width with 1 fF on each output:
-    the bench's search lands within the 20 ps resolution below the Liberty."""
+def test_clock_pulse_at_the_liberty_load_meets_its_scalar(tmp_path):
+    """A second simulation of the CLK-high pulse width: with 0.05 pF on each
+    output and D high, the load and level whose search sets the typical
+    Liberty's scalar in the build of 2026-12-21, the bench's search lands
+    within the 20 ps resolution below the Liberty."""
     found = claims(LIBERTY, FLOP, OUTPUTS)
     point = Point("clock_high", 0.05, 0.05, 1)
     kind, _, width, ratio = pulse(setting(NETLIST, tmp_path), point, found.clock_high,
-                                  {output: 0.001 for output in OUTPUTS})
+                                  {output: LOADS_PF[4] for output in OUTPUTS})
     assert kind == "clock_high"
     assert found.clock_high - 0.021 <= width <= found.clock_high
     assert ratio <= 1.0

@@ -19,7 +19,8 @@ PUSH_OUT = 0.05
 # the sweep steps by 10 ps and the bisection closes to 20 ps, on the passing side
 AGREE_NS = 0.025
 
-ROW = re.compile(r"^arrival_ns = (\S+)\s*\nclk_to_q = (\S+)\s*\nq_end = (\S+)\s*$", re.M)
+ROW = re.compile(r"^arrival_ns = (\S+)\s*\nclk_to_q = (\S+)\s*\nq_end = (\S+)\s*\n"
+                 r"clk_to_qn = (\S+)\s*\nqn_end = (\S+)\s*$", re.M)
 
 
 class SweepError(Exception):
@@ -28,26 +29,29 @@ class SweepError(Exception):
 
 # ---------------------------------------------------------------- reading the sweep
 def sweep_rows(text):
-    """{arrival ns: (CLK-to-Q ns, Q at the end in V)} of every step; a step left unread fails."""
+    """{arrival ns: (CLK-to-Q ns, Q at the end in V, CLK-to-Q_N ns, Q_N at the end in V)}
+    of every step; a step left unread fails."""
     steps = len(re.findall(r"^arrival_ns = ", text, re.M))
     rows = {}
     for match in ROW.finditer(text):
-        arrival, delay, end = (float(value) for value in match.groups())
-        rows[arrival] = (delay * 1e9, end)
+        arrival, delay, end, delay_n, end_n = (float(value) for value in match.groups())
+        rows[arrival] = (delay * 1e9, end, delay_n * 1e9, end_n)
     if not rows or len(rows) != steps:
         raise SweepError(f"{steps} steps printed and {len(rows)} read")
     return rows
 
 
 def sweep_limit(rows, vdd):
-    """The least arrival from which every later one captures within 5 % of the settled delay."""
+    """The least arrival from which every later one captures, with Q high and
+    Q_N low, each delay within 5 % of its settled value, as the search holds."""
     if SETTLED not in rows:
         raise SweepError("no settled step")
-    settled = rows[SETTLED][0]
+    settled, _, settled_n, _ = rows[SETTLED]
     limit = None
     for arrival in sorted(rows, reverse=True):
-        delay, end = rows[arrival]
-        if end < 0.9 * vdd or delay > settled * (1 + PUSH_OUT):
+        delay, end, delay_n, end_n = rows[arrival]
+        if (end < 0.9 * vdd or end_n > 0.1 * vdd or delay > settled * (1 + PUSH_OUT)
+                or delay_n > settled_n * (1 + PUSH_OUT)):
             break
         limit = arrival
     if limit is None or limit == min(rows):
@@ -56,8 +60,14 @@ def sweep_limit(rows, vdd):
 
 
 def printed(*rows):
-    return "".join(f"arrival_ns = {arrival}\nclk_to_q = {delay}\nq_end = {end}\n"
-                   for arrival, delay, end in rows)
+    """Sweep output of (arrival, CLK-to-Q, Q end) rows, with Q_N as settled,
+    or of (arrival, CLK-to-Q, Q end, CLK-to-Q_N, Q_N end) rows."""
+    text = ""
+    for row in rows:
+        arrival, delay, end, delay_n, end_n = row if len(row) == 5 else row + (5.0e-10, 0.0)
+        text += (f"arrival_ns = {arrival}\nclk_to_q = {delay}\nq_end = {end}\n"
+                 f"clk_to_qn = {delay_n}\nqn_end = {end_n}\n")
+    return text
 
 
 def test_limit_just_inside_and_just_past_five_percent():
@@ -72,6 +82,18 @@ def test_limit_stops_at_the_first_failure_from_the_settled_side():
              (0.2, 5.9e-10, 3.3)]
     for order in (steps, steps[::-1]):
         assert sweep_limit(sweep_rows(printed(*order)), 3.3) == 0.5
+
+
+def test_q_n_just_past_five_percent_fails_the_step():
+    # Q stays settled while Q_N is 25 ps late at 0.5 and 25.1 ps late at 0.4
+    rows = sweep_rows(printed((6, 5.0e-10, 3.3, 5.0e-10, 0.0), (0.5, 5.0e-10, 3.3, 5.25e-10, 0.0),
+                              (0.4, 5.0e-10, 3.3, 5.251e-10, 0.0)))
+    assert sweep_limit(rows, 3.3) == 0.5
+
+
+def test_q_n_left_high_fails_the_step():
+    rows = sweep_rows(printed((6, 5.0e-10, 3.3, 5.0e-10, 0.0), (0.5, 5.0e-10, 3.3, 5.0e-10, 0.34)))
+    assert sweep_limit(rows, 3.3) == 6
 
 
 def test_wrong_capture_fails_the_step():

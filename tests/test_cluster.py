@@ -23,17 +23,20 @@ def flop():
 
 
 # ---------------------------------------------------------------- clusters
-def test_flip_flop_splits_into_its_six_gates(flop):
+def test_flip_flop_splits_into_its_six_gates_and_two_inverters(flop):
     groups = clusters(flop.devices)
-    assert [len(g) for g in groups] == [4, 6, 6, 6, 4, 6]
+    assert [len(g) for g in groups] == [4, 6, 6, 6, 4, 6, 2, 2]
     parts = sub_netlists(flop)
     assert parts[0].ports == ("s_n", "t1", "t4", "VDD", "VSS")
     assert parts[3].ports == ("D", "RESET_B", "r_n", "t4", "VDD", "VSS")
+    assert parts[6].ports == ("Q", "iqn", "VDD", "VSS")
+    assert parts[7].ports == ("Q_N", "iq", "VDD", "VSS")
 
 
 def test_gates_of_one_shape_are_routed_once(flop):
+    # the NAND2, the NAND3 and the inverter
     shapes = {canonical(p)[0] for p in sub_netlists(flop)}
-    assert len(shapes) == 2
+    assert len(shapes) == 3
 
 
 def test_stack_order_makes_another_shape(flop):
@@ -74,7 +77,7 @@ def test_order_keeps_shared_nets_short(parts, template):
     assert report.status == "OPTIMAL"
     starts = [start for _, _, start in sequence]
     assert starts == sorted(starts) and starts[0] == 0
-    assert {k for k, _, _ in sequence} == set(range(6))
+    assert {k for k, _, _ in sequence} == set(range(8))
 
     # the refused sequence comes back neither mirrored nor with other flips
     refused = {k: (i, mirror) for i, (k, mirror, _) in enumerate(sequence)}
@@ -93,17 +96,19 @@ def test_row_refuses_a_cluster_with_metal2(parts):
 
 
 # ---------------------------------------------------------------- the make build
-def test_flip_flop_joins_in_the_second_order():
-    """The make build's first order leaves a pin without access, so the
-    build refuses it and asks for a second order, which joins."""
+def test_flip_flop_joins_in_the_fifth_order():
+    """The make build's first four orders leave a pin without two access
+    points, so the build refuses each and asks for the next, and the fifth
+    joins."""
     record = fresh_outcome(ROOT / "build", FLOP, sorted((ROOT / "cellgen").glob("*.py")))
     assert record.status == "built"
     rows = {row[0]: row for row in record.rows}
-    assert rows["joining 1"][5:8] == ("REFUSED", "no", "weakest=0/0/0.691/193 points=-/-/-/- "
-                                      "metal2=-/-/-/- order=-/-/-/-")
-    assert rows["joining 2"][5:7] == ("OPTIMAL", "yes")
-    assert rows["joining 2"][7].startswith("weakest=2/2/")
-    assert "joining 3" not in rows
+    for attempt in range(1, 5):
+        assert rows[f"joining {attempt}"][5:7] == ("REFUSED", "no")
+        assert rows[f"joining {attempt}"][7].startswith("weakest=0/0/")
+    assert rows["joining 5"][5:7] == ("OPTIMAL", "yes")
+    assert rows["joining 5"][7].startswith("weakest=2/2/")
+    assert "joining 6" not in rows
 
     access = (ROOT / "build" / "access" / "hv_dfrbp_1.csv").read_text().splitlines()
     assert access[0] == "pin,metal1_tracks,metal2_tracks,points"

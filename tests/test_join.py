@@ -108,6 +108,28 @@ def test_a_cluster_without_a_via_site_fails(template):
         join("bare", [left, right], WIDTH, [], template)
 
 
+def test_trunk_steps_rows_at_a_via_to_clear_a_pin(template):
+    """Nets b (on 0.84) and d (on 2.94) hold the outer rows over the first two
+    clusters, so the trunk of a lies on a middle row there. Over the gate
+    contact of pin p on the third cluster a middle row would leave p one
+    point, so the trunk steps down at its Via1 on the second cluster."""
+    ys = template.m1_tracks
+    parts = [{"b": [track(400, 560, ys[0], template)], "a": [track(880, 1040, ys[2], template)],
+              "d": [track(1360, 1520, ys[5], template)]},
+             {"b": [track(2320, 2480, ys[0], template)], "a": [track(2800, 2960, ys[2], template)],
+              "d": [track(3280, 3440, ys[5], template)]},
+             {"p": [Box(4240, ys[2] - 80, 4400, ys[3] + 80)],
+              "a": [track(5200, 5360, ys[2], template)]}]
+    joined = join("step", parts, 5760, ["p"], template)
+    assert joined.report.status == "OPTIMAL"
+    assert sorted(joined.points["p"]) == [(4320, ys[2]), (4320, ys[3])]
+    a = [b for net, b in joined.metal2 if net == "a"]
+    assert merged(a).count() == 1
+    # the wire of a that passes over p lies below the middle rows
+    over = [b for b in a if b.x0 < 4320 < b.x1]
+    assert over and all(b.y1 < ys[1] for b in over)
+
+
 @pytest.mark.xfail(strict=True, raises=SolveError,
                    reason="listed miss: a comb cannot join two nets whose order "
                    "on one column is the reverse of their order on another")

@@ -18,9 +18,8 @@ each cell, with specify delays from the typical Liberty. The setup, hold,
 recovery, removal and pulse width of hv_dfrbp_1 are found by bisection
 (char/constraint.py), and its Verilog model carries the matching timing
 checks. The sign-off bench dfrbp_loaded (char/loaded.py) runs hv_dfrbp_1
-with the loads that its Liberty allows on Q and Q_N against that Liberty;
-its rows are not met yet and stand in signoff/pending. The method, the index
-ranges and a comparison with the kit's cells are in
+with the loads that its Liberty allows on Q and Q_N against that Liberty.
+The method, the index ranges and a comparison with the kit's cells are in
 doc/characterisation.rst.
 
 A netlist of more than 16 fingers is built from clusters, one a static gate,
