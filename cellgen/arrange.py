@@ -12,7 +12,7 @@ import klayout.db as kdb
 from cellgen.draw import TAP_NAME
 from cellgen.measure import MeasureError, open_cell
 from cellgen.rules import load_rules, RuleError
-from cellgen.template import CELL_HEIGHT
+from cellgen.template import CELL_HEIGHT, SITE_WIDTH, make_template, tap_distance
 
 TOP = "arrangement"
 GAP = 10000
@@ -24,9 +24,11 @@ class ArrangeError(Exception):
 
 @dataclass(frozen=True)
 class Block:
-    left:  tuple
-    right: tuple
-    box:   kdb.Box
+    """One ordered pair in three rows; parted where a tap stands between them."""
+    left:   tuple
+    right:  tuple
+    box:    kdb.Box
+    parted: bool = False
 
     @property
     def name(self):
@@ -81,24 +83,36 @@ def lay_row(top, cells, widths, entries, x, y, flipped):
         x += widths[name]
 
 
-def lay_block(top, cells, widths, tap, left, right, x, y):
+def tap_room(rules):
+    """The widest run of cells between two taps of a block's row: tapcell's
+    distance, plus the site by which it may move a tap, less the tap."""
+    template = make_template(rules)
+    return tap_distance(template, 0) + SITE_WIDTH - template.tap_width
+
+
+def lay_block(top, cells, widths, tap, left, right, x, y, room):
     """left then right in a row, with right then left in the flipped rows that
-    share its VDD and its VSS rail. The cells meet at one junction x in all
-    three rows, and a tap closes each row."""
+    share its VDD and its VSS rail, and a tap closing each row. The cells meet
+    at one junction x in all three rows. A pair wider than room never stands
+    between two taps of a block, so a tap parts it at the junction.
+    Returns the block's box and whether it is parted."""
     ends = [(tap, False)], [(tap, True)]
+    parted = widths[left[0]] + widths[right[0]] > room
+    middle = [(tap, False)] if parted else []
     junction = x + widths[tap] + max(widths[left[0]], widths[right[0]])
-    lay_row(top, cells, widths, ends[0] + [left, right] + ends[1],
+    lay_row(top, cells, widths, ends[0] + [left] + middle + [right] + ends[1],
             junction - widths[tap] - widths[left[0]], y, False)
     for level in (y + CELL_HEIGHT, y - CELL_HEIGHT):
-        lay_row(top, cells, widths, ends[0] + [right, left] + ends[1],
+        lay_row(top, cells, widths, ends[0] + [right] + middle + [left] + ends[1],
                 junction - widths[tap] - widths[right[0]], level, True)
-    width = 2 * widths[tap] + 2 * max(widths[left[0]], widths[right[0]])
-    return kdb.Box(x, y - CELL_HEIGHT, x + width, y + 2 * CELL_HEIGHT)
+    width = (3 if parted else 2) * widths[tap] + 2 * max(widths[left[0]], widths[right[0]])
+    return kdb.Box(x, y - CELL_HEIGHT, x + width, y + 2 * CELL_HEIGHT), parted
 
 
 def arrange(build, names, rules):
     """Every ordered pair of the named cells, each cell as drawn and mirrored,
-    in blocks of three rows. Returns (layout, top cell, blocks)."""
+    in blocks of three rows, a pair too wide for one gap between taps parted
+    by a tap. Returns (layout, top cell, blocks)."""
     taps = [name for name in names if TAP_NAME.search(name)]
     if not taps:
         raise ArrangeError(f"no tap among {', '.join(names)}")
@@ -107,14 +121,15 @@ def arrange(build, names, rules):
     oriented = [(name, mirrored) for name in names for mirrored in (False, True)]
     pairs = [(left, right) for left in oriented for right in oriented]
 
-    pitch_x = 2 * widths[taps[0]] + 2 * max(widths.values()) + GAP
+    pitch_x = 3 * widths[taps[0]] + 2 * max(widths.values()) + GAP
+    room = tap_room(rules)
     pitch_y = 3 * CELL_HEIGHT + GAP
     columns = max(1, int(len(pairs) ** 0.5))
     blocks = []
     for index, (left, right) in enumerate(pairs):
         x, y = (index % columns) * pitch_x, (index // columns) * pitch_y
-        box = lay_block(top, cells, widths, taps[0], left, right, x, y)
-        blocks.append(Block(left, right, box))
+        box, parted = lay_block(top, cells, widths, taps[0], left, right, x, y, room)
+        blocks.append(Block(left, right, box, parted))
     return layout, top, blocks
 
 

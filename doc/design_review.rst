@@ -1480,6 +1480,17 @@ and after the repair.
      - An inverter drives each output; trunks step rows; pulses are
        searched at every load.
      - Bench dfrbp_loaded.
+   * - R92
+     - medium
+     - With the flip-flop at 21.12, the arrangement test put two of them
+       (42.24) between two taps, and the kit's deck reported LU.a there. A
+       block's row holds at most 39.36 between two taps (tapcell's 39.84,
+       plus a site, less the tap), so no block holds that pair.
+     - A pair wider than that room is parted by a tap in the arrangement
+       (cellgen/arrange.py), as a block would part it. The pair's own
+       abutment is then not drawn, since it cannot occur.
+     - tests/test_arrangement.py (the room, a pair just at and just past
+       it, and the four parted pairs of the library).
 
 
 16 Review of the stepped join

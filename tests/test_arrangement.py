@@ -9,7 +9,8 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from cellgen.arrange import TOP, ArrangeError, Block, arrange, block_of, row_cells, write
+from cellgen.arrange import (TOP, ArrangeError, Block, arrange, block_of, lay_block, row_cells,
+                             tap_room, write)
 from cellgen.drc import DrcError, Violation, read_report, run_deck
 from conftest import CASES, ROOT
 
@@ -36,6 +37,10 @@ def test_every_pair_staggered_is_clean(tmp_path, rules):
     layout, top, blocks = arrange(BUILD, names, rules)
     assert R18 in [(b.left, b.right) for b in blocks]
     assert len(blocks) == (2 * len(names)) ** 2
+    # two flip-flops (2 x 21.12) are wider than the 39.36 between two taps
+    # of a block's row, so a tap parts each pair of them, in every flip
+    assert {(b.left[0], b.right[0]) for b in blocks if b.parted} == {("hv_dfrbp_1", "hv_dfrbp_1")}
+    assert sum(b.parted for b in blocks) == 4
     assert places(deck_on(layout, top, tmp_path), blocks) == []
 
 
@@ -54,6 +59,26 @@ def test_fault_brings_back_the_neck(tmp_path, rules):
 
 
 # ---------------------------------------------------------------- arranging
+def test_tap_room_is_the_distance_and_a_site_less_the_tap(rules):
+    # tapcell's distance 39.84, plus the site of 0.48 by which it may move a
+    # tap, less the tap of 0.96
+    assert tap_room(rules) == 39360
+
+
+@pytest.mark.parametrize("extra, parted, taps", [(0, False, 6), (5, True, 9)])
+def test_pair_just_past_the_tap_room_is_parted(rules, extra, parted, taps):
+    layout = kdb.Layout()
+    top = layout.create_cell("top")
+    cells = {name: layout.create_cell(name) for name in ("tap", "a", "b")}
+    room = tap_room(rules)
+    widths = {"tap": 960, "a": 1000, "b": room - 1000 + extra}
+    box, found = lay_block(top, cells, widths, "tap", ("a", False), ("b", False), 0, 0, room)
+    assert found == parted
+    placed = [inst.cell.name for inst in top.each_inst()]
+    assert placed.count("tap") == taps and placed.count("a") == placed.count("b") == 3
+    assert box.width() == (3 if parted else 2) * 960 + 2 * widths["b"]
+
+
 def test_missing_cell_fails(tmp_path, rules):
     (tmp_path / "gds").mkdir()
     shutil.copy(ROOT / "cells" / "hv_tap.spice", tmp_path / "hv_tap.spice")
