@@ -12,7 +12,7 @@ import klayout.db as kdb
 from cellgen.draw import TAP_NAME
 from cellgen.measure import MeasureError, open_cell
 from cellgen.rules import load_rules, RuleError
-from cellgen.template import CELL_HEIGHT, SITE_WIDTH, make_template, tap_distance
+from cellgen.template import CELL_HEIGHT, make_template, tap_room
 
 TOP = "arrangement"
 GAP = 10000
@@ -83,13 +83,6 @@ def lay_row(top, cells, widths, entries, x, y, flipped):
         x += widths[name]
 
 
-def tap_room(rules):
-    """The widest run of cells between two taps of a block's row: tapcell's
-    distance, plus the site by which it may move a tap, less the tap."""
-    template = make_template(rules)
-    return tap_distance(template, 0) + SITE_WIDTH - template.tap_width
-
-
 def lay_block(top, cells, widths, tap, left, right, x, y, room):
     """left then right in a row, with right then left in the flipped rows that
     share its VDD and its VSS rail, and a tap closing each row. The cells meet
@@ -122,7 +115,7 @@ def arrange(build, names, rules):
     pairs = [(left, right) for left in oriented for right in oriented]
 
     pitch_x = 3 * widths[taps[0]] + 2 * max(widths.values()) + GAP
-    room = tap_room(rules)
+    room = tap_room(make_template(rules))
     pitch_y = 3 * CELL_HEIGHT + GAP
     columns = max(1, int(len(pairs) ** 0.5))
     blocks = []

@@ -246,6 +246,22 @@ def signal_floor(template, row):
 
 
 # ---------------------------------------------------------------- tap distance
+def tapcell_distance(template):
+    """tapcell's -distance d in nm: two ties that far apart, plus the one site
+    by which tapcell may move a tap, still reach every point between them."""
+    t = template
+    tie_width = t.tap_width - 2 * t.tie_inset
+    return snap_down(2 * t.tie_reach + tie_width - t.site, t.site)
+
+
+def tap_room(template):
+    """The widest run of cells between two taps of a block's row: tapcell
+    moves a tap by one site to close a one-site gap at a row end, so two taps
+    of one well can stand d plus one site apart."""
+    t = template
+    return tapcell_distance(t) + t.site - t.tap_width
+
+
 def tap_distance(template, widest_diffusion):
     """Return the -distance of OpenROAD's tapcell in nm, on the site grid.
 
@@ -254,11 +270,7 @@ def tap_distance(template, widest_diffusion):
     fit between two taps of a boundary row.
     """
     t = template
-    tie_width = t.tap_width - 2 * t.tie_inset
-
-    # tapcell moves a tap by one site to close a one-site gap at a row end,
-    # so two taps of one well can stand d plus one site apart.
-    distance = snap_down(2 * t.tie_reach + tie_width - t.site, t.site)
+    distance = tapcell_distance(t)
 
     # boundary rows take a tap every tap width x floor(d / tap width)
     boundary_pitch = snap_down(distance, t.tap_width)

@@ -25,9 +25,9 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from char.constraint import (CONSTRAINT_SLEWS_NS, MAX_HALVINGS, PULSE_SLEW_NS, PUSH_OUT_NS,
-                             PUSH_OUT_SHARE, RANGE_NS, RESOLUTION_NS, ConstraintError, Point,
-                             close, outcome, passes, search_range, trial_job)
+from char.constraint import (CONSTRAINT_SLEWS_NS, MAX_HALVINGS, PUSH_OUT_NS, PUSH_OUT_SHARE,
+                             RANGE_NS, RESOLUTION_NS, ConstraintError, Point, close, outcome,
+                             passes, points, search_range, trial_job)
 from char.libread import ReadError, read_liberty, scalar, table
 from char.logic import LogicError, function_of, read_functions
 from char.measure import LOADS_PF, state_job, state_result
@@ -218,11 +218,18 @@ def pulse(setting, point, claimed, loads_pf):
 
 # ---------------------------------------------------------------- one corner
 def pulse_points():
-    """The CLK-high pulse under each D level and the RESET_B-low pulse under each CLK and D level."""
-    found = [Point("clock_high", PULSE_SLEW_NS, PULSE_SLEW_NS, level) for level in (0, 1)]
-    found += [Point("reset_low", PULSE_SLEW_NS, PULSE_SLEW_NS, level, clock)
-              for clock in (0, 1) for level in (0, 1)]
-    return found
+    """The characterisation's CLK-high and RESET_B-low searches at each level,
+    at its first load; the bench sets its own loads."""
+    return [point for point in points() if point.kind in ("clock_high", "reset_low")
+            and point.load == 0]
+
+
+def settle(corner, netlist, out, function):
+    """The Setting of one corner, with the flop states of its state run."""
+    out = Path(out)
+    state = state_job(CELL, corner, netlist, function)
+    voltages = state_result(state, run(state.deck, out / "states", state.expected))
+    return Setting(corner, Path(netlist), out, function, voltages)
 
 
 def measure(corner, netlist, liberty, out, workers=1):
@@ -233,10 +240,7 @@ def measure(corner, netlist, liberty, out, workers=1):
         raise LoadedError(str(error)) from error
     outputs = sorted(function.outputs)
     found = claims(liberty, function.flop, outputs)
-    out = Path(out)
-    state = state_job(CELL, corner, netlist, function)
-    voltages = state_result(state, run(state.deck, out / "states", state.expected))
-    setting = Setting(corner, Path(netlist), out, function, voltages)
+    setting = settle(corner, netlist, out, function)
     loaded = {output: found.max_cap[output] for output in outputs}
     claimed = {"clock_high": found.clock_high, "reset_low": found.reset_low}
     with ProcessPoolExecutor(max_workers=workers) as pool:

@@ -9,9 +9,9 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from cellgen.arrange import (TOP, ArrangeError, Block, arrange, block_of, lay_block, row_cells,
-                             tap_room, write)
+from cellgen.arrange import TOP, ArrangeError, Block, arrange, block_of, lay_block, row_cells, write
 from cellgen.drc import DrcError, Violation, read_report, run_deck
+from cellgen.template import tap_room
 from conftest import CASES, ROOT
 
 BUILD   = ROOT / "build"
@@ -59,18 +59,18 @@ def test_fault_brings_back_the_neck(tmp_path, rules):
 
 
 # ---------------------------------------------------------------- arranging
-def test_tap_room_is_the_distance_and_a_site_less_the_tap(rules):
+def test_tap_room_is_the_distance_and_a_site_less_the_tap(template):
     # tapcell's distance 39.84, plus the site of 0.48 by which it may move a
     # tap, less the tap of 0.96
-    assert tap_room(rules) == 39360
+    assert tap_room(template) == 39360
 
 
 @pytest.mark.parametrize("extra, parted, taps", [(0, False, 6), (5, True, 9)])
-def test_pair_just_past_the_tap_room_is_parted(rules, extra, parted, taps):
+def test_pair_just_past_the_tap_room_is_parted(template, extra, parted, taps):
     layout = kdb.Layout()
     top = layout.create_cell("top")
     cells = {name: layout.create_cell(name) for name in ("tap", "a", "b")}
-    room = tap_room(rules)
+    room = tap_room(template)
     widths = {"tap": 960, "a": 1000, "b": room - 1000 + extra}
     box, found = lay_block(top, cells, widths, "tap", ("a", False), ("b", False), 0, 0, room)
     assert found == parted

@@ -2,16 +2,14 @@
 # test_char_loaded.py  the flip-flop with its outputs loaded (char/loaded.py)
 # ----------------------------------------------------------------------------
 
-from pathlib import Path
-
 import pytest
 
 from char.constraint import ConstraintError, Outcome, Point, search_range
-from char.loaded import (CELL, LoadedError, Setting, claims, clock_delay, corner_from,
-                         delay_error, drive, grid_value, least_pulse, main, pulse, worst)
+from char.loaded import (CELL, LoadedError, claims, clock_delay, corner_from, delay_error, drive,
+                         grid_value, least_pulse, main, pulse, pulse_points, settle, worst)
 from char.logic import function_of, read_functions
-from char.measure import LOADS_PF, state_job, state_result
-from char.spice import corners, run
+from char.measure import LOADS_PF
+from char.spice import corners
 from conftest import CASES, ROOT
 
 LIBERTY  = ROOT / "build" / "lib" / "hv_cells_typ_3p30V_25C.lib"
@@ -32,6 +30,13 @@ def test_delay_floor_of_two_picoseconds():
     # 5 % of 0.02 ns is 1 ps, so 2 ps is the allowance
     assert delay_error(0.0220, 0.020) == pytest.approx(1.0)
     assert delay_error(0.0221, 0.020) > 1.0
+
+
+def test_bench_searches_each_level_of_the_two_pulses():
+    found = pulse_points()
+    assert sorted((p.kind, p.level, p.clock_level) for p in found) == \
+        [("clock_high", 0, 0), ("clock_high", 1, 0)] + \
+        [("reset_low", level, clock) for level in (0, 1) for clock in (0, 1)]
 
 
 @pytest.mark.parametrize("values", [(0.4, 1.7), (1.7, 0.4)])
@@ -93,6 +98,12 @@ def test_pulse_whose_delay_is_pushed_out_fails():
     def attempt(width):
         return Outcome(True, True, {"Q": 1.0 if width >= 0.5 else 1.2, "Q_N": 1.0})
     assert drive(least_pulse("clock_high", 0.083, 6.0, 0.40), attempt) > 0.40
+
+
+def test_bracket_that_does_not_close_fails():
+    attempt, _ = fake(0.30)
+    with pytest.raises(ConstraintError, match="still wider"):
+        drive(least_pulse("clock_high", 0.083, 6.0, 0.40, halvings=2), attempt)
 
 
 # ---------------------------------------------------------------- Liberty
@@ -171,11 +182,8 @@ def test_command_without_a_netlist_fails(tmp_path, monkeypatch, capsys):
 
 
 # ---------------------------------------------------------------- against the tables
-def setting(netlist, out, function=FUNCTION):
-    corner = corners()[0]
-    state = state_job(CELL, corner, netlist, function)
-    voltages = state_result(state, run(state.deck, Path(out) / "states", state.expected))
-    return Setting(corner, Path(netlist), Path(out), function, voltages)
+def setting(netlist, out):
+    return settle(corners()[0], netlist, out, FUNCTION)
 
 
 def test_delays_with_the_table_loads_meet_the_tables(tmp_path):
